@@ -1,0 +1,38 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CORNERS = tt ss_cold ss_hot ff_hot
+
+.PHONY: all check test pytest signoff adc gmid clkgen-gaps sampler-ron clean
+
+all: check
+
+# the README's test command: unit tests, then sign-off of every configuration
+check: pytest signoff
+
+test: check
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
+
+# whole converter at typical, and its spectrum plot
+adc:
+	$(SIGNOFF) sim signoff/kenola.toml adc_fft --corner tt
+	$(PYTHON) -m kenola.plots spectrum build/signoff/kenola.sim.adc_fft/spec/adc_fft/tt doc/adc_spectrum_tt.png
+
+gmid:
+	$(PYTHON) -m kenola.gmid build --out build/gmid
+
+# design runs that no row holds; results go to doc/
+clkgen-gaps:
+	$(PYTHON) -m kenola.design_runs clkgen_gaps $(CORNERS) > doc/clkgen_gaps.rst
+
+sampler-ron:
+	$(PYTHON) -m kenola.design_runs sampler_ron tt ss_cold > doc/sampler_ron.rst
+
+clean:
+	rm -rf build

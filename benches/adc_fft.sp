@@ -1,0 +1,69 @@
+Kenola whole converter, 128-sample coherent FFT at 100 MS/s
+.include cells/kenola_adc.spice
+
+* fin = 25/128 fs, so 128 samples hold exactly 25 periods
+.param fs = 100e6
+.param fin = {25/128*fs}
+.param amp = 0.25
+.param kref = 0.905
+
+* supply, 0.5 ohm
+vvdd vdds 0 {vdd}
+rvdd vdds vdda 0.5
+
+* references, 10 ohm each; scaled by the stage-1 charge-sharing ratio
+vvcm vcms 0 {0.9 + 0}
+rvcm vcms vcm 10
+vvrefp vrefps 0 {0.9 + 0.125*kref}
+rvrefp vrefps vrefp 10
+vvrefn vrefns 0 {0.9 - 0.125*kref}
+rvrefn vrefns vrefn 10
+
+* bias current into the chip, 1 Mohm shunt
+iiref 0 iref 20u
+riref iref 0 1meg
+
+* clock, 50 ohm, 100 ps edges
+vclk clks 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk clks clk 50
+
+* differential input, 50 ohm each side
+vinp vinps 0 sin({0.9 + 0} {amp} {fin} 0 0 0)
+vinn vinns 0 sin({0.9 + 0} {-amp} {fin} 0 0 0)
+rinp vinps vinp 50
+rinn vinns vinn 50
+
+xadc vinp vinn clk iref vrefp vrefn vcm hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdda 0 kenola_adc
+
+* raw bits into a small logic load each
+chi1 hi1 0 5f
+clo1 lo1 0 5f
+chi2 hi2 0 5f
+clo2 lo2 0 5f
+chi3 hi3 0 5f
+clo3 lo3 0 5f
+chi4 hi4 0 5f
+clo4 lo4 0 5f
+cb2 b2 0 5f
+cb1 b1 0 5f
+cb0 b0 0 5f
+
+.options method=gear
+.control
+save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+tran 5p 1.37u 0 20p
+rusage totaltime
+
+* power over the 128 recorded cycles, supply and references together
+let psup = -v(vdds)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(iref)*20u
+meas tran pavg avg psup from=50n to=1330n
+if pavg > 0
+  let pmw = pavg*1e3
+  echo "power_mw = $&pmw"
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata adc_bits.txt v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0
+.endc
+.end
