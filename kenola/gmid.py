@@ -126,17 +126,18 @@ def control_block(analysis, data_file, vectors):
     ]
 
 
-def gmid_deck(device, library, corner, temp, data_file):
-    """Return (deck text, {column: (length, vds, quantity)}) for one device sweep."""
+def gmid_deck(device, library, corner, temp, data_file,
+              vds_points=VDS_POINTS, vgs_step=VGS_STEP, vgs_stop=VGS_STOP):
+    """Return (deck text, {vector: (length, vds, quantity)}) for one device sweep."""
     sign = device.polarity
     lines = deck_head(f"gm/ID sweep of {device.name}", library, corner, temp)
     columns = {}
     vectors = []
-    for i, vds in enumerate(VDS_POINTS):
+    for i, vds in enumerate(vds_points):
         lines.append(f"vd{i} d{i} 0 {sign * vds:g}")
     lines.append("vg g 0 0")
     for j, length in enumerate(device.lengths):
-        for i, vds in enumerate(VDS_POINTS):
+        for i, vds in enumerate(vds_points):
             instance = f"xm{j}_{i}"
             lines.append(mosfet(instance, f"d{i}", "g", "0", "0", device.model, WIDTH, length))
             for quantity in DEVICE_VALUES:
@@ -144,7 +145,7 @@ def gmid_deck(device, library, corner, temp, data_file):
                 vectors.append(vector)
                 columns[vector] = (length, vds, quantity)
     lines.append("")
-    analysis = f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}"
+    analysis = f"dc vg 0 {sign * vgs_stop:g} {sign * vgs_step:g}"
     lines += control_block(analysis, data_file, vectors)
     return "\n".join(lines), columns
 
@@ -159,11 +160,14 @@ def inverter_deck(library, corner, temp, vdd, data_file):
     nodes = {}
     vectors = []
     n = 0
+
+    # every inverter under test gets its own driver of the same size, so that
+    # its input edge is a real one and does not depend on the load
     for wn in INVERTER_SIZES:
         wp = 2 * wn
         for load in INVERTER_LOADS:
             a, y = f"a{n}", f"y{n}"
-            for stage, (inp, out) in enumerate(((f"in", a), (a, y))):
+            for stage, (inp, out) in enumerate((("in", a), (a, y))):
                 lines.append(mosfet(f"xn{n}_{stage}", out, inp, "0", "0",
                                     "sky130_fd_pr__nfet_01v8", wn, INVERTER_LENGTH))
                 lines.append(mosfet(f"xp{n}_{stage}", out, inp, "vdd", "vdd",
@@ -191,6 +195,7 @@ def switch_deck(library, corner, temp, vdd, data_file):
         if with_n:
             lines.append(mosfet(f"xn{kind}", node, "vdd", "a", "0", nfet.model, WIDTH, ln))
         if with_p:
+            # pmos well on the signal side, as in the sampler and DAC switches
             lines.append(mosfet(f"xp{kind}", node, "0", "a", "a", pfet.model, WIDTH, lp))
         branches[kind] = f"v{kind}#branch"
     lines.append("")
@@ -253,8 +258,8 @@ def read_wrdata(path, expected_rows=None):
     return names, data
 
 
-def vgs_points():
-    return int(round(VGS_STOP / VGS_STEP)) + 1
+def vgs_points(vgs_step=VGS_STEP, vgs_stop=VGS_STOP):
+    return int(round(vgs_stop / vgs_step)) + 1
 
 
 def gmid_rows(names, data, columns):
@@ -387,7 +392,8 @@ def build(out, corner="tt", temp=DEFAULT_TEMP, vdd=None, jobs=MAX_JOBS, pdk_root
                   lambda names, data, branches=branches: (SWITCH_COLUMNS, switch_rows(names, data, branches, vdd))))
 
     for stem, deck, _, _ in tasks:
-        (out / (stem + ".dat")).unlink(missing_ok=True)
+        for suffix in (".dat", ".csv"):
+            (out / (stem + suffix)).unlink(missing_ok=True)
         (out / (stem + ".spice")).write_text(deck)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:

@@ -1,0 +1,69 @@
+"""Run one bench of benches/design_runs.toml at several corners and print an
+reStructuredText table of its figures.
+
+    python3 -m kenola.design_runs BENCH CORNER [CORNER ...]
+
+A corner whose run fails or prints no figure is an error, so the make target
+that records the table fails too.
+"""
+
+import re
+import subprocess
+import sys
+
+CONFIG = "benches/design_runs.toml"
+FIGURE = re.compile(r"^\s*(\S+)\s+(\S+):\s+(.*)$")
+PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)")
+
+
+def run(bench, corner):
+    result = subprocess.run(
+        ["signoff", "sim", CONFIG, bench, "--corner", corner],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures.update((name, float(value)) for name, value in PAIR.findall(match.group(3)))
+    if not figures:
+        raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}")
+    return figures
+
+
+def table(bench, results):
+    corners = list(results)
+    names = []
+    for figures in results.values():
+        names.extend(name for name in figures if name not in names)
+    rows = [["figure"] + corners]
+    for name in names:
+        rows.append([name] + [f"{results[c][name]:.4g}" if name in results[c] else "not printed"
+                              for c in corners])
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(w) for cell, w in zip(rows[0], widths)), rule]
+    lines += ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)) for row in rows[1:]]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise SystemExit("usage: python3 -m kenola.design_runs BENCH CORNER [CORNER ...]")
+    bench, corners = argv[1], argv[2:]
+    results = {corner: run(bench, corner) for corner in corners}
+    title = f"Design run {bench}"
+    print(title)
+    print("=" * len(title))
+    print()
+    print(f"Schematic netlists, `signoff sim {CONFIG} {bench} --corner CORNER` at "
+          + ", ".join(corners) + ". This file is written by `make` and is not edited by hand.")
+    print()
+    print(table(bench, results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
