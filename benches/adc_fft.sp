@@ -1,4 +1,6 @@
 Kenola whole converter, 128-sample coherent FFT at 100 MS/s
+.include cells/kenola_subadc.spice
+.include cells/kenola_flash.spice
 .include cells/kenola_adc.spice
 
 * fin = 25/128 fs, so 128 samples hold exactly 25 periods
@@ -51,8 +53,8 @@ cb0 b0 0 5f
 .options method=gear
 .control
 save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 5p 1.37u 0 20p
-rusage totaltime
+tran 20p 1.37u
+rusage all
 
 * power over the 128 recorded cycles, supply and references together
 let psup = -v(vdds)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(iref)*20u
