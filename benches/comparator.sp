@@ -1,35 +1,44 @@
-comparator decision time and sign
+comparator decision time and sign at 5 mV overdrive
 
-* supply and clock
+* supply
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
-vck ckin 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-rck ckin ck 50
 
-* input, 5 mV overdrive both ways, then against a 125 mV threshold
-vinp inp_s 0 pwl(0 0.9025 10n 0.9025 10.1n 0.8975 20n 0.8975 20.1n 0.9675 30n 0.9675 30.1n 0.9575)
-vinn inn_s 0 pwl(0 0.8975 10n 0.8975 10.1n 0.9025 20n 0.9025 20.1n 0.8325 30n 0.8325 30.1n 0.8425)
-rinp inp_s inp 1k
-rinn inn_s inn 1k
-vrefp refp_s 0 pwl(0 {0.9 + 0} 20n {0.9 + 0} 20.1n 0.9625)
-vrefn refn_s 0 pwl(0 {0.9 + 0} 20n {0.9 + 0} 20.1n 0.8375)
-rrefp refp_s refp 4k
-rrefn refn_s refn 4k
+* sampling phase and the sub-adc clock inverter that serves two comparators
+vpse pse_s 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
+rpse pse_s pse 50
+xckn ck pse 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xckp ck pse vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cwck ck 0 10f
 
-xdut inp inn refp refn ck outp outn vdd 0 kenola_comparator
+* residue through the amplifier output impedance, sign alternating each cycle
+vinp inp_s 0 pwl(0 {0.9 + 0.0025} 10n {0.9 + 0.0025} 10.1n {0.9 - 0.0025} 20n {0.9 - 0.0025}
++ 20.1n {0.9 + 0.0025} 30n {0.9 + 0.0025} 30.1n {0.9 - 0.0025})
+vinn inn_s 0 pwl(0 {0.9 - 0.0025} 10n {0.9 - 0.0025} 10.1n {0.9 + 0.0025} 20n {0.9 + 0.0025}
++ 20.1n {0.9 - 0.0025} 30n {0.9 - 0.0025} 30.1n {0.9 + 0.0025})
+rinp inp_s inp 1.1k
+rinn inn_s inn 1.1k
+cinp inp 0 260f
+cinn inn 0 260f
+vcm cm_s 0 {0.9 + 0}
+rcm cm_s cm 10
 
-* next stage, two gate inputs on each output
-xlp1 lp1 outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp2 lp1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp3 lp2 outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp4 lp2 outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln1 ln1 outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln2 ln1 outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln3 ln2 outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln4 ln2 outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* device and a twin with the opposite sign
+xdut inp inn cm cm ck outp outn vdd 0 kenola_comparator
+xtwin inn inp cm cm ck twinp twinn vdd 0 kenola_comparator
+
+* next stage, one local inverter on each output
+xl1 l1 outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2 l1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 l2 outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 l2 outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5 l3 twinp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl6 l3 twinp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl7 l4 twinn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl8 l4 twinn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .tran 2p 40n
-.save v(sup) v(ck) v(outp) v(outn)
+.save v(sup) v(ck) v(outp) v(outn) v(twinp) v(twinn)
 
 .control
 run
@@ -37,44 +46,52 @@ let half = mean(v(sup))/2
 let ok = 1
 
 * decision time, positive then negative overdrive
-let tck = -1
-let tout = -1
-meas tran tck when v(ck)=half rise=1
-meas tran tout when v(outp)=half rise=1
-let tckn = -1
-let toutn = -1
-meas tran tckn when v(ck)=half rise=2
-meas tran toutn when v(outn)=half rise=2
-if tck < 0 or tout < 0 or tckn < 0 or toutn < 0
-  echo "comparator: a decision edge was not found"
+let tck1 = -1
+let tck2 = -1
+let tpos = -1
+let tneg = -1
+meas tran tck1 when v(ck)=half rise=1
+meas tran tpos when v(outp)=half rise=1
+meas tran tck2 when v(ck)=half rise=1 td=14n
+meas tran tneg when v(outn)=half rise=1 td=14n
+if tck1 < 0 or tck2 < 0 or tpos < 0 or tneg < 0
+  echo "comparator: a decision edge is missing"
   let ok = 0
 end
 
-* sign at the end of each evaluation
+* sign of both comparators at the end of every evaluation
 compose wants values 1 0 1 0
 let errors = 0
 let cycle = 0
 while cycle < 4
   let tsample = 9.8e-9 + cycle*10e-9
+  let want = wants[cycle]
   let vp = -1
   let vn = -1
+  let wp = -1
+  let wn = -1
   meas tran vp find v(outp) at=tsample
   meas tran vn find v(outn) at=tsample
-  if vp < 0 or vn < 0
+  meas tran wp find v(twinp) at=tsample
+  meas tran wn find v(twinn) at=tsample
+  if vp < 0 or vn < 0 or wp < 0 or wn < 0
     let ok = 0
   end
-  let want = wants[cycle]
-  if (vp > half) ne want or (vn > half) eq want
+  if (vp gt half) ne want or (vn gt half) eq want
+    let errors = errors + 1
+  end
+  if (wp gt half) eq want or (wn gt half) ne want
     let errors = errors + 1
   end
   let cycle = cycle + 1
 end
 
 if ok
-  let decide = 1e12*(tout - tck)
-  let decide_neg = 1e12*(toutn - tckn)
+  let decide = 1e12*(tpos - tck1)
+  if tneg - tck2 gt tpos - tck1
+    let decide = 1e12*(tneg - tck2)
+  end
   echo "decide_ps = $&decide"
-  echo "decide_neg_ps = $&decide_neg"
   echo "sign_errors = $&errors"
 end
 .endc
