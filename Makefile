@@ -3,12 +3,20 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all check test pytest signoff adc gmid clkgen-gaps sampler-ron clean
+.PHONY: all setup check test pytest signoff adc gmid clkgen-gaps sampler-ron clean
 
 all: check
 
+# python packages the project imports; ngspice, the kit and signoff come with the machine
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
+
 # the README's test command: unit tests, then sign-off of every configuration
-check: pytest signoff
+check: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 test: check
 
@@ -20,7 +28,7 @@ signoff:
 	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
 
 # whole converter at typical, and its spectrum plot
-adc:
+adc: setup
 	$(SIGNOFF) sim signoff/kenola.toml adc_fft --corner tt
 	$(PYTHON) -m kenola.plots spectrum build/signoff/kenola.sim.adc_fft/spec/adc_fft/tt doc/adc_spectrum_tt.png
 

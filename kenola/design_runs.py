@@ -10,10 +10,13 @@ that records the table fails too.
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 CONFIG = "benches/design_runs.toml"
-FIGURE = re.compile(r"^\s*(\S+)\s+(\S+):\s+(.*)$")
-PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
+
+# figures carry their unit in the name; bare measure names are the bench's own steps
+UNITS = ("_ps", "_ns", "_us", "_ohm", "_mv", "_mw", "_db", "_lsb", "_pct", "_v", "_deg", "errors", "selects")
 
 
 def run(bench, corner):
@@ -22,11 +25,16 @@ def run(bench, corner):
         capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+
+    # the summary line is cut after a few figures, so read the run's own log
+    log = Path("build/signoff") / f"design_runs.sim.{bench}" / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise RuntimeError(f"{bench} at {corner}: no log at {log}")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in log.read_text().splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            figures.update((name, float(value)) for name, value in PAIR.findall(match.group(3)))
+        if match and match.group(1).endswith(UNITS):
+            figures[match.group(1)] = float(match.group(2))
     if not figures:
         raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}")
     return figures
