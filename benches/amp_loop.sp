@@ -7,6 +7,8 @@ Kenola residue amplifier, local loop phase margin from the closed-loop response 
 * and the phase margin of the equivalent two-pole loop is
 * atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 
+.include cells/kenola_subadc.spice
+
 * supply, references and bias
 vvdd vdds 0 {vdd}
 rvdd vdds vdd 0.5
@@ -30,10 +32,9 @@ xdut inp inn outp outn vrefp vrefn vcm ib0 ctllo ctlhi ctllo ctllo ctlhi ctlhi c
 rinp vcm inp 50
 rinn vcm inn 50
 
-* load: next stage sampling, crossed, and two comparator inputs a side (sub-ADC not yet available)
+* load: next stage sampling, crossed, with its sub-ADC in reset
 xnext outn outp o2p o2n vrefp vrefn vcm ib1 ctlhi ctllo ctlhi ctllo ctlhi ctllo ctlhi ctllo ctlhi vdd 0 kenola_mdac
-ccmpp outp 0 20f
-ccmpn outn 0 20f
+xsubn outn outp vrefp vrefn ctlhi ctllo 0 nsp nspb nsz nszb nsn nsnb nhi nlo vdd 0 kenola_subadc
 co2p o2p 0 250f
 co2n o2n 0 250f
 

@@ -1,50 +1,34 @@
 .subckt kenola_mdac INP INN OUTP OUTN VREFP VREFN VCM IBIAS PS PSB PSE SELP SELPB SELZ SELZB SELN SELNB VDD VSS
 
-* input gates
-* input gate
+* input gates, PMOS well on the signal side
+* each pair is about 150 ohm over 0.65 to 1.15 V, 30 ps on Cs
 xsinp AP PS INP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* input gate
 xsipp AP PSB INP INP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* input gate
 xsinn AN PS INN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* input gate
 xsipn AN PSB INN INN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* dac switches, p side
-* dac gate
+* dac switches, p side, sized as the input gates
 xsdpn1 AP SELP VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdpp1 AP SELPB VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* dac gate
 xsdpn2 AP SELZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdpp2 AP SELZB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* dac gate
 xsdpn3 AP SELN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdpp3 AP SELNB VREFN VREFN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * dac switches, n side
-* dac gate
 xsdnn1 AN SELP VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdnp1 AN SELPB VREFN VREFN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* dac gate
 xsdnn2 AN SELZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdnp2 AN SELZB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* dac gate
 xsdnn3 AN SELN VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* dac gate
 xsdnp3 AN SELNB VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* plate b switches
-* plate b to vcmi
+* plate B switches
+* 0.3 kohm at 0.6 V, with a small junction on plate B
 xsbp BP PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* plate b to vcmi
 xsbn BN PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sampling capacitors
+* sampling capacitors, four 50 fF units a side, capm plate on the follower gate
 xcsp1 BP AP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsp2 BP AP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsp3 BP AP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -57,39 +41,51 @@ xcsn4 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xamp BP BN OUTP OUTN CMC IBIAS VBPC VBN VBNC VDD VSS kenola_amp
 xcmfb OUTP OUTN VCM CMC VBN VDD VSS kenola_cmfb
 
-* bias
-* ibias diode
-xmpd pd IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=15.3 l=0.5 ad=4.437 as=4.437 pd=31.18 ps=31.18
-* ibias diode cascode
-xmpdc IBIAS VBPC pd VDD sky130_fd_pr__pfet_01v8 w=15.3 l=0.5 ad=4.437 as=4.437 pd=31.18 ps=31.18
-* nmos branch feed
-xmp3 VBNC IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=15.3 l=0.5 ad=4.437 as=4.437 pd=31.18 ps=31.18
+* ibias diode, at the m1 density
+* both cascodes of this branch and the next have their gates grounded, so neither needs VBPC
+* to start and no start-up circuit is needed. They still set vsd near 0.6 V, close to m1.
+* 20 uA at 0.9 uA/um
+xmpd pd IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
+* cascode, gate grounded
+xmpdc IBIAS VSS pd VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
+
+* nmos bias, self-biased cascode
+* 20 uA feed
+xmp3 p3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
+* cascode, gate grounded
+xmp3c VBNC VSS p3 VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
 xrbn VBNC VBN VSS sky130_fd_pr__res_high_po_0p35 l=11.58
-* ref cascode
+* at the m5c density, sets the cascode sources near 0.16 V
 xmncr VBN VBNC nc VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* ref
+* at the m3 density
 xmnr nc VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode gate diode
-xmq VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* pmos cascode gate
+* narrow diode, 7.4 uA/um puts m1 at 0.17 V vsd
+xmq VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * sink cascode
 xmnqc VBPC VBNC nq VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* sink
+* sink, 20 uA
 xmnq nq VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vcmi replica
-* replica m1, 30 uA
-xm1r pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=22.9 l=0.5 ad=6.641 as=6.641 pd=46.38 ps=46.38
+* XR is held near VCM + 0.35 (VDD - VCM) by the divider, so X follows the supply and keeps
+* the m1 stack and the m2 stack in saturation at both supply ends.
+* replica m1, 20 uA
+xm1r pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 ad=6.844 as=6.844 pd=47.78 ps=47.78
 * replica m1 cascode
-xm1rc XR VBPC pr VDD sky130_fd_pr__pfet_01v8 w=22.9 l=0.5 ad=6.641 as=6.641 pd=46.38 ps=46.38
-xrx XR VCM VSS sky130_fd_pr__res_high_po_0p35 l=29
-* replica m2, 20 uA
+xm1rc XR VBPC pr VDD sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 ad=6.844 as=6.844 pd=47.78 ps=47.78
+xrxa XR VCM VSS sky130_fd_pr__res_high_po_0p35 l=29.14
+xrxb VDD XR VSS sky130_fd_pr__res_high_po_0p35 l=53.9
+* replica m2 at its density, 20 uA
 xm2r VCMI VCMI XR XR sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * replica m3 cascode
 xm3cr VCMI VBNC n3r VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* replica m3
+* replica m3, 20 uA
 xm3r n3r VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcvcmi VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
+* wire load estimate
 cwap AP VSS 5f
 cwan AN VSS 5f
 cwbp BP VSS 1f
