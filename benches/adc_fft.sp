@@ -7,7 +7,7 @@ Kenola whole converter, 128-sample coherent FFT at 100 MS/s
 .param fs = 100e6
 .param fin = {25/128*fs}
 .param amp = 0.25
-.param kref = 0.905
+.param kref = 0.955
 
 * supply, 0.5 ohm
 vvdd vdds 0 {vdd}

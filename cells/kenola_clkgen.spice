@@ -111,21 +111,21 @@ xmn45 P2EB e2b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmp45 P2EB e2b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first stage reset pulse
-* seven 1/2 inverters at l 0.32 set a 570 ps pulse from the driven p2, 4/8 for 50 fF
-xmn46 r2_1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp46 r2_1 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn47 r2_2 r2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp47 r2_2 r2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn48 r2_3 r2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp48 r2_3 r2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn49 r2_4 r2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp49 r2_4 r2_3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn50 r2_5 r2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp50 r2_5 r2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn51 r2_6 r2_5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp51 r2_6 r2_5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn52 r2n r2_6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp52 r2n r2_6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* seven 1/2 inverters at l 0.45 set a 1.1 ns pulse from the driven p2, 4/8 for 50 fF
+xmn46 r2_1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp46 r2_1 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn47 r2_2 r2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp47 r2_2 r2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn48 r2_3 r2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp48 r2_3 r2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn49 r2_4 r2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp49 r2_4 r2_3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn50 r2_5 r2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp50 r2_5 r2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn51 r2_6 r2_5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp51 r2_6 r2_5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn52 r2n r2_6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp52 r2n r2_6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn53 rn r2n rn_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn54 rn_s1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp53 rn r2n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

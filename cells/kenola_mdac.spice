@@ -24,9 +24,9 @@ xsdnn3 AN SELN VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 
 xsdnp3 AN SELNB VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * plate B switches
-* 0.3 kohm at 0.6 V, with a small junction on plate B
-xsbp BP PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbn BN PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt because vcmi reaches 0.8 V at ss_hot, where a standard 4 um switch needed 1.5 ns to reset plate B
+xsbp BP PSE VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbn BN PSE VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sampling capacitors, four 50 fF units a side, capm plate on the follower gate
 xcsp1 BP AP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
