@@ -51,19 +51,19 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
      - Cs enters its sampling phase still charged from the previous symbol, so H settles to a mix of the present and the previous sample. After a run of +0.5 V symbols a -0.5 V PAM-4 symbol is read as about -0.33 V, on the decision threshold. A single-tone FFT sees only a small attenuation.
      - serious
      - At the start of stage 1's sampling phase, Cs is reset (plate A to VCM through the SELZ gate, plate B to VCMI) by P2R, and the input gate closes only on P2D after it. H then settles to a fixed fraction Csh / (Csh + Cs) of the sample, and VREFP and VREFN are scaled about VCM by that fraction.
-     - adc_fft.sndr_db (the scaled references); a full-scale symbol-step row is not built yet and stands in signoff/pending.
+     - symbol_step.memory_lsb, the project's own row symbol_memory, at every corner. Without the reset the same bench gives 9.7 LSB at tt, with it 0.25 LSB (doc/failures/symbol_memory.rst).
    * - C2
      - Without SR latches the raw bits reset soon after their window closes. If the logic captures them on a clock edge whose hold margin is taken at tt only, the fast corner captures the reset state and the code can be 16 LSB wrong.
      - serious
      - The raw bits' valid window is measured in the whole-converter run at every corner (adc_fft.bit_window_min_ns). The comparison with the window in the logic's SDC, and the replay of the timed bits through the alignment logic, come with the logic.
-     - adc_fft.bit_window_min_ns; the logic part stands in signoff/pending.
+     - adc_fft.bit_window_min_ns at every corner; the comparison with the SDC and the replay through the logic stand in signoff/pending (raw_bit_capture) until the logic is built.
    * - C3
      - In common mode R1 carries no current, so the local loop's gain-bandwidth is about 2.3 times higher and the pole at X lower than for a differential signal. A loop with 60 degrees differentially has about 30 degrees in common mode, and plate-B switching excites that mode every cycle.
      - serious
      - amp_loop drives X both differentially and in common mode and reports the smaller margin. The compensation at Y is sized for the common-mode case.
-     - amp_loop.phase_margin_deg (the smaller of pm_diff_deg and pm_cm_deg).
+     - amp_loop.phase_margin_deg, the smaller of pm_diff_deg and pm_cm_deg. The first bench drove only the differential mode. With a capacitor from Y to ground the common-mode loop got worse, so the compensation is a capacitor from each Y to the centre tap of R1, which Miller-compensates the common-mode loop (doc/failures/core_cm_loop.rst).
    * - C4
      - A final value taken at the next sampling instant is itself unsettled, so a bench can report 0.35 % where the true error is 0.63 %.
      - serious
      - mdac_settle takes the final value from the same input and decision with the amplify phase stretched to 15 ns or more, and compares the residue 4 ns after PA rises with it.
-     - mdac_settle.error_pct.
+     - mdac_settle.error_pct, which runs copies of the stage with the amplify phase stretched to 22.5 ns to take the final value.

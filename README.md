@@ -1,0 +1,63 @@
+# Kenola
+
+Kenola is a 6-bit, 100 MS/s single-channel pipeline ADC on SKY130 (sky130A) for the receiver of a PAM-4 optical link, where it digitizes the transimpedance amplifier output at one sample per symbol. It runs from 1.8 V (1.71 to 1.89 V) over -40 to 85 C and holds its stage gain of 2 without calibration: each residue amplifier is open loop with local feedback, so the gain is the ratio of two res_high_po resistors and not the gain of an op-amp.
+
+The input is sampled on a passive bottom-plate sampler, resolved by four equal 1.5-bit stages and a 2-bit flash, and the eleven raw decisions are corrected with 1-bit overlap into a 6-bit offset-binary code.
+
+```
+ VINP/VINN --> sampler --H--> MDAC1 --> MDAC2 --> MDAC3 --> MDAC4 --> flash (3)
+  (Csh 1 pF)    p1 track       |  ^      |  ^      |  ^      |  ^        |
+                               v  |      v  |      v  |      v  |        |
+                            sub-ADC1  sub-ADC2  sub-ADC3  sub-ADC4       |
+                               |         |         |         |           |
+                               +---------+----+----+---------+-----------+
+ CLK --> clkgen --> p1 p1e p2 p2e p2r p2d     v  11 raw bits
+ IREF --> bias --> 20 uA to each stage     correction --> D[5:0]
+```
+
+Every stage output is crossed into the next stage and its sub-ADC, because an MDAC gives 2 (Vdac - vin). Stage 1 resets its sampling capacitors at the start of each sampling phase, so no charge of the previous symbol reaches H (doc/failures/symbol_memory.rst).
+
+## Results
+
+Schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/kenola.toml`. Nothing is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+
+RESULTS_TABLE
+
+Rows marked pending stand in signoff/pending with their reason. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, because the alignment logic is not built yet.
+
+## Signal levels
+
+Every level comes from the bench through a real source impedance and is decoupled on chip.
+
+| Net | Value | Source impedance |
+|---|---|---|
+| VDD | 1.71 to 1.89 V | 0.5 ohm |
+| VCM | 0.90 V | 10 ohm |
+| VREFP, VREFN | VCM +/- 0.125 V x 0.955 | 10 ohm |
+| IREF | 20 uA into the chip | 1 Mohm shunt |
+| CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
+| VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential full scale) | 50 ohm each |
+
+One LSB is 15.6 mV of differential input. The references are scaled by 0.955, the ratio of H to the input after stage 1's charge sharing and the input gate's charge (benches/symbol_step.sp, h_span_v, 0.93 to 0.95 over the four corners, schematic), so that the full-scale input spans the 64 codes.
+
+## Using it
+
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machines that build Kenola. Only a `SIGNOFF PASS` verdict is signed off. `make setup` installs the Python packages and checks for the rest.
+
+```
+make adc      # the whole converter at typical, and doc/adc_spectrum_tt.png
+make check    # the tests: pytest, then signoff run on every configuration in signoff/
+```
+
+Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst) and `make sampler-ron` (doc/sampler_ron.rst). `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
+| benches/ | plain ngspice decks, one a row, and the design-run decks |
+| kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture, gm/ID tables, plots |
+| signoff/ | sign-off configurations, copies of the locked limits, the pending list |
+| tests/ | pytest, with own inputs in tests/cases/ |
+| doc/ | datasheet notes, design review, design failure notes, recorded design runs, plots |
