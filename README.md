@@ -21,7 +21,22 @@ Every stage output is crossed into the next stage and its sub-ADC, because an MD
 
 Schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/kenola.toml`. Nothing is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| sndr_typical | >= 33 dB | 38.0 | | | | adc_fft | met |
+| sndr | >= 31 dB | 38.0 | 23.0 | 38.1 | 35.5 | adc_fft | pending (ss_cold) |
+| power | <= 22 mW | 18.4 | (17.3) | (17.5) | (19.5) | adc_fft | met |
+| stage_gain | 1.95 to 2.05 | 1.995 | 1.980 | 1.992 | 1.982 | mdac_gain | met on the schematic; the drawn core is pending |
+| residue_settling | <= 0.4 % | 0.14 | 0.14 | 0.06 | 1.84 | mdac_settle | pending (ff_hot) |
+| amp_stability | >= 60 deg | 69.2 | 53.3 | 63.5 | 66.8 | amp_loop | pending (ss_cold) |
+| cmfb_stability | >= 45 deg | 60.5 | 72.0 | 66.9 | 50.4 | cmfb_loop | met |
+| startup | <= 5 us | 0.11 | 0.19 | 0.12 | 0.04 | mdac_startup | met |
+| noise (estimate) | <= 0.2 LSB | 0.043 | | | | noise | met |
+| symbol_memory (own row) | <= 0.5 LSB | 0.26 | 0.05 | 0.11 | 0.25 | symbol_step | met |
+| dnl, model_sndr, sndr_150, model agreement | | | | | | model | not built yet, pending |
+| logic rows | | | | | | logic_sim, logic_flow | not built yet, pending |
+
+The spectrum at tt is in doc/adc_spectrum_tt.png (written by `make adc`). Every figure above is from the schematic, run by `signoff run signoff/kenola.toml` (power at the other corners is printed by the same run but only tt is a row). SFDR of the whole converter at tt is 46.0 dB. The CPU time of one whole-converter transient is about 30 minutes (1830 s at tt, printed by `rusage` in its log).
 
 Rows marked pending stand in signoff/pending with their reason. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, because the alignment logic is not built yet.
 
