@@ -18,4 +18,4 @@ Fix
   CMFB tails 80 uA, loads doubled, M7b kept at 1.5 times (120 uA)  0.83 idle, 0.79      wrong at full scale
   ==============================================================  ===================  =====================
 
-  The second line removes the sag but moves the idle common mode 45 mV above VCM, and it has not been run through the other benches and corners, so the first cut is kept until it has. The lasting fix is more loop gain in the CMFB (a larger M7b share with M7a reduced to match), and comparator reference taps that follow the residue line's common mode.
+  The second line removes the sag at ss_cold but moves the idle common mode up at every corner: cmfb_loop gives an output common mode of 1.04 V and a margin of 47.1 deg at ff_hot with it (0.94 V and 50.4 deg in the first cut), and the whole converter with it gives 35.3 dB at ss_cold but only 34.5 dB at tt (adc_fft, schematic, run on a copy of the project), against 23.0 and 38.0 dB for the first cut. Its ss_hot and ff_hot figures were not run, so the first cut is kept. In the first cut cmfb_loop reads an idle output common mode of 0.897 V at tt, 0.853 V at ss_cold, 0.859 V at ss_hot and 0.938 V at ff_hot, with a closed-loop DC gain of only 0.74 to 0.96, which puts the CMFB loop gain near 20. The lasting fix is more loop gain in the CMFB (a larger M7b share with M7a reduced to match, or a second gain stage), and comparator reference taps that follow the residue line's common mode.
