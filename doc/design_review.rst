@@ -30,7 +30,7 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
    * - R4
      - With VCMI fixed at 0.5 V, X reaches about 1.57 V at ss_cold and leaves M1 in triode at 1.71 V.
      - serious
-     - VCMI is made in each MDAC by a replica of the M1 to M3 branch that holds X near 1.15 V at every corner.
+     - VCMI is made in each MDAC by a replica of the M1 to M3 branch. The replica holds X near VCM + 0.35 (VDD - VCM), about 1.22 V at tt, rather than at a fixed 1.15 V, because the stack did not fit at ss_hot otherwise (doc/failures/core_headroom.rst).
      - mdac_gain headroom figures at ss_cold and ff_hot; amp_loop at every corner.
    * - R5
      - Standard-Vt switches at mid-rail do not conduct at ss_cold and 1.71 V.
