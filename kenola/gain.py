@@ -1,16 +1,6 @@
 import numpy as np
 
-
-def _series(values, name):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric: {error}") from error
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be 1-D, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
+from kenola.series import finite_series
 
 
 def best_fit(x, y, full_scale=None):
@@ -20,8 +10,8 @@ def best_fit(x, y, full_scale=None):
     max_deviation_x (where it occurs) and max_deviation_pct (percent of
     full_scale, None when no full scale is given).
     """
-    x = _series(x, "x")
-    y = _series(y, "y")
+    x = finite_series(x, "x")
+    y = finite_series(y, "y")
     if x.size != y.size:
         raise ValueError(f"x has {x.size} points and y has {y.size}")
     if x.size < 3:

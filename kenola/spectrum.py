@@ -2,18 +2,13 @@ import math
 
 import numpy as np
 
+from kenola.series import finite_series
+
 
 def _record(codes):
-    try:
-        record = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"record is not numeric: {error}") from error
-    if record.ndim != 1:
-        raise ValueError(f"record must be 1-D, got shape {record.shape}")
+    record = finite_series(codes, "record")
     if record.size < 8:
         raise ValueError(f"record has {record.size} samples, at least 8 are needed")
-    if not np.all(np.isfinite(record)):
-        raise ValueError("record holds NaN or infinite samples")
     return record
 
 
