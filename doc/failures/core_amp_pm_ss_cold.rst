@@ -2,7 +2,7 @@ Amplifier margin below 60 deg at ss_cold
 ========================================
 
 Symptom
-  amp_loop gives 69 deg at tt, 64 deg at ss_hot and 66 deg at ff_hot, but 53 deg for the differential loop at ss_cold.
+  amp_loop gives 69.2 deg at tt, 63.5 deg at ss_hot and 66.8 deg at ff_hot, but 53.3 deg for the differential loop at ss_cold (signoff run signoff/kenola.toml, schematic).
 
 Cause
   The compensation at Y that keeps the residue settling at ff_hot is light, and at ss_cold the X pole moves down toward the crossover.

@@ -2,7 +2,7 @@ Loop bench settled on a wrong operating point
 =============================================
 
 Symptom
-  benches/amp_loop.sp gave margins that moved by up to 40 deg after small sizing changes, and the operating point showed plate B at 0.34 V against 0.69 V for VCMI at tt.
+  benches/amp_loop.sp gave margins that moved by up to 40 deg after small sizing changes, and the operating point showed plate B at 0.34 V against 0.69 V for VCMI at tt (schematic).
 
 Cause
   Plate B floats in amplify. A 1 Tohm resistor to VCMI was weaker than the junction leakage of the plate-B switch, so the operating point was set by leakage and M2c sat in triode.

@@ -2,7 +2,7 @@ Output common mode far from VCM
 ===============================
 
 Symptom
-  The output common mode settled at 1.06 V at tt in a transient with the fixed part of the R2 feed (M7a) sized from the first-cut currents.
+  The output common mode settled at 1.06 V at tt in a transient with the fixed part of the R2 feed (M7a) sized from the first-cut currents (one kenola_mdac with its bias, schematic).
 
 Cause
   The fixed part supplied almost all of the current that M6 draws, leaving the CMFB share near zero, and the CMFB gain of 0.4 mS could not move the rest.

@@ -2,7 +2,7 @@ Residue settling misses at ss_hot and ff_hot
 ============================================
 
 Symptom
-  mdac_settle gives 0.056 % at tt and 0.083 % at ss_cold, but 0.68 % at ss_hot and 2.2 % at ff_hot against the specification's 0.4 %.
+  mdac_settle gives 0.14 % at tt, 0.14 % at ss_cold and 0.06 % at ss_hot, but 1.84 % at ff_hot against the specification's 0.4 % (signoff run signoff/kenola.toml, schematic). Earlier states of the stage, in the table below, also missed at ss_hot.
 
 Cause
   At ff_hot, the side whose M5 current falls to about 100 uA at full scale loses most of its loop gain (gm5 R1 below 1), and its Y node then settles slowly. Plate B follows X through Cgs of M2, which stretches the tail further: with the gate driven from an ideal source the same case settled to 1.4 %, against 8.3 % with the floating plate.

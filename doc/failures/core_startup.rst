@@ -2,7 +2,7 @@ Bias stayed off at ss_cold
 ==========================
 
 Symptom
-  In benches/mdac_startup.sp at ss_cold the IBIAS pin stayed at 0 V and the stage did not reach its operating point.
+  In benches/mdac_startup.sp at ss_cold the IBIAS pin stayed at 0 V and the stage did not reach its operating point (schematic).
 
 Cause
   The cascodes of the IBIAS diode and of the NMOS bias feed took their gate from VBPC, and VBPC is made by a sink that needs the NMOS bias. With VBPC near VDD all three stayed off. A small start-up device only moved the circuit to a second, partly biased state.
