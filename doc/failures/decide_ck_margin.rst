@@ -2,7 +2,7 @@ Comparator clock too close behind PSE at ff_hot
 ===============================================
 
 Symptom
-  With a symmetric 8/16 clock inverter in the sub-ADC, the comparator clock rose 37.7 ps after PSE fell at ff_hot (benches/clkgen_gaps.sp), against the 40 ps the edge order asks for.
+  With a symmetric 8/16 clock inverter in the sub-ADC, the comparator clock rose 37.7 ps after PSE fell at ff_hot (benches/clkgen_gaps.sp, schematic), against the 40 ps the edge order asks for.
 
 Cause
   One inverter stage is only about 35 ps at ff_hot with a 90 fF load.
