@@ -56,14 +56,6 @@ co2p o2p 0 250f
 co2n o2n 0 250f
 
 .save v(outp) v(outn)
-.save @m.xdut.xamp.xm1p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xm1p.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xamp.xm1n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xm1n.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xamp.xm2cp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xm2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xdut.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set noaskquit
@@ -87,38 +79,26 @@ while k < 11
   let k = k + 1
 end
 
-* headroom, |vds| - vdsat, of the m1 stack and of m2 and its drain cascode, at both residue extremes
-let hm1p = abs(@m.xdut.xamp.xm1p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm1p.msky130_fd_pr__pfet_01v8[vdsat])
-let hm1n = abs(@m.xdut.xamp.xm1n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm1n.msky130_fd_pr__pfet_01v8[vdsat])
-let hm1cp = abs(@m.xdut.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vdsat])
-let hm1cn = abs(@m.xdut.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vdsat])
-let hm2p = abs(@m.xdut.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hm2n = abs(@m.xdut.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hm2cp = abs(@m.xdut.xamp.xm2cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hm2cn = abs(@m.xdut.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m1min = 1e99
-let m2min = 1e99
-foreach tk 39.3e-9 239.3e-9
-  foreach dev hm1p hm1n hm1cp hm1cn
-    let hv = 1e99
-    meas tran hv find $dev at=$tk
-    if hv > 1e98
-      let bad = bad + 1
-    end
-    if hv < m1min
-      let m1min = hv
-    end
+* output common mode against the idle one at zero residue; ports only, so it runs on the extracted core
+let vcmo = (v(outp) + v(outn))/2
+let cmidle = 1e99
+meas tran cmidle find vcmo at=139.3e-9
+if cmidle > 1e98
+  let bad = bad + 1
+end
+let cmshift = 0
+let k = 0
+while k < 11
+  let tk = k*20e-9 + 39.3e-9
+  let vc = 1e99
+  meas tran vc find vcmo at=$&tk
+  if vc > 1e98
+    let bad = bad + 1
   end
-  foreach dev hm2p hm2n hm2cp hm2cn
-    let hv = 1e99
-    meas tran hv find $dev at=$tk
-    if hv > 1e98
-      let bad = bad + 1
-    end
-    if hv < m2min
-      let m2min = hv
-    end
+  if abs(vc - cmidle) > cmshift
+    let cmshift = abs(vc - cmidle)
   end
+  let k = k + 1
 end
 
 * straight-line fit of residue against input; deviation in % of the 1 V full scale
@@ -130,8 +110,9 @@ if bad = 0
   let dmax = maximum(abs(vres - (my + slope*(vin - mx))))*100
   echo "gain = $&gain"
   echo "max_dev_pct = $&dmax"
-  echo "m1_headroom_min = $&m1min"
-  echo "m2_headroom_min = $&m2min"
+  let cmmv = cmshift*1000
+  echo "cm_out_v = $&cmidle"
+  echo "cm_shift_mv = $&cmmv"
 else
   echo "mdac_gain: $&bad measures failed, no figure"
 end

@@ -67,3 +67,146 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
      - serious
      - mdac_settle takes the final value from the same input and decision with the amplify phase stretched to 15 ns or more, and compares the residue 4 ns after PA rises with it.
      - mdac_settle.error_pct, which runs copies of the stage with the amplify phase stretched to 22.5 ns to take the final value.
+
+Review of the first cut
+-----------------------
+
+The first cut's runs were read against the specification and the revised plan. Each case below was shown by a run of the first cut (schematic, `signoff run signoff/kenola.toml` unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - mdac_settle at ff_hot: 1.84 %. The residue settles with a time constant near 0.75 ns. With the amplifier input at VCMI +/- 0.125 V the low side of M5 fell to 176 uA of 470 uA (37 %), where gm5 R1 is 1.3 and the local loop slows by the same factor.
+     - serious
+     - The output sources moved to the outputs (M8), which frees T of its headroom, so R2 rose to 1.1 kohm and R1 with it. The low side keeps 46 % at ff_hot and 53 to 60 % elsewhere.
+     - amp_dc.return_low_ratio (own row return_current, at least a third, kenola_amp schematic); mdac_settle.error_pct at every corner.
+   * - F2
+     - adc_fft at ss_cold: 23.0 dB. The output common mode fell from 0.853 V at idle to 0.732 V at full-scale residue (ss_cold) and rose from 0.938 V to 1.044 V (ff_hot). The next sub-ADC's threshold moves by about 0.9 mV for each mV of line common mode at ss_cold (``make comparator-cm``), so a 0.1 V sag put the +/-0.125 V thresholds past the redundancy.
+     - serious
+     - The CMFB senses T, the midpoint of the two R2, which carries no differential swing, so the sense is linear at any residue. The fixed share of the output current follows M1 and the CMFB trims the rest, with the diode cascoded so that its ratio to M8b holds at every corner.
+     - mdac_gain.cm_shift_mv (own row cm_shift, at most 25 mV, from a 25 mV share of the sub-ADC threshold budget at 0.9 mV/mV); mdac_gain.cm_out_v; adc_fft at ss_cold.
+   * - F3
+     - amp_loop at ss_cold: 53.3 deg differential.
+     - serious
+     - The capacitors at Y were resized with the new return (see the results in doc/stage_core.rst).
+     - amp_loop.phase_margin_deg at every corner, both modes; ``make loop-check``.
+   * - F4
+     - mdac_gain with 10 fF added on each follower gate gave 1.902 at tt against 1.995.
+     - serious
+     - The plate-B strap is budgeted at 3 fF a side and the schematic carries that estimate. The gain is centred with it by the copy ratio M6/M5 = 15/14.
+     - stage_gain on the extracted core, signoff/mdac.toml.
+   * - F5
+     - mdac_gain, 20 fixed-seed samples at tt: sigma 0.96 %, worst 1.951.
+     - serious
+     - The resistor units are 5.73 by 8.43 um, two by two for each R1 half and two in series for each R2, and M5 and M6 run at L 0.2 um with 1.45 times the first cut's area.
+     - the own row gain_sigma (sigma/mean of mdac_gain.gain over 20 samples, at most 0.7 %).
+   * - F6
+     - The correction reference rejected a flash pattern that is not a thermometer code.
+     - minor
+     - The flash is decoded by counting its ones, and adc_fft prints the number of bubbles.
+     - a pytest case with a bubble; adc_fft.flash_bubbles.
+   * - F7
+     - The input full scale and the reference span were not interface values.
+     - minor
+     - README's signal-level table gives VREFP - VREFN and the hold ratio's spread over the corners.
+     - README, Signal levels.
+   * - F8
+     - The whole-converter run takes about 30 minutes of CPU a corner.
+     - minor
+     - adc_fft's log carries the CPU time of each corner's run.
+     - adc_fft run logs, CI's wall time.
+   * - F9
+     - amp_loop's margin is inferred from a second-order fit.
+     - minor
+     - A broken-loop run on the schematic checks it.
+     - ``make loop-check`` (doc/loop_check.rst).
+
+Review of the plan for the drawn core, the model and the logic
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A model draw that simulates four whole stages over mdac_gain's staircase costs about 340 s of CPU, so 40 draws take hours.
+     - serious
+     - Each draw simulates only what mismatch moves, in one deck.
+     - the model bench, which is not built yet (signoff/pending).
+   * - N2
+     - mdac_gain read @m device probes, which fail on an extracted netlist.
+     - serious
+     - mdac_gain probes ports only. Device probes moved to amp_dc, which instantiates kenola_amp, kenola_cmfb and kenola_stagebias as schematics.
+     - stage_gain on the extracted core.
+   * - N3
+     - Magic's extraction writes one device a drawn finger; the first cut's stage has 702 fingers.
+     - serious
+     - The drawn core uses fewer, wider fingers, and the extracted run's CPU time is measured.
+     - CPU time in the logs of mdac_gain and adc_fft on the extracted core.
+   * - N4
+     - A 2.85 by 7.6 um res_high_po unit has about 0.6 % mismatch, half of the gain sigma.
+     - serious
+     - Larger units, four to each R1 half and two to each R2 (F5).
+     - the own row gain_sigma.
+   * - N5
+     - A fault planted in a drawn cell's schematic changes nothing that is simulated.
+     - serious
+     - Circuit faults go into the comparator, which stays schematic; the layout fault patches the drawing script.
+     - the [[fault]] entries of signoff/kenola.toml and signoff/mdac.toml.
+
+Review of the second revision of the stage core
+-----------------------------------------------
+
+The plan in doc/stage_core.rst was given, with the specification and the revised architecture, to a reviewer who had no part in it, before the changed circuit was simulated. It worked device operating points of the kit's models and two-pole estimates, and did not simulate the changed circuit as a whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At the plan's budget (60 % of the common-mode current on CMC from a 20 uA diode, a mirror ratio of 14, M8b about 1.85 pF on CMC) the common-mode loop has about 12 deg. A margin of 45 deg needs a ratio of about 2, and cutting the pair's gm instead leaves a loop gain near 13.
+     - serious
+     - The CMFB share is 18 % (90 of 505 uA) with a ratio of 3, and the fixed share follows M1, so the loop trims a small error. The 60 % share of the plan is not kept, because its cause (sense pairs seeing the swing) is gone. The diode is cascoded at M8c's density, so its ratio holds, and a 290 fF capacitor from T to CMC carries the loop past the poles of the diode. The first schematic of the revision, without that capacitor, had 24 to 39 deg.
+     - cmfb_loop.phase_margin_deg at every corner; mdac_gain.cm_out_v.
+   * - S2
+     - An output cascode at the M1 density adds about 238 fF at each output at ss_hot, so R2 CL reaches 0.79 ns with R2 at 1.2 kohm, and the output pole alone misses 0.4 %.
+     - serious
+     - M8c is 120 um at L 0.35 with its own gate VBPO, 0.22 V under VBPC, and R2 is 1.1 kohm.
+     - mdac_settle.error_pct at ss_hot and ff_hot.
+   * - S3
+     - A higher R1 raises the local loop's unity gain and lowers the X pole, about 43 deg at ss_cold before recompensation.
+     - serious
+     - The capacitors at Y were resized and the result is recorded with its runs in doc/stage_core.rst.
+     - amp_loop at every corner, both modes; ``make loop-check``.
+   * - S4
+     - With M8 at the outputs, the output resistance against R2 is 0.39 % at ss_cold, over its 0.3 % line, and M8c leaves saturation above about 1.3 V at ss_hot.
+     - minor
+     - The gain budget's output-resistance line is about -0.6 to -1 % with 0.3 % of spread, absorbed by the copy ratio. The larger overrange is not benched.
+     - mdac_gain.gain and max_dev_pct at every corner over +/-0.25 V a side.
+   * - S5
+     - At R2 of 1.2 kohm the low side keeps 48 % at ff_hot, not half, and 24 % at the edge of the redundancy range.
+     - minor
+     - The budget is a third, at full scale.
+     - amp_dc.return_low_ratio.
+   * - S6
+     - M8's channel noise reaches the outputs through R2, about 160 uV referred to the input, which the noise table lacks.
+     - minor
+     - The noise budget carries the line; the total is about 0.35 mV against 3.1 mV.
+     - noise.input_noise_lsb.
