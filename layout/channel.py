@@ -69,8 +69,9 @@ class Floorplan:
                                    "side": side, "block": block.name})
         for net, plate in getattr(block, "plates", {}).items():
             self.plates[net] = plate.moved(0, 0, flip_x, flip_y).moved(dx, dy)
-        xs = [s.x0 for s in placed] + [s.x1 for s in placed]
-        ys = [s.y0 for s in placed] + [s.y1 for s in placed]
+        outline = placed + [r.moved(dx, dy) for _, r in wells]
+        xs = [s.x0 for s in outline] + [s.x1 for s in outline]
+        ys = [s.y0 for s in outline] + [s.y1 for s in outline]
         self.blocks[block.name] = {"bbox": (min(xs), min(ys), max(xs), max(ys)), "dx": dx, "dy": dy,
                                    "side": side}
 
