@@ -86,10 +86,4 @@ xccn YN XC sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcyp YP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcyn YN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* wire load estimate
-cwxp XP VSS 5f
-cwxn XN VSS 5f
-cwyp YP VSS 3f
-cwyn YN VSS 3f
-cwt T VSS 5f
 .ends

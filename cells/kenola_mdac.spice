@@ -85,11 +85,4 @@ xm3cr VCMI VBNC n3r VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.0
 xm3r n3r VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcvcmi VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* wire load estimate
-cwap AP VSS 5f
-cwan AN VSS 5f
-cwbp BP VSS 1f
-cwbn BN VSS 1f
-cwop OUTP VSS 10f
-cwon OUTN VSS 10f
 .ends
