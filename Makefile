@@ -3,13 +3,13 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff adc gmid clkgen-gaps sampler-ron clean
+.PHONY: all setup check test pytest signoff layout layout-png layout-trial adc gmid clkgen-gaps sampler-ron clean
 
 all: check
 
 # python packages the project imports; ngspice, the kit and signoff come with the machine
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib gdstk
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
 
@@ -23,9 +23,19 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
+
+# the drawn MDAC core; the GDS stays in build/
+layout:
+	$(PYTHON) layout/kenola_mdac.py --out build/layout/kenola_mdac.gds
+
+layout-trial:
+	$(PYTHON) layout/trial.py
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/kenola_mdac.gds -rd png=doc/mdac_layout.png
 
 # whole converter at typical, and its spectrum plot
 adc: setup
