@@ -86,7 +86,7 @@ Results
 ========================================  ==============================================
 Figure                                    Value
 ========================================  ==============================================
-cell size                                 363 um by 184 um (66733 um2)
+cell size                                 373 um by 179 um (66733 um2)
 transistors drawn                         67, as 195 fingers
 extracted devices                         195 MOS, 29 res_high_po, 17 MIM (4 of them
                                           dummies with both plates on VSS)
@@ -95,4 +95,42 @@ LVS                                       match
 ========================================  ==============================================
 
 DRC and LVS come from ``signoff run signoff/mdac.toml --only drc,lvs`` (logs in
-build/signoff/mdac/).
+build/signoff/mdac/). The planted layout fault (tests/faults/layout_dropped_via.patch) is caught by
+LVS in ``signoff run signoff/mdac.toml --only faults``.
+
+Plate B
+-------
+
+Each fF on the follower gate lowers the gain by about 0.46 %, and the wiring budget is 3 fF a side.
+The extracted wiring capacitance on the plate-B nets, from ``signoff extract signoff/mdac.toml
+kenola_mdac`` (build/extracted/kenola_mdac.spice), is given below in fF. The MIM units themselves
+are devices and are not counted.
+
+=====================  =====  =====
+Other net              BP     BN
+=====================  =====  =====
+own plate A            12.81  12.81
+VSS                    3.67   3.66
+follower drain (D)     2.79   2.81
+follower source (X)    2.77   2.77
+VCMI                   1.10   1.09
+other plate B          0.44   0.44
+PSE                    0.22   0.23
+total                  23.85  23.95
+=====================  =====  =====
+
+The part to plate A (metal-4 plate over the gaps of the bottom plate, and capm fringe) adds to Cs
+and does not divide the gain. D and X follow the gate, so their share is mostly bootstrapped. The
+remaining 5.5 fF a side (VSS, VCMI, the other plate and PSE) is above the 3 fF budget. A trial
+extraction without the strap left 1.2 fF to VSS and the 0.44 fF between the plates, which come from
+the array and its dummies, and a trial without the plate-B switch in the strap's path took 1.8 fF
+to VSS and all of VCMI away, so the switch's drain wiring is the largest part to cut next.
+
+Simulation time
+---------------
+
+``signoff sim signoff/mdac.toml mdac_gain --corner tt`` holds two stages (the stage and its load
+stage). Its CPU time (user time of the command, one thread) is 124 s with ``--schematic`` and 458 s
+on the extraction. The bench stops on the extraction because its headroom probes (@m vectors) do not
+exist there, so it prints no gain figure. A straight-line fit of the residues that the same run
+prints gives 1.991 at tt, against 2.005 on the schematic without wire-load estimates.
