@@ -43,12 +43,4 @@ xcmfb T VCM CMC VBN VBPO VDD VSS kenola_cmfb
 
 xbias IBIAS VCM VBPC VBPO VBN VBNC VCMI VDD VSS kenola_stagebias
 
-* wire load estimate
-cwap AP VSS 5f
-cwan AN VSS 5f
-* plate B: the budget of its drawn strap
-cwbp BP VSS 3f
-cwbn BN VSS 3f
-cwop OUTP VSS 10f
-cwon OUTN VSS 10f
 .ends
