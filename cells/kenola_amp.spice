@@ -20,14 +20,15 @@ xm4sp KP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xm3cp YP VBNC s3p VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * y sink, 77 uA at 1.9 uA/um
 xm3p s3p VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* x return, 470 uA at gm/ID 21; L 0.15, because the gate area of m5 and m6 is most of the capacitance at Y
-xm5p s5p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64
-* cascode, 14 fingers as m5
-xm5cp XP VBNC s5p VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.64 ps=69.28
-* copy of m5 into r2, one finger more: 15/14 = 1.071 takes up the shortfall of the follower and plate B
-xm6p s6p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=15 ad=43.5 as=46.4 pd=304.35 ps=324.64
+* x return, 480 uA at gm/ID 20; L 0.15, because the gate area of m5 and m6 is most of the capacitance at Y
+xm5p s5p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=260 l=0.15 nf=13 ad=34.8 as=40.6 pd=243.48 ps=284.06
+* cascode, 13 fingers as m5
+xm5cp XP VBNC s5p VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=13 ad=6.96 as=8.12 pd=51.48 ps=60.32
+* copy of m5 into r2, one finger more: 14/13 = 1.077 takes up the shortfall of the follower, the
+* plate-B divider and the drawn strap
+xm6p s6p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64
 * same gate and density as m5c, so both drains sit at the same voltage
-xm6cp OUTP VBNC s6p VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=15 ad=8.7 as=9.28 pd=64.97 ps=69.28
+xm6cp OUTP VBNC s6p VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.64 ps=69.28
 
 * n half, as the p half
 xm1n sn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.5 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.88
@@ -39,23 +40,23 @@ xm4n KN KN KRN XN sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72
 xm4sn KN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3cn YN VBNC s3n VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xm3n s3n VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xm5n s5n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64
-xm5cn XN VBNC s5n VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.64 ps=69.28
-xm6n s6n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=15 ad=43.5 as=46.4 pd=304.35 ps=324.64
-xm6cn OUTN VBNC s6n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=15 ad=8.7 as=9.28 pd=64.97 ps=69.28
+xm5n s5n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=260 l=0.15 nf=13 ad=34.8 as=40.6 pd=243.48 ps=284.06
+xm5cn XN VBNC s5n VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=13 ad=6.96 as=8.12 pd=51.48 ps=60.32
+xm6n s6n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64
+xm6cn OUTN VBNC s6n VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.64 ps=69.28
 
 * output sources
 * each output has its own source for the standing current of m6, so r2 carries only the signal
 * and T, with no dc current, is the output common mode that the cmfb senses. The fixed share
 * follows m1 and so tracks m6 over the corners; the cmfb trims the rest.
-* fixed share, 415 uA at the m1 density
-xm8ap s8p VBP VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=0.5 nf=14 ad=72.5 as=82.86 pd=507.29 ps=579.76
+* fixed share, 428 uA at the m1 density
+xm8ap s8p VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=14 ad=74.82 as=85.51 pd=523.53 ps=598.32
 * cmfb share, 90 uA, three times the cmfb diode
 xm8bp s8p CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=4.35 as=8.7 pd=30.87 ps=61.74
 * cascode at 4 uA/um and L 0.35, small for the drain load at the output; its gate sits 0.22 V
 * under VBPC to give m8 the headroom that its higher density takes
 xm8cp OUTP VBPO s8p VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=123.48 ps=148.18
-xm8an s8n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=500 l=0.5 nf=14 ad=72.5 as=82.86 pd=507.29 ps=579.76
+xm8an s8n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=14 ad=74.82 as=85.51 pd=523.53 ps=598.32
 xm8bn s8n CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=4.35 as=8.7 pd=30.87 ps=61.74
 xm8cn OUTN VBPO s8n VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=123.48 ps=148.18
 
@@ -81,7 +82,7 @@ xr2nb r2n T VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 * compensation through the R1 halves; the differential loop sees a plain 290 fF.
 xccp YP XC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn YN XC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcyp YP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcyn YN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcyp YP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcyn YN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .ends

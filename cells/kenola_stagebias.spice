@@ -13,7 +13,7 @@ xmpdc IBIAS VSS pd VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd
 xmp3 p3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
 * cascode, gate grounded
 xmp3c VBNC VSS p3 VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
-xrbn VBNC VBN VSS sky130_fd_pr__res_high_po_0p35 l=11.58
+xrbn VBNC VBN VSS sky130_fd_pr__res_high_po_0p35 l=14
 * at the m5c density, sets the cascode sources near 0.16 V
 xmncr VBN VBNC nc VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * at the m3 density

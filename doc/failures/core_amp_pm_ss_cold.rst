@@ -19,3 +19,20 @@ Fix
   ===================================================  ===================  =======================
 
   Margin and settling trade against each other through the Y capacitance. The class-AB return proposed for the settling miss would also allow more capacitance at Y.
+
+Second revision
+  The second revision of the stage core (doc/stage_core.rst) took the local loop's second pole up instead of adding capacitance at Y. Most of the capacitance at X was the drain of the M1 cascode, which had headroom to spare, so the cascode now runs at 2 uA/um (300 um in place of 700 um) with its gate and the replica moved to match. Runs of the second revision (amp_loop, schematic, smallest of both modes):
+
+  ==========================================================================  =================  ==========================
+  Change                                                                      ss_cold, deg       other corners, deg
+  ==========================================================================  =================  ==========================
+  new return and output, Miller 12 um and Y 5 um squares, M5 and M6 at L 0.2   55.2               61.5 to 69.2
+  Y capacitor 9 um square                                                     58.1               59.3 to 69.3
+  Miller capacitor 14 um square                                               60.5               62.9 to 72.6
+  M1 cascode at 3 uA/um, Miller 12 um, Y 5 um                                 67.9               71.7 to 77.7
+  M5 and M6 at L 0.15, Miller 10 um                                           61.6               69.2 to 74.6
+  R1 and R2 from 500 ohm units, M1 cascode at 2 uA/um (present design)        60.5               65.5 to 69.9
+  ==========================================================================  =================  ==========================
+
+  The present design meets the row on the schematic at every corner, with 0.5 deg to spare at ss_cold. A lead zero (2 kohm in series with a 7 um Miller capacitor) gave 45.7 deg in common mode at ss_cold and was not kept.
+
