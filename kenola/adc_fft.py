@@ -1,8 +1,8 @@
 """Raw-bit capture, correction and spectrum of the whole-converter transient.
 
 Reads adc_bits.txt that benches/adc_fft.sp writes in $SIGNOFF_DIR (or the folder
-given as the first argument) and prints sndr_db, sfdr_db, enob and the raw bits'
-valid windows as "name = number" lines.
+given as the first argument) and prints sndr_db, sfdr_db, enob, the number of
+flash bubbles and the raw bits' valid windows as "name = number" lines.
 """
 
 import os
@@ -99,6 +99,7 @@ def main(argv):
     columns = load(os.path.join(folder, "adc_bits.txt"))
     raw, windows = capture(columns, vdd)
     codes = correction.correct(raw)
+    bubbles = correction.flash_bubbles(raw)
     np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
     result = spectrum.analyze(codes, SIGNAL_BIN)
     print(f"sndr_db = {result['sndr_db']:.3f}")
@@ -106,6 +107,7 @@ def main(argv):
     print(f"enob = {result['enob']:.3f}")
     print(f"codes_min = {int(codes.min())}")
     print(f"codes_max = {int(codes.max())}")
+    print(f"flash_bubbles = {bubbles}")
     finite = [value for value in windows.values() if np.isfinite(value)]
     if finite:
         print(f"bit_window_min_ns = {min(finite) * 1e9:.3f}")

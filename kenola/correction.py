@@ -33,12 +33,18 @@ def check_raw(raw):
         row, stage = both[0]
         raise ValueError(f"row {row}: stage {stage + 1} has hi and lo both set")
 
-    b2, b1, b0 = bits[:, 2 * STAGES], bits[:, 2 * STAGES + 1], bits[:, 2 * STAGES + 2]
-    broken = np.nonzero((b2 > b1) | (b1 > b0))[0]
-    if broken.size:
-        row = broken[0]
-        raise ValueError(f"row {row}: flash bits b2 b1 b0 = {b2[row]}{b1[row]}{b0[row]} are not a thermometer code")
     return bits
+
+
+def flash_bubbles(raw):
+    """Number of records whose flash bits b2 b1 b0 are not a thermometer code.
+
+    A bubble is decoded as its count of ones, as the alignment logic does, so a
+    metastable flash decision moves that code by at most one LSB.
+    """
+    bits = check_raw(raw)
+    b2, b1, b0 = bits[:, 2 * STAGES], bits[:, 2 * STAGES + 1], bits[:, 2 * STAGES + 2]
+    return int(np.count_nonzero((b2 > b1) | (b1 > b0)))
 
 
 def decisions(raw):

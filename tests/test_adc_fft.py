@@ -6,8 +6,11 @@ from kenola import adc_fft, correction
 VDD = 1.8
 
 
-def synthetic_record(tmp_path, inputs, drop=None, garble=None):
-    """Write adc_bits.txt as the bench would, with each bit's pulse placed in its window."""
+def synthetic_record(tmp_path, inputs, drop=None, garble=None, bubbles=None):
+    """Write adc_bits.txt as the bench would, with each bit's pulse placed in its window.
+
+    bubbles maps a sample index to flash bits b2 b1 b0 that replace the traced ones.
+    """
     step = 0.1e-9
     count = adc_fft.WARMUP + len(inputs) + 4
     time = np.arange(0, (count + 4) * adc_fft.PERIOD, step)
@@ -16,6 +19,8 @@ def synthetic_record(tmp_path, inputs, drop=None, garble=None):
     columns = {name: np.zeros_like(time) for name in adc_fft.BITS}
     for index, x in enumerate(inputs):
         bits = correction.trace(x)[0]
+        if bubbles and index in bubbles:
+            bits[8:] = bubbles[index]
         start = edges[adc_fft.WARMUP + index]
         for name, bit in zip(adc_fft.BITS, bits):
             if bit:
@@ -71,3 +76,27 @@ def test_short_record_fails(tmp_path):
     path.write_text("time v(xadc.p1e)\n0 0\n1e-9 1.8\n")
     with pytest.raises(ValueError):
         adc_fft.load(path)
+
+
+def test_flash_bubbles_are_decoded_and_counted(tmp_path, capsys):
+    n = np.arange(adc_fft.RECORD)
+    inputs = 0.499 * np.sin(2 * np.pi * adc_fft.SIGNAL_BIN * n / adc_fft.RECORD)
+    traced = correction.trace(inputs)
+    bubbles = {10: (1, 0, 1), 57: (0, 1, 0), 90: (1, 0, 0)}
+    synthetic_record(tmp_path, inputs, bubbles=bubbles)
+    assert adc_fft.main(["adc_fft", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "flash_bubbles = 3" in printed
+
+    codes = np.loadtxt(tmp_path / "codes.txt", dtype=int)
+    expected = correction.correct(traced)
+    for index, flash in bubbles.items():
+        expected[index] += sum(flash) - traced[index, 8:].sum()
+    assert np.array_equal(codes, expected)
+
+
+def test_clean_record_has_no_bubbles(tmp_path, capsys):
+    n = np.arange(adc_fft.RECORD)
+    synthetic_record(tmp_path, 0.499 * np.sin(2 * np.pi * adc_fft.SIGNAL_BIN * n / adc_fft.RECORD))
+    assert adc_fft.main(["adc_fft", str(tmp_path)]) == 0
+    assert "flash_bubbles = 0" in capsys.readouterr().out.splitlines()

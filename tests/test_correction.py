@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kenola.correction import correct, decisions, trace
+from kenola.correction import correct, decisions, flash_bubbles, trace
 
 PLUS, ZERO, MINUS = (1, 0), (0, 0), (0, 1)
 FLASH = {0: (0, 0, 0), 1: (0, 0, 1), 2: (0, 1, 1), 3: (1, 1, 1)}
@@ -119,10 +119,29 @@ def test_stage_one_gain_error():
     assert np.array_equal(correct(trace(x, gain=[1.9, 2.0, 2.0, 2.0])), expected)
 
 
+@pytest.mark.parametrize("flash, ones", [((1, 0, 1), 2), ((0, 1, 0), 1), ((1, 0, 0), 1), ((1, 1, 0), 2)])
+def test_flash_bubble_gives_the_count_of_ones(flash, ones):
+    # stage 1 at +1 and the rest at 0 give 30 + 16 + F
+    good = raw_bits((PLUS, ZERO, ZERO, ZERO), 1)
+    bubble = good[:8] + list(flash)
+    raw = np.array([good, bubble, good, bubble, bubble])
+    assert correct(raw).tolist() == [47, 46 + ones, 47, 46 + ones, 46 + ones]
+    assert decisions(raw)[1].tolist() == [1, ones, 1, ones, ones]
+    assert flash_bubbles(raw) == 3
+
+
+def test_thermometer_codes_are_no_bubbles():
+    raw = trace(np.linspace(-0.5, 0.5, 641))
+    assert flash_bubbles(raw) == 0
+    flipped = raw.copy()
+    flipped[7, 8:] = (0, 1, 0)
+    flipped[300, 8:] = (1, 0, 1)
+    assert flash_bubbles(flipped) == 2
+    assert flash_bubbles(flipped[::-1]) == 2
+
+
 @pytest.mark.parametrize("row", [
     raw_bits((PLUS, PLUS, (1, 1), ZERO), 1),
-    raw_bits((PLUS, ZERO, ZERO, ZERO), 1)[:8] + [1, 0, 1],
-    raw_bits((PLUS, ZERO, ZERO, ZERO), 1)[:8] + [0, 1, 0],
     raw_bits((PLUS, ZERO, ZERO, ZERO), 1)[:4] + [2] + [0] * 3 + [0, 0, 1],
     raw_bits((PLUS, ZERO, ZERO, ZERO), 1)[:4] + [-1] + [0] * 3 + [0, 0, 1],
     [0.5] + [0] * 10,
@@ -143,6 +162,16 @@ def test_garbled_row_raises(row):
 def test_bad_shape_or_type_raises(raw):
     with pytest.raises(ValueError):
         correct(raw)
+    with pytest.raises(ValueError):
+        flash_bubbles(raw)
+
+
+def test_bubble_count_rejects_a_garbled_row():
+    good = raw_bits((ZERO, ZERO, ZERO, ZERO), 2)
+    with pytest.raises(ValueError):
+        flash_bubbles(np.array([good, good[:8] + [1, 0, 2]]))
+    with pytest.raises(ValueError, match="hi and lo"):
+        flash_bubbles(np.array([good, raw_bits((PLUS, (1, 1), ZERO, ZERO), 1)]))
 
 
 def test_bad_trace_arguments_raise():
