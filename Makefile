@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff adc gmid clkgen-gaps sampler-ron clean
+.PHONY: all setup check test pytest signoff adc gmid clkgen-gaps sampler-ron crossings loop-check clean
 
 all: check
 
@@ -41,6 +41,16 @@ clkgen-gaps:
 
 sampler-ron:
 	$(PYTHON) -m kenola.design_runs sampler_ron tt ss_cold > doc/sampler_ron.rst
+
+# shortest bench of each block at the crossings of the supply, temperature and process ranges
+crossings:
+	$(PYTHON) -m kenola.crossings doc/crossings.rst
+
+# local loop of the residue amplifier broken at M5's gate, beside amp_loop's fit
+loop-check:
+	mkdir -p build
+	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
+	mv build/loop_check.rst doc/loop_check.rst
 
 clean:
 	rm -rf build

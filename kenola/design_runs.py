@@ -7,6 +7,7 @@ A corner whose run fails or prints no figure is an error, so the make target
 that records the table fails too.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -19,25 +20,48 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 UNITS = ("_ps", "_ns", "_us", "_ohm", "_mv", "_mw", "_db", "_lsb", "_pct", "_v", "_deg", "errors", "selects")
 
 
-def run(bench, corner):
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, bench, "--corner", corner],
-        capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"{bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+def jobs():
+    """Cores for one design run, at most three ngspice runs at once unless DESIGN_JOBS says otherwise."""
+    return int(os.environ.get("DESIGN_JOBS", "3"))
 
-    # the summary line is cut after a few figures, so read the run's own log
-    log = Path("build/signoff") / f"design_runs.sim.{bench}" / "spec" / bench / corner / "run.log"
+
+def read_figures(log, suffixes=UNITS):
+    """Figures printed as "name = number" in a run's log, those ending in suffixes (all with None)."""
     if not log.is_file():
-        raise RuntimeError(f"{bench} at {corner}: no log at {log}")
+        raise RuntimeError(f"no log at {log}")
     figures = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1).endswith(UNITS):
+        if match and (suffixes is None or match.group(1).endswith(suffixes)):
             figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}")
     return figures
+
+
+def run_corners(config, bench, corners, out=None):
+    """Run one bench at several corners in one call and return each corner's figures.
+
+    A corner whose run fails or prints no figure is an error.
+    """
+    name = Path(config).stem
+    folder = Path(out) if out else Path("build/signoff") / f"{name}.sim.{bench}"
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners),
+               "-j", str(jobs()), "--out", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{bench} at {','.join(corners)} failed:\n{result.stdout}{result.stderr}")
+
+    # the summary line is cut after a few figures, so read each run's own log
+    results = {}
+    for corner in corners:
+        figures = read_figures(folder / "spec" / bench / corner / "run.log")
+        if not figures:
+            raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}")
+        results[corner] = figures
+    return results
+
+
+def run(bench, corner):
+    return run_corners(CONFIG, bench, [corner])[corner]
 
 
 def table(bench, results):

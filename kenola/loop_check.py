@@ -1,0 +1,139 @@
+"""Broken-loop check of the residue amplifier's local loop.
+
+    python3 -m kenola.loop_check CORNER [CORNER ...]
+
+The loop X -> M2 -> Y -> M5 -> X is broken at the gate of the return device
+M5 in a copy of the amplifier written to build/loop_check/. In the copy every
+use of M5's gate net becomes loop_drive_<side> and M5's own gate becomes
+loop_gate_<side>, so benches/loop_check.sp can place its probe between them.
+The copy is simulated inside kenola_mdac with its real load, and the table is
+printed beside amp_loop's figures for the same corners.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from kenola import design_runs
+
+CELL = Path("cells/kenola_amp.spice")
+COPY = Path("build/loop_check/kenola_amp.spice")
+CONFIG = "benches/loop_check.toml"
+DEVICES = {"xm5p": "p", "xm5n": "n"}
+
+
+def logical_lines(text):
+    """SPICE lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def break_loop(text, devices=DEVICES):
+    """Copy of a subcircuit with each device's gate split from its net.
+
+    Returns the new text and, for each device, the gate net that it had.
+    """
+    lines = logical_lines(text)
+    header = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(header) != 1:
+        raise ValueError(f"expected one .subckt, found {len(header)}")
+    ports = {name.lower() for name in lines[header[0]].split()[2:] if "=" not in name}
+
+    taken = {token.lower() for line in lines for token in line.split()}
+    gates = {}
+    for device, side in devices.items():
+        found = [i for i, line in enumerate(lines) if line.split() and line.split()[0].lower() == device]
+        if len(found) != 1:
+            raise ValueError(f"{device}: expected one instance, found {len(found)}")
+        tokens = lines[found[0]].split()
+        if len(tokens) < 6:
+            raise ValueError(f"{device}: too few nodes in '{lines[found[0]]}'")
+        gate = tokens[2].lower()
+        if gate in ports:
+            raise ValueError(f"{device}: gate net {gate} is a port, so the copy cannot rename it")
+        for new in (f"loop_drive_{side}", f"loop_gate_{side}"):
+            if new in taken:
+                raise ValueError(f"{new} is already a name in the cell")
+        gates[device] = gate
+
+        renamed = []
+        for i, line in enumerate(lines):
+            if i == found[0] or line.startswith("*") or line.startswith("."):
+                renamed.append(line)
+                continue
+            parts = line.split()
+            renamed.append(" ".join(f"loop_drive_{side}" if part.lower() == gate else part for part in parts)
+                           if gate in (part.lower() for part in parts) else line)
+        tokens[2] = f"loop_gate_{side}"
+        renamed[found[0]] = " ".join(tokens)
+        if not any(f"loop_drive_{side}" in line.split() for line in renamed):
+            raise ValueError(f"{device}: gate net {gate} drives nothing else, so there is no loop to break")
+        lines = renamed
+
+    return "\n".join(lines) + "\n", gates
+
+
+def write_copy(cell=CELL, copy=COPY):
+    text, gates = break_loop(cell.read_text())
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    note = ", ".join(f"{device} gate {net} -> loop_gate" for device, net in gates.items())
+    copy.write_text(f"* written by kenola.loop_check from {cell}, not edited by hand: {note}\n" + text)
+    return gates
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m kenola.loop_check CORNER [CORNER ...]")
+    corners = argv[1:]
+    gates = write_copy()
+    broken = design_runs.run_corners(CONFIG, "loop_check", corners, out="build/loop_check/sim")
+    closed = design_runs.run_corners("signoff/kenola.toml", "amp_loop", corners, out="build/loop_check/amp_loop")
+
+    title = "Local loop of the residue amplifier, broken at M5's gate"
+    print(title)
+    print("=" * len(title))
+    print()
+    print(LEAD.format(gates=", ".join(f"{net} ({device})" for device, net in gates.items())))
+    print()
+    rows = {}
+    for corner in corners:
+        rows[corner] = {
+            "broken loop, differential (deg)": broken[corner]["pm_diff_deg"],
+            "amp_loop fit, differential (deg)": closed[corner]["pm_diff_deg"],
+            "broken loop, common mode (deg)": broken[corner]["pm_cm_deg"],
+            "amp_loop fit, common mode (deg)": closed[corner]["pm_cm_deg"],
+            "loop gain at 100 kHz, differential (dB)": broken[corner]["gain_diff_db"],
+            "loop gain at 100 kHz, common mode (dB)": broken[corner]["gain_cm_db"],
+            "unity-gain frequency, differential (MHz)": broken[corner]["unity_diff_mhz"],
+            "unity-gain frequency, common mode (MHz)": broken[corner]["unity_cm_mhz"],
+        }
+    print(design_runs.table("loop_check", rows))
+    print()
+    print(RUNS.format(corners=",".join(corners)))
+    return 0
+
+
+LEAD = """\
+Schematic netlists. The local loop (X, M2's drain current, Y, M5's gate, X) is broken at the gate
+of the return device M5 on each side, in a copy of the amplifier written at run time in which only
+M5's gate leaves its net {gates}. M6 keeps its gate on Y. Middlebrook's method is used: a series
+voltage and a shunt current are injected in turn at M5's gate, and the two return ratios give the
+loop gain, which also holds where M5's gate capacitance loads Y. The copy is simulated inside
+kenola_mdac with the next stage and its sub-ADC as load, as in amp_loop. The phase margin is read
+where the loop gain crosses 0 dB."""
+
+RUNS = """\
+The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim
+benches/loop_check.toml loop_check --corner {corners}`, and the amp_loop figures from `signoff sim
+signoff/kenola.toml amp_loop --corner {corners}` in the same call. This file is written by `make
+loop-check` and is not edited by hand."""
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
