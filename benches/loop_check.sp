@@ -7,7 +7,6 @@ Kenola residue amplifier, local loop gain broken at the gate of M5
 * The stage is biased and loaded as in amp_loop.
 
 .include cells/kenola_subadc.spice
-.include build/loop_check/kenola_amp.spice
 
 * supply, references and bias
 vvdd vdds 0 {vdd}
@@ -51,6 +50,10 @@ vzn xdut.xamp.loop_gate_n xdut.xamp.loop_drive_n dc 0 ac 0
 izp 0 xdut.xamp.loop_gate_p dc 0 ac 0
 izn 0 xdut.xamp.loop_gate_n dc 0 ac 0
 
+* steps at X for the closed-loop check: common mode at 2 ns, differential at 11 ns
+istepp 0 xdut.xamp.xp pwl(0 0 2n 0 2.01n 5u 11n 5u 11.01n 10u)
+istepn 0 xdut.xamp.xn pwl(0 0 2n 0 2.01n 5u 11n 5u 11.01n 0)
+
 .control
 set noaskquit
 let results = vector(6)
@@ -66,7 +69,7 @@ while mode < 2
   alter @vzn[acphase] = nphase
   alter @izp[acmag] = 0
   alter @izn[acmag] = 0
-  ac dec 40 1e5 1e11
+  ac dec 20 10 1e10
   let tv = -v(xdut.xamp.loop_drive_p)/v(xdut.xamp.loop_gate_p)
   set vplot = $curplot
 
@@ -76,24 +79,80 @@ while mode < 2
   alter @izp[acmag] = 1
   alter @izn[acmag] = 1
   alter @izn[acphase] = nphase
-  ac dec 40 1e5 1e11
+  ac dec 20 10 1e10
   let ti = i(vzp)/(1 - i(vzp))
   let tvv = {$vplot}.tv
   let loop = (tvv*ti - 1)/(tvv + ti + 2)
   let gain = db(loop)
   let phase = 180/pi*cph(loop)
 
+  * a negative-feedback loop starts near 0 deg or a whole turn from it
+  let ph0 = phase[0]
+  let phase = phase - 360*floor((ph0 + 180)/360)
   let fu = -1
   let ph = 0
-  meas ac fu when gain=0 fall=1
+  if abs(phase[0]) gt 30
+    echo "loop_check: the loop phase at 10 Hz is far from 0 deg, not a negative-feedback loop"
+  else
+    meas ac fu when gain=0 fall=1
+  end
+
+  * margin is the distance from the nearest odd multiple of 180 deg, which also holds where
+  * the broken loop has a pole in the right half plane and its phase rises first
   if fu gt 0
     meas ac ph find phase at=fu
-    let results[3*mode] = 180 + ph
-    let results[3*mode + 1] = gain[0]
+    meas ac g10k find gain at=1e4
+    let results[3*mode] = abs(ph - 360*floor(ph/360) - 180)
+    let results[3*mode + 1] = g10k
     let results[3*mode + 2] = fu/1e6
     let okay = okay + 1
   end
   let mode = mode + 1
+end
+
+* closed-loop steps at X, a second estimate of the margins
+* after a current step the closed loop at X rings as a damped band-pass, so the ratio r of the
+* first undershoot to the first peak, both from the final level, gives zeta from
+* r = exp(-pi zeta/sqrt(1 - zeta^2)) and the margin of the equivalent two-pole loop
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+tran 2p 20n
+let xcm = (v(xdut.xamp.xp) + v(xdut.xamp.xn))/2
+let xdm = v(xdut.xamp.xp) - v(xdut.xamp.xn)
+let steps = vector(2)
+let found = 0
+meas tran cf find xcm at=10.9n
+meas tran chi max xcm from=2n to=10.9n
+meas tran clo min xcm from=2n to=10.9n
+meas tran df find xdm at=19.9n
+meas tran dhi max xdm from=11n to=19.9n
+meas tran dlo min xdm from=11n to=19.9n
+let ratios = vector(2)
+let ratios[0] = (cf - clo)/(chi - cf)
+let ratios[1] = (df - dlo)/(dhi - df)
+let k = 0
+while k < 2
+  let r = ratios[k]
+  if r gt 0 and r lt 1
+    let zeta = -ln(r)/sqrt(pi^2 + ln(r)^2)
+    let steps[k] = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+    let found = found + 1
+  end
+  let k = k + 1
+end
+if found = 2
+  let smc = steps[0]
+  let smd = steps[1]
+  let rc = ratios[0]
+  let rd = ratios[1]
+  echo "step_undershoot_cm = $&rc"
+  echo "step_undershoot_diff = $&rd"
+  echo "step_pm_cm_deg = $&smc"
+  echo "step_pm_diff_deg = $&smd"
+else
+  echo "loop_check: a step at X showed no undershoot, no step figure"
 end
 
 * print only when both loops crossed 0 dB
@@ -105,10 +164,10 @@ if okay = 2
   let gc = results[4]
   let fc = results[5]
   echo "pm_diff_deg = $&pmd"
-  echo "gain_diff_db = $&gd"
+  echo "gain_10k_diff_db = $&gd"
   echo "unity_diff_mhz = $&fd"
   echo "pm_cm_deg = $&pmc"
-  echo "gain_cm_db = $&gc"
+  echo "gain_10k_cm_db = $&gc"
   echo "unity_cm_mhz = $&fc"
 else
   echo "loop_check: a loop gain never crossed 0 dB, no figure"

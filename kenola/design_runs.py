@@ -37,7 +37,7 @@ def read_figures(log, suffixes=UNITS):
     return figures
 
 
-def run_corners(config, bench, corners, out=None):
+def run_corners(config, bench, corners, out=None, suffixes=UNITS):
     """Run one bench at several corners in one call and return each corner's figures.
 
     A corner whose run fails or prints no figure is an error.
@@ -47,21 +47,29 @@ def run_corners(config, bench, corners, out=None):
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners),
                "-j", str(jobs()), "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+
+    # signoff exits 1 where a row is missed, which a design run records rather than stops on;
+    # any other code, or a corner without figures, is a failed run
+    if result.returncode not in (0, 1):
         raise RuntimeError(f"{bench} at {','.join(corners)} failed:\n{result.stdout}{result.stderr}")
 
     # the summary line is cut after a few figures, so read each run's own log
     results = {}
     for corner in corners:
-        figures = read_figures(folder / "spec" / bench / corner / "run.log")
+        log = folder / "spec" / bench / corner / "run.log"
+        figures = read_figures(log, suffixes) if log.is_file() else {}
         if not figures:
-            raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}")
+            raise RuntimeError(f"{bench} at {corner} printed no figure:\n{result.stdout}{result.stderr}")
         results[corner] = figures
     return results
 
 
 def run(bench, corner):
     return run_corners(CONFIG, bench, [corner])[corner]
+
+
+def cell(value):
+    return value if isinstance(value, str) else f"{value:.4g}"
 
 
 def table(bench, results):
@@ -71,8 +79,7 @@ def table(bench, results):
         names.extend(name for name in figures if name not in names)
     rows = [["figure"] + corners]
     for name in names:
-        rows.append([name] + [f"{results[c][name]:.4g}" if name in results[c] else "not printed"
-                              for c in corners])
+        rows.append([name] + [cell(results[c].get(name, "not printed")) for c in corners])
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(w) for cell, w in zip(rows[0], widths)), rule]

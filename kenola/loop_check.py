@@ -92,7 +92,7 @@ def main(argv):
         raise SystemExit("usage: python3 -m kenola.loop_check CORNER [CORNER ...]")
     corners = argv[1:]
     gates = write_copy()
-    broken = design_runs.run_corners(CONFIG, "loop_check", corners, out="build/loop_check/sim")
+    broken = design_runs.run_corners(CONFIG, "loop_check", corners, out="build/loop_check/sim", suffixes=None)
     closed = design_runs.run_corners("signoff/kenola.toml", "amp_loop", corners, out="build/loop_check/amp_loop")
 
     title = "Local loop of the residue amplifier, broken at M5's gate"
@@ -108,8 +108,12 @@ def main(argv):
             "amp_loop fit, differential (deg)": closed[corner]["pm_diff_deg"],
             "broken loop, common mode (deg)": broken[corner]["pm_cm_deg"],
             "amp_loop fit, common mode (deg)": closed[corner]["pm_cm_deg"],
-            "loop gain at 100 kHz, differential (dB)": broken[corner]["gain_diff_db"],
-            "loop gain at 100 kHz, common mode (dB)": broken[corner]["gain_cm_db"],
+            "closed-loop step, differential (deg)": broken[corner].get("step_pm_diff_deg", "no undershoot"),
+            "closed-loop step, common mode (deg)": broken[corner].get("step_pm_cm_deg", "no undershoot"),
+            "step undershoot over peak, differential": broken[corner].get("step_undershoot_diff", 0.0),
+            "step undershoot over peak, common mode": broken[corner].get("step_undershoot_cm", 0.0),
+            "loop gain at 10 kHz, differential (dB)": broken[corner]["gain_10k_diff_db"],
+            "loop gain at 10 kHz, common mode (dB)": broken[corner]["gain_10k_cm_db"],
             "unity-gain frequency, differential (MHz)": broken[corner]["unity_diff_mhz"],
             "unity-gain frequency, common mode (MHz)": broken[corner]["unity_cm_mhz"],
         }
