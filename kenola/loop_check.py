@@ -124,13 +124,25 @@ def main(argv):
 
 
 LEAD = """\
-Schematic netlists. The local loop (X, M2's drain current, Y, M5's gate, X) is broken at the gate
-of the return device M5 on each side, in a copy of the amplifier written at run time in which only
-M5's gate leaves its net {gates}. M6 keeps its gate on Y. Middlebrook's method is used: a series
-voltage and a shunt current are injected in turn at M5's gate, and the two return ratios give the
-loop gain, which also holds where M5's gate capacitance loads Y. The copy is simulated inside
-kenola_mdac with the next stage and its sub-ADC as load, as in amp_loop. The phase margin is read
-where the loop gain crosses 0 dB."""
+Schematic netlists. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
+X) is broken at the gate of the return device M5 on each side, in a copy of the amplifier written at
+run time in which only M5's gate leaves its net {gates}. M6 keeps its gate on Y. The copy is
+simulated inside kenola_mdac with the next stage and its sub-ADC as load, biased as in amp_loop.
+
+Middlebrook's double injection is used. A series voltage and then a shunt current are injected at
+M5's gate, and the two return ratios Tv and Ti give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2),
+which holds although M5's gate capacitance loads Y. The margin is the distance of the phase of T from
+the nearest odd multiple of 180 deg where T crosses 0 dB. This reading also holds for the common-mode
+loop, whose broken-loop phase rises from 0 to about +90 deg between 1 kHz and 100 kHz as its
+magnitude falls, the sign of an open-loop pole in the right half plane. The closed loop is stable
+there, because T is far above 0 dB at that pole.
+
+The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
+differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
+undershoot to the first peak, both taken from the level 9 ns after the step, gives zeta and the
+margin of the equivalent two-pole loop. A loop of 76 deg or more (zeta of 1) shows no undershoot. The
+common-mode response also has a slow tail, so its step figure depends on the 9 ns window and is a
+cross-check only."""
 
 RUNS = """\
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim

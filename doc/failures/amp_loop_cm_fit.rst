@@ -1,0 +1,11 @@
+Common-mode margin of the local loop reads high in amp_loop
+===========================================================
+
+Symptom
+  The broken-loop check of the local loop (doc/loop_check.rst, `make loop-check`, schematic) gives a common-mode margin of 52.1 deg at tt and 51.2 deg at ss_cold, where amp_loop's second-order fit gives 79.7 and 81.7 deg. The differential margins agree within 3 deg (66.0 against 69.2 at tt, 54.4 against 53.3 at ss_cold). The closed-loop common-mode step at X in the same deck undershoots by a third of its peak at tt and a fifth at ss_cold, which a loop of 76 deg or more cannot do. So the common-mode loop of the first cut also misses the 60 deg of amp_stability, at tt and at ss_cold.
+
+Cause
+  The broken common-mode loop has a pole in the right half plane near 5 kHz (its phase rises to +90 deg as its magnitude falls), and the closed-loop common-mode response at X has a slow tail beside its resonance. The -3 dB points that amp_loop's fit takes around the peak are widened by that tail, so the fitted damping, and the margin, read high. Extra poles of the cascodes and the level shift, which no two-pole fit sees, add to it.
+
+Fix
+  Not made here. The amplifier and its compensation are being revised, and the revised stage is to be checked with `make loop-check` beside amp_loop at every revision, in both modes. amp_loop's common-mode figure is not to be trusted where the two disagree.
