@@ -33,10 +33,14 @@ Schematic netlists with junction areas and estimated wire loads, from `signoff r
 | startup | <= 5 us | 0.11 | 0.19 | 0.12 | 0.04 | mdac_startup | met |
 | noise (estimate) | <= 0.2 LSB | 0.043 | | | | noise | met |
 | symbol_memory (own row) | <= 0.5 LSB | 0.26 | 0.05 | 0.11 | 0.25 | symbol_step | met |
+| gain_sigma (own row) | sigma/mean <= 0.7 % | 0.96 % | | | | mdac_gain, 20 mismatch samples | pending |
+| subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | met |
+| flash_offset_b1 (own row) | 3 sigma within +/-30 mV | -20.5 to 18.4 | | | | flash_offset, 20 mismatch samples | met |
+| flash_offset_b2, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -32.9 to 30.6, -35.3 to 35.9 | | | | flash_offset, 20 mismatch samples | pending |
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | not built yet, pending |
 
-The spectrum at tt is in doc/adc_spectrum_tt.png (written by `make adc`). Every figure above is from the schematic, run by `signoff run signoff/kenola.toml` (power at the other corners is printed by the same run but only tt is a row). SFDR of the whole converter at tt is 46.0 dB. The CPU time of one whole-converter transient is about 30 minutes (1830 s at tt, printed by `rusage` in its log).
+The mismatch rows run 20 fixed-seed samples at tt on the schematic (`signoff sim signoff/kenola.toml BENCH --samples 20`), and doc/comparator_offset.rst gives the comparator figures. The spectrum at tt is in doc/adc_spectrum_tt.png (written by `make adc`). Every figure above is from the schematic, run by `signoff run signoff/kenola.toml` (power at the other corners is printed by the same run but only tt is a row). SFDR of the whole converter at tt is 46.0 dB. The CPU time of one whole-converter transient is about 30 minutes (1830 s at tt, printed by `rusage` in its log).
 
 Rows marked pending stand in signoff/pending with their reason. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, because the alignment logic is not built yet.
 
@@ -64,7 +68,7 @@ make adc      # the whole converter at typical, and doc/adc_spectrum_tt.png
 make check    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst) and `make sampler-ron` (doc/sampler_ron.rst). `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
+Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst), `make sampler-ron` (doc/sampler_ron.rst), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst) and `make loop-check` (the amplifier's local loop broken at M5's gate, beside amp_loop's figures, doc/loop_check.rst). They run at most three ngspice processes at once unless DESIGN_JOBS says otherwise. `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
 
 ## Files
 
