@@ -35,4 +35,4 @@ Both sub-ADC thresholds sit a few mV inside their nominal values on average. The
 Planted fault
 -------------
 
-tests/faults/comparator_ref_width.patch draws one device of the reference pair at a quarter of its width. Over two samples at tt it moves the sub-ADC thresholds about 110 mV toward zero and the flash threshold at +0.25 V down by about 170 mV. Its [[fault]] entry aims at subadc_offset_hi.
+tests/faults/comparator_ref_width.patch draws one device of the reference pair at a quarter of its width. Over two samples at tt it moves the sub-ADC thresholds about 110 mV toward zero and the flash threshold at +0.25 V down by about 170 mV. Its [[fault]] entry aims at subadc_offset_hi. In the planted copy of `signoff run signoff/kenola.toml --only faults` the 20 samples of subadc_offset gave three sigma about the mean from -122.3 to -94.4 mV. That check then starts a clean run of every row of the configuration, which is the whole sign-off, so signoff has not yet judged the fault.
