@@ -13,7 +13,7 @@ Testbenches
 
 subadc_offset places each sub-ADC threshold (+/-0.125 V differential) in its own kenola_subadc, clocked as stage 3 from kenola_clkgen with the phase loads of the converter. flash_offset does the same for the three flash thresholds (+0.25, 0 and -0.25 V) in three kenola_flash instances. Each input is driven through 1.1 kohm with 260 fF, the residue amplifier's output impedance and load, and the references and common mode come through 10 ohm. Every matched device is its own instance, so each gets its own mismatch draw.
 
-The threshold is found by a bisection inside one transient. A search node starts on the nominal threshold and moves one step each clock cycle, down after a decision above the threshold and up after one below. The step starts near 120 mV and shrinks by 0.6 each cycle, so 16 cycles reach any threshold within +/-0.26 V of nominal to far better than 0.1 mV. A run is void if a decision is not complete when its step is taken, or if a threshold lies outside the search range.
+The threshold is found by a bisection inside one transient. A search node starts on the nominal threshold and moves one step each clock cycle, down after a decision above the threshold and up after one below. The step starts near 120 mV and shrinks by 0.6 each cycle, so 16 cycles reach any threshold within +/-0.26 V of nominal to far better than 0.1 mV. A run is void if a decision is not complete when its step is taken, or if a threshold lies outside the search range. As a known-answer check, subadc_offset was run once on two samples with the reference taps 10 mV further apart (VREFP and VREFN at VCM +/-0.135 V). Against the same two seeds at the normal references, the figures moved by +9.8 and +10.6 mV at the upper threshold and by -9.6 and -10.2 mV at the lower one.
 
 Results
 -------
