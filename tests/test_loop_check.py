@@ -1,3 +1,5 @@
+import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -61,3 +63,59 @@ def test_the_amplifier_cell_breaks():
     assert set(gates) == {"xm5p", "xm5n"}
     assert device(text, "xm5p")[2] == "loop_gate_p"
     assert device(text, "xm5n")[2] == "loop_gate_n"
+
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "loop_check.sp"
+
+# a loop with a known gain: an inverting gain of 100 behind 10 kohm drives a 1 pF gate,
+# so T = 100/(1 + s 10k 1p), while the voltage injection alone would read 100 + s 10k 1p
+KNOWN_LOOP = """\
+known loop
+egain drive_s 0 gate 0 -100
+rsource drive_s loop_drive_p 10k
+cgate loop_gate_p 0 1p
+{probes}
+.control
+alter @vzp[acmag] = 1
+ac lin 3 {f1} {f3}
+let tv = {tv}
+set vplot = $curplot
+alter @vzp[acmag] = 0
+alter @izp[acmag] = 1
+ac lin 3 {f1} {f3}
+let ti = {ti}
+let tvv = {{$vplot}}.tv
+let loop = {loop}
+let re = real(loop)
+let im = imag(loop)
+print re im
+.endc
+.end
+"""
+
+
+def deck_line(start):
+    lines = [line.strip() for line in DECK.read_text().splitlines() if line.strip().startswith(start)]
+    assert len(lines) == 1, start
+    return lines[0]
+
+
+def test_double_injection_reads_a_known_loop(tmp_path):
+    # the probes and formulas are taken from the deck itself, with the amplifier's nets renamed
+    def local(text):
+        return text.replace("xdut.xamp.", "").replace("loop_gate_p", "gate")
+
+    probes = "\n".join(local(deck_line(name)) for name in ("vzp ", "izp "))
+    formula = {name: local(deck_line(f"let {name} = ")).split("=", 1)[1].strip() for name in ("tv", "ti", "loop")}
+    frequencies = [1e6, 15.9155e6, 30.8310e6]
+    text = KNOWN_LOOP.format(probes=probes, f1=frequencies[0], f3=frequencies[2], **formula)
+    text = text.replace("loop_gate_p", "gate")
+    (tmp_path / "known.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    rows = [line.split() for line in result.stdout.splitlines() if line[:1].isdigit() and "\t" in line]
+    assert len(rows) == 3, result.stdout
+    for (index, frequency, re, im), f in zip(rows, frequencies):
+        expected = 100 / (1 + 2j * math.pi * f * 10e3 * 1e-12)
+        assert abs(complex(float(re), float(im)) - expected) < 1e-3 * abs(expected), (f, re, im)
