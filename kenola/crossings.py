@@ -1,12 +1,13 @@
 """Each block's shortest bench at the crossings of the specification's ranges.
 
-    python3 -m kenola.crossings OUT.rst [BENCH ...]
+    python3 -m kenola.crossings OUT.rst [--reuse] [BENCH ...]
 
 Runs every bench of benches/crossings.toml at its four crossing corners, one
 signoff call a bench, and writes an reStructuredText page with a table of
 figures for each bench and the sign-off rows that signoff judged there. A run
 that prints no figure is recorded as such, and the command then exits non-zero
-after writing the page.
+after writing the page. --reuse writes the page again from the run folders in
+build/crossings without simulating.
 """
 
 import subprocess
@@ -44,18 +45,26 @@ def read_rows(table):
     return rows
 
 
-def run_bench(bench, corners, out):
-    """Figures of each corner (empty where none was printed), signoff's rows, and signoff's output."""
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", ",".join(corners),
-               "-j", str(design_runs.jobs()), "--out", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True)
+def run_bench(bench, corners, out, reuse=False):
+    """Figures of each corner (empty where none was printed), signoff's rows, and signoff's exit code.
+
+    With reuse, the run folder of an earlier call is read again and nothing is simulated.
+    """
+    if reuse:
+        if not (Path(out) / "spec" / bench).is_dir():
+            raise RuntimeError(f"{bench}: no earlier run in {out}")
+        returncode = None
+    else:
+        command = ["signoff", "sim", str(CONFIG), bench, "--corner", ",".join(corners),
+                   "-j", str(design_runs.jobs()), "--out", str(out)]
+        returncode = subprocess.run(command, capture_output=True, text=True).returncode
     figures = {}
     for corner in corners:
         log = Path(out) / "spec" / bench / corner / "run.log"
         figures[corner] = design_runs.read_figures(log, None) if log.is_file() else {}
     table = Path(out) / "spec" / "table.md"
     rows = read_rows(table) if table.is_file() else None
-    return figures, rows, result
+    return figures, rows, returncode
 
 
 def rst_table(header, rows):
@@ -76,6 +85,23 @@ def figure_table(figures, corners):
     return rst_table(["figure"] + list(corners), rows)
 
 
+def summary(results, names):
+    """Plain sentences on every bench that printed no figure somewhere and every row signoff found missed."""
+    lines = []
+    for bench, (figures, rows, _) in results.items():
+        missing = [c for c in names if not figures[c]]
+        if missing:
+            lines.append(f"{bench} printed no figure at {', '.join(missing)}.")
+        for row in rows or []:
+            if not row["Status"].startswith("met"):
+                unit = f" {row['Unit']}" if row["Unit"] else ""
+                lines.append(f"{bench}: {row['Row']} ({row['Limit']}{unit}) is {row['Worst']}{unit} "
+                             f"at {row['Where']}, {row['Status']}.")
+    if not lines:
+        return ["Every bench printed its figures at every crossing, and every sign-off row of these benches was met."]
+    return ["At these crossings:", ""] + [f"- {line}" for line in lines]
+
+
 def page(results, corners):
     lines = []
     title = "Crossings of the specification's ranges"
@@ -87,12 +113,13 @@ def page(results, corners):
          for c in corners]))
     lines.append("")
     names = [c["name"] for c in corners]
-    for bench, (figures, rows, result) in results.items():
+    lines += summary(results, names) + [""]
+    for bench, (figures, rows, returncode) in results.items():
         lines += [bench, "-" * len(bench), ""]
         missing = [c for c in names if not figures[c]]
         if missing:
             lines += [f"No figure was printed at {', '.join(missing)}, so the bench does not work there "
-                      f"as it stands (signoff exit {result.returncode}).", ""]
+                      f"as it stands.", ""]
         if any(figures[c] for c in names):
             lines += [figure_table(figures, names), ""]
         if rows:
@@ -118,14 +145,16 @@ Each bench was run by `signoff sim {config} BENCH --corner {corners}`, called by
 
 
 def main(argv):
+    reuse = "--reuse" in argv
+    argv = [arg for arg in argv if arg != "--reuse"]
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m kenola.crossings OUT.rst [BENCH ...]")
+        raise SystemExit("usage: python3 -m kenola.crossings OUT.rst [--reuse] [BENCH ...]")
     out, benches = Path(argv[1]), argv[2:] or list(BENCHES)
     corners = crossing_corners()
     names = [c["name"] for c in corners]
     results = {}
     for bench in benches:
-        results[bench] = run_bench(bench, names, Path("build/crossings") / bench)
+        results[bench] = run_bench(bench, names, Path("build/crossings") / bench, reuse)
         print(f"{bench}: {sum(bool(f) for f in results[bench][0].values())} of {len(names)} corners printed figures",
               file=sys.stderr)
     out.write_text(page(results, corners))

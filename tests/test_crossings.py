@@ -74,3 +74,24 @@ def test_figure_table_marks_a_corner_without_figures():
     assert lines[1].split() == ["figure", "a", "b"]
     assert lines[3].split() == ["gain", "1.98", "no", "figure"]
     assert lines[4].split() == ["pm_deg", "61", "no", "figure"]
+
+
+def test_summary_names_each_miss_and_each_silent_corner(cases):
+    rows = crossings.read_rows(cases / "signoff_table.md")
+    results = {
+        "amp_loop": ({"a": {"pm_deg": 53.3}, "b": {"pm_deg": 61.0}}, rows[:1], None),
+        "subadc": ({"a": {"th_hi_mv": 120.0}, "b": {}}, None, None),
+        "mdac_gain": ({"a": {"gain": 1.98}, "b": {"gain": 1.99}}, rows[1:], None),
+    }
+    lines = crossings.summary(results, ["a", "b"])
+    assert lines[0] == "At these crossings:"
+    assert lines[2:] == [
+        "- amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 53.3 deg "
+        "at ss_cold_hv, missed on the schematic.",
+        "- subadc printed no figure at b.",
+    ]
+
+
+def test_summary_of_a_clean_run():
+    results = {"mdac_gain": ({"a": {"gain": 1.98}}, [], None)}
+    assert crossings.summary(results, ["a"])[0].startswith("Every bench printed its figures")
