@@ -96,7 +96,7 @@ def summary(results, names):
             if not row["Status"].startswith("met"):
                 unit = f" {row['Unit']}" if row["Unit"] else ""
                 lines.append(f"{bench}: {row['Row']} ({row['Limit']}{unit}) is {row['Worst']}{unit} "
-                             f"at {row['Where']}, {row['Status']}.")
+                             f"at worst, at {row['Where']}, {row['Status']}. The figure table gives every corner.")
     if not lines:
         return ["Every bench printed its figures at every crossing, and every sign-off row of these benches was met."]
     return ["At these crossings:", ""] + [f"- {line}" for line in lines]
@@ -137,7 +137,9 @@ Each block's shortest bench runs once at the crossings that the specification's 
 outside CI: the slow process at the high supply and cold, the fast process at the low supply and
 hot, and the passives against the transistors. Every figure is from the schematic netlists with
 junction areas and estimated wire loads. The residue amplifier and the CMFB are the first cut's,
-and these benches will be rerun on the revised stage."""
+and these benches will be rerun on the revised stage. The amp_loop figures are its second-order fit,
+whose common-mode reading the broken-loop check (doc/loop_check.rst) found about 28 deg high at tt
+and ss_cold."""
 
 RUNS = """\
 Each bench was run by `signoff sim {config} BENCH --corner {corners}`, called by `make crossings`

@@ -87,7 +87,7 @@ def test_summary_names_each_miss_and_each_silent_corner(cases):
     assert lines[0] == "At these crossings:"
     assert lines[2:] == [
         "- amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 53.3 deg "
-        "at ss_cold_hv, missed on the schematic.",
+        "at worst, at ss_cold_hv, missed on the schematic. The figure table gives every corner.",
         "- subadc printed no figure at b.",
     ]
 
