@@ -25,9 +25,9 @@ xcrn locn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xccm loccm VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * comparators at +0.25, 0 and -0.25 V
-xc2 sigp sign locp locn ck b2raw b2raw_n VDD VSS kenola_comparator
-xc1 sigp sign loccm loccm ck b1raw b1raw_n VDD VSS kenola_comparator
-xc0 sigp sign locn locp ck b0raw b0raw_n VDD VSS kenola_comparator
+xc2 sigp sign locp locn ck b2raw b2raw_n VDD VSS kenola_comparator_flash
+xc1 sigp sign loccm loccm ck b1raw b1raw_n VDD VSS kenola_comparator_flash
+xc0 sigp sign locn locp ck b0raw b0raw_n VDD VSS kenola_comparator_flash
 
 * output buffers
 * 2/4 for 10 fF of logic
