@@ -198,6 +198,12 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
     return block
 
 
+def centred(span, pitch):
+    """Centres at `pitch`, as many as fit in `span`, symmetric about zero."""
+    count = int(math.floor(span / pitch + 1e-9)) + 1
+    return [snap((k - (count - 1) / 2) * pitch) for k in range(count)]
+
+
 def resistor(name, width, length, top, bottom):
     """One res_high_po unit, straight, after the kit's generator; ends on metal 1."""
     block = Block(name)
@@ -208,7 +214,7 @@ def resistor(name, width, length, top, bottom):
     block.rect(RPM, -rpm_half, -half_l - 2.28, rpm_half, half_l + 2.28)
     block.rect(PSDM, -half_w - 0.11, -half_l - 2.19, half_w + 0.11, half_l + 2.19)
     block.rect(NPC, -half_w - 0.095, -half_l - 2.175, half_w + 0.095, half_l + 2.175)
-    slots = [-1.065, -0.355, 0.355, 1.065] if width > 2 else [0.0]
+    slots = centred(width - 0.69, 0.71) if width > 2 else [0.0]
     for sign, net in ((1, top), (-1, bottom)):
         y0, y1 = sorted((sign * half_l, sign * (half_l + 2.0)))
         for sx in slots:
@@ -216,7 +222,7 @@ def resistor(name, width, length, top, bottom):
         ly0, ly1 = sorted((sign * (half_l - 0.08), sign * (half_l + 2.08)))
         block.rect(LI, -half_w, ly0, half_w, ly1)
         my0, my1 = sorted((sign * (half_l - 0.025), sign * (half_l + 2.02)))
-        for mx in ([-1.26, -0.9, -0.54, -0.18, 0.18, 0.54, 0.9, 1.26] if width > 2 else [0.0]):
+        for mx in (centred(width - 0.33, 0.36) if width > 2 else [0.0]):
             block.cuts(MCON, mx - 0.085, my0, mx + 0.085, my1, 0.17, 0.19, 0, 0.04)
         if width > 2:
             end = block.rect(MET1, -half_w + 0.02, my0, half_w - 0.02, my1)

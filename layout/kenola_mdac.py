@@ -9,50 +9,58 @@ from draw import cs_array, mim, mos, resistor  # noqa: E402
 from netlist import CAP, MOS, RES, flatten, read_subckts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("kenola_mdac", "kenola_amp", "kenola_cmfb")]
+CELLS = [ROOT / "cells" / f"{name}.spice"
+         for name in ("kenola_mdac", "kenola_amp", "kenola_cmfb", "kenola_stagebias")]
 
 # drawn fingers; each finger keeps the schematic's length and takes w/nf
+# M5 and M6 (and their cascodes) keep the schematic's finger width, so the copy ratio is 15/14 of
+# identical fingers
 FINGERS = {
-    "xamp.xm1p": 14, "xamp.xm1cp": 14, "xamp.xm1n": 14, "xamp.xm1cn": 14,
-    "xamp.xm7a": 20, "xamp.xm7ac": 20, "xamp.xm7b": 3,
+    "xamp.xm1p": 14, "xamp.xm1cp": 6, "xamp.xm1n": 14, "xamp.xm1cn": 6,
+    "xamp.xm8ap": 10, "xamp.xm8cp": 3, "xamp.xm8an": 10, "xamp.xm8cn": 3,
     "xamp.xm2p": 4, "xamp.xm2cp": 4, "xamp.xm2n": 4, "xamp.xm2cn": 4,
     "xamp.xm4p": 2, "xamp.xm4n": 2,
-    "xamp.xm5p": 5, "xamp.xm6p": 5, "xamp.xm5n": 5, "xamp.xm6n": 5,
-    "xamp.xm5cp": 2, "xamp.xm6cp": 2, "xamp.xm5cn": 2, "xamp.xm6cn": 2,
+    "xamp.xm5p": 14, "xamp.xm6p": 15, "xamp.xm5n": 14, "xamp.xm6n": 15,
+    "xamp.xm5cp": 14, "xamp.xm6cp": 15, "xamp.xm5cn": 14, "xamp.xm6cn": 15,
     "xamp.xm3p": 2, "xamp.xm3n": 2,
+    "xcmfb.xmt": 2,
 }
 
 # the sampling capacitor array: plate and bottom nets of each column, and its devices
 CS_ARRAY = {"plates": ("BP", "BN"), "bottoms": ("AP", "AN"),
             "units": ["xcsp1", "xcsp2", "xcsp3", "xcsp4", "xcsn1", "xcsn2", "xcsn3", "xcsn4"]}
 
-# R1 and R2 units in one row, the R2 unit of each side at the centroid of its R1 units
+# R1 and R2 units in one row and one orientation; on each side the two R2 units stand at the
+# centroid of the four R1 units
+RESISTOR_UNIT = 5.73
 RESISTOR_ROW = (
     ["dummy"]
-    + ["xamp.xr1pa", "xamp.xr1pt1", "xamp.xr1pt2", "xamp.xr1pt3", "xamp.xr1pt4", "xamp.xr2p",
-       "xamp.xr1pt5", "xamp.xr1pt6", "xamp.xr1pt7", "xamp.xr1pt8", "xamp.xr1pb"]
-    + ["xamp.xr1nb", "xamp.xr1nt8", "xamp.xr1nt7", "xamp.xr1nt6", "xamp.xr1nt5", "xamp.xr2n",
-       "xamp.xr1nt4", "xamp.xr1nt3", "xamp.xr1nt2", "xamp.xr1nt1", "xamp.xr1na"]
+    + ["xamp.xr1pa", "xamp.xr1pb", "xamp.xr2pa", "xamp.xr2pb", "xamp.xr1pc", "xamp.xr1pd"]
+    + ["xamp.xr1nd", "xamp.xr1nc", "xamp.xr2nb", "xamp.xr2na", "xamp.xr1nb", "xamp.xr1na"]
     + ["dummy"]
 )
 
 # placement, left to right; the p half sits left of the centre and the n half mirrors it
 ROW_P = [
     "xsipp", "xsdpp1", "xsdpp2", "xsdpp3",
-    "xmpd", "xmpdc", "xmp3", "xmp3c", "xmq", "xm1r", "xm1rc", "xm2r", "xcvcmi",
+    "xbias.xmpd", "xbias.xmpdc", "xbias.xmp3", "xbias.xmp3c", "xbias.xmq", "xbias.xm1r",
+    "xbias.xm1rc", "xbias.xm2r", "xbias.xcvcmi",
     "xamp.xccp", "xamp.xcyp",
+    "xamp.xm8cp", "xamp.xm8bp", "xamp.xm8ap",
     "xamp.xm1p", "xamp.xm1cp", "xamp.xm4p", "xamp.xm2cp", "xamp.xm2p",
     ("xsbp", {"dy": 8.0}), "cs",
     ("xsbn", {"dy": 8.0, "flip_x": True}),
     ("xamp.xm2n", {"flip_x": True}), ("xamp.xm2cn", {"flip_x": True}), ("xamp.xm4n", {"flip_x": True}),
     ("xamp.xm1cn", {"flip_x": True}), ("xamp.xm1n", {"flip_x": True}),
-    "xamp.xm7a", "xamp.xm7ac", "xamp.xm7b", "xcmfb.xmlc", "xcmfb.xmlo",
+    ("xamp.xm8an", {"flip_x": True}), ("xamp.xm8bn", {"flip_x": True}), ("xamp.xm8cn", {"flip_x": True}),
+    "xcmfb.xmlc", "xcmfb.xmlcc", "xcmfb.xmlt", "xcmfb.xmltc", "xcmfb.xcff",
     "xamp.xcyn", "xamp.xccn",
     "xsipn", "xsdnp1", "xsdnp2", "xsdnp3",
 ]
 ROW_N = [
     "xsinp", "xsdpn1", "xsdpn2", "xsdpn3",
-    "xmncr", "xmnr", "xmnqc", "xmnq", "xm3cr", "xm3r", "xrbn", "xrxa", "xrxb",
+    "xbias.xmncr", "xbias.xmnr", "xbias.xmnqc", "xbias.xmnq", "xbias.xm3cr", "xbias.xm3r",
+    "xbias.xrbn", "xbias.xrq", "xbias.xrxa", "xbias.xrxb",
     "xamp.xm4sp", "xamp.xrkp", "xamp.xm3cp", "xamp.xm3p", "xamp.xm5cp", "xamp.xm5p",
     "xamp.xm6p", "xamp.xm6cp",
     "resistors",
@@ -60,7 +68,7 @@ ROW_N = [
     ("xamp.xm5n", {"flip_x": True}), ("xamp.xm5cn", {"flip_x": True}),
     ("xamp.xm3n", {"flip_x": True}), ("xamp.xm3cn", {"flip_x": True}),
     ("xamp.xrkn", {"flip_x": True}), ("xamp.xm4sn", {"flip_x": True}),
-    "xcmfb.xmta", "xcmfb.xma1", "xcmfb.xma2", "xcmfb.xmtb", "xcmfb.xmb1", "xcmfb.xmb2",
+    "xcmfb.xmt", "xcmfb.xmsense", "xcmfb.xmref",
     "xsinn", "xsdnn1", "xsdnn2", "xsdnn3",
 ]
 
@@ -87,21 +95,34 @@ def device_block(device):
         return mos(name, kind, lvt, width, device["l"], fingers,
                    dict(zip("dgsb", nets)))
     if device["kind"] == RES:
-        width = 2.85 if device["model"].endswith("2p85") else 0.35
-        return resistor(name, width, device["l"], nets[0], nets[1])
+        return resistor(name, resistor_width(device["model"]), device["l"], nets[0], nets[1])
     if device["kind"] == CAP:
         return mim(name, device["w"], device["l"], nets[0], nets[1])
     raise ValueError(name)
 
 
+def resistor_width(model):
+    """Width of a fixed-width res_high_po from its model name (..._5p73 is 5.73 um)."""
+    return float(model.rsplit("_", 1)[1].replace("p", "."))
+
+
 def resistor_row(devices, entries, ground):
     units = []
+    length = None
+    for key in entries:
+        if key != "dummy":
+            device = devices[key]
+            if resistor_width(device["model"]) != RESISTOR_UNIT:
+                raise ValueError(f"{key}: {device['model']} is not the row's unit")
+            if length not in (None, device["l"]):
+                raise ValueError(f"{key}: l={device['l']} differs from the row's")
+            length = device["l"]
     for k, key in enumerate(entries):
         if key == "dummy":
-            units.append(resistor(f"dummy_r{k}", 2.85, 7.6, ground, ground))
+            units.append(resistor(f"dummy_r{k}", RESISTOR_UNIT, length, ground, ground))
         else:
             device = devices[key]
-            units.append(resistor(key, 2.85, device["l"], device["nets"][0], device["nets"][1]))
+            units.append(resistor(key, RESISTOR_UNIT, length, device["nets"][0], device["nets"][1]))
     return units
 
 
