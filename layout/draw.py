@@ -123,12 +123,17 @@ def via_stack(block, x, y, low, high, bottom_pad=True):
             block.rect(cuts[layer], x - size, y - size, x + size, y + size)
 
 
-def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
+def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6, bare_drain=False):
     """A row of `fingers` gates of `width` x `length`, drawn as the kit's generator draws one.
 
     Sources are the even contact columns and run down to the source bar; drains run up across the
     gate bar to the drain bar. The gate bar is poly with local interconnect and ends in a metal-1
-    pad on the right. The bulk tap is a strip below the source bar."""
+    pad on the right. The bulk tap is a strip below the source bar.
+
+    A bare drain (one finger only) has a drain bar as long as the diffusion and no tap column on
+    its side, for a node whose capacitance counts, such as a floating plate."""
+    if bare_drain and fingers != 1:
+        raise ValueError(f"{name}: a bare drain needs one finger")
     block = Block(name)
     sd = 0.29
     pitch = length + sd
@@ -161,7 +166,7 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
 
     # source and drain columns
     source_bar = block.rect(MET1, bar_x0, -0.95, xd, -0.5)
-    drain_bar = block.rect(MET1, bar_x0, w + 0.7, xd, w + 1.15)
+    drain_bar = block.rect(MET1, 0.0 if bare_drain else bar_x0, w + 0.7, xd, w + 1.15)
     for k in range(fingers + 1):
         cx = k * pitch + sd / 2
         block.rect(LI, cx - 0.085, 0, cx + 0.085, w)
@@ -179,7 +184,7 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
     tap_x0, tap_x1 = min(bar_x0, -0.71), xd + 0.71
     block.rect(TAP, tap_x0, -1.75, tap_x1, -1.34)
     block.rect(tap_implant, tap_x0 - 0.125, -1.875, tap_x1 + 0.125, -1.215)
-    for cx0 in (-0.71, xd + 0.3):
+    for cx0 in ((-0.71,) if bare_drain else (-0.71, xd + 0.3)):
         block.rect(TAP, cx0, -1.75, cx0 + 0.41, w)
         if cx0 < 0:
             block.rect(tap_implant, cx0 - 0.125, -1.875, -0.125, w + 0.125)

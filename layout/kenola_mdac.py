@@ -30,6 +30,9 @@ FINGERS = {
 CS_ARRAY = {"plates": ("BP", "BN"), "bottoms": ("AP", "AN"),
             "units": ["xcsp1", "xcsp2", "xcsp3", "xcsp4", "xcsn1", "xcsn2", "xcsn3", "xcsn4"]}
 
+# plate-B switches: their drains are part of the floating follower gate, so they get a bare drain
+PLATE_SWITCHES = {"xsbp", "xsbn"}
+
 # R1 and R2 units in one row and one orientation; on each side the two R2 units stand at the
 # centroid of the four R1 units
 RESISTOR_UNIT = 5.73
@@ -93,7 +96,7 @@ def device_block(device):
         kind = "p" if "pfet" in device["model"] else "n"
         lvt = device["model"].endswith("_lvt")
         return mos(name, kind, lvt, width, device["l"], fingers,
-                   dict(zip("dgsb", nets)))
+                   dict(zip("dgsb", nets)), bare_drain=name in PLATE_SWITCHES)
     if device["kind"] == RES:
         return resistor(name, resistor_width(device["model"]), device["l"], nets[0], nets[1])
     if device["kind"] == CAP:
