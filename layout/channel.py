@@ -14,7 +14,7 @@ class Floorplan:
     each net has its own metal-3 track, as long as its lanes span. Row N lies below the channel and
     row P above it."""
 
-    def __init__(self, name, track_widths, channel_order, split=()):
+    def __init__(self, name, track_widths, channel_order, split=(), clocks=(), shield=None):
         self.name = name
         self.shapes = []
         self.nwells = []
@@ -24,6 +24,12 @@ class Floorplan:
         self.channel_order = channel_order
         # nets with a track at each edge of the channel, joined at both ends of it
         self.split = list(split)
+        # clock tracks keep to the channel's edges, behind a track of `shield` that spans the
+        # channel, so that no analog track runs beside them
+        self.clocks = set(clocks)
+        self.shield = shield
+        if clocks and shield not in self.split:
+            raise ValueError("the shield net must have a track at each channel edge")
         self.blocks = {}
 
     # placement
@@ -94,6 +100,11 @@ class Floorplan:
         middle = [n for n in self.channel_order if n in present and n not in plates
                   and n not in self.split]
         middle.sort(key=lambda n: sum(upper[n]) / len(upper[n]))
+        if self.clocks:
+            low = [n for n in middle if n in self.clocks and sum(upper[n]) / len(upper[n]) < 0.5]
+            high = [n for n in middle if n in self.clocks and n not in low]
+            analog = [n for n in middle if n not in self.clocks]
+            middle = low + [f"{self.shield}@S0"] + analog + [f"{self.shield}@S1"] + high
         nets = [f"{n}@N" for n in self.split] + middle + [f"{n}@P" for n in self.split]
         missing = sorted(present - set(nets) - plates - set(self.split))
         if missing:
@@ -101,10 +112,15 @@ class Floorplan:
         self.track_y = {}
         y = y0 + TRACK_SPACE
         for net in nets:
-            width = self.track_widths.get(net.split("@")[0], 0.4)
+            width = self.track_width(net)
             self.track_y[net] = y + width / 2
             y += width + TRACK_SPACE
         return y
+
+    def track_width(self, track):
+        if "@S" in track:
+            return 0.4
+        return self.track_widths.get(track.split("@")[0], 0.4)
 
     def m2_clear(self, rect, lanes):
         for other in lanes:
@@ -173,8 +189,15 @@ class Floorplan:
                                 self.shapes.append(Rect(VIA2, x + dx - 0.1, y + dy - 0.1,
                                                         x + dx + 0.1, y + dy + 0.1))
                         spans.setdefault(f"{net}@{'N' if y == lo else 'P'}", []).extend((x - 0.7, x + 0.7))
+                    if net != self.shield:
+                        continue
+                    for track in [t for t in self.track_y if t.startswith(f"{net}@S")]:
+                        y = self.track_y[track]
+                        for dx in (-0.6, -0.2, 0.2, 0.6):
+                            self.shapes.append(Rect(VIA2, x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1))
+                        spans.setdefault(track, []).extend((x - 0.7, x + 0.7))
         for net, xs in spans.items():
-            width = self.track_widths.get(net.split("@")[0], 0.4)
+            width = self.track_width(net)
             x0, x1 = min(xs) - 0.3, max(xs) + 0.3
             if x1 - x0 < 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5

@@ -76,6 +76,7 @@ ROW_N = [
 ]
 
 POWER = {"VDD", "VSS"}
+CLOCKS = {"PS", "PSB", "PSE", "SELP", "SELPB", "SELZ", "SELZB", "SELN", "SELNB"}
 TRACK_WIDTHS = {"VDD": 2.0, "VSS": 2.0}
 
 
@@ -168,7 +169,7 @@ def build(top, cells, rows, out, ground="VSS"):
     check_coverage(devices, rows)
     nets = sorted({n for d in devices.values() for n in d["nets"]})
     order = [ground] + [n for n in nets if n not in POWER] + ["VDD"]
-    plan = Floorplan(top, TRACK_WIDTHS, order, split=(ground, "VDD"))
+    plan = Floorplan(top, TRACK_WIDTHS, order, split=(ground, "VDD"), clocks=CLOCKS, shield=ground)
 
     blocks_p = expand(rows[1], devices, ground)
     blocks_n = expand(rows[0], devices, ground)
