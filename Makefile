@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff layout layout-png layout-trial adc gmid clkgen-gaps sampler-ron clean
+.PHONY: all setup check test pytest signoff layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron clean
 
 all: check
 
@@ -23,13 +23,18 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
 
 # the drawn MDAC core; the GDS stays in build/
 layout:
 	$(PYTHON) layout/kenola_mdac.py --out build/layout/kenola_mdac.gds
+
+# own extracted netlist of the drawn core: one device a finger group, small couplings lumped
+extracted: layout
+	$(SIGNOFF) extract signoff/mdac.toml kenola_mdac
+	$(PYTHON) layout/extracted.py build/extracted/kenola_mdac.spice --out build/layout/kenola_mdac.extracted.spice
 
 layout-trial:
 	$(PYTHON) layout/trial.py
