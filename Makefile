@@ -31,10 +31,12 @@ signoff: extracted
 layout:
 	$(PYTHON) layout/kenola_mdac.py --out build/layout/kenola_mdac.gds
 
-# own extracted netlist of the drawn core: one device a finger group, small couplings lumped
+# own extracted netlist of the drawn core: one device a finger group, small couplings lumped;
+# signoff/mdac.toml names this netlist, so Magic's own comes through layout/magic.toml
 extracted: layout
-	$(SIGNOFF) extract signoff/mdac.toml kenola_mdac
-	$(PYTHON) layout/extracted.py build/extracted/kenola_mdac.spice --out build/layout/kenola_mdac.extracted.spice
+	$(SIGNOFF) extract layout/magic.toml kenola_mdac
+	cp build/extracted/kenola_mdac.spice build/layout/kenola_mdac.magic.spice
+	$(PYTHON) layout/extracted.py build/layout/kenola_mdac.magic.spice --out build/layout/kenola_mdac.extracted.spice
 
 layout-trial:
 	$(PYTHON) layout/trial.py
