@@ -36,7 +36,8 @@ layout:
 extracted: layout
 	$(SIGNOFF) extract layout/magic.toml kenola_mdac
 	cp build/extracted/kenola_mdac.spice build/layout/kenola_mdac.magic.spice
-	$(PYTHON) layout/extracted.py build/layout/kenola_mdac.magic.spice --out build/layout/kenola_mdac.extracted.spice
+	$(PYTHON) layout/extracted.py build/layout/kenola_mdac.magic.spice --out build/layout/kenola_mdac.extracted.spice \
+		--smallest-ff 1 --keep bp bn
 
 layout-trial:
 	$(PYTHON) layout/trial.py

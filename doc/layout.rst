@@ -1,11 +1,12 @@
 MDAC core layout
 ================
 
-The MDAC stage core (cell ``kenola_mdac``, with the amplifier and CMFB inside it) is drawn flat by
-``layout/kenola_mdac.py``, which gdstk runs through ``make layout`` to write
+The MDAC stage core (cell ``kenola_mdac``, with the amplifier, CMFB and stage bias inside it) is
+drawn flat by ``layout/kenola_mdac.py``, which gdstk runs through ``make layout`` to write
 ``build/layout/kenola_mdac.gds``. Device sizes and nets are read from cells/kenola_mdac.spice,
-cells/kenola_amp.spice and cells/kenola_cmfb.spice, so a change of size or of a net there needs no
-change of the script. Only new or removed devices need a line in the placement tables.
+cells/kenola_amp.spice, cells/kenola_cmfb.spice and cells/kenola_stagebias.spice, so a change of
+size or of a net there needs no change of the script. Only new or removed devices need a line in
+the placement tables.
 
 .. image:: mdac_layout.png
 
@@ -26,22 +27,28 @@ centre and the n half mirrors it on the right.
 ================  ======================================================================
 Row               Contents, left to right
 ================  ======================================================================
-P                 p-side transmission-gate PMOS, bias and replica PMOS, VCMI and
-                  compensation MIMs, M1 and its cascode, M4, M2c, M2, plate-B switch, Cs
-                  array, then the n half mirrored, M7a, M7ac, M7b, CMFB loads
-N                 p-side transmission-gate NMOS, bias NMOS and resistors, M4s, RK, M3c,
-                  M3, M5c, M5, M6, M6c, the R1 and R2 row, the n half mirrored, CMFB pairs
-                  and tails, n-side transmission-gate NMOS
+P                 p-side transmission-gate PMOS, stage-bias and replica PMOS, VCMI MIM,
+                  compensation MIMs of the p side, M8c, M8b, M8a, M1, M1c, M4, M2c, M2,
+                  plate-B switch, Cs array, then the n half mirrored from the plate-B
+                  switch to M8c, CMFB loads and their cascodes, the CMFB MIM, compensation
+                  MIMs of the n side, n-side transmission-gate PMOS
+N                 p-side transmission-gate NMOS, stage-bias NMOS and resistors, M4s, RK,
+                  M3c, M3, M5c, M5, M6, M6c, the R1 and R2 row, the n half mirrored, CMFB
+                  tail and pair, n-side transmission-gate NMOS
 ================  ======================================================================
 
 Each PMOS sits in the n-well of its own bulk net. Blocks that share a bulk net abut and share a
 well, so M2, M2c and M4 of one half stand in one well on X, and every transmission-gate PMOS has a
 well of its own on its signal side.
 
-The R1 and R2 units are one res_high_po_2p85 unit (2.85 um by 7.6 um, all in one orientation) in
-one row with a dummy at each end. On each side the R2 unit stands at the centroid of the ten R1
-units of that side (two single units and the series chain of eight). Dummies have both ends and
-their body on VSS.
+M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (14 and
+15 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
+are drawn the same way (14 and 15 fingers of 4 um).
+
+The R1 and R2 units are res_high_po_5p73 units (5.73 um by 7.6 um, all in one orientation) in one
+row with a dummy at each end. On each side the two R2 units stand between the two pairs of R1
+units, so the R2 pair and the R1 quad share one centroid. Dummies have both ends and their body on
+VSS.
 
 The eight Cs units (4.85 um square) stand in two columns beside the two followers, one column a
 side, with a dummy unit above and below each column. The active units of a column share one
@@ -59,25 +66,34 @@ row P high, which leaves few such crossings. VSS and VDD have a 2 um track at ea
 channel, joined at both channel ends, so supply lanes stay short. Supply terminals take up to
 four lanes and long bars of other nets two.
 
+The switch clocks (PS, PSB, PSE and the six SEL lines) have their tracks at the channel's edges,
+next to the supply tracks: those of row N at the lower edge and those of row P at the upper edge.
+A 0.4 um VSS track runs the full width between each clock group and the analog tracks and is tied
+to the VSS joins at both channel ends, so no analog track runs beside a clock track.
+
 Plate B (BP, BN) takes no track. A metal-4 strap runs straight from the Cs column's metal-4 plate
 across the plate-B switch to the follower's gate pad, and a via stack drops it to the switch
-drain and the gate pad.
+drain and the gate pad. The plate-B switch is drawn with a bare drain: its drain bar is as long as
+the diffusion and it has no tap column beside the drain.
 
 The fingers are fewer and wider than in the schematic, with each device's total width and length
-kept, so that the extraction stays small. Netgen merges the parallel fingers for LVS.
+kept, except M5, M6 and their cascodes, which keep the schematic's fingers. Netgen merges the
+parallel fingers for LVS.
 
 ==============================  =================  ==============
 Device                          Schematic nf       Drawn fingers
 ==============================  =================  ==============
-M1, M1c (each of four)          70                 14 of 50 um
-M7a, M7ac                       98                 20 of 49 um
-M5, M6 (each of four)           26                 5 of 52 um
+M1 (each of two)                70                 14 of 50 um
+M1c (each of two)               20                 6 of 50 um
+M8a (each of two)               14                 10 of 50 um
+M8c (each of two)               10                 3 of 40 um
+M5, M6 (each of two)            14, 15             14, 15 of 20 um
+M5c, M6c (each of two)          14, 15             14, 15 of 4 um
 M2, M2c (each of four)          8                  4 of 20 um
-M5c, M6c (each of four)         6                  2 of 30 um
 M3 (each of two)                4                  2 of 20 um
 M4 (each of two)                1                  2 of 18 um
-M7b                             6                  3 of 15 um
-every other transistor          1 or 2             1
+CMFB tail                       3                  2 of 15 um
+every other transistor          1 to 3             1
 ==============================  =================  ==============
 
 Results
@@ -86,51 +102,96 @@ Results
 ========================================  ==============================================
 Figure                                    Value
 ========================================  ==============================================
-cell size                                 373 um by 179 um (66733 um2)
-transistors drawn                         67, as 195 fingers
-extracted devices                         195 MOS, 29 res_high_po, 17 MIM (4 of them
-                                          dummies with both plates on VSS)
+cell size                                 397 um by 177 um (70115 um2)
+transistors drawn                         69, as 252 fingers
+Magic's extraction                        252 MOS, 20 res_high_po (2 of them dummies),
+                                          18 MIM (4 of them dummies), 869 capacitors
+own extracted netlist                     69 MOS, 20 res_high_po, 18 MIM, 678 capacitors
 DRC                                       zero errors, KLayout deck and Magic
 LVS                                       match
 ========================================  ==============================================
 
-DRC and LVS come from ``signoff run signoff/mdac.toml --only drc,lvs`` (logs in
-build/signoff/mdac/). The planted layout fault (tests/faults/layout_dropped_via.patch) is caught by
-LVS in ``signoff run signoff/mdac.toml --only faults``.
+DRC, LVS and the extraction check come from ``signoff run signoff/mdac.toml --only drc,lvs,pex``
+(logs in build/signoff/mdac/). The planted layout fault (tests/faults/layout_dropped_via.patch) is
+caught by LVS in ``signoff run signoff/mdac.toml --only faults``.
+
+Own extracted netlist
+---------------------
+
+Magic's extraction, as sign-off runs it, writes one device for each drawn finger, which makes the
+core several times slower to simulate than its schematic. ``make extracted`` therefore writes the
+netlist that sign-off simulates (the ``extracted`` key of kenola_mdac in signoff/mdac.toml and
+signoff/kenola.toml). It takes Magic's extraction through layout/magic.toml, a configuration that
+names the GDS only, and ``layout/extracted.py`` then makes one device with its nf of each group of
+parallel fingers of one size (summing ad, as, pd and ps) and lumps every coupling under 0.1 fF
+between two signal nets into one capacitor to VSS on each of its nets. Net names stay Magic's, so
+net probes reach the same nets. Sign-off's pex check matches this netlist against the schematic
+and checks that it holds at least half of Magic's capacitance (it holds 3990 fF of 3978 fF,
+because a lumped coupling is counted at both of its nets).
 
 Plate B
 -------
 
 Each fF on the follower gate lowers the gain by about 0.46 %, and the wiring budget is 3 fF a side.
-The extracted wiring capacitance on the plate-B nets, from ``signoff extract signoff/mdac.toml
-kenola_mdac`` (build/extracted/kenola_mdac.spice), is given below in fF. The MIM units themselves
-are devices and are not counted.
+The extracted wiring capacitance on the plate-B nets, from Magic's extraction of this layout
+(``make extracted``, build/layout/kenola_mdac.magic.spice), is given below in fF. The MIM units
+themselves are devices and are not counted.
 
 =====================  =====  =====
 Other net              BP     BN
 =====================  =====  =====
-own plate A            12.81  12.81
-VSS                    3.67   3.66
+own plate A            12.83  12.83
+VSS                    3.30   3.30
 follower drain (D)     2.79   2.81
-follower source (X)    2.77   2.77
-VCMI                   1.10   1.09
+follower source (X)    2.76   2.76
+VCMI                   1.08   1.07
 other plate B          0.44   0.44
-PSE                    0.22   0.23
-total                  23.85  23.95
+PSE                    0.23   0.23
+total                  23.49  23.59
 =====================  =====  =====
 
-The part to plate A (metal-4 plate over the gaps of the bottom plate, and capm fringe) adds to Cs
-and does not divide the gain. D and X follow the gate, so their share is mostly bootstrapped. The
-remaining 5.5 fF a side (VSS, VCMI, the other plate and PSE) is above the 3 fF budget. A trial
-extraction without the strap left 1.2 fF to VSS and the 0.44 fF between the plates, which come from
-the array and its dummies, and a trial without the plate-B switch in the strap's path took 1.8 fF
-to VSS and all of VCMI away, so the switch's drain wiring is the largest part to cut next.
+The part to plate A adds to Cs and does not divide the gain. D and X follow the gate, so their
+share is mostly bootstrapped. The remaining 5.05 fF a side (VSS, VCMI, the other plate and PSE) is
+still above the 3 fF budget; the first cut had 5.43 fF. The bare drain took 0.37 fF to VSS away.
+
+Two other placements were extracted and set aside. With the plate-B switch standing on the
+follower, out of the strap's path, and the follower next to the Cs column, the total was 5.56 fF
+(VSS 3.43, VCMI 1.17, PSE 0.46, other plate 0.44), because the switch's lanes then cross the
+follower's gate strap. A narrow dummy strip between the Cs columns took only 0.03 fF away. A
+trial extraction without any connection from the switch to the strap put 1.06 fF to VCMI, 0.51 fF
+to VSS and 0.19 fF to PSE on the switch drain alone, most of it between the drain and source
+metal-1 columns of the single 6 um finger, so this part stays as long as the switch is one finger
+of 6 um. The rest to VSS (about 2.4 fF) lies in the Cs array and its strap to the follower.
+
+Channel coupling
+----------------
+
+The largest couplings from a switch clock to an analog net, from the same extraction, in fF:
+
+=========================  ==============  ==============
+Pair                       Without shield  With shield
+=========================  ==============  ==============
+SELZ to VBN                29.85           0.57
+IBIAS to PSB               21.18           0.51
+OUTP to PS                 0.15            0.15
+largest remaining pair     2.50            2.12 (SELZB to VCM)
+every clock to analog net  123.4           69.5
+=========================  ==============  ==============
+
+The remaining couplings are at the transmission gates, where a clock's lane meets the gate's own
+signal nets.
 
 Simulation time
 ---------------
 
-``signoff sim signoff/mdac.toml mdac_gain --corner tt`` holds two stages (the stage and its load
-stage). Its CPU time (user time of the command, one thread) is 124 s with ``--schematic`` and 458 s
-on the extraction. The bench stops on the extraction because its headroom probes (@m vectors) do not
-exist there, so it prints no gain figure. A straight-line fit of the residues that the same run
-prints gives 1.991 at tt, against 2.005 on the schematic without wire-load estimates.
+CPU times are the user time of ``signoff sim CONFIG BENCH --corner tt`` (one ngspice thread).
+mdac_gain holds two stages (the stage and its load stage).
+
+=============  ========================  ==============  ============================  ========
+Bench          Schematic                 Magic's          Own extracted netlist         Ratio
+                                         extraction
+=============  ========================  ==============  ============================  ========
+mdac_gain      MDAC_GAIN_SCH             MDAC_GAIN_MAGIC  MDAC_GAIN_OWN                 RATIO
+=============  ========================  ==============  ============================  ========
+
+BENCH_RESULTS

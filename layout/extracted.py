@@ -92,22 +92,22 @@ def merge_fingers(devices):
     return merged, others
 
 
-def reduce_caps(caps, ground, smallest):
+def reduce_caps(caps, ground, smallest, keep=()):
     """Couplings under `smallest` (F) between two signal nets become one grounded capacitor a
-    net; couplings to the same pair add up."""
+    net, except those of the nets in `keep`; couplings of one pair add up."""
     pairs = defaultdict(float)
     lumped = defaultdict(float)
     for a, b, value in caps:
         if a == b:
             continue
-        if value >= smallest or ground in (a, b):
+        if value >= smallest or ground in (a, b) or a in keep or b in keep:
             pairs[tuple(sorted((a, b)))] += value
         else:
             lumped[a] += value
             lumped[b] += value
     for net, value in lumped.items():
         pairs[tuple(sorted((net, ground)))] += value
-    return {pair: value for pair, value in pairs.items() if value >= smallest or ground in pair}
+    return pairs
 
 
 def write_netlist(path, header, merged, others, caps, note):
@@ -131,13 +131,15 @@ def main(argv=None):
     parser.add_argument("magic", help="Magic's extracted netlist")
     parser.add_argument("--out", required=True)
     parser.add_argument("--ground", default="VSS")
-    parser.add_argument("--smallest-ff", type=float, default=0.1,
+    parser.add_argument("--smallest-ff", type=float, default=1.0,
                         help="couplings under this are lumped to ground")
+    parser.add_argument("--keep", nargs="*", default=[],
+                        help="nets whose couplings all stay, such as floating plates")
     args = parser.parse_args(argv)
 
     header, devices, caps = read_netlist(args.magic)
     merged, others = merge_fingers(devices)
-    reduced = reduce_caps(caps, args.ground, args.smallest_ff * 1e-15)
+    reduced = reduce_caps(caps, args.ground, args.smallest_ff * 1e-15, set(args.keep))
     total = sum(value for _, _, value in caps)
     kept = sum(reduced.values())
     if kept < 0.5 * total:

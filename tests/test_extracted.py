@@ -44,6 +44,14 @@ def test_missing_end_fails(tmp_path):
         extracted.read_netlist(path)
 
 
+def test_kept_nets_keep_their_couplings(cases):
+    _, _, caps = extracted.read_netlist(cases / "extracted_fingers.spice")
+    reduced = extracted.reduce_caps(caps, "VSS", 0.1e-15, {"G"})
+    assert reduced[("A", "G")] == pytest.approx(0.05e-15)
+    assert reduced[("B", "G")] == pytest.approx(0.03e-15)
+    assert ("G", "VSS") not in reduced
+
+
 def test_everything_lumped(cases):
     _, _, caps = extracted.read_netlist(cases / "extracted_fingers.spice")
     reduced = extracted.reduce_caps(caps, "VSS", 100e-15)
@@ -53,7 +61,7 @@ def test_everything_lumped(cases):
 
 def test_written_netlist(tmp_path, cases):
     out = tmp_path / "out.spice"
-    extracted.main([str(cases / "extracted_fingers.spice"), "--out", str(out)])
+    extracted.main([str(cases / "extracted_fingers.spice"), "--out", str(out), "--smallest-ff", "0.1"])
     text = out.read_text()
     assert "nf=3" in text and "w=60" in text
     assert text.splitlines()[1].startswith(".subckt cell A B G VDD VSS")
