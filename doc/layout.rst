@@ -106,7 +106,7 @@ cell size                                 397 um by 177 um (70115 um2)
 transistors drawn                         69, as 252 fingers
 Magic's extraction                        252 MOS, 20 res_high_po (2 of them dummies),
                                           18 MIM (4 of them dummies), 869 capacitors
-own extracted netlist                     69 MOS, 20 res_high_po, 18 MIM, 678 capacitors
+own extracted netlist                     69 MOS, 20 res_high_po, 18 MIM, 276 capacitors
 DRC                                       zero errors, KLayout deck and Magic
 LVS                                       match
 ========================================  ==============================================
@@ -123,11 +123,12 @@ core several times slower to simulate than its schematic. ``make extracted`` the
 netlist that sign-off simulates (the ``extracted`` key of kenola_mdac in signoff/mdac.toml and
 signoff/kenola.toml). It takes Magic's extraction through layout/magic.toml, a configuration that
 names the GDS only, and ``layout/extracted.py`` then makes one device with its nf of each group of
-parallel fingers of one size (summing ad, as, pd and ps) and lumps every coupling under 0.1 fF
-between two signal nets into one capacitor to VSS on each of its nets. Net names stay Magic's, so
-net probes reach the same nets. Sign-off's pex check matches this netlist against the schematic
-and checks that it holds at least half of Magic's capacitance (it holds 3990 fF of 3978 fF,
-because a lumped coupling is counted at both of its nets).
+parallel fingers of one size (summing ad, as, pd and ps). Every coupling under 1 fF between two
+signal nets is lumped into one capacitor to VSS on each of its nets, except those of BP and BN,
+which stay whole because the gain depends directly on their coupling to each other. Net names stay
+Magic's, so net probes reach the same nets. Sign-off's pex check matches this netlist against the
+schematic and checks that it holds at least half of Magic's capacitance. It holds 4110 fF against
+Magic's 3978 fF in 276 capacitors, because a lumped coupling is counted at both of its nets.
 
 Plate B
 -------
@@ -184,14 +185,39 @@ signal nets.
 Simulation time
 ---------------
 
-CPU times are the user time of ``signoff sim CONFIG BENCH --corner tt`` (one ngspice thread).
-mdac_gain holds two stages (the stage and its load stage).
+CPU times are the user time of ``signoff sim CONFIG BENCH --corner tt`` (one ngspice thread) on
+this machine, with up to three runs side by side. mdac_gain holds two stages (the stage and its
+load stage). The ratio is against the schematic's time.
 
-=============  ========================  ==============  ============================  ========
-Bench          Schematic                 Magic's          Own extracted netlist         Ratio
-                                         extraction
-=============  ========================  ==============  ============================  ========
-mdac_gain      MDAC_GAIN_SCH             MDAC_GAIN_MAGIC  MDAC_GAIN_OWN                 RATIO
-=============  ========================  ==============  ============================  ========
+==========================================  ===========  =====  ======
+Netlist of kenola_mdac in mdac_gain         CPU time, s  Ratio  Gain
+==========================================  ===========  =====  ======
+schematic (``--schematic``)                 109          1.00   2.0104
+Magic's extraction                          513          4.69   1.9690
+own netlist, couplings under 0.1 fF lumped  163          1.49   1.9688
+own netlist, under 1 fF, BP and BN whole    112          1.03   1.9690
+==========================================  ===========  =====  ======
 
-BENCH_RESULTS
+Merging the 252 fingers into 69 devices, with 678 capacitors left, took the time from 513 s to
+163 s, and lumping the couplings under 1 fF, with 276 capacitors left, took it to 112 s without
+moving the gain. The last row is the netlist that ``make extracted`` writes. Lumping under 1 fF with BP and BN lumped
+too moved the gain to 1.9728, which is why those two nets stay whole.
+
+Benches on the extracted core at tt (own netlist, signoff/kenola.toml, kenola_bias and the
+comparator as schematics):
+
+=============  ===========================================  ===========
+Bench          Figures                                       CPU time, s
+=============  ===========================================  ===========
+mdac_gain      gain 1.9690, largest deviation 0.070 %,      112
+               common-mode shift 7.6 mV
+amp_loop       phase margin 68.9 deg (differential),        19
+               71.7 deg (common mode)
+cmfb_loop      phase margin 56.0 deg                         17
+mdac_settle    residue error 1.66 % (limit 0.4 %)            125
+=============  ===========================================  ===========
+
+Net probes and injections on inner nets (xdut.xamp.xp, xdut.bp) reach the extracted nets, which
+sign-off renames (xdut.xamp_xp). The gain on the extraction is 2.1 % under the schematic's, mostly
+from the plate-B wiring above. The settling miss is described in the note on residue settling on
+the extracted core.

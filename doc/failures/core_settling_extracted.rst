@@ -2,9 +2,10 @@ Residue settling on the extracted core
 ======================================
 
 Symptom
-  mdac_settle gives 1.72 % at tt on the extracted core (own extracted netlist, ``signoff sim
+  mdac_settle gives 1.66 % at tt on the extracted core (own extracted netlist, ``signoff sim
   signoff/kenola.toml mdac_settle --corner tt``), against 0.14 % on the schematic and the
-  specification's 0.4 %. The other corners were not run on the extraction.
+  specification's 0.4 %. With couplings lumped only under 0.1 fF it gave 1.72 %. The other
+  corners were not run on the extraction.
 
 Cause
   Not yet isolated by a simulation. Magic's extraction puts about 190 fF of wiring on each X, 87 fF

@@ -19,7 +19,7 @@ Every stage output is crossed into the next stage and its sub-ADC, because an MD
 
 ## Results
 
-Schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/kenola.toml`. The figures below predate the drawn MDAC core (doc/layout.rst) and come from schematics that still carried wire-load estimates. The core's schematic has since lost them, because its extraction carries the wiring, and signoff/kenola.toml still simulates that schematic, so no figure here comes from an extracted layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+Schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/kenola.toml`. The figures below predate the drawn MDAC core (doc/layout.rst) and come from schematics that still carried wire-load estimates. The core's schematic has since lost them, because its extraction carries the wiring. signoff/kenola.toml now simulates the core's own extracted netlist (doc/layout.rst), but no figure here comes from an extracted layout yet. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
