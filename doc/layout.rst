@@ -111,9 +111,21 @@ DRC                                       zero errors, KLayout deck and Magic
 LVS                                       match
 ========================================  ==============================================
 
-DRC, LVS and the extraction check come from ``signoff run signoff/mdac.toml --only drc,lvs,pex``
-(logs in build/signoff/mdac/). The planted layout fault (tests/faults/layout_dropped_via.patch) is
-caught by LVS in ``signoff run signoff/mdac.toml --only faults``.
+DRC, LVS, the extraction check and the planted layout fault (tests/faults/layout_dropped_via.patch,
+caught by LVS) come from a whole ``signoff run signoff/mdac.toml`` (logs in build/signoff/mdac/),
+which ends SIGNOFF OPEN. Its one open row is the stage gain on the extracted core, with kenola_bias
+and the comparator as schematics:
+
+=======  ======
+Corner   Gain
+=======  ======
+tt       1.9690
+ss_cold  1.9698
+ss_hot   1.9774
+ff_hot   1.9422
+=======  ======
+
+The ff_hot figure is under the row's 1.95.
 
 Own extracted netlist
 ---------------------
