@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff layout layout-png layout-trial adc gmid clkgen-gaps sampler-ron crossings loop-check clean
+.PHONY: all setup check test pytest signoff layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron crossings loop-check clean
 
 all: check
 
@@ -23,13 +23,21 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
 
 # the drawn MDAC core; the GDS stays in build/
 layout:
 	$(PYTHON) layout/kenola_mdac.py --out build/layout/kenola_mdac.gds
+
+# own extracted netlist of the drawn core: one device a finger group, small couplings lumped;
+# signoff/mdac.toml names this netlist, so Magic's own comes through layout/magic.toml
+extracted: layout
+	$(SIGNOFF) extract layout/magic.toml kenola_mdac
+	cp build/extracted/kenola_mdac.spice build/layout/kenola_mdac.magic.spice
+	$(PYTHON) layout/extracted.py build/layout/kenola_mdac.magic.spice --out build/layout/kenola_mdac.extracted.spice \
+		--smallest-ff 1 --keep bp bn
 
 layout-trial:
 	$(PYTHON) layout/trial.py

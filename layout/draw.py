@@ -123,12 +123,17 @@ def via_stack(block, x, y, low, high, bottom_pad=True):
             block.rect(cuts[layer], x - size, y - size, x + size, y + size)
 
 
-def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
+def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6, bare_drain=False):
     """A row of `fingers` gates of `width` x `length`, drawn as the kit's generator draws one.
 
     Sources are the even contact columns and run down to the source bar; drains run up across the
     gate bar to the drain bar. The gate bar is poly with local interconnect and ends in a metal-1
-    pad on the right. The bulk tap is a strip below the source bar."""
+    pad on the right. The bulk tap is a strip below the source bar.
+
+    A bare drain (one finger only) has a drain bar as long as the diffusion and no tap column on
+    its side, for a node whose capacitance counts, such as a floating plate."""
+    if bare_drain and fingers != 1:
+        raise ValueError(f"{name}: a bare drain needs one finger")
     block = Block(name)
     sd = 0.29
     pitch = length + sd
@@ -161,7 +166,7 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
 
     # source and drain columns
     source_bar = block.rect(MET1, bar_x0, -0.95, xd, -0.5)
-    drain_bar = block.rect(MET1, bar_x0, w + 0.7, xd, w + 1.15)
+    drain_bar = block.rect(MET1, 0.0 if bare_drain else bar_x0, w + 0.7, xd, w + 1.15)
     for k in range(fingers + 1):
         cx = k * pitch + sd / 2
         block.rect(LI, cx - 0.085, 0, cx + 0.085, w)
@@ -179,7 +184,7 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
     tap_x0, tap_x1 = min(bar_x0, -0.71), xd + 0.71
     block.rect(TAP, tap_x0, -1.75, tap_x1, -1.34)
     block.rect(tap_implant, tap_x0 - 0.125, -1.875, tap_x1 + 0.125, -1.215)
-    for cx0 in (-0.71, xd + 0.3):
+    for cx0 in ((-0.71,) if bare_drain else (-0.71, xd + 0.3)):
         block.rect(TAP, cx0, -1.75, cx0 + 0.41, w)
         if cx0 < 0:
             block.rect(tap_implant, cx0 - 0.125, -1.875, -0.125, w + 0.125)
@@ -198,6 +203,12 @@ def mos(name, kind, lvt, width, length, fingers, nets, min_bar=3.6):
     return block
 
 
+def centred(span, pitch):
+    """Centres at `pitch`, as many as fit in `span`, symmetric about zero."""
+    count = int(math.floor(span / pitch + 1e-9)) + 1
+    return [snap((k - (count - 1) / 2) * pitch) for k in range(count)]
+
+
 def resistor(name, width, length, top, bottom):
     """One res_high_po unit, straight, after the kit's generator; ends on metal 1."""
     block = Block(name)
@@ -208,7 +219,7 @@ def resistor(name, width, length, top, bottom):
     block.rect(RPM, -rpm_half, -half_l - 2.28, rpm_half, half_l + 2.28)
     block.rect(PSDM, -half_w - 0.11, -half_l - 2.19, half_w + 0.11, half_l + 2.19)
     block.rect(NPC, -half_w - 0.095, -half_l - 2.175, half_w + 0.095, half_l + 2.175)
-    slots = [-1.065, -0.355, 0.355, 1.065] if width > 2 else [0.0]
+    slots = centred(width - 0.69, 0.71) if width > 2 else [0.0]
     for sign, net in ((1, top), (-1, bottom)):
         y0, y1 = sorted((sign * half_l, sign * (half_l + 2.0)))
         for sx in slots:
@@ -216,7 +227,7 @@ def resistor(name, width, length, top, bottom):
         ly0, ly1 = sorted((sign * (half_l - 0.08), sign * (half_l + 2.08)))
         block.rect(LI, -half_w, ly0, half_w, ly1)
         my0, my1 = sorted((sign * (half_l - 0.025), sign * (half_l + 2.02)))
-        for mx in ([-1.26, -0.9, -0.54, -0.18, 0.18, 0.54, 0.9, 1.26] if width > 2 else [0.0]):
+        for mx in (centred(width - 0.33, 0.36) if width > 2 else [0.0]):
             block.cuts(MCON, mx - 0.085, my0, mx + 0.085, my1, 0.17, 0.19, 0, 0.04)
         if width > 2:
             end = block.rect(MET1, -half_w + 0.02, my0, half_w - 0.02, my1)
