@@ -48,29 +48,28 @@ ROW_P = [
     "xsipp", "xsdpp1", "xsdpp2", "xsdpp3",
     "xbias.xmpd", "xbias.xmpdc", "xbias.xmp3", "xbias.xmp3c", "xbias.xmq", "xbias.xm1r",
     "xbias.xm1rc", "xbias.xm2r", "xbias.xcvcmi",
-    "xamp.xccp", "xamp.xcyp",
     "xamp.xm8cp", "xamp.xm8bp", "xamp.xm8ap",
-    "xamp.xm1p", "xamp.xm1cp", "xamp.xm4p", "xamp.xm2cp", "xamp.xm2p",
+    "xamp.xm1p", "xamp.xm1cp", "xamp.xccp", "xamp.xcyp", "xamp.xm4p", "xamp.xm2cp", "xamp.xm2p",
     ("xsbp", {"dy": 8.0}), "cs",
     ("xsbn", {"dy": 8.0, "flip_x": True}),
     ("xamp.xm2n", {"flip_x": True}), ("xamp.xm2cn", {"flip_x": True}), ("xamp.xm4n", {"flip_x": True}),
+    "xamp.xcyn", "xamp.xccn",
     ("xamp.xm1cn", {"flip_x": True}), ("xamp.xm1n", {"flip_x": True}),
     ("xamp.xm8an", {"flip_x": True}), ("xamp.xm8bn", {"flip_x": True}), ("xamp.xm8cn", {"flip_x": True}),
     "xcmfb.xmlc", "xcmfb.xmlcc", "xcmfb.xmlt", "xcmfb.xmltc", "xcmfb.xcff",
-    "xamp.xcyn", "xamp.xccn",
     "xsipn", "xsdnp1", "xsdnp2", "xsdnp3",
 ]
 ROW_N = [
     "xsinp", "xsdpn1", "xsdpn2", "xsdpn3",
     "xbias.xmncr", "xbias.xmnr", "xbias.xmnqc", "xbias.xmnq", "xbias.xm3cr", "xbias.xm3r",
     "xbias.xrbn", "xbias.xrq", "xbias.xrxa", "xbias.xrxb",
-    "xamp.xm4sp", "xamp.xrkp", "xamp.xm3cp", "xamp.xm3p", "xamp.xm5cp", "xamp.xm5p",
-    "xamp.xm6p", "xamp.xm6cp",
+    "xamp.xm4sp", "xamp.xm6cp", "xamp.xm6p", "xamp.xm5p", "xamp.xm3p", "xamp.xm3cp",
+    "xamp.xm5cp", "xamp.xrkp",
     "resistors",
-    ("xamp.xm6cn", {"flip_x": True}), ("xamp.xm6n", {"flip_x": True}),
-    ("xamp.xm5n", {"flip_x": True}), ("xamp.xm5cn", {"flip_x": True}),
-    ("xamp.xm3n", {"flip_x": True}), ("xamp.xm3cn", {"flip_x": True}),
-    ("xamp.xrkn", {"flip_x": True}), ("xamp.xm4sn", {"flip_x": True}),
+    ("xamp.xrkn", {"flip_x": True}), ("xamp.xm5cn", {"flip_x": True}),
+    ("xamp.xm3cn", {"flip_x": True}), ("xamp.xm3n", {"flip_x": True}),
+    ("xamp.xm5n", {"flip_x": True}), ("xamp.xm6n", {"flip_x": True}),
+    ("xamp.xm6cn", {"flip_x": True}), ("xamp.xm4sn", {"flip_x": True}),
     "xcmfb.xmt", "xcmfb.xmsense", "xcmfb.xmref",
     "xsinn", "xsdnn1", "xsdnn2", "xsdnn3",
 ]
@@ -78,11 +77,16 @@ ROW_N = [
 POWER = {"VDD", "VSS"}
 CLOCKS = {"PS", "PSB", "PSE", "SELP", "SELPB", "SELZ", "SELZB", "SELN", "SELNB"}
 TRACK_WIDTHS = {"VDD": 2.0, "VSS": 2.0}
+# nodes of the local loop that carry no dc current take one lane a terminal, to keep their
+# wiring capacitance low
+ONE_LANE = {"xamp.YP", "xamp.YN", "xamp.XC"}
 
 
 def lane_count(net, room):
     if net in POWER:
         return max(1, min(4, int(room / 2.0)))
+    if net in ONE_LANE:
+        return 1
     return 2 if room > 6.0 else 1
 
 
