@@ -28,12 +28,12 @@ centre and the n half mirrors it on the right.
 Row               Contents, left to right
 ================  ======================================================================
 P                 p-side transmission-gate PMOS, stage-bias and replica PMOS, VCMI MIM,
-                  compensation MIMs of the p side, M8c, M8b, M8a, M1, M1c, M4, M2c, M2,
-                  plate-B switch, Cs array, then the n half mirrored from the plate-B
-                  switch to M8c, CMFB loads and their cascodes, the CMFB MIM, compensation
-                  MIMs of the n side, n-side transmission-gate PMOS
-N                 p-side transmission-gate NMOS, stage-bias NMOS and resistors, M4s, RK,
-                  M3c, M3, M5c, M5, M6, M6c, the R1 and R2 row, the n half mirrored, CMFB
+                  M8c, M8b, M8a, M1, M1c, the Miller MIM (CC) and the Y MIM (CY), M4,
+                  M2c, M2, plate-B switch, Cs array, then the n half mirrored from the
+                  plate-B switch to M8c, CMFB loads and their cascodes, the CMFB MIM,
+                  n-side transmission-gate PMOS
+N                 p-side transmission-gate NMOS, stage-bias NMOS and resistors, M4s, M6c,
+                  M6, M5, M3, M3c, M5c, RK, the R1 and R2 row, the n half mirrored, CMFB
                   tail and pair, n-side transmission-gate NMOS
 ================  ======================================================================
 
@@ -41,9 +41,15 @@ Each PMOS sits in the n-well of its own bulk net. Blocks that share a bulk net a
 well, so M2, M2c and M4 of one half stand in one well on X, and every transmission-gate PMOS has a
 well of its own on its signal side.
 
-M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (14 and
-15 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
-are drawn the same way (14 and 15 fingers of 4 um).
+The devices on X (M1c, M4, M2c and M2 above the channel, M5c and RK below it) stand next to the
+R1 units' X ends, and the devices on Y (M3c and the gates of M5 and M6 below, CC, CY and M2c above)
+stand within 52 um of each other, so the tracks of X and Y are 67 um and 52 um long. The Miller
+MIMs stand next to M1c, which keeps the XC track (105 um) within the span that the R1 centre taps
+of both halves need anyway (70 um) and the two MIMs.
+
+M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (13 and
+14 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
+are drawn the same way (13 and 14 fingers of 4 um).
 
 The R1 and R2 units are res_high_po_5p73 units (5.73 um by 7.6 um, all in one orientation) in one
 row with a dummy at each end. On each side the two R2 units stand between the two pairs of R1
@@ -64,7 +70,7 @@ stack, lanes of different nets keep 0.3 um apart, and a lane is only placed wher
 other row that reaches past its track stands. Nets of row N lie low in the channel and those of
 row P high, which leaves few such crossings. VSS and VDD have a 2 um track at each edge of the
 channel, joined at both channel ends, so supply lanes stay short. Supply terminals take up to
-four lanes and long bars of other nets two.
+four lanes, Y and XC one, and long bars of other nets two.
 
 The switch clocks (PS, PSB, PSE and the six SEL lines) have their tracks at the channel's edges,
 next to the supply tracks: those of row N at the lower edge and those of row P at the upper edge.
@@ -87,8 +93,8 @@ M1 (each of two)                70                 14 of 50 um
 M1c (each of two)               20                 6 of 50 um
 M8a (each of two)               14                 10 of 50 um
 M8c (each of two)               10                 3 of 40 um
-M5, M6 (each of two)            14, 15             14, 15 of 20 um
-M5c, M6c (each of two)          14, 15             14, 15 of 4 um
+M5, M6 (each of two)            13, 14             13, 14 of 20 um
+M5c, M6c (each of two)          13, 14             13, 14 of 4 um
 M2, M2c (each of four)          8                  4 of 20 um
 M3 (each of two)                4                  2 of 20 um
 M4 (each of two)                1                  2 of 18 um
@@ -102,18 +108,20 @@ Results
 ========================================  ==============================================
 Figure                                    Value
 ========================================  ==============================================
-cell size                                 397 um by 177 um (70115 um2)
-transistors drawn                         69, as 252 fingers
-Magic's extraction                        252 MOS, 20 res_high_po (2 of them dummies),
-                                          18 MIM (4 of them dummies), 869 capacitors
-own extracted netlist                     69 MOS, 20 res_high_po, 18 MIM, 276 capacitors
+cell size                                 383 um wide, 69981 um2 (sign-off's area figure)
+transistors drawn                         69, as 244 fingers
+Magic's extraction                        244 MOS, 20 res_high_po (2 of them dummies),
+                                          18 MIM (4 of them dummies), 865 capacitors
+own extracted netlist                     69 MOS, 20 res_high_po, 18 MIM, 278 capacitors
 DRC                                       zero errors, KLayout deck and Magic
 LVS                                       match
 ========================================  ==============================================
 
 DRC, LVS, the extraction check and the planted layout fault (tests/faults/layout_dropped_via.patch,
-caught by LVS) come from a whole ``signoff run signoff/mdac.toml`` (logs in build/signoff/mdac/),
-which ends SIGNOFF OPEN. Its one open row is the stage gain on the extracted core, with kenola_bias
+caught by LVS) of the present placement come from ``signoff run signoff/mdac.toml --only
+drc,lvs,pex,faults``, which passed all four (SIGNOFF PARTIAL). The gain table below is from the
+last whole ``signoff run signoff/mdac.toml`` of the placement before it (SIGNOFF OPEN) and was not
+rerun. Its one open row is the stage gain on the extracted core, with kenola_bias
 and the comparator as schematics:
 
 =======  ======
@@ -176,6 +184,56 @@ to VSS and 0.19 fF to PSE on the switch drain alone, most of it between the drai
 metal-1 columns of the single 6 um finger, so this part stays as long as the switch is one finger
 of 6 um. The rest to VSS (about 2.4 fF) lies in the Cs array and its strap to the follower.
 
+Inner nodes of the amplifier
+----------------------------
+
+The capacitance of the amplifier's inner nets, summed over every capacitor that Magic's extraction
+(``make extracted``, build/layout/kenola_mdac.magic.spice) puts on the net, is given below in fF
+for the p half (the n half is within 4 fF of it). The device part is a Magic extraction, with the
+same script, of the placed blocks with their labels but without lanes, tracks and joins, so it
+holds the metal, the local interconnect and the n-wells inside the device blocks. The wiring is
+the total less the device part. Device junctions are parameters of the transistors and are not
+counted in either.
+
+==========  =========  =========  ======  ==============  ============
+Net         Total,     Total,     Device  Wiring, before  Wiring, now
+            before     now        part
+==========  =========  =========  ======  ==============  ============
+X (XP)      191.6      187.3      127.5   64.1            59.8
+X (XN)      190.9      188.9      127.4   63.4            61.4
+Y (YP)      90.2       88.1       52.4    37.8            35.7
+Y (YN)      95.3       91.4       52.4    42.9            39.0
+XC          103.4      78.7       33.3    70.2            45.4
+sp          169.0      169.3      150.4   18.6            18.8
+s8p         128.1      128.3      103.2   24.8            25.1
+s6p         82.3       82.5       63.6    18.8            18.9
+==========  =========  =========  ======  ==============  ============
+
+Most of X lies in its own devices. The device part is 52 fF to VSS (the X well of M2, M2c and M4
+and the drain metal of M1c and M5c), 28.5 fF to sp and 11 fF to VBPC inside M1c (its drain and
+source columns run side by side over the full 50 um finger width), and 15 fF to DP inside M2. Of
+the wiring, 17 fF is to VSS and the rest is spread over the nets that X's lanes cross. The XC
+track was shortened from 236 um to 105 um, which took its coupling to VCM from 22 fF to 10 fF.
+
+The plate-B nets carry 5.1 fF a side that the follower does not bootstrap, as before, and 4.8 fF
+of it is already in the device part (the Cs array with its dummies, the metal-4 strap and the
+plate-B switch), so the channel placement does not reach it.
+
+Benches on the extracted core (own netlist, signoff/kenola.toml, kenola_bias and the comparator
+as schematics), before on the placement of the previous revision and now on the present one:
+
+=================================  ===============  ===============
+Bench, corner                      Before           Now
+=================================  ===============  ===============
+mdac_settle, tt (residue error)    1.7 %            1.71 %
+amp_loop, ss_cold (differential)   56.0 deg         55.7 deg
+amp_loop, ss_cold (common mode)    not recorded     69.8 deg
+=================================  ===============  ===============
+
+The wiring that the placement removed (4 fF at X, 2 to 4 fF at Y, 25 fF at XC) moves neither
+figure, so the slower settling on the extraction comes from the device part of X and Y, which the
+schematic does not carry, more than from the routing.
+
 Channel coupling
 ----------------
 
@@ -215,8 +273,8 @@ Merging the 252 fingers into 69 devices, with 678 capacitors left, took the time
 moving the gain. The last row is the netlist that ``make extracted`` writes. Lumping under 1 fF with BP and BN lumped
 too moved the gain to 1.9728, which is why those two nets stay whole.
 
-Benches on the extracted core at tt (own netlist, signoff/kenola.toml, kenola_bias and the
-comparator as schematics):
+Benches on the extracted core of the placement of the previous revision at tt (own netlist,
+signoff/kenola.toml, kenola_bias and the comparator as schematics), not rerun on the present one:
 
 =============  ===========================================  ===========
 Bench          Figures                                       CPU time, s
