@@ -44,8 +44,8 @@ well of its own on its signal side.
 The devices on X (M1c, M4, M2c and M2 above the channel, M5c and RK below it) stand next to the
 R1 units' X ends, and the devices on Y (M3c and the gates of M5 and M6 below, CC, CY and M2c above)
 stand within 52 um of each other, so the tracks of X and Y are 67 um and 52 um long. The Miller
-MIMs stand next to M1c, which keeps the XC track (105 um) within the span that the R1 centre taps
-of both halves need anyway (70 um) and the two MIMs.
+MIMs stand next to M1c, so the XC track (105 um) is little longer than the 70 um that the R1
+centre taps of both halves need.
 
 M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (13 and
 14 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
