@@ -7,10 +7,10 @@ xm0 tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=
 * signal and reference pairs
 * twice the area of the sub-ADC comparator's pairs: at the outer flash thresholds both pairs work
 * 0.25 V apart, which refers their mismatch to the input with more gain (doc/failures/flash_offset_outer.rst)
-xm1 dp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm2 dp REFN tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm3 dn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm4 dn REFP tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm1 dp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm2 dp REFN tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm3 dn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm4 dn REFP tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * cross-coupled latch
 * small next to the input pair, regeneration tau about 30 ps at tt

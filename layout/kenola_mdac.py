@@ -13,15 +13,15 @@ CELLS = [ROOT / "cells" / f"{name}.spice"
          for name in ("kenola_mdac", "kenola_amp", "kenola_cmfb", "kenola_stagebias")]
 
 # drawn fingers; each finger keeps the schematic's length and takes w/nf
-# M5 and M6 (and their cascodes) keep the schematic's finger width, so the copy ratio is 14/13 of
+# M5 and M6 (and their cascodes) keep the schematic's finger width, so the copy ratio is 13/12 of
 # identical fingers
 FINGERS = {
     "xamp.xm1p": 14, "xamp.xm1cp": 6, "xamp.xm1n": 14, "xamp.xm1cn": 6,
     "xamp.xm8ap": 10, "xamp.xm8cp": 3, "xamp.xm8an": 10, "xamp.xm8cn": 3,
     "xamp.xm2p": 4, "xamp.xm2cp": 4, "xamp.xm2n": 4, "xamp.xm2cn": 4,
     "xamp.xm4p": 2, "xamp.xm4n": 2,
-    "xamp.xm5p": 13, "xamp.xm6p": 14, "xamp.xm5n": 13, "xamp.xm6n": 14,
-    "xamp.xm5cp": 13, "xamp.xm6cp": 14, "xamp.xm5cn": 13, "xamp.xm6cn": 14,
+    "xamp.xm5p": 12, "xamp.xm6p": 13, "xamp.xm5n": 12, "xamp.xm6n": 13,
+    "xamp.xm5cp": 12, "xamp.xm6cp": 13, "xamp.xm5cn": 12, "xamp.xm6cn": 13,
     "xamp.xm3p": 2, "xamp.xm3n": 2,
     "xcmfb.xmt": 2,
 }
