@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron crossings loop-check clean
+.PHONY: all setup check test pytest signoff layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check clean
 
 all: check
 
@@ -59,6 +59,11 @@ clkgen-gaps:
 
 sampler-ron:
 	$(PYTHON) -m kenola.design_runs sampler_ron tt ss_cold > doc/sampler_ron.rst
+
+# sub-ADC comparator threshold against the residue line's common mode, the bound of the cm_shift row
+comparator-cm:
+	$(PYTHON) -m kenola.design_runs comparator_cm $(CORNERS) > build/comparator_cm.rst
+	mv build/comparator_cm.rst doc/comparator_cm.rst
 
 # shortest bench of each block at the crossings of the supply, temperature and process ranges
 crossings:

@@ -85,7 +85,7 @@ The first cut's runs were read against the specification and the revised plan. E
    * - F1
      - mdac_settle at ff_hot: 1.84 %. The residue settles with a time constant near 0.75 ns. With the amplifier input at VCMI +/- 0.125 V the low side of M5 fell to 176 uA of 470 uA (37 %), where gm5 R1 is 1.3 and the local loop slows by the same factor.
      - serious
-     - The output sources moved to the outputs (M8), which frees T of its headroom, so R2 rose to 1.1 kohm and R1 with it. The low side keeps 46 % at ff_hot and 53 to 60 % elsewhere.
+     - The output sources moved to the outputs (M8), which frees T of its headroom. R1 and R2 were rebalanced (1.1 kohm was tried, 1.0 kohm kept for the output pole) and the return current held near 480 uA, so the low side keeps at least a third at every corner (amp_dc).
      - amp_dc.return_low_ratio (own row return_current, at least a third, kenola_amp schematic); mdac_settle.error_pct at every corner.
    * - F2
      - adc_fft at ss_cold: 23.0 dB. The output common mode fell from 0.853 V at idle to 0.732 V at full-scale residue (ss_cold) and rose from 0.938 V to 1.044 V (ff_hot). The next sub-ADC's threshold moves by about 0.9 mV for each mV of line common mode at ss_cold (``make comparator-cm``), so a 0.1 V sag put the +/-0.125 V thresholds past the redundancy.
@@ -100,12 +100,12 @@ The first cut's runs were read against the specification and the revised plan. E
    * - F4
      - mdac_gain with 10 fF added on each follower gate gave 1.902 at tt against 1.995.
      - serious
-     - The plate-B strap is budgeted at 3 fF a side and the schematic carries that estimate. The gain is centred with it by the copy ratio M6/M5 = 15/14.
+     - The plate-B strap is budgeted at 3 fF a side. A drawn cell's schematic cannot carry a wire-load capacitor (LVS refuses ideal elements), so the gain is centred on the extracted core by the copy ratio M6/M5 = 13/12. The drawn strap and switch come to about 5 fF a side (doc/layout.rst), over the budget.
      - stage_gain on the extracted core, signoff/mdac.toml.
    * - F5
      - mdac_gain, 20 fixed-seed samples at tt: sigma 0.96 %, worst 1.951.
      - serious
-     - The resistor units are 5.73 by 8.43 um, two by two for each R1 half and two in series for each R2, and M5 and M6 run at L 0.2 um with 1.45 times the first cut's area.
+     - The resistor units are 5.73 by 7.6 um, two by two for each R1 half and two in series for each R2. M5 and M6 at L 0.2 um were tried and slowed the residue, so they stay at L 0.15 um.
      - the own row gain_sigma (sigma/mean of mdac_gain.gain over 20 samples, at most 0.7 %).
    * - F6
      - The correction reference rejected a flash pattern that is not a thermometer code.

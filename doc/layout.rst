@@ -47,9 +47,9 @@ stand within 52 um of each other, so the tracks of X and Y are 67 um and 52 um l
 MIMs stand next to M1c, so the XC track (105 um) is little longer than the 70 um that the R1
 centre taps of both halves need.
 
-M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (13 and
-14 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
-are drawn the same way (13 and 14 fingers of 4 um).
+M5 and M6 of one half are drawn side by side in one orientation with fingers of one width (12 and
+13 fingers of 20 um), so the copy ratio is a count of identical fingers. Their cascodes M5c and M6c
+are drawn the same way (12 and 13 fingers of 4 um).
 
 The R1 and R2 units are res_high_po_5p73 units (5.73 um by 7.6 um, all in one orientation) in one
 row with a dummy at each end. On each side the two R2 units stand between the two pairs of R1
@@ -82,25 +82,25 @@ across the plate-B switch to the follower's gate pad, and a via stack drops it t
 drain and the gate pad. The plate-B switch is drawn with a bare drain: its drain bar is as long as
 the diffusion and it has no tap column beside the drain.
 
-The fingers are fewer and wider than in the schematic, with each device's total width and length
-kept, except M5, M6 and their cascodes, which keep the schematic's fingers. Netgen merges the
-parallel fingers for LVS.
+The drawn fingers are fewer and wider than in the first cut's schematic, and the schematic's nf now
+follows them, so that the schematic and the extraction bias alike (a device's current depends a
+little on its finger width). Netgen merges the parallel fingers for LVS.
 
-==============================  =================  ==============
-Device                          Schematic nf       Drawn fingers
-==============================  =================  ==============
-M1 (each of two)                70                 14 of 50 um
-M1c (each of two)               20                 6 of 50 um
-M8a (each of two)               14                 10 of 50 um
-M8c (each of two)               10                 3 of 40 um
-M5, M6 (each of two)            13, 14             13, 14 of 20 um
-M5c, M6c (each of two)          13, 14             13, 14 of 4 um
-M2, M2c (each of four)          8                  4 of 20 um
-M3 (each of two)                4                  2 of 20 um
-M4 (each of two)                1                  2 of 18 um
-CMFB tail                       3                  2 of 15 um
-every other transistor          1 to 3             1
-==============================  =================  ==============
+==============================  ==============
+Device                          Drawn fingers
+==============================  ==============
+M1 (each of two)                14 of 53 um
+M1c (each of two)               6 of 50 um
+M8a (each of two)               10 of 51.6 um
+M8c (each of two)               3 of 40 um
+M5, M6 (each of two)            12, 13 of 20 um
+M5c, M6c (each of two)          12, 13 of 4 um
+M2, M2c (each of four)          4 of 20 um
+M3 (each of two)                2 of 20 um
+M4 (each of two)                2 of 18 um
+CMFB tail                       2 of 15 um
+every other transistor          1
+==============================  ==============
 
 Results
 -------

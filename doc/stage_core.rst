@@ -64,16 +64,17 @@ The review of this plan (doc/design_review.rst, S1 to S6) changed it before the 
 =============================  ===========================  ==========================================================
 Item                           Plan                         As built
 =============================  ===========================  ==========================================================
-CMFB share                     at least 60 %                18 % (M8b, 90 of about 520 uA), ratio 3 to a cascoded diode
+CMFB share                     at least 60 %                17 % (M8b, about 85 of 510 uA), ratio 3 to a cascoded diode
 sense                          pair, T against VCM          one pair, T against VCM, 60 uA tail, 290 fF from T to CMC
 output cascode M8c             gate VBPC                    120 um at L 0.35, gate VBPO 0.22 V under VBPC
 R2                             1.2 to 1.25 kohm             1.0 kohm, two 500 ohm units of 5.73 by 7.6 um in series
 R1 half                        scaled with R2               500 ohm, two by two units
-gain set by                    R2/R1                        R2/R1 = 2 from one unit, and the copy M6/M5 = 14/13
-M5, M6                         lower gm/ID, more area       13 and 14 fingers of 20 um at L 0.15 (gm/ID about 20)
-M1 cascode                     unchanged (700 um)           300 um, 2 uA/um, for a higher pole at X
+gain set by                    R2/R1                        R2/R1 = 2 from one unit, and the copy M6/M5 = 13/12
+M5, M6                         lower gm/ID, more area       12 and 13 fingers of 20 um at L 0.15 (gm/ID about 19)
+M1, M1 cascode                 unchanged (700 um each)      742 um in 14 fingers, and 300 um at 2 uA/um for a higher pole at X
 Y capacitors                   resized                      10 um Miller square to the R1 centre tap, 8 um square to VSS
-stage bias                     inside kenola_mdac           its own subcircuit, kenola_stagebias, with VBPO
+stage bias                     inside kenola_mdac           its own subcircuit, kenola_stagebias, with VBPO, cascode gates 0.05 V higher
+fingers                        as the first cut             the schematic's nf follows the drawn core
 =============================  ===========================  ==========================================================
 
 The L 0.2 copy of the plan was tried and given up, because the gate area of M5 and M6 is most of the capacitance at Y and slowed the residue at ss_hot and ff_hot (doc/failures/core_settling_ff_hot.rst). The gain sigma therefore rests on the larger resistor units alone.

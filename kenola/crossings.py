@@ -135,11 +135,10 @@ def page(results, corners):
 LEAD = """\
 Each block's shortest bench runs once at the crossings that the specification's ranges allow,
 outside CI: the slow process at the high supply and cold, the fast process at the low supply and
-hot, and the passives against the transistors. Every figure is from the schematic netlists with
-junction areas and estimated wire loads. The residue amplifier and the CMFB are the first cut's,
-and these benches will be rerun on the revised stage. The amp_loop figures are its second-order fit,
-whose common-mode reading the broken-loop check (doc/loop_check.rst) found about 28 deg high at tt
-and ss_cold."""
+hot, and the passives against the transistors. The MDAC core is its own extracted netlist of the
+drawn layout (doc/layout.rst), as signoff/kenola.toml simulates it, and every other block is a
+schematic with junction areas. The amp_loop figures are its second-order fit, whose common-mode
+reading the broken-loop check (doc/loop_check.rst) compares with a loop broken on the schematic."""
 
 RUNS = """\
 Each bench was run by `signoff sim {config} BENCH --corner {corners}`, called by `make crossings`
