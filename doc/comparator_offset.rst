@@ -20,19 +20,29 @@ Results
 
 Schematic netlists with estimated wire loads, 20 fixed-seed mismatch samples at tt, from `signoff sim signoff/kenola.toml subadc_offset --samples 20` (756 s of CPU, about 38 s a sample) and `signoff sim signoff/kenola.toml flash_offset --samples 20` (962 s of CPU, about 48 s a sample).
 
-=================  =========  =========  ==========  ===============  ========  ======
+=================  =========  =========  ==========  ================  ========  ======
 Row                Threshold  Mean (mV)  Sigma (mV)  Mean +/- 3 sigma  Limit     Status
-=================  =========  =========  ==========  ===============  ========  ======
-subadc_offset_hi   +0.125 V   -3.6       6.95        -24.4 to 17.2    +/-45 mV  met
-subadc_offset_lo   -0.125 V   +1.5       6.29        -17.4 to 20.4    +/-45 mV  met
-flash_offset_b2    +0.25 V    -1.1       10.6        -32.9 to 30.6    +/-30 mV  missed
-flash_offset_b1    0 V        -1.0       6.48        -20.5 to 18.4    +/-30 mV  met
-flash_offset_b0    -0.25 V    +0.3       11.9        -35.3 to 35.9    +/-30 mV  missed
-=================  =========  =========  ==========  ===============  ========  ======
+=================  =========  =========  ==========  ================  ========  ======
+subadc_offset_hi   +0.125 V   -3.6       6.95        -24.4 to 17.2     +/-45 mV  met
+subadc_offset_lo   -0.125 V   +1.5       6.29        -17.4 to 20.4     +/-45 mV  met
+flash_offset_b2    +0.25 V    -1.1       10.6        -32.9 to 30.6     +/-30 mV  missed
+flash_offset_b1    0 V        -1.0       6.48        -20.5 to 18.4     +/-30 mV  met
+flash_offset_b0    -0.25 V    +0.3       11.9        -35.3 to 35.9     +/-30 mV  missed
+=================  =========  =========  ==========  ================  ========  ======
 
-Both sub-ADC thresholds sit a few mV inside their nominal values on average. The outer flash comparators have 1.6 to 1.8 times the sigma of the middle one and miss the flash budget; doc/failures/flash_offset_outer.rst records the miss.
+Both sub-ADC thresholds sit a few mV inside their nominal values on average. The outer flash comparators had 1.6 to 1.8 times the sigma of the middle one and missed the flash budget, so the flash comparators became a cell of their own, kenola_comparator_flash, with pairs of four times the area (24 um at L 0.4). The present design's flash figures, from `signoff run signoff/kenola.toml` (schematic, 20 samples at tt):
+
+=================  =========  =========  ==========  ================  ========  ======
+Row                Threshold  Mean (mV)  Sigma (mV)  Mean +/- 3 sigma  Limit     Status
+=================  =========  =========  ==========  ================  ========  ======
+flash_offset_b2    +0.25 V    -10.3      5.74        -27.5 to 6.9      +/-30 mV  met
+flash_offset_b1    0 V        -0.9       4.15        -13.4 to 11.5     +/-30 mV  met
+flash_offset_b0    -0.25 V    +10.0      7.16        -11.4 to 31.5     +/-30 mV  missed
+=================  =========  =========  ==========  ================  ========  ======
+
+The outer comparators now carry a systematic offset of about 10 mV outward, which doc/failures/flash_offset_outer.rst records with the attempts.
 
 Planted fault
 -------------
 
-tests/faults/comparator_ref_width.patch draws one device of the reference pair at a quarter of its width. Over two samples at tt it moves the sub-ADC thresholds about 110 mV toward zero and the flash threshold at +0.25 V down by about 170 mV. Its [[fault]] entry aims at subadc_offset_hi. In the planted copy of `signoff run signoff/kenola.toml --only faults` the 20 samples of subadc_offset gave three sigma about the mean from -122.3 to -94.4 mV. That check then starts a clean run of every row of the configuration, which is the whole sign-off, so signoff has not yet judged the fault.
+tests/faults/comparator_ref_width.patch draws one device of the reference pair at a quarter of its width. Over two samples at tt it moves the sub-ADC thresholds about 110 mV toward zero and the flash threshold at +0.25 V down by about 170 mV. Its [[fault]] entry aims at subadc_offset_hi. In the planted copy of `signoff run signoff/kenola.toml --only faults` the 20 samples of subadc_offset gave three sigma about the mean from -122.3 to -94.4 mV. The whole `signoff run signoff/kenola.toml` then judged the fault: its faults check passed, so the slip is caught.

@@ -117,23 +117,20 @@ DRC                                       zero errors, KLayout deck and Magic
 LVS                                       match
 ========================================  ==============================================
 
-DRC, LVS, the extraction check and the planted layout fault (tests/faults/layout_dropped_via.patch,
-caught by LVS) of the present placement come from ``signoff run signoff/mdac.toml --only
-drc,lvs,pex,faults``, which passed all four (SIGNOFF PARTIAL). The gain table below is from the
-last whole ``signoff run signoff/mdac.toml`` of the placement before it (SIGNOFF OPEN) and was not
-rerun. Its one open row is the stage gain on the extracted core, with kenola_bias
-and the comparator as schematics:
+DRC, LVS, the extraction check, the planted layout fault (tests/faults/layout_dropped_via.patch,
+caught by LVS) and the stage gain on the own extracted netlist come from ``signoff run
+signoff/mdac.toml``, which gives SIGNOFF PASS. Its gain bench (benches/mdac_gain_core.sp) holds
+drawn cores only: the stage bias is a bench sink of 20 uA and the next sub-ADC is its input
+capacitance.
 
 =======  ======
 Corner   Gain
 =======  ======
-tt       1.9690
-ss_cold  1.9698
-ss_hot   1.9774
-ff_hot   1.9422
+tt       1.987
+ss_cold  1.980
+ss_hot   1.994
+ff_hot   1.963
 =======  ======
-
-The ff_hot figure is under the row's 1.95.
 
 Own extracted netlist
 ---------------------

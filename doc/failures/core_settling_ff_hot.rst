@@ -33,8 +33,12 @@ Second revision
   R2 1.1 kohm, M5 and M6 at L 0.2, Miller 12 um and Y 9 um squares            0.054  0.34     0.73    2.57
   M1 cascode at 3 uA/um, Y 5 um square                                        0.46   0.51     1.61    3.25
   M5 and M6 at L 0.15, Miller 10 um square                                    0.21   0.42     1.19    1.67
-  R2 1.0 kohm, M1 cascode at 2 uA/um (present design)                         0.047  0.26     0.65    2.05
-  level shift at 80 uA and M2c 40 um, on the present design                   0.16   0.31     0.81    3.30
+  R2 1.0 kohm, M1 cascode at 2 uA/um                                          0.047  0.26     0.65    2.05
+  level shift at 80 uA and M2c 40 um                                          0.16   0.31     0.81    3.30
+  copy 12/11 of smaller M5 and M6, Miller 10 um, Y 5 um                       0.005  0.20     0.50    1.05
+  copy 14/13, cascode bias 0.05 V higher, Y 5 um                              0.054  0.20     0.68    1.10
+  as above with Y 8 um, for the margin at ss_cold                             0.081  0.22     0.66    2.20
+  copy 13/12, nf of the drawn core, extracted core (present design)           1.32   1.61     2.91    4.07
   ==========================================================================  =====  =======  ======  ======
 
   Two design runs located the slow part. With plate B driven from a source in place of Cs (a step of 0.25 V differential, an own copy of amp_loop), X reaches 77 % of its step 1 ns after it at ff_hot against 95 % at tt, so the local loop itself is about twice as slow at ff_hot, where gm2 and gm5 are lowest and R1 is 13 % low. The output lags X by about 0.4 ns, which is R2 CL with the M8c drain added to the load. The loop's unity gain spreads by about three between ss_cold and ff_hot (gm of two weakly inverted devices and R1 all move the same way), so a compensation that holds 60 deg at ss_cold leaves the loop overdamped and slow at ff_hot. A source-follower level shift for M2c, which takes the charge of M2c's gate from the supply instead of from X, was also tried on a copy and left M2 in triode at ss_cold (gain 1.36), so it was not kept.

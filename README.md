@@ -17,32 +17,33 @@ The input is sampled on a passive bottom-plate sampler, resolved by four equal 1
 
 Every stage output is crossed into the next stage and its sub-ADC, because an MDAC gives 2 (Vdac - vin). Stage 1 resets its sampling capacitors at the start of each sampling phase, so no charge of the previous symbol reaches H (doc/failures/symbol_memory.rst).
 
+The residue amplifier's follower copies its input across R1, and its return M5 takes the signal current, which M6 copies into R2. Each output has its own current source for M6's standing current, so R2 carries only the signal and the midpoint T of the two R2 is the output common mode, which the CMFB senses against VCM. R1 and R2 are built from one 500 ohm res_high_po unit (R2/R1 = 2), and the copy ratio M6/M5 of 13 to 12 identical fingers takes up the shortfall of the follower and of the plate-B divider (doc/stage_core.rst). One stage's core (amplifier, CMFB, stage bias, switches, R1 and R2 units, Cs array) is drawn by layout/kenola_mdac.py (doc/layout.rst, doc/mdac_layout.png), and every bench that holds a stage simulates the extraction of that drawing.
+
 ## Results
 
-Schematic netlists with junction areas and estimated wire loads, from `signoff run signoff/kenola.toml`. The figures below predate the drawn MDAC core (doc/layout.rst) and come from schematics that still carried wire-load estimates. The core's schematic has since lost them, because its extraction carries the wiring. signoff/kenola.toml now simulates the core's own extracted netlist (doc/layout.rst), but no figure here comes from an extracted layout yet. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on the present design. Every bench that holds an MDAC stage simulates the own extracted netlist of the drawn core (`make extracted`, doc/layout.rst), and every other block is a schematic with junction areas; the Source column says which. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| sndr_typical | >= 33 dB | 38.0 | | | | adc_fft | met |
-| sndr | >= 31 dB | 38.0 | 23.0 | 38.1 | 35.5 | adc_fft | pending (ss_cold) |
-| power | <= 22 mW | 18.4 | (17.3) | (17.5) | (19.5) | adc_fft | met |
-| stage_gain | 1.95 to 2.05 | 1.995 | 1.980 | 1.992 | 1.982 | mdac_gain | met on the schematic; the drawn core is pending |
-| residue_settling | <= 0.4 % | 0.14 | 0.14 | 0.06 | 1.84 | mdac_settle | pending (ff_hot) |
-| amp_stability | >= 60 deg | 69.2 | 53.3 | 63.5 | 66.8 | amp_loop | pending (ss_cold) |
-| cmfb_stability | >= 45 deg | 60.5 | 72.0 | 66.9 | 50.4 | cmfb_loop | met |
-| startup | <= 5 us | 0.11 | 0.19 | 0.12 | 0.04 | mdac_startup | met |
-| noise (estimate) | <= 0.2 LSB | 0.043 | | | | noise | met |
-| symbol_memory (own row) | <= 0.5 LSB | 0.26 | 0.05 | 0.11 | 0.25 | symbol_step | met |
-| gain_sigma (own row) | sigma/mean <= 0.7 % | 0.96 % | | | | mdac_gain, 20 mismatch samples | pending |
-| subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | met |
-| flash_offset_b1 (own row) | 3 sigma within +/-30 mV | -20.5 to 18.4 | | | | flash_offset, 20 mismatch samples | met |
-| flash_offset_b2, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -32.9 to 30.6, -35.3 to 35.9 | | | | flash_offset, 20 mismatch samples | pending |
-| dnl, model_sndr, sndr_150, model agreement | | | | | | model | not built yet, pending |
-| logic rows | | | | | | logic_sim, logic_flow | not built yet, pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+@@ADC@@
+| stage_gain (kenola) | 1.95 to 2.05 | 1.987 | 1.990 | 1.997 | 1.959 | mdac_gain | extracted core | met |
+| stage_gain (mdac, drawn cores only) | 1.95 to 2.05 | 1.987 | 1.980 | 1.994 | 1.963 | mdac_gain (benches/mdac_gain_core.sp) | extracted core | met, SIGNOFF PASS |
+| residue_settling | <= 0.4 % | 1.32 | 1.61 | 2.91 | 4.07 | mdac_settle | extracted core | pending |
+| amp_stability | >= 60 deg | 67.2 | 53.7 | 62.0 | 69.5 | amp_loop | extracted core | pending (ss_cold) |
+| cmfb_stability | >= 45 deg | 61.5 | 69.0 | 67.0 | 54.0 | cmfb_loop | extracted core | met |
+| startup | <= 5 us | 0.027 | 0.091 | 0.037 | 0.035 | mdac_startup | extracted core | met |
+| noise (estimate) | <= 0.2 LSB | 0.041 | | | | noise | extracted core | met |
+| symbol_memory (own row) | <= 0.5 LSB | 0.36 | 0.33 | 0.40 | 0.40 | symbol_step | extracted core | met |
+| return_current (own row) | >= 0.333 | 0.49 | 0.54 | 0.57 | 0.42 | amp_dc | schematic of kenola_amp | met |
+| cm_shift (own row) | <= 25 mV | 7.1 | 2.8 | 7.6 | 12.5 | mdac_gain | extracted core | met |
+| gain_sigma (own row) | sigma/mean <= 0.7 % | 1.72 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
+| subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
+| flash_offset_b2, flash_offset_b1 (own rows) | 3 sigma within +/-30 mV | -27.5 to 6.9, -13.4 to 11.5 | | | | flash_offset, 20 mismatch samples | schematic | met |
+| flash_offset_b0 (own row) | 3 sigma within +/-30 mV | -11.4 to 31.5 | | | | flash_offset, 20 mismatch samples | schematic | pending |
+| dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
+| logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-The mismatch rows run 20 fixed-seed samples at tt on the schematic (`signoff sim signoff/kenola.toml BENCH --samples 20`), and doc/comparator_offset.rst gives the comparator figures. The spectrum at tt is in doc/adc_spectrum_tt.png (written by `make adc`). Every figure above is from the schematic, run by `signoff run signoff/kenola.toml` (power at the other corners is printed by the same run but only tt is a row). SFDR of the whole converter at tt is 46.0 dB. The CPU time of one whole-converter transient is about 30 minutes (1830 s at tt, printed by `rusage` in its log).
-
-Rows marked pending stand in signoff/pending with their reason. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, because the alignment logic is not built yet.
+@@ADCNOTE@@ The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
@@ -52,23 +53,27 @@ Every level comes from the bench through a real source impedance and is decouple
 |---|---|---|
 | VDD | 1.71 to 1.89 V | 0.5 ohm |
 | VCM | 0.90 V | 10 ohm |
-| VREFP, VREFN | VCM +/- 0.125 V x 0.955 | 10 ohm |
+| VREFP, VREFN | VCM +/- 0.119 V (VREFP - VREFN = 0.239 V) | 10 ohm |
 | IREF | 20 uA into the chip | 1 Mohm shunt |
 | CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
-| VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential full scale) | 50 ohm each |
+| VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential) | 50 ohm each |
 
-One LSB is 15.6 mV of differential input. The references are scaled by 0.955, the ratio of H to the input after stage 1's charge sharing and the input gate's charge (benches/symbol_step.sp, h_span_v, 0.93 to 0.95 over the four corners, schematic), so that the full-scale input spans the 64 codes.
+The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.900 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
 
 ## Using it
 
 The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machines that build Kenola. Only a `SIGNOFF PASS` verdict is signed off. `make setup` installs the Python packages and checks for the rest.
 
 ```
-make adc      # the whole converter at typical, and doc/adc_spectrum_tt.png
-make check    # the tests: pytest, then signoff run on every configuration in signoff/
+make layout     # the drawn MDAC core, build/layout/kenola_mdac.gds
+make extracted  # its own extracted netlist, which sign-off simulates
+make adc        # the whole converter at typical, and doc/adc_spectrum_tt.png
+make check      # the tests: pytest, then the layout and signoff run on every configuration in signoff/
 ```
 
-Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst), `make sampler-ron` (doc/sampler_ron.rst), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst) and `make loop-check` (the amplifier's local loop broken at M5's gate, beside amp_loop's figures, doc/loop_check.rst). They run at most three ngspice processes at once unless DESIGN_JOBS says otherwise. `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
+gdstk, Magic and Netgen are needed for the layout; `make setup` installs gdstk.
+
+Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst), `make sampler-ron` (doc/sampler_ron.rst), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst) `make loop-check` (the amplifier's local loop broken at M5's gate, beside amp_loop's figures, doc/loop_check.rst) and `make comparator-cm` (the sub-ADC comparator's threshold against the residue line's common mode, doc/comparator_cm.rst, which bounds the cm_shift row). They run at most three ngspice processes at once unless DESIGN_JOBS says otherwise. `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
 
 ## Files
 
@@ -76,7 +81,8 @@ Design runs that no row holds are make targets whose results are recorded in doc
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
 | benches/ | plain ngspice decks, one a row, and the design-run decks |
+| layout/ | the gdstk script that draws the MDAC core, its primitives and channel wiring, the own extracted netlist |
 | kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture, gm/ID tables, plots |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
-| tests/ | pytest, with own inputs in tests/cases/ |
-| doc/ | datasheet notes, design review, design failure notes, recorded design runs, plots |
+| tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | stage core and layout references, design review, design failure notes, recorded design runs, plots |
