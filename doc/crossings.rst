@@ -3,11 +3,10 @@ Crossings of the specification's ranges
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow,
 outside CI: the slow process at the high supply and cold, the fast process at the low supply and
-hot, and the passives against the transistors. Every figure is from the schematic netlists with
-junction areas and estimated wire loads. The residue amplifier and the CMFB are the first cut's,
-and these benches will be rerun on the revised stage. The amp_loop figures are its second-order fit,
-whose common-mode reading the broken-loop check (doc/loop_check.rst) found about 28 deg high at tt
-and ss_cold.
+hot, and the passives against the transistors. The MDAC core is its own extracted netlist of the
+drawn layout (doc/layout.rst), as signoff/kenola.toml simulates it, and every other block is a
+schematic with junction areas. The amp_loop figures are its second-order fit, whose common-mode
+reading the broken-loop check (doc/loop_check.rst) compares with a loop broken on the schematic.
 
 =============  =======  ==========  ===============  ========================
 corner         process  supply (V)  temperature (C)  resistors and capacitors
@@ -20,28 +19,29 @@ ff_hot_rchigh  ff       1.89        85               high
 
 At these crossings:
 
-- amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 57.513 deg at worst, at ss_cold_hv, missed on the schematic. The figure table gives every corner.
-- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 1.7721 % at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
+- mdac_gain: MDAC stage gain, untrimmed, extracted core (at least 1.95, at most 2.05) is 1.9483 at worst, at ss_cold_rclow, missed on the schematic. The figure table gives every corner.
+- amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 54.641 deg at worst, at ss_cold_hv, missed on the schematic. The figure table gives every corner.
+- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 4.4738 % at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
 
 mdac_gain
 ---------
 
-===============  ==========  =========  =============  =============
-figure           ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
-===============  ==========  =========  =============  =============
-gain             1.999       1.972      1.952          2.01
-max_dev_pct      0.1306      0.08567    0.1788         0.02081
-m1_headroom_min  0.04594     0.04637    0.04038        0.05336
-m2_headroom_min  0.1011      0.05603    0.08133        0.06379
-===============  ==========  =========  =============  =============
+===========  ==========  =========  =============  =============
+figure       ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
+===========  ==========  =========  =============  =============
+gain         2.004       1.954      1.948          2.002
+max_dev_pct  0.06709     0.1292     0.1473         0.05541
+cm_out_v     0.8977      0.9114     0.8969         0.9175
+cm_shift_mv  3.387       13.17      8.444          6.896
+===========  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-==========================================  ===========================  ======  ====  =============  ====================
+==========================================  ===========================  ======  ====  =============  =======================
 row                                         limit                        worst   unit  where          status
-==========================================  ===========================  ======  ====  =============  ====================
-MDAC stage gain, untrimmed, extracted core  at least 1.95, at most 2.05  1.9517        ss_cold_rclow  met on the schematic
-==========================================  ===========================  ======  ====  =============  ====================
+==========================================  ===========================  ======  ====  =============  =======================
+MDAC stage gain, untrimmed, extracted core  at least 1.95, at most 2.05  1.9483        ss_cold_rclow  missed on the schematic
+==========================================  ===========================  ======  ====  =============  =======================
 
 amp_loop
 --------
@@ -49,9 +49,9 @@ amp_loop
 ================  ==========  =========  =============  =============
 figure            ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ================  ==========  =========  =============  =============
-pm_diff_deg       57.51       79.06      68.21          69.77
-pm_cm_deg         82.87       69.93      74.77          81.45
-phase_margin_deg  57.51       69.93      68.21          69.77
+pm_diff_deg       54.64       78.06      68.32          67.27
+pm_cm_deg         73.25       68.09      62.54          73.98
+phase_margin_deg  54.64       68.09      62.54          67.27
 ================  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -59,7 +59,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 ==================================================  ===========  ======  ====  ==========  =======================
 row                                                 limit        worst   unit  where       status
 ==================================================  ===========  ======  ====  ==========  =======================
-Phase margin of the residue amplifier's local loop  at least 60  57.513  deg   ss_cold_hv  missed on the schematic
+Phase margin of the residue amplifier's local loop  at least 60  54.641  deg   ss_cold_hv  missed on the schematic
 ==================================================  ===========  ======  ====  ==========  =======================
 
 cmfb_loop
@@ -68,11 +68,11 @@ cmfb_loop
 ================  ==========  =========  =============  =============
 figure            ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ================  ==========  =========  =============  =============
-out_cm_v          0.8812      0.9152     0.8853         0.9112
-cm_f0_mhz         214.7       140        221.7          145.9
-cm_dc_gain        0.9871      0.9148     0.9809         0.9379
-cm_zeta           0.7228      0.5399     0.6891         0.5885
-phase_margin_deg  66.34       54.93      64.57          58.41
+out_cm_v          0.8988      0.913      0.8982         0.919
+cm_f0_mhz         122.2       91.06      132.3          83.04
+cm_dc_gain        1.048       1.023      1.048          1.022
+cm_zeta           0.7434      0.5329     0.6385         0.6318
+phase_margin_deg  67.34       54.41      61.65          61.24
 ================  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -80,7 +80,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =============================================  ===========  ======  ====  =========  ====================
 row                                            limit        worst   unit  where      status
 =============================================  ===========  ======  ====  =========  ====================
-Phase margin of the common-mode feedback loop  at least 45  54.931  deg   ff_hot_lv  met on the schematic
+Phase margin of the common-mode feedback loop  at least 45  54.407  deg   ff_hot_lv  met on the schematic
 =============================================  ===========  ======  ====  =========  ====================
 
 mdac_settle
@@ -89,11 +89,11 @@ mdac_settle
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-final_neg_v    -0.4315     -0.3256    -0.4671        -0.3398
-final_pos_v    0.4315      0.3256     0.4671         0.3398
-error_neg_pct  0.105       1.772      0.4544         0.34
-error_pos_pct  0.105       1.772      0.4544         0.34
-error_pct      0.105       1.772      0.4544         0.34
+final_neg_v    -0.3829     -0.2736    -0.4013        -0.3004
+final_pos_v    0.3907      0.2824     0.4096         0.3084
+error_neg_pct  1.319       4.474      0.7451         2.625
+error_pos_pct  1.221       4.283      0.6118         2.588
+error_pct      1.319       4.474      0.7451         2.625
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -101,7 +101,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 ========================================================================  ===========  ======  ====  =========  =======================
 row                                                                       limit        worst   unit  where      status
 ========================================================================  ===========  ======  ====  =========  =======================
-Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  1.7721  %     ff_hot_lv  missed on the schematic
+Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  4.4738  %     ff_hot_lv  missed on the schematic
 ========================================================================  ===========  ======  ====  =========  =======================
 
 mdac_startup
@@ -110,17 +110,17 @@ mdac_startup
 ==============  ==========  =========  =============  =============
 figure          ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ==============  ==========  =========  =============  =============
-final_out_cm_v  0.8812      0.9152     0.8853         0.9112
-settle_us       0.1697      0.061      0.1698         0.079
+final_out_cm_v  0.8988      0.913      0.8982         0.919
+settle_us       0.075       0.031      0.051          0.039
 ==============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-=================================================================================================  =========  =======  ====  =============  ====================
-row                                                                                                limit      worst    unit  where          status
-=================================================================================================  =========  =======  ====  =============  ====================
-Time for a stage and its bias to reach the operating point after the supply and bias current ramp  at most 5  0.16977  us    ss_cold_rclow  met on the schematic
-=================================================================================================  =========  =======  ====  =============  ====================
+=================================================================================================  =========  =====  ====  ==========  ====================
+row                                                                                                limit      worst  unit  where       status
+=================================================================================================  =========  =====  ====  ==========  ====================
+Time for a stage and its bias to reach the operating point after the supply and bias current ramp  at most 5  0.075  us    ss_cold_hv  met on the schematic
+=================================================================================================  =========  =====  ====  ==========  ====================
 
 comparator
 ----------
@@ -138,11 +138,11 @@ subadc
 ==============  ==========  =========  =============  =============
 figure          ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ==============  ==========  =========  =============  =============
-th_hi_mv        128.5       116.6      117.2          127.6
-th_lo_mv        -128.2      -118.6     -116.6         -126.8
-th_b2_mv        246.1       245.9      246            245.9
-th_b1_mv        -1.234      -1.226     -1.191         -1.257
-th_b0_mv        -245.5      -248.3     -248.4         -245.4
+th_hi_mv        129         116.8      117.3          127.6
+th_lo_mv        -128.3      -118.8     -116.8         -127.2
+th_b2_mv        236.2       241.2      239.2          235.7
+th_b1_mv        -1.252      -1.244     -1.205         -1.276
+th_b0_mv        -235.7      -240.5     -241.6         -235.2
 double_selects  0           0          0              0
 ==============  ==========  =========  =============  =============
 
@@ -169,19 +169,19 @@ p1_ck_after_pse_ps               60.78       52.89      74.31          47.2
 p1_prev_sel_fall_after_ck_ps     250.6       247.5      310.6          215.1
 p1_lead_ps                       167.1       173.2      202.6          152.2
 p1_nonoverlap_ps                 246.8       242.4      304.4          211.2
-p1_sel_rise_after_pa_ps          97.87       92.18      119.5          80.32
-p1_prev_sel_margin_ps            102.6       115.2      122            101.1
+p1_sel_rise_after_pa_ps          97.87       92.19      119.6          80.32
+p1_prev_sel_margin_ps            102.6       115.2      122.1          101.1
 p1e_rise_after_p1_ps             116.7       118.2      142.4          103.8
-p2_ck_after_pse_ps               62.68       54.54      76.81          48.52
-flash_ck_after_pse_ps            62.7        54.65      76.86          48.62
-p2_prev_sel_fall_after_ck_ps     265.6       253.7      331.6          218.8
-flash_prev_sel_fall_after_ck_ps  291.8       272.6      369.2          233
+p2_ck_after_pse_ps               62.64       54.51      76.74          48.49
+flash_ck_after_pse_ps            81.44       72.29      98.82          65.06
+p2_prev_sel_fall_after_ck_ps     265.7       253.7      331.7          218.9
+flash_prev_sel_fall_after_ck_ps  273.1       255        347.3          216.6
 p2_lead_ps                       186.2       183.3      228.8          159.2
-p2_nonoverlap_ps                 323         302.6      397.9          265.9
+p2_nonoverlap_ps                 323         302.6      397.8          265.9
 p2_sel_rise_after_pa_ps          97.37       93.57      121.5          80.53
-p2_prev_sel_margin_ps            180.9       177.7      218.3          157.8
-p2e_rise_after_p2_ps             117.1       119.1      142.5          104.9
-p2r_width_ps                     854.6       993.3      1103           837.3
+p2_prev_sel_margin_ps            180.9       177.7      218.2          157.8
+p2e_rise_after_p2_ps             117.2       119.1      142.5          104.9
+p2r_width_ps                     854.6       993.3      1103           837.2
 p2r_start_after_p2_ps            116.5       114.4      143.1          99.48
 p2r_to_p2d_ps                    188.7       173.1      231.9          151.5
 clkgen_power_mw                  1.347       1.183      1.084          1.473
@@ -193,10 +193,10 @@ symbol_step
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-memory_lsb     0.188       0.1606     0.1427         0.1154
-step_down_lsb  0.188       0.1606     0.1427         0.1154
-step_up_lsb    0.1742      0.1417     0.1373         0.09135
-h_span_v       0.9553      0.9019     0.9771         0.9119
+memory_lsb     0.3217      0.1404     0.04561        0.1184
+step_down_lsb  0.3217      0.1404     0.04561        0.1184
+step_up_lsb    0.3099      0.1243     0.03124        0.05984
+h_span_v       0.9023      0.855      0.9142         0.8726
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -204,7 +204,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =======================================================================================================================  ===========  =======  ====  ==========  ====================
 row                                                                                                                      limit        worst    unit  where       status
 =======================================================================================================================  ===========  =======  ====  ==========  ====================
-Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.18799  LSB   ss_cold_hv  met on the schematic
+Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.32168  LSB   ss_cold_hv  met on the schematic
 =======================================================================================================================  ===========  =======  ====  ==========  ====================
 
 Each bench was run by `signoff sim benches/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh`, called by `make crossings`

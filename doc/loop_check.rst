@@ -1,7 +1,10 @@
 Local loop of the residue amplifier, broken at M5's gate
 ========================================================
 
-Schematic netlists. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
+The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
+extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml, which simulates the
+drawn core's own extracted netlist, so the two columns differ by the drawn wiring as well as by the
+method. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
 X) is broken at the gate of the return device M5 on each side, in a copy of the amplifier written at
 run time in which only M5's gate leaves its net yp (xm5p), yn (xm5n). M6 keeps its gate on Y. The copy is
 simulated inside kenola_mdac with the next stage and its sub-ADC as load, biased as in amp_loop.
@@ -24,18 +27,18 @@ cross-check only.
 ========================================  =======  =======
 figure                                    tt       ss_cold
 ========================================  =======  =======
-broken loop, differential (deg)           66.02    54.4   
-amp_loop fit, differential (deg)          69.24    53.28  
-broken loop, common mode (deg)            52.1     51.25  
-amp_loop fit, common mode (deg)           79.71    81.72  
-closed-loop step, differential (deg)      67.17    51.43  
-closed-loop step, common mode (deg)       37.62    47.4   
-step undershoot over peak, differential   0.03159  0.167  
-step undershoot over peak, common mode    0.3176   0.2078 
-loop gain at 10 kHz, differential (dB)    50.9     55.6   
-loop gain at 10 kHz, common mode (dB)     74.87    74.4   
-unity-gain frequency, differential (MHz)  234.9    368.9  
-unity-gain frequency, common mode (MHz)   369.2    521.1  
+broken loop, differential (deg)           68.95    59.39  
+amp_loop fit, differential (deg)          67.21    53.69  
+broken loop, common mode (deg)            51.79    52.01  
+amp_loop fit, common mode (deg)           69.89    69.72  
+closed-loop step, differential (deg)      70.55    56.86  
+closed-loop step, common mode (deg)       43.45    51.41  
+step undershoot over peak, differential   0.01168  0.1156 
+step undershoot over peak, common mode    0.2501   0.1671 
+loop gain at 10 kHz, differential (dB)    51.92    56.25  
+loop gain at 10 kHz, common mode (dB)     82.09    81.11  
+unity-gain frequency, differential (MHz)  252.7    397.3  
+unity-gain frequency, common mode (MHz)   416.7    566.9  
 ========================================  =======  =======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim

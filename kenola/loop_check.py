@@ -124,7 +124,10 @@ def main(argv):
 
 
 LEAD = """\
-Schematic netlists. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
+The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
+extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml, which simulates the
+drawn core's own extracted netlist, so the two columns differ by the drawn wiring as well as by the
+method. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
 X) is broken at the gate of the return device M5 on each side, in a copy of the amplifier written at
 run time in which only M5's gate leaves its net {gates}. M6 keeps its gate on Y. The copy is
 simulated inside kenola_mdac with the next stage and its sub-ADC as load, biased as in amp_loop.
