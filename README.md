@@ -25,7 +25,9 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-@@ADC@@
+| sndr_typical | >= 33 dB | 37.0 | | | | adc_fft | extracted core | met |
+| sndr | >= 31 dB | 37.0 | 35.1 | 34.3 | 34.1 | adc_fft | extracted core | met |
+| power | <= 22 mW | 19.5 | (18.2) | (18.7) | (20.8) | adc_fft | extracted core | met |
 | stage_gain (kenola) | 1.95 to 2.05 | 1.987 | 1.990 | 1.997 | 1.959 | mdac_gain | extracted core | met |
 | stage_gain (mdac, drawn cores only) | 1.95 to 2.05 | 1.987 | 1.980 | 1.994 | 1.963 | mdac_gain (benches/mdac_gain_core.sp) | extracted core | met, SIGNOFF PASS |
 | residue_settling | <= 0.4 % | 1.32 | 1.61 | 2.91 | 4.07 | mdac_settle | extracted core | pending |
@@ -43,7 +45,7 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-@@ADCNOTE@@ The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
