@@ -38,7 +38,6 @@ foreach vd 0 0.125 -0.125
   op
   let i5[2*k] = @m.xamp.xm5p.msky130_fd_pr__nfet_01v8_lvt[id]
   let i5[2*k+1] = @m.xamp.xm5n.msky130_fd_pr__nfet_01v8_lvt[id]
-  print v(outp) v(cmc) @m.xamp.xm8bp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xamp.xm8ap.msky130_fd_pr__pfet_01v8[id] @m.xamp.xm6p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xamp.xm1p.msky130_fd_pr__pfet_01v8[id] @m.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xamp.xm4sp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcmfb.xmlc.msky130_fd_pr__pfet_01v8_lvt[id]
   let odv[k] = v(outp) - v(outn)
   let cmv[k] = (v(outp) + v(outn))/2
 
@@ -63,7 +62,6 @@ foreach vd 0 0.125 -0.125
   let hd[16] = abs(@m.xamp.xm8bn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm8bn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let hd[17] = abs(@m.xamp.xm8cn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm8cn.msky130_fd_pr__pfet_01v8[vdsat])
   let h = minimum(hd)
-  print hd
   let head[k] = h
   let k = k + 1
 end
