@@ -1,7 +1,7 @@
 .subckt kenola_amp INP INN OUTP OUTN T CMC VBP VBPC VBPO VBN VBNC VDD VSS
 
 * p half
-* 590 uA at gm/ID 13, 0.85 uA/um; vsd 0.17 V set by VBPC
+* 600 uA at gm/ID 13, 0.81 uA/um in the 14 drawn fingers; vsd set by VBPC
 xm1p sp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=742 l=0.5 nf=14 ad=107.59 as=122.96 pd=746.06 ps=852.64
 * cascode at 2 uA/um: it has headroom to spare, and its drain is most of the capacitance at X,
 * which sets the local loop's second pole
@@ -53,7 +53,7 @@ xm6cn OUTN VBNC s6n VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as
 xm8ap s8p VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=10 ad=74.82 as=89.784 pd=518.9 ps=622.68
 * cmfb share, 90 uA, three times the cmfb diode
 xm8bp s8p CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* cascode at 4 uA/um and L 0.35, small for the drain load at the output; its gate sits 0.22 V
+* cascode at 4 uA/um and L 0.35, small for the drain load at the output; its gate sits 0.12 V
 * under VBPC to give m8 the headroom that its higher density takes
 xm8cp OUTP VBPO s8p VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
 xm8an s8n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=10 ad=74.82 as=89.784 pd=518.9 ps=622.68

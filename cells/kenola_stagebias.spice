@@ -13,6 +13,7 @@ xmpdc IBIAS VSS pd VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd
 xmp3 p3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
 * cascode, gate grounded
 xmp3c VBNC VSS p3 VDD sky130_fd_pr__pfet_01v8 w=21.7 l=0.5 ad=6.293 as=6.293 pd=43.98 ps=43.98
+* 15 kohm puts the cascode gates about 0.3 V over VBN, so m5 and m6 stay saturated at ff_hot
 xrbn VBNC VBN VSS sky130_fd_pr__res_high_po_0p35 l=14
 * at the m5c density, sets the cascode sources near 0.16 V
 xmncr VBN VBNC nc VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -20,10 +21,11 @@ xmncr VBN VBNC nc VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015
 xmnr nc VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pmos cascode gate
-* narrow diode, 7.4 uA/um puts m1 at 0.17 V vsd
+* narrow diode at 13 uA/um; its gate sits low enough for the 2 uA/um m1 cascode and leaves m1
+* about 0.1 V above its vdsat
 xmq VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * sink cascode
-* output cascode gate, 0.22 V under VBPC, so the compact output cascode leaves m8 its headroom
+* output cascode gate, 0.12 V under VBPC, so the compact output cascode leaves m8 its headroom
 xrq VBPC VBPO VSS sky130_fd_pr__res_high_po_0p35 l=5.5
 xmnqc VBPO VBNC nq VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * sink, 20 uA
@@ -34,7 +36,7 @@ xmnq nq VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * the m1 stack and the m2 stack in saturation at both supply ends.
 * replica m1, 20 uA
 xm1r pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 ad=6.844 as=6.844 pd=47.78 ps=47.78
-* replica m1 cascode
+* replica m1 cascode, at the m1 cascode density
 xm1rc XR VBPC pr VDD sky130_fd_pr__pfet_01v8 w=10.1 l=0.5 ad=2.93 as=2.93 pd=20.78 ps=20.78
 xrxa XR VCM VSS sky130_fd_pr__res_high_po_0p35 l=29.14
 xrxb VDD XR VSS sky130_fd_pr__res_high_po_0p35 l=53.9

@@ -188,7 +188,7 @@ The plan in doc/stage_core.rst was given, with the specification and the revised
    * - S2
      - An output cascode at the M1 density adds about 238 fF at each output at ss_hot, so R2 CL reaches 0.79 ns with R2 at 1.2 kohm, and the output pole alone misses 0.4 %.
      - serious
-     - M8c is 120 um at L 0.35 with its own gate VBPO, 0.22 V under VBPC, and R2 is 1.1 kohm.
+     - M8c is 120 um at L 0.35 with its own gate VBPO, 0.12 V under VBPC, and R2 is 1.0 kohm.
      - mdac_settle.error_pct at ss_hot and ff_hot.
    * - S3
      - A higher R1 raises the local loop's unity gain and lowers the X pole, about 43 deg at ss_cold before recompensation.

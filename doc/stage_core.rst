@@ -12,15 +12,15 @@ In the revision, each output has its own cascoded PMOS source M8 (M8a on VBP, a 
 
 The CMFB is one NMOS source-coupled pair (lvt), T against VCM, with a tail from VBN. The drain on the VCM side is the diode CMC, which M8b mirrors, and the drain on the T side has a matching diode to VDD. When T rises, the VCM-side current falls, CMC rises and M8b gives less current, so the output common mode falls. Because T carries no differential swing, the pair sees only the common-mode error, and the sense stays linear at any residue. The budgets:
 
-=====================================================  ================================
-Item                                                   Budget
-=====================================================  ================================
-share of the output common-mode current on CMC         at least 60 %
-CMFB loop gain at idle and at full-scale residue        at least 100
-CMFB phase margin (cmfb_loop)                          at least 45 deg at every corner
-output common-mode shift, idle to full-scale residue   printed by mdac_gain, bounded by an own row
-M8 output resistance against R2 (gain error)           at most 0.3 %
-=====================================================  ================================
+====================================================  ===========================================
+Item                                                  Budget
+====================================================  ===========================================
+share of the output common-mode current on CMC        at least 60 %
+CMFB loop gain at idle and at full-scale residue      at least 100
+CMFB phase margin (cmfb_loop)                         at least 45 deg at every corner
+output common-mode shift, idle to full-scale residue  printed by mdac_gain, bounded by an own row
+M8 output resistance against R2 (gain error)          at most 0.3 %
+====================================================  ===========================================
 
 Headroom at 1.71 V: the output spans VCM +/- 0.25 V a side, so M8 and M8c share 0.56 V at the top of the swing and M6 and M6c share 0.65 V at the bottom.
 
@@ -46,35 +46,35 @@ The output branch carries the same 2 x 470 uA, now from M8 at the outputs in pla
 Benches
 -------
 
-===============================  ============================================================
-Bench                            What it shows
-===============================  ============================================================
-mdac_gain                        gain, largest deviation, output common-mode shift at full-scale residue (ports and nets only)
-amp_dc (kenola_amp schematic)    lowest return current at full scale, headroom of M1, M2, M6 and M8 stacks (device probes, schematic)
-amp_loop                         local loop margin, both modes
-cmfb_loop                        CMFB margin
-mdac_settle                      stage-1 residue error 4 ns into hold
-===============================  ============================================================
+=============================  ====================================================================================================
+Bench                          What it shows
+=============================  ====================================================================================================
+mdac_gain                      gain, largest deviation, output common-mode shift at full-scale residue (ports and nets only)
+amp_dc (kenola_amp schematic)  lowest return current at full scale, headroom of M1, M2, M6 and M8 stacks (device probes, schematic)
+amp_loop                       local loop margin, both modes
+cmfb_loop                      CMFB margin
+mdac_settle                    stage-1 residue error 4 ns into hold
+=============================  ====================================================================================================
 
 As built
 --------
 
 The review of this plan (doc/design_review.rst, S1 to S6) changed it before the first simulation of the revised circuit, and the runs then moved several sizes. The circuit in cells/ differs from the plan above as follows.
 
-=============================  ===========================  ==========================================================
-Item                           Plan                         As built
-=============================  ===========================  ==========================================================
-CMFB share                     at least 60 %                17 % (M8b, about 85 of 510 uA), ratio 3 to a cascoded diode
-sense                          pair, T against VCM          one pair, T against VCM, 60 uA tail, 290 fF from T to CMC
-output cascode M8c             gate VBPC                    120 um at L 0.35, gate VBPO 0.22 V under VBPC
-R2                             1.2 to 1.25 kohm             1.0 kohm, two 500 ohm units of 5.73 by 7.6 um in series
-R1 half                        scaled with R2               500 ohm, two by two units
-gain set by                    R2/R1                        R2/R1 = 2 from one unit, and the copy M6/M5 = 13/12
-M5, M6                         lower gm/ID, more area       12 and 13 fingers of 20 um at L 0.15 (gm/ID about 19)
-M1, M1 cascode                 unchanged (700 um each)      742 um in 14 fingers, and 300 um at 2 uA/um for a higher pole at X
-Y capacitors                   resized                      10 um Miller square to the R1 centre tap, 8 um square to VSS
-stage bias                     inside kenola_mdac           its own subcircuit, kenola_stagebias, with VBPO, cascode gates 0.05 V higher
-fingers                        as the first cut             the schematic's nf follows the drawn core
-=============================  ===========================  ==========================================================
+==================  =======================  ============================================================================
+Item                Plan                     As built
+==================  =======================  ============================================================================
+CMFB share          at least 60 %            17 % (M8b, about 85 of 510 uA), ratio 3 to a cascoded diode
+sense               pair, T against VCM      one pair, T against VCM, 60 uA tail, 290 fF from T to CMC
+output cascode M8c  gate VBPC                120 um at L 0.35, gate VBPO 0.12 V under VBPC
+R2                  1.2 to 1.25 kohm         1.0 kohm, two 500 ohm units of 5.73 by 7.6 um in series
+R1 half             scaled with R2           500 ohm, two by two units
+gain set by         R2/R1                    R2/R1 = 2 from one unit, and the copy M6/M5 = 13/12
+M5, M6              lower gm/ID, more area   12 and 13 fingers of 20 um at L 0.15 (gm/ID about 19)
+M1, M1 cascode      unchanged (700 um each)  742 um in 14 fingers, and 300 um at 2 uA/um for a higher pole at X
+Y capacitors        resized                  10 um Miller square to the R1 centre tap, 8 um square to VSS
+stage bias          inside kenola_mdac       its own subcircuit, kenola_stagebias, with VBPO, cascode gates 0.05 V higher
+fingers             as the first cut         the schematic's nf follows the drawn core
+==================  =======================  ============================================================================
 
 The L 0.2 copy of the plan was tried and given up, because the gate area of M5 and M6 is most of the capacitance at Y and slowed the residue at ss_hot and ff_hot (doc/failures/core_settling_ff_hot.rst). The gain sigma therefore rests on the larger resistor units alone.
