@@ -45,7 +45,7 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
@@ -60,7 +60,7 @@ Every level comes from the bench through a real source impedance and is decouple
 | CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
 | VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential) | 50 ohm each |
 
-The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.900 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
+The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.900 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, from `signoff run signoff/kenola.toml`), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
 
 ## Using it
 
