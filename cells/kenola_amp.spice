@@ -62,7 +62,7 @@ xm8cn OUTN VBPO s8n VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=3 ad=23.2 as=23.
 
 * R1 and R2 from one 500 ohm unit, 5.73 by 7.6 um
 * each R1 half is two by two units and each R2 two units in series, so R2/R1 = 2 from identical
-* units; the copy ratio 15/14 sets the rest of the gain. Dummy units go at both ends of each row.
+* units; the copy ratio 13/12 sets the rest of the gain. Dummy units go at both ends of each row.
 xr1pa XP r1pa VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xr1pb r1pa XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xr1pc XP r1pc VSS sky130_fd_pr__res_high_po_5p73 l=7.6
