@@ -9,24 +9,29 @@ xmp1 ck PSE VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58
 cwck ck VSS 15f
 
 * input and reference isolation
-* kickback pulls the residue lines down by about 100 mV but not stiff references, which
-* moved the outer thresholds to +/-0.34 V
-* each comparator input therefore sits behind 0.4 ns of rc with 67 fF for each gate on it,
-* so signal and references droop alike
-xrip INP sigp VSS sky130_fd_pr__res_high_po_0p35 l=1.05
-xrin INN sign VSS sky130_fd_pr__res_high_po_0p35 l=1.05
-xrrp VREFP locp VSS sky130_fd_pr__res_high_po_0p35 l=2.05
-xrrn VREFN locn VSS sky130_fd_pr__res_high_po_0p35 l=2.05
-xrcm VCM loccm VSS sky130_fd_pr__res_high_po_0p35 l=2.05
-xcip sigp VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcin sign VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* at an outer threshold every line carries two gates in the same states as those on its twin line,
+* so signal and reference lines droop alike. The middle comparator has residue taps of its own
+* because its early decision would otherwise kick the signal lines alone.
+* the reset kick settles through the residue amplifier within the 4.3 ns of reset, so the rc is kept
+* short: 1.46 kohm and 64 fF of mim for each gate
+xrip INP sigp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrin INN sign VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrmp INP midp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrmn INN midn VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrrp VREFP locp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrrn VREFN locn VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xrcm VCM loccm VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+xcip sigp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcin sign VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcmp midp VSS sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+xcmn midn VSS sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
 xcrp locp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcrn locn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xccm loccm VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * comparators at +0.25, 0 and -0.25 V
 xc2 sigp sign locp locn ck b2raw b2raw_n VDD VSS kenola_comparator_flash
-xc1 sigp sign loccm loccm ck b1raw b1raw_n VDD VSS kenola_comparator_flash
+xc1 midp midn loccm loccm ck b1raw b1raw_n VDD VSS kenola_comparator_flash
 xc0 sigp sign locn locp ck b0raw b0raw_n VDD VSS kenola_comparator_flash
 
 * output buffers

@@ -30,17 +30,17 @@ flash_offset_b1    0 V        -1.0       6.48        -20.5 to 18.4     +/-30 mV 
 flash_offset_b0    -0.25 V    +0.3       11.9        -35.3 to 35.9     +/-30 mV  missed
 =================  =========  =========  ==========  ================  ========  ======
 
-Both sub-ADC thresholds sit a few mV inside their nominal values on average. The outer flash comparators had 1.6 to 1.8 times the sigma of the middle one and missed the flash budget, so the flash comparators became a cell of their own, kenola_comparator_flash, with pairs of four times the area (24 um at L 0.4). The present design's flash figures, from `signoff run signoff/kenola.toml` (schematic, 20 samples at tt):
+Both sub-ADC thresholds sit a few mV inside their nominal values on average. The outer flash comparators had 1.6 to 1.8 times the sigma of the middle one and missed the flash budget, so the flash comparators became a cell of their own, kenola_comparator_flash, with pairs of four times the area (24 um at L 0.4). That left a systematic error of about 10 mV toward zero at both outer thresholds, which came from the flash's input network, and the network was changed to remove it. The present design's flash figures, from `signoff sim signoff/kenola.toml flash_offset --samples 20` (schematic, 20 samples at tt):
 
 =================  =========  =========  ==========  ================  ========  ======
 Row                Threshold  Mean (mV)  Sigma (mV)  Mean +/- 3 sigma  Limit     Status
 =================  =========  =========  ==========  ================  ========  ======
-flash_offset_b2    +0.25 V    -10.3      5.74        -27.5 to 6.9      +/-30 mV  met
-flash_offset_b1    0 V        -0.9       4.15        -13.4 to 11.5     +/-30 mV  met
-flash_offset_b0    -0.25 V    +10.0      7.16        -11.4 to 31.5     +/-30 mV  missed
+flash_offset_b2    +0.25 V    -0.4       4.19        -13.0 to 12.1     +/-30 mV  met
+flash_offset_b1    0 V        +0.4       3.23        -9.3 to 10.1      +/-30 mV  met
+flash_offset_b0    -0.25 V    +0.2       6.82        -20.3 to 20.6     +/-30 mV  met
 =================  =========  =========  ==========  ================  ========  ======
 
-The outer comparators now carry a systematic offset of about 10 mV outward, which doc/failures/flash_offset_outer.rst records with the attempts.
+The failure note "Outer flash comparators above their offset budget" records the cause and the attempts.
 
 Planted fault
 -------------

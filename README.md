@@ -40,12 +40,11 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | cm_shift (own row) | <= 25 mV | 7.1 | 2.8 | 7.6 | 12.5 | mdac_gain | extracted core | met |
 | gain_sigma (own row) | sigma/mean <= 0.7 % | 1.72 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
 | subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
-| flash_offset_b2, flash_offset_b1 (own rows) | 3 sigma within +/-30 mV | -27.5 to 6.9, -13.4 to 11.5 | | | | flash_offset, 20 mismatch samples | schematic | met |
-| flash_offset_b0 (own row) | 3 sigma within +/-30 mV | -11.4 to 31.5 | | | | flash_offset, 20 mismatch samples | schematic | pending |
+| flash_offset_b2, flash_offset_b1, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -13.0 to 12.1, -9.3 to 10.1, -20.3 to 20.6 | | | | flash_offset, 20 mismatch samples | schematic | met |
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+The flash rows are from `signoff sim signoff/kenola.toml flash_offset --samples 20` after the flash's input network was changed (failure note "Outer flash comparators above their offset budget"). The whole-converter rows were simulated before that change and have not been rerun with it. The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
