@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check clean
 
 all: check
 
@@ -23,9 +23,16 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations at once: the whole-converter corners hold four cores for most of the run,
+# and the drawn core's checks fit beside them
 signoff: extracted
+	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
+
+signoff-kenola:
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
+
+signoff-mdac:
+	$(SIGNOFF) run signoff/mdac.toml -j 2
 
 # the drawn MDAC core; the GDS stays in build/
 layout:

@@ -138,11 +138,11 @@ subadc
 ==============  ==========  =========  =============  =============
 figure          ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ==============  ==========  =========  =============  =============
-th_hi_mv        129         116.8      117.3          127.6
-th_lo_mv        -128.3      -118.8     -116.8         -127.2
-th_b2_mv        236.2       241.2      239.2          235.7
-th_b1_mv        -1.252      -1.244     -1.205         -1.276
-th_b0_mv        -235.7      -240.5     -241.6         -235.2
+th_hi_mv        128.4       116.4      116.9          127.6
+th_lo_mv        -127.6      -118.6     -116.8         -127.1
+th_b2_mv        247.4       249        254.2          246.3
+th_b1_mv        -1.257      -1.244     -1.215         -1.277
+th_b0_mv        -247        -251.4     -253.5         -246
 double_selects  0           0          0              0
 ==============  ==========  =========  =============  =============
 
