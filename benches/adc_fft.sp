@@ -50,10 +50,12 @@ cb2 b2 0 5f
 cb1 b1 0 5f
 cb0 b0 0 5f
 
-.options method=gear
+* KLU takes the factor and solve time from 1150 to 240 s of a corner with the same figures; the
+* step is left to the truncation error under a 100 ps ceiling, which moved SNDR at tt by 0.14 dB
+.options method=gear klu
 .control
 save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 20p 1.37u
+tran 20p 1.37u 0 100p
 rusage all
 
 * power over the 128 recorded cycles, supply and references together
