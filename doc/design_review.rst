@@ -106,7 +106,7 @@ The first cut's runs were read against the specification and the revised plan. E
      - mdac_gain, 20 fixed-seed samples at tt: sigma 0.96 %, worst 1.951.
      - serious
      - The resistor units are 5.73 by 7.6 um, two by two for each R1 half and two in series for each R2. M5 and M6 at L 0.2 um were tried and slowed the residue, so they stay at L 0.15 um.
-     - the own row gain_sigma (sigma/mean of mdac_gain.gain over 20 samples, at most 0.7 %).
+     - the own row gain_sigma (sigma/mean of mdac_gain.gain over 20 samples, at most 0.7 %), still missed at 1.29 % and pending; a degenerated copy met it but slowed the residue (doc/failures/gain_sigma.rst).
    * - F6
      - The correction reference rejected a flash pattern that is not a thermometer code.
      - minor
@@ -120,7 +120,7 @@ The first cut's runs were read against the specification and the revised plan. E
    * - F8
      - The whole-converter run takes about 30 minutes of CPU a corner.
      - minor
-     - adc_fft's log carries the CPU time of each corner's run.
+     - adc_fft's log carries the CPU time of each corner's run. The deck runs KLU with a 100 ps step ceiling, which took a corner from about 2900 to 1450 s of CPU, and both configurations are signed off at once (doc/failures/adc_fft_timeout.rst).
      - adc_fft run logs, CI's wall time.
    * - F9
      - amp_loop's margin is inferred from a second-order fit.
@@ -158,7 +158,7 @@ Review of the plan for the drawn core, the model and the logic
    * - N4
      - A 2.85 by 7.6 um res_high_po unit has about 0.6 % mismatch, half of the gain sigma.
      - serious
-     - Larger units, four to each R1 half and two to each R2 (F5).
+     - Larger units, four to each R1 half and two to each R2 (F5). By the kit's head and body terms they now take about 0.25 % of gain sigma, and the M5 to M6 copy about 1.1 %.
      - the own row gain_sigma.
    * - N5
      - A fault planted in a drawn cell's schematic changes nothing that is simulated.

@@ -30,7 +30,7 @@ def plot_spectrum(folder, out, signal_bin=25):
     axis.set_xlim(0, 0.5)
     axis.set_xlabel("frequency / fs")
     axis.set_ylabel("dBc")
-    axis.set_title(f"whole converter, schematic, {corner}: SNDR {result['sndr_db']:.1f} dB, "
+    axis.set_title(f"whole converter, extracted MDAC cores, {corner}: SNDR {result['sndr_db']:.1f} dB, "
                    f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -25,8 +25,8 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr_typical | >= 33 dB | 37.0 | | | | adc_fft | extracted core | met |
-| sndr | >= 31 dB | 37.0 | 35.1 | 34.3 | 34.1 | adc_fft | extracted core | met |
+| sndr_typical | >= 33 dB | 36.6 | | | | adc_fft | extracted core | met |
+| sndr | >= 31 dB | 36.6 | 34.6 | 34.7 | 34.4 | adc_fft | extracted core | met |
 | power | <= 22 mW | 19.5 | (18.2) | (18.7) | (20.8) | adc_fft | extracted core | met |
 | stage_gain (kenola) | 1.95 to 2.05 | 1.987 | 1.990 | 1.997 | 1.959 | mdac_gain | extracted core | met |
 | stage_gain (mdac, drawn cores only) | 1.95 to 2.05 | 1.987 | 1.980 | 1.994 | 1.963 | mdac_gain (benches/mdac_gain_core.sp) | extracted core | met, SIGNOFF PASS |
@@ -38,13 +38,13 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | symbol_memory (own row) | <= 0.5 LSB | 0.36 | 0.33 | 0.40 | 0.40 | symbol_step | extracted core | met |
 | return_current (own row) | >= 0.333 | 0.49 | 0.54 | 0.57 | 0.42 | amp_dc | schematic of kenola_amp | met |
 | cm_shift (own row) | <= 25 mV | 7.1 | 2.8 | 7.6 | 12.5 | mdac_gain | extracted core | met |
-| gain_sigma (own row) | sigma/mean <= 0.7 % | 1.72 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
+| gain_sigma (own row) | sigma/mean <= 0.7 % | 1.29 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
 | subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
 | flash_offset_b2, flash_offset_b1, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -13.0 to 12.1, -9.3 to 10.1, -20.3 to 20.6 | | | | flash_offset, 20 mismatch samples | schematic | met |
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-The flash rows are from `signoff sim signoff/kenola.toml flash_offset --samples 20` after the flash's input network was changed (failure note "Outer flash comparators above their offset budget"). The whole-converter rows were simulated before that change and have not been rerun with it. The whole-converter figures are from `signoff sim signoff/kenola.toml adc_fft` on the same design, because the first whole run stopped adc_fft at its former 45-minute time-out; each corner's transient took 2980 to 3158 s of CPU (ngspice's analysis time in its log), which is over the 35 minutes that the plan budgets, so the bench's time-out is now 75 minutes. SFDR at tt is 46.5 dB (39.2, 39.9 and 38.1 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt is in doc/adc_spectrum_tt.png. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+Every figure in the table comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage, simulated alone, settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold; the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
