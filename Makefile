@@ -23,8 +23,8 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once: the whole-converter corners hold four cores for most of the run,
-# and the drawn core's checks fit beside them
+# both configurations at once, because the whole-converter corners leave four cores idle for most
+# of the run
 signoff: extracted
 	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
 

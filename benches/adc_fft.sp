@@ -50,8 +50,8 @@ cb2 b2 0 5f
 cb1 b1 0 5f
 cb0 b0 0 5f
 
-* KLU takes the factor and solve time from 1150 to 240 s of a corner with the same figures; the
-* step is left to the truncation error under a 100 ps ceiling, which moved SNDR at tt by 0.14 dB
+* klu cuts factoring and solving from 1150 to 240 s a corner and leaves the figures as they were
+* the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
 .options method=gear klu
 .control
 save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)

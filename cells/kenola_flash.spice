@@ -10,10 +10,10 @@ cwck ck VSS 15f
 
 * input and reference isolation
 * at an outer threshold every line carries two gates in the same states as those on its twin line,
-* so signal and reference lines droop alike. The middle comparator has residue taps of its own
+* so signal and reference lines droop alike. the middle comparator has residue taps of its own,
 * because its early decision would otherwise kick the signal lines alone.
-* the reset kick settles through the residue amplifier within the 4.3 ns of reset, so the rc is kept
-* short: 1.46 kohm and 64 fF of mim for each gate
+* the reset kick must settle through the residue amplifier within the 4.3 ns of reset, so each line
+* is kept short, 1.46 kohm with 64 fF of mim for each gate on it
 xrip INP sigp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
 xrin INN sign VSS sky130_fd_pr__res_high_po_0p35 l=0.5
 xrmp INP midp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
