@@ -23,8 +23,8 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, because the whole-converter corners leave four cores idle for most
-# of the run
+# both configurations at once, so that the drawn core's few minutes of checks overlap the
+# whole-converter corners
 signoff: extracted
 	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
 
