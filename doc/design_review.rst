@@ -158,7 +158,7 @@ Review of the plan for the drawn core, the model and the logic
    * - N4
      - A 2.85 by 7.6 um res_high_po unit has about 0.6 % mismatch, half of the gain sigma.
      - serious
-     - Larger units, four to each R1 half and two to each R2 (F5). By the kit's head and body terms they now take about 0.25 % of gain sigma, and the M5 to M6 copy about 1.1 %.
+     - Larger units, four to each R1 half and two to each R2 (F5). By the kit's head and body terms they now take about 0.25 % of gain sigma. The M5 to M6 copy takes about 1.1 % by the kit's threshold term and the gain's sensitivity to it (doc/failures/gain_sigma.rst).
      - the own row gain_sigma.
    * - N5
      - A fault planted in a drawn cell's schematic changes nothing that is simulated.
