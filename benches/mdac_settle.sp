@@ -136,6 +136,11 @@ let va = v(oap) - v(oan)
 let vb = v(obp) - v(obn)
 let vc = v(ocp) - v(ocn)
 let vd = v(odp) - v(odn)
+
+* residue waveforms for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt va vb vc vd
 let ra = 1e99
 let rb = 1e99
 let rc = 1e99

@@ -1,6 +1,7 @@
 """Datasheet plots.
 
     python3 -m kenola.plots spectrum RUN_FOLDER OUT.png
+    python3 -m kenola.plots settling RUN_FOLDER OUT.png
 """
 
 import os
@@ -37,10 +38,52 @@ def plot_spectrum(folder, out, signal_bin=25):
     figure.savefig(out)
 
 
+def load_columns(path, names):
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = np.loadtxt(handle)
+    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"{path}: missing columns {missing}")
+    return columns
+
+
+def plot_settling(folder, out, pa_rise=7e-9, read=11e-9):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = load_columns(os.path.join(folder, "settle.txt"), ("time", "va", "vb", "vc", "vd"))
+    time = columns["time"]
+    window = (time > pa_rise - 1e-9) & (time < pa_rise + 8e-9)
+    corner = os.path.basename(os.path.normpath(folder))
+
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
+    for axis, normal, stretched, label in ((axes[0], "va", "vc", "+0.5 V in, SELP"),
+                                           (axes[1], "vb", "vd", "-0.5 V in, SELN")):
+        final = np.interp(29.5e-9, time, columns[stretched])
+        error = 100 * (columns[normal] - final) / abs(final)
+        axis.plot((time[window] - pa_rise) * 1e9, columns[normal][window], linewidth=1.2)
+        axis.axhline(final, color="grey", linewidth=0.8, linestyle="--")
+        axis.axvline((read - pa_rise) * 1e9, color="grey", linewidth=0.8)
+        value = np.interp(read, time, error)
+        axis.set_title(f"{label}: {value:+.2f} % at 4 ns", fontsize=9)
+        axis.set_xlabel("time after PA rises (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("stage-1 residue (V, differential)")
+    figure.suptitle(f"stage-1 residue settling, extracted core, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+PLOTS = {"spectrum": plot_spectrum, "settling": plot_settling}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] != "spectrum":
-        raise SystemExit("usage: python3 -m kenola.plots spectrum RUN_FOLDER OUT.png")
-    plot_spectrum(argv[2], argv[3])
+    if len(argv) != 4 or argv[1] not in PLOTS:
+        raise SystemExit(f"usage: python3 -m kenola.plots {{{'|'.join(PLOTS)}}} RUN_FOLDER OUT.png")
+    PLOTS[argv[1]](argv[2], argv[3])
     return 0
 
 
