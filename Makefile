@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check datasheet datasheet-table plots clean
 
 all: check
 
@@ -81,6 +81,17 @@ loop-check:
 	mkdir -p build
 	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
+
+# datasheet table and plots, from the last make signoff
+RUN = build/signoff/kenola/spec
+datasheet: datasheet-table plots
+
+datasheet-table:
+	$(PYTHON) -m kenola.datasheet $(RUN)/values.csv "the sign-off run of signoff/kenola.toml (make signoff)" doc/values.rst
+
+plots: layout-png
+	$(PYTHON) -m kenola.plots spectrum $(RUN)/adc_fft/tt doc/adc_spectrum_tt.png
+	$(PYTHON) -m kenola.plots settling $(RUN)/mdac_settle/tt doc/mdac_settle_tt.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,121 @@
+Kenola datasheet
+================
+
+Kenola is a 6-bit, 100 MS/s pipeline ADC on SKY130 (sky130A) for the receiver of a PAM-4 optical
+link. It takes one sample a symbol from the transimpedance amplifier and gives a 6-bit
+offset-binary code. The input is held on a passive bottom-plate sampler and resolved by four
+1.5-bit stages and a 2-bit flash. The eleven raw decisions are aligned and corrected with 1-bit
+overlap by the logic block ``kenola_align``. Each stage's residue amplifier is open loop with
+local feedback, so the stage gain of 2 is set by the ratio of two res_high_po resistors and needs
+no calibration.
+
+::
+
+   VINP/VINN --> sampler --H--> MDAC1 --> MDAC2 --> MDAC3 --> MDAC4 --> flash (3)
+                                 |  ^      |  ^      |  ^      |  ^        |
+                                 v  |      v  |      v  |      v  |        |
+                              sub-ADC1  sub-ADC2  sub-ADC3  sub-ADC4       |
+                                 |         |         |         |           |
+                                 +---------+----+----+---------+-----------+
+   CLK --> clkgen --> p1 p1e p2 p2e             v  raw[10:0]
+   IREF --> bias --> 20 uA to each stage    kenola_align --> D[5:0]
+
+The IP is two blocks. ``kenola_adc`` is the analog macro (SPICE, cells/kenola_adc.spice and the
+cells it holds), and ``kenola_align`` is synthesisable SystemVerilog (rtl/kenola_align.sv) placed
+on sky130_fd_sc_hd beside it.
+
+Pins
+----
+
+========  =========  ===========================================================================
+Pin       Direction  Function
+========  =========  ===========================================================================
+VINP      in         positive analog input, common mode VCM
+VINN      in         negative analog input
+CLK       in         sample clock, 100 MHz, 0 to VDD; the input is sampled at its falling edge
+IREF      in         bias current, 20 uA into the chip
+VREFP     in         upper reference, VCM + 0.119 V
+VREFN     in         lower reference, VCM - 0.119 V
+VCM       in         common-mode reference, 0.90 V
+VDD       supply     1.8 V analog and digital supply
+VSS       supply     ground
+RST_N     in         synchronous reset of ``kenola_align``, active low
+D[5:0]    out        output code, offset binary, 0 at the negative end of the range
+HI1..B0   out        raw decisions of the stages and the flash, for test (``raw[10:0]``)
+========  =========  ===========================================================================
+
+Operating conditions
+--------------------
+
+===================  ==================  ============================================================
+Quantity             Range               Note
+===================  ==================  ============================================================
+VDD                  1.71 to 1.89 V      source impedance up to 0.5 ohm
+Temperature          -40 to 85 C
+Sample rate          100 MS/s            CLK duty cycle 50 %, edges of 100 ps
+VCM                  0.90 V              from 10 ohm, decoupled on chip (10 pF)
+VREFP - VREFN        0.239 V             from 10 ohm each, decoupled on chip (10 pF each)
+IREF                 20 uA               into the chip
+Input                1.0 Vpp diff.       from 50 ohm each side, common mode VCM
+===================  ==================  ============================================================
+
+The corners of the sign-off runs are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
+85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low
+at the fast one.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the values that sign-off prints (``make datasheet-table``). Each row
+is a row of the specification or an own row of the project. Min and Max are taken over the four
+corners, or over the mismatch samples for a row judged by a statistic. The Source column says
+what was simulated. Every bench that holds an MDAC stage simulates the project's own extracted
+netlist of the drawn core, every other block is a schematic with junction areas and estimated
+wire loads, and the noise row is an estimate from .noise plus kT/C, because ngspice has no
+periodic noise analysis. Note that signoff's values.csv labels every row of this configuration
+``schematic`` in its netlist column, including those that run on the extracted core.
+
+.. include:: values.rst
+
+Rows marked pending miss their limit, or are not yet built, and stand in signoff/pending with
+their reason and best figure.
+
+Timing and latency
+------------------
+
+CLK high is phase p1 and CLK low is p2. The input is sampled at the falling edge of CLK (the
+early phase p1e falls there). ``kenola_align`` captures each stage's raw bits at the edge inside
+their valid window and gives the code of a sample at its register output just after the rising
+edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds for one period.
+
+=========================  ==============  ===============================================
+Raw bits                   Capture edge    Valid window, measured over the four corners
+=========================  ==============  ===============================================
+hi1 lo1 (stage 1)          CLK falling     from 5.45 to 5.94 ns after CLK rises, until 1.09 ns after CLK falls
+hi2 lo2 (stage 2)          CLK rising      from 0.51 to 0.99 ns after CLK falls, until 1.10 ns after CLK rises
+hi3 lo3 (stage 3)          CLK falling     as stage 1
+hi4 lo4 (stage 4)          CLK rising      as stage 2
+b2 b1 b0 (flash)           CLK falling     from 5.45 to 5.94 ns after CLK rises, until 1.27 ns after CLK falls
+=========================  ==============  ===============================================
+
+Interface levels
+----------------
+
+The reference span VREFP - VREFN is 0.239 V, 0.25 V scaled by 0.955, the hold ratio H/vin of the
+first cut's schematic. The differential full scale is twice the reference span divided by the
+hold ratio of the sampler. With the extracted core the hold ratio is 0.882 to 0.900 over the
+corners, so the full scale is 1.061 to 1.083 Vpp differential and a 1.0 Vpp input reaches 92 to
+94 % of the code range. One LSB is 1/64 of the full scale, about 16.7 mV at tt. The raw bits and
+D[5:0] swing from VSS to VDD.
+
+Error budget
+------------
+
+Plots
+-----
+
+.. image:: adc_spectrum_tt.png
+
+.. image:: mdac_settle_tt.png
+
+.. image:: mdac_layout.png
