@@ -33,19 +33,25 @@ module kenola_align (
     end
 
     // 1-bit-overlap sum
-    // Each stage adds its weight for hi and takes it away for lo, so the sum spans exactly
-    // 0 to 63 and needs no clip. hi and lo both set count as D = 0, as hi - lo gives.
-    logic [5:0] flash_count;
+    // The stages' part 30 + 16 D1 + 8 D2 + 4 D3 + 2 D4 is even and spans 0 to 60, so it is kept
+    // halved. The flash count is a full adder's sum and carry, so the half cycle from the flash
+    // capture to d holds one incrementer and not a full addition. The code spans exactly 0 to
+    // 63 and needs no clip. hi and lo both set count as D = 0, as hi - lo gives.
+    logic [4:0] stage_half;
+    logic       flash_sum, flash_carry;
     logic [5:0] code;
 
-    assign flash_count = {5'b0, flash_fall[2]} + {5'b0, flash_fall[1]} + {5'b0, flash_fall[0]};
+    assign stage_half = 5'd15
+                      + {1'b0, stage1_late[1], 3'b0} - {1'b0, stage1_late[0], 3'b0}
+                      + {2'b0, stage2_late[1], 2'b0} - {2'b0, stage2_late[0], 2'b0}
+                      + {3'b0, stage3_late[1], 1'b0} - {3'b0, stage3_late[0], 1'b0}
+                      + {4'b0, stage4_late[1]} - {4'b0, stage4_late[0]};
 
-    assign code = MID_CODE
-                + {1'b0, stage1_late[1], 4'b0} - {1'b0, stage1_late[0], 4'b0}
-                + {2'b0, stage2_late[1], 3'b0} - {2'b0, stage2_late[0], 3'b0}
-                + {3'b0, stage3_late[1], 2'b0} - {3'b0, stage3_late[0], 2'b0}
-                + {4'b0, stage4_late[1], 1'b0} - {4'b0, stage4_late[0], 1'b0}
-                + flash_count;
+    assign flash_sum = ^flash_fall;
+    assign flash_carry = (flash_fall[2] & flash_fall[1]) | (flash_fall[2] & flash_fall[0])
+                       | (flash_fall[1] & flash_fall[0]);
+
+    assign code = {stage_half + {4'b0, flash_carry}, flash_sum};
 
     // refill after reset
     // The captures are not reset, so d holds the mid code for three rising edges after
