@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check logic clean
 
 all: check
 
@@ -81,6 +81,11 @@ loop-check:
 	mkdir -p build
 	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
+
+# alignment logic: Icarus bench, then the OpenROAD flow, outside sign-off
+logic:
+	$(PYTHON) -m kenola.logic_sim build/logic/sim
+	$(PYTHON) -m kenola.logic_flow build/logic/flow
 
 clean:
 	rm -rf build
