@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check datasheet datasheet-table plots clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check logic datasheet datasheet-table plots clean
 
 all: check
 
@@ -92,6 +92,11 @@ datasheet-table:
 plots: layout-png
 	$(PYTHON) -m kenola.plots spectrum $(RUN)/adc_fft/tt doc/adc_spectrum_tt.png
 	$(PYTHON) -m kenola.plots settling $(RUN)/mdac_settle/tt doc/mdac_settle_tt.png
+
+# alignment logic: Icarus bench, then the OpenROAD flow, outside sign-off
+logic:
+	$(PYTHON) -m kenola.logic_sim build/logic/sim
+	$(PYTHON) -m kenola.logic_flow build/logic/flow
 
 clean:
 	rm -rf build
