@@ -1,0 +1,288 @@
+"""Model of Kenola's errors and noise, fed by block simulations at the run's corner and draw.
+
+The input x (differential, V) is sampled on H through the input gate's first-order
+bandwidth and scaled by the hold ratio h. Stage 1's plate A keeps a little of its last
+DAC level through the reset and hands it to H, so
+
+    H[n] = h x[n] + c D1[n-1] + n_sampler
+
+Every stage k resolves D = +1 at or above its high threshold, -1 below its low one and
+0 between, and passes on the settled output of its amplifier, which starts each hold
+from VCM:
+
+    e = x - D Vd                  Vd = VREFP - VREFN, the DAC level
+    y = -A(-k e) (1 - exp(-ts/tau)) + n_amp + n_ktc
+
+where A is the amplifier's transfer fitted from its DC sweep (offset, linear and odd
+terms), k = Cs/(Cs + Cp) is the plate-B divider and ts is the settling time from the
+DAC step to the next stage's sampling instant. The sign follows the crossed connection
+of every stage into the next. The flash compares the fourth residue with its three
+thresholds, and kenola.correction turns the eleven raw bits into codes.
+
+Parameters come from three decks that each invocation runs itself (kenola.model_runs):
+benches/model_draw.sp for everything that mismatch moves, the step response and the
+noise of every stage included, benches/model_thresholds.sp for the eleven thresholds,
+loaded by the former in the same ngspice run, and benches/model_front.sp for the
+sampler. Settling and noise are measured in every invocation, sample runs included,
+because they cost a 42 ns transient and one .noise in the draw deck (about 8 s of the
+draw's 50 s) and so need no separate corner run; the step drives plate B directly, so
+the DAC switch and the follower gate's own lag are left out of tau.
+"""
+
+import math
+import os
+import resource
+import sys
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from kenola import correction, linearity, spectrum
+
+STAGES = correction.STAGES
+VREF = 0.5
+KREF = 0.955
+BOLTZMANN = 1.380649e-23
+FS = 100e6
+
+# the next stage samples when its early phase falls, 4.75 ns of phase less the early lead and
+# the select decode, 4.3 ns after the DAC step at 100 MS/s
+PHASE_LOSS = 0.7e-9
+
+# 128-sample record of the whole-converter bench: fin = 25/128 fs, first sample at its sixth
+# p1e edge, whose mid-swing crossing is at 60.37 ns at tt (adc_fft, extracted core). The
+# 128-sample SNDR of a 6-bit code moves by about 0.5 dB for 100 ps of sampling instant, so the
+# instant is taken from that edge and the sampler's own aperture delay.
+RECORD = 128
+SIGNAL_BIN = 25
+FIRST_SAMPLE = 60.37e-9
+AMPLITUDE = 0.5
+
+LONG_RECORD = 8192
+LONG_BIN = 1601
+NYQUIST_RECORD = 4096
+NYQUIST_BIN = 2039
+FS_150 = 150e6
+
+# A ramp of 2**18 samples over 110 % of the full scale puts about 3700 samples in a code. The
+# model's noise (0.04 LSB rms at tt) smears each transition over about 150 samples, so the
+# count of a code scatters by about sqrt(150)/3700, 0.003 LSB of DNL, well under 0.1 LSB.
+RAMP_SAMPLES = 2**18
+RAMP_SPAN = 1.1
+
+
+@dataclass
+class Stage:
+    gain: float = 2.0
+    divider: float = 1.0
+    poly: tuple = (0.0, 2.0, 0.0)
+    tau: float = 0.0
+    amp_noise: float = 0.0
+    ktc_noise: float = 0.0
+
+    def transfer(self, u):
+        """Amplifier output against plate-B input, sum of poly[i] u**i."""
+        return np.polynomial.polynomial.polyval(u, self.poly)
+
+
+@dataclass
+class Parameters:
+    hold_ratio: float = 1.0
+    track_tau: float = 0.0
+    aperture: float = 0.0
+    carry: float = 0.0
+    dac: float = VREF / 2
+    thresholds: tuple = (VREF / 4, -VREF / 4) * STAGES + (VREF / 2, 0.0, -VREF / 2)
+    stages: list = field(default_factory=lambda: [Stage() for _ in range(STAGES)])
+    sampler_noise: float = 0.0
+
+    @property
+    def full_scale(self):
+        """Input span (V, differential peak) that fills the code range."""
+        return 2 * self.dac / self.hold_ratio
+
+
+def ideal(vref=VREF):
+    """Parameters of an ideal 6-bit pipeline with references vref."""
+    poly = (0.0, 2.0, 0.0)
+    return Parameters(
+        dac=vref / 2,
+        thresholds=(vref / 4, -vref / 4) * STAGES + (vref / 2, 0.0, -vref / 2),
+        stages=[Stage(gain=2.0, divider=1.0, poly=poly) for _ in range(STAGES)],
+    )
+
+
+def settling_time(fs):
+    return 0.5 / fs - PHASE_LOSS
+
+
+def track(frequency, params):
+    """Amplitude of the input gate's first-order track on a sine at frequency.
+
+    Its delay is part of the aperture, which the front-end run measures on a ramp.
+    """
+    return 1 / math.hypot(1, 2 * math.pi * frequency * params.track_tau)
+
+
+def convert(x, params, fs=FS, rng=None, passes=3):
+    """Raw bits (N x 11) for held inputs x (differential V, after the track filter)."""
+    inputs = np.atleast_1d(np.asarray(x, dtype=float))
+    if inputs.ndim != 1 or inputs.size == 0 or not np.all(np.isfinite(inputs)):
+        raise ValueError("x must be a finite 1-D record")
+    if len(params.stages) != STAGES or len(params.thresholds) != correction.RAW_BITS:
+        raise ValueError(f"parameters need {STAGES} stages and {correction.RAW_BITS} thresholds")
+    n = inputs.size
+    ts = settling_time(fs)
+
+    def noise(sigma):
+        if sigma == 0 or rng is None:
+            return 0.0
+        return rng.normal(0.0, sigma, n)
+
+    sampler = noise(params.sampler_noise)
+    stage_noise = [(noise(stage.amp_noise), noise(stage.ktc_noise)) for stage in params.stages]
+
+    # D1 of the previous sample moves H, which sets D1: a few passes settle the loop
+    previous = np.zeros(n)
+    for _ in range(passes):
+        raw = np.zeros((n, correction.RAW_BITS), dtype=int)
+        residue = params.hold_ratio * inputs + params.carry * previous + sampler
+        for k, stage in enumerate(params.stages):
+            amp, ktc = stage_noise[k]
+            residue = residue + ktc
+            hi = residue >= params.thresholds[2 * k]
+            lo = residue < params.thresholds[2 * k + 1]
+            raw[:, 2 * k] = hi
+            raw[:, 2 * k + 1] = lo
+            decision = hi.astype(int) - lo.astype(int)
+            error = residue - decision * params.dac
+            settled = 1 - math.exp(-ts / stage.tau) if stage.tau > 0 else 1.0
+            residue = -stage.transfer(-stage.divider * error) * settled + amp
+            if k == 0:
+                first = decision
+        for j in range(3):
+            raw[:, 2 * STAGES + j] = residue >= params.thresholds[2 * STAGES + j]
+        shifted = np.concatenate(([0], first[:-1]))
+        if np.array_equal(shifted, previous):
+            break
+        previous = shifted
+    return raw
+
+
+def codes(x, params, fs=FS, rng=None):
+    return correction.correct(convert(x, params, fs, rng))
+
+
+def sine(n, signal_bin, params, fs=FS, first_sample=0.0, amplitude=AMPLITUDE):
+    """Held samples of a coherent sine of n samples at signal_bin, through the track filter."""
+    frequency = signal_bin * fs / n
+    time = first_sample + params.aperture + np.arange(n) / fs
+    return amplitude * track(frequency, params) * np.sin(2 * math.pi * frequency * time)
+
+
+def sndr(params, n, signal_bin, fs=FS, rng=None, first_sample=0.0):
+    record = codes(sine(n, signal_bin, params, fs, first_sample), params, fs, rng)
+    return spectrum.analyze(record, signal_bin)["sndr_db"]
+
+
+def ramp_linearity(params, rng=None, samples=RAMP_SAMPLES):
+    """DNL and INL (LSB, end-point) from the code density of a ramp over the full scale."""
+    span = RAMP_SPAN * params.full_scale
+    ramp = np.linspace(-span, span, samples)
+    hits = linearity.histogram(codes(ramp, params, FS, rng))
+    missing = int(np.count_nonzero(hits[1:-1] == 0))
+    result = linearity.ramp_linearity(hits)
+    result["missing"] = missing
+    return result
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise ValueError("no values to pick the worst of")
+    return float(array[np.argmax(np.abs(array))])
+
+
+def figures(params, seed=0):
+    """Every figure of the model, as (name, value) pairs in print order."""
+    rng = np.random.default_rng(seed)
+    result = ramp_linearity(params, rng)
+    rows = [
+        ("dnl_lsb", abs(worst(result["dnl"]))),
+        ("inl_lsb", abs(worst(result["inl"]))),
+        ("missing_codes", result["missing"]),
+        ("sndr_db", sndr(params, RECORD, SIGNAL_BIN, FS, rng, FIRST_SAMPLE)),
+        ("sndr_long_db", sndr(params, LONG_RECORD, LONG_BIN, FS, rng)),
+        ("sndr_150_db", sndr(params, NYQUIST_RECORD, NYQUIST_BIN, FS_150, rng)),
+    ]
+    return rows
+
+
+def parameter_figures(params):
+    """The fitted parameters as figures, each with its unit in its name."""
+    lsb = 2 * params.full_scale / 64
+    rows = [
+        ("hold_ratio", params.hold_ratio),
+        ("track_tau_ps", params.track_tau * 1e12),
+        ("aperture_ps", params.aperture * 1e12),
+        ("carry_lsb", params.carry / params.hold_ratio / lsb),
+        ("full_scale_vpp", 2 * params.full_scale),
+        ("sampler_noise_uv", params.sampler_noise * 1e6),
+    ]
+    for k, stage in enumerate(params.stages, start=1):
+        u = stage.divider * params.dac
+        linear = stage.poly[1]
+        odd = sum(stage.poly[i] * u**i for i in range(3, len(stage.poly), 2))
+        rows += [
+            (f"gain{k}", stage.gain),
+            (f"divider{k}", stage.divider),
+            (f"amp_gain{k}", linear),
+            (f"amp_offset{k}_mv", stage.poly[0] * 1e3),
+            (f"odd_error{k}_pct", 100 * odd / (linear * u)),
+            (f"tau{k}_ns", stage.tau * 1e9),
+            (f"amp_noise{k}_uv", stage.amp_noise * 1e6),
+            (f"ktc_noise{k}_uv", stage.ktc_noise * 1e6),
+        ]
+    names = [f"{name}" for name in correction.RAW_NAMES]
+    nominal = ideal(2 * params.dac).thresholds
+    for name, value, centre in zip(names, params.thresholds, nominal):
+        rows.append((f"threshold_{name}_mv", (value - centre) * 1e3))
+    variance = params.sampler_noise**2
+    gain = 1.0
+    for stage in params.stages:
+        variance += stage.ktc_noise**2 / gain**2
+        gain *= stage.gain
+        variance += stage.amp_noise**2 / gain**2
+    total = math.sqrt(variance)
+    rows.append(("input_noise_lsb", total / params.hold_ratio / lsb))
+    return rows
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    from kenola import model_runs
+
+    try:
+        run = model_runs.Run.from_environment()
+        params = model_runs.measure(run)
+        rows = parameter_figures(params) + figures(params, run.seed)
+    except (model_runs.SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    rows.append(("cpu_s", cpu_seconds()))
+    for name, value in rows:
+        if not np.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
