@@ -30,8 +30,8 @@ rpa pa_s pa 50
 * down after a decision above it and up after one below it, the step shrinking by ratio. A sub-ADC
 * takes its two thresholds in turn and the flash its three, so each block sees one input as in the
 * converter. ph2 selects a sub-ADC's high threshold, ph3a to ph3c the flash's three.
-.param first = 0.1
-.param ratio = 0.5
+.param first = @first@
+.param ratio = @ratio@
 .param steps = @steps@
 .param tstep = 1n
 .param tau2 = {20n/ln(1/ratio)}

@@ -20,7 +20,11 @@ STAGE_CELL = "kenola_mdac"
 PLATES = ("bp", "bn")
 STAGE_COUNT = 4
 
-# threshold search: steps per threshold, three cycles a step for the flash's three thresholds
+# threshold search: first step, its ratio and the steps per threshold, three cycles a step for
+# the flash's three thresholds. The reach, first/(1 - ratio) = 0.3 V, covers a flash threshold
+# moved to its neighbour's reference, and the last step is 1.2 mV.
+SEARCH_FIRST = 0.15
+SEARCH_RATIO = 0.5
 SEARCH_STEPS = 8
 
 # step of each stage in the draw deck: start, and the time at which its settled value is read
@@ -393,7 +397,7 @@ def measure(run):
     fields = {
         "header": run.header, "netlist": run.netlist, "root": ROOT, "dir": run.folder,
         "op_lines": op_lines(loads), "dc_vectors": " ".join(dc_vectors(loads)),
-        "steps": steps, "cycles": cycles, "tran_stop": f"{cycles * 10 + 5}n",
+        "steps": steps, "cycles": cycles, "first": SEARCH_FIRST, "ratio": SEARCH_RATIO, "tran_stop": f"{cycles * 10 + 5}n",
     }
     (run.folder / "model_thresholds.cir").write_text(fill(THRESHOLD_DECK, fields))
     draw_deck = run.folder / "model_draw.sp"
@@ -416,7 +420,7 @@ def parameters(run, loads, front_log, draw_log):
     if unclear != 0:
         raise SimulationError(f"model_draw: {unclear:.0f} comparator decisions were not complete")
     levels = tuple(need(thresholds, node, "model_draw") for node in THRESHOLD_NODES)
-    reach = 0.1 / (1 - 0.5) * 0.95
+    reach = 0.95 * SEARCH_FIRST / (1 - SEARCH_RATIO)
     nominal = model.ideal(model.KREF * model.VREF).thresholds
     for node, value, centre in zip(THRESHOLD_NODES, levels, nominal):
         if abs(value - centre) > reach:
