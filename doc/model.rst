@@ -76,14 +76,59 @@ The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in 
 CPU time
 --------
 
-One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, and the search cut to 8 steps. One invocation now takes 65 s on an idle core: 6 s for the front end, 15 s for the stage circuit and 35 s for the thresholds. With three invocations running side by side on this machine each takes 140 to 165 s of CPU.
+One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, and the search cut to 8 steps. One invocation now takes 56 to 65 s of CPU when it runs alone: about 6 s for the front end, 15 s for the stage circuit and 35 s for the thresholds. With three invocations running side by side on this machine each takes 140 to 165 s of CPU.
 
 Check against the transistors
 -----------------------------
 
-@CHECK@
+The model's figures below come from `signoff sim signoff/kenola.toml model` (extracted core, schematic sub-ADC, flash, sampler and bias), and the transistor figures from the same design's `make signoff` (README, Results). The model is not fitted to any of them.
+
+=====================================  =================  ==============================  ===============================================
+Quantity                               Model              Transistors                     Run of the transistor figure
+=====================================  =================  ==============================  ===============================================
+stage gain at tt                       1.995              1.987                           mdac_gain, extracted core
+stage gain at ss_cold, ff_hot          2.004, 1.971       1.990, 1.959                    mdac_gain, extracted core
+stage gain sigma/mean                  1.30 % (160        1.29 % (20 samples)             mdac_gain, extracted core
+                                       stage draws)
+hold ratio at tt, ss_cold, ff_hot      0.898, 0.907,      0.900, 0.900, 0.882             symbol_step.h_span_v, extracted core
+                                       0.870
+sub-ADC threshold error, mean and      -1.3 and 7.7 mV,   -3.6 and 6.95 mV,               subadc_offset, schematic, 20 samples
+sigma (upper, lower)                   +1.4 and 7.9 mV    +1.5 and 6.29 mV
+flash threshold error, mean and        +6.0 and 6.2,      -0.4 and 4.2, +0.4 and 3.2,     flash_offset, schematic, 20 samples
+sigma (b2, b1, b0)                     -3.8 and 5.0,      +0.2 and 6.8 mV
+                                       -2.8 and 5.0 mV
+stage-1 residue error 4 ns into hold   0.64 % (tau 0.79   1.32 %                          mdac_settle, extracted core
+at tt                                  ns)
+input noise at tt                      0.040 LSB          0.041 LSB (estimate)            noise, extracted core
+SNDR at tt                             36.29 dB           36.56 dB                        adc_fft, extracted core
+SNDR at ss_cold                        37.42 dB           34.6 dB                         adc_fft, extracted core
+SNDR at ff_hot                         36.52 dB           34.4 dB                         adc_fft, extracted core
+=====================================  =================  ==============================  ===============================================
+
+At tt the model's SNDR is 0.27 dB under the transistors', inside the 1.5 dB of the specification's agreement. The 128-sample SNDR of a 6-bit code moves by about 0.5 dB for 100 ps of sampling instant, which is why the record starts at the whole-converter bench's own p1e edge plus the sampler's measured aperture. Over the 40 mismatch samples it spreads from 35.3 to 38.0 dB.
+
+The stage gain is 0.4 to 0.7 % above mdac_gain's at the three corners, and its spread matches. The sub-ADC thresholds agree with subadc_offset. The flash's upper threshold sits about 6 mV higher than in flash_offset. Two differences in the search account for it: the model's flash is clocked from an ideal 50 ohm pulse in place of kenola_clkgen, which moves its nominal b2 from +2.8 mV (a design run of the same deck with kenola_clkgen at tt, which took 99 s) to +7.0 mV, and its input changes between the three thresholds every cycle, as a flash input does in the converter, where flash_offset holds each flash near one threshold. In the converter's input units 6 mV at the flash is 0.02 LSB.
+
+The model's settling is the main missing term. Its step drives plate B directly, so it leaves out the DAC switch, plate A's wiring and the lag of the floating follower gate, and it gives half of mdac_settle's error at tt and a tenth of it at ff_hot (0.37 % against 4.07 %). A design run that replaced each stage's tau by the one that gives mdac_settle's error at 4 ns (from the model's own logs of the three corner runs, not a part of the model) gave 35.99 dB at tt, 36.90 dB at ss_cold and 33.85 dB at ff_hot, against 36.56, 34.6 and 34.4 dB on transistors. So settling explains ff_hot, and about 2.3 dB at ss_cold remain unexplained. The sampler's static hold ratio is not the cause there: the front-end deck at ss_cold gives H/x of 0.900, 0.907 and 0.900 for 0.1, 0.3 and 0.5 V, a bump of 2 mV. Large-signal (slewing) settling and the input gate's level-dependent tracking are the candidates that remain, and neither is in the model. The fix for settling is a step of one whole stage, DAC switches and sampler included, with its real load (as mdac_settle does) in the front-end deck at every invocation, which would add about 30 s to each.
 
 Results
 -------
 
-@RESULTS@
+From `taskset -c 4,5,6 signoff sim signoff/kenola.toml model --corner tt -j 3` (nominal tt and 40 mismatch samples) and `signoff sim signoff/kenola.toml model --corner ss_cold` and `--corner ff_hot` (nominal only), model fed by the extracted core.
+
+====================  =========  ============================  ==========  ==========
+Figure                tt         tt, 40 samples: mean (range)  ss_cold     ff_hot
+====================  =========  ============================  ==========  ==========
+dnl_lsb               0.124      0.223 (0.045 to 0.601)        0.086       0.170
+inl_lsb               0.152      0.236 (0.032 to 0.502)        0.160       0.328
+missing_codes         0          0 (0 to 0)                    0           0
+sndr_db               36.29      36.73 (35.31 to 38.03)        37.42       36.52
+sndr_long_db          36.95      36.70 (34.87 to 37.38)        37.20       36.23
+sndr_150_db           34.84      34.49 (32.32 to 36.48)        35.32       34.46
+input_noise_lsb       0.040      0.040                         0.040       0.040
+carry_lsb             -0.163     -0.164                        -0.003      -0.193
+tau1_ns               0.79       0.79 (0.72 to 0.83)           0.83        0.72
+cpu_s                 112        140 (104 to 170)              103         105
+====================  =========  ============================  ==========  ==========
+
+The dnl row misses in 2 of the 40 samples: 0.601 LSB in sample 1 and 0.578 LSB in sample 12 (doc/failures/model_dnl.rst). Both come from a stage-1 gain 3.8 % off nominal (2.071 and 1.920), which the gain spread of the present core allows. The cpu_s figures were taken with three invocations side by side; one alone takes 56 to 65 s.

@@ -41,10 +41,15 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | gain_sigma (own row) | sigma/mean <= 0.7 % | 1.29 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
 | subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
 | flash_offset_b2, flash_offset_b1, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -13.0 to 12.1, -9.3 to 10.1, -20.3 to 20.6 | | | | flash_offset, 20 mismatch samples | schematic | met |
-| dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
+| dnl | <= 0.5 LSB over 40 samples | 0.124 (samples 0.045 to 0.601) | (0.086) | | (0.170) | model | model, extracted core | pending (2 of 40 samples) |
+| model_sndr (stretch) | | 36.29 | (37.42) | | (36.52) | model | model, extracted core | printed |
+| model agreement | <= 1.5 dB | 0.27 | | | | model, adc_fft | model against extracted core | met |
+| sndr_150 (stretch) | >= 33 dB | 34.84 | (35.32) | | (34.46) | model | model, extracted core | met |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-Every figure in the table comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+Every figure in the table but the model's comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+
+The model's rows come from `signoff sim signoff/kenola.toml model` at tt with its 40 mismatch samples, and at ss_cold and ff_hot without samples (ss_hot was not run). The model is fed by the extracted core and the schematic sub-ADC, flash and sampler, and the agreement is its tt SNDR against adc_fft's 36.56 dB from the make signoff above. Only tt is a row for model_sndr and sndr_150; the other corners are printed by the same runs. doc/model.rst gives the model's equations, its block runs and its check against the transistors, which shows that it leaves out part of the settling at ff_hot and about 2.3 dB of some other loss at ss_cold.
 
 ## Signal levels
 
@@ -81,9 +86,9 @@ Design runs that no row holds are make targets whose results are recorded in doc
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
-| benches/ | plain ngspice decks, one a row, and the design-run decks |
+| benches/ | plain ngspice decks, one a row, the model's deck templates, and the design-run decks |
 | layout/ | the gdstk script that draws the MDAC core, its primitives and channel wiring, the own extracted netlist |
-| kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture, gm/ID tables, plots |
+| kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture, model of errors and noise with its block runs, gm/ID tables, plots |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
 | tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | stage core and layout references, design review, design failure notes, recorded design runs, plots |
+| doc/ | stage core, layout and model references, design review, design failure notes, recorded design runs, plots |
