@@ -71,7 +71,7 @@ The divider comes from charge conservation at plate B. Every capacitance on bp (
 
 Settling and noise are measured in every invocation, mismatch samples included, because the step and the .noise cost about 8 s of the stage deck. The step drives plate B directly, so tau leaves out the DAC switch and the lag of the floating follower gate, and comes out shorter than the full stage's settling (see below).
 
-The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in either (a reference tap on a wrong node, say) moves the thresholds and reaches the DNL.
+The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in either (a reference tap on a wrong node, say) moves the thresholds and reaches the DNL. The search reaches 0.3 V from each nominal threshold, and a threshold outside it voids the run. In a design run of the threshold deck at tt with the flash's upper comparator on the common-mode tap in place of locp and locn, b2 came out at 0.022 V, 217 mV low, and b0 moved by 121 mV.
 
 CPU time
 --------

@@ -20,20 +20,21 @@ of every stage into the next. The flash compares the fourth residue with its thr
 thresholds, and kenola.correction turns the eleven raw bits into codes.
 
 Parameters come from three decks that each invocation runs itself (kenola.model_runs):
-benches/model_draw.sp for everything that mismatch moves, the step response and the
-noise of every stage included, benches/model_thresholds.sp for the eleven thresholds,
+benches/model_draw.sp for everything that mismatch moves, with the step response of
+every stage and the noise of stage 1, which the later stages repeat,
+benches/model_thresholds.sp for the eleven thresholds,
 loaded by the former in the same ngspice run, and benches/model_front.sp for the
 sampler. Settling and noise are measured in every invocation, sample runs included,
-because they cost a 42 ns transient and one .noise in the draw deck (about 8 s of the
-draw's 50 s) and so need no separate corner run; the step drives plate B directly, so
-the DAC switch and the follower gate's own lag are left out of tau.
+because they cost a 42 ns transient and one .noise in the draw deck (a few seconds of
+the draw) and so need no separate corner run. The step drives plate B directly, so tau
+leaves out the DAC switch, plate A's wiring and the lag of the floating follower gate,
+and it comes out shorter than the whole stage's settling (doc/model.rst).
 """
 
 import math
-import os
 import resource
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -244,9 +245,8 @@ def parameter_figures(params):
             (f"amp_noise{k}_uv", stage.amp_noise * 1e6),
             (f"ktc_noise{k}_uv", stage.ktc_noise * 1e6),
         ]
-    names = [f"{name}" for name in correction.RAW_NAMES]
     nominal = ideal(2 * params.dac).thresholds
-    for name, value, centre in zip(names, params.thresholds, nominal):
+    for name, value, centre in zip(correction.RAW_NAMES, params.thresholds, nominal):
         rows.append((f"threshold_{name}_mv", (value - centre) * 1e3))
     variance = params.sampler_noise**2
     gain = 1.0

@@ -177,11 +177,6 @@ def plate_loads(netlist_text, cell=STAGE_CELL):
     return PlateLoads(capacitors, mims, mosfets, plate_a, ports)
 
 
-def device_name(stage, path, model_name):
-    """ngspice's name of a kit MOSFET or MIM inside stage instance xs<stage>."""
-    return f"xs{stage}.{path}"
-
-
 def op_lines(loads):
     lines = []
     for stage in range(1, STAGE_COUNT + 1):
