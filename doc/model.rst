@@ -21,7 +21,7 @@ Stage k (k = 1 to 4) decides D = +1 at or above its upper threshold, -1 below it
 
 A_k is the amplifier's transfer against its plate-B input, fitted from a DC sweep as an offset, a linear term and third- and fifth-order terms. k_k = Cs/(Cs + Cp) is the plate-B divider, so the stage gain is G_k = a1 k_k. The signs follow the crossed connection of each stage into the next. The flash compares x_5 with its three thresholds, and kenola.correction turns the eleven raw bits into the 6-bit code. The references are scaled by 0.955 as in the whole-converter bench, so Vd is 0.239 V and the full scale is 2 Vd / h.
 
-The noise terms are Gaussian from a numpy generator seeded with the sample number: n_sh is the sampler's kT/C (2kT/Csh), n_ktc the stage's own kT/C (2kT/Cs) and n_amp the amplifier's output noise integrated by .noise from 100 kHz to 20 GHz. ngspice has no periodic noise analysis, so the amplifier term is an estimate.
+The noise terms are Gaussian from a numpy generator seeded with the sample number: n_sh is the sampler's kT/C (2kT/Csh), n_ktc the stage's own kT/C (2kT/Cs) and n_amp stage 1's amplifier output noise, integrated by .noise from 100 kHz to 20 GHz and used for every stage. ngspice has no periodic noise analysis, so the amplifier term is an estimate.
 
 Figures
 -------
@@ -76,7 +76,7 @@ The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in 
 CPU time
 --------
 
-One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, and the search cut to 8 steps. One invocation now takes 56 to 65 s of CPU when it runs alone: about 6 s for the front end, 15 s for the stage circuit and 35 s for the thresholds. With three invocations running side by side on this machine each takes 140 to 165 s of CPU.
+One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, and the search cut to 8 steps. One invocation now takes 56 to 65 s of CPU when it runs alone: about 6 s for the front end, 15 s for the stage circuit and 35 s for the thresholds. With three invocations running side by side on this machine each took 104 to 170 s of CPU (140 s on average over the 40 samples), so the 40 samples cost about 93 CPU-minutes, against the aim of 30 to 40 s a sample and 40 minutes for the 40 in the CI budget. The threshold transient is the largest part. Six search steps in place of eight (a last step of 4.7 mV at the flash, 0.02 LSB at the input) would save about a quarter of it.
 
 Check against the transistors
 -----------------------------
@@ -131,4 +131,4 @@ tau1_ns               0.79       0.79 (0.72 to 0.83)           0.83        0.72
 cpu_s                 112        140 (104 to 170)              103         105
 ====================  =========  ============================  ==========  ==========
 
-The dnl row misses in 2 of the 40 samples: 0.601 LSB in sample 1 and 0.578 LSB in sample 12 (doc/failures/model_dnl.rst). Both come from a stage-1 gain 3.8 % off nominal (2.071 and 1.920), which the gain spread of the present core allows. The cpu_s figures were taken with three invocations side by side; one alone takes 56 to 65 s.
+The dnl row misses in 2 of the 40 samples: 0.601 LSB in sample 1 and 0.578 LSB in sample 12 (doc/failures/model_dnl.rst). Both come from a stage-1 gain 3.8 % off nominal (2.071 and 1.920), which the gain spread of the present core allows. The cpu_s figures were taken with three invocations side by side; one alone takes 56 to 65 s. The ss_hot corner, the whole `signoff run` and a planted fault aimed at the model were not run here.
