@@ -272,7 +272,7 @@ def main(argv=None):
         run = model_runs.Run.from_environment()
         params = model_runs.measure(run)
         rows = parameter_figures(params) + figures(params, run.seed)
-    except (model_runs.SimulationError, ValueError) as error:
+    except (model_runs.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     rows.append(("cpu_s", cpu_seconds()))
