@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check logic datasheet datasheet-table plots clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check logic datasheet datasheet-table plots budget clean
 
 all: check
 
@@ -84,7 +84,7 @@ loop-check:
 
 # datasheet table and plots, from the last make signoff
 RUN = build/signoff/kenola/spec
-datasheet: datasheet-table plots
+datasheet: datasheet-table plots budget
 
 datasheet-table:
 	$(PYTHON) -m kenola.datasheet $(RUN)/values.csv "the sign-off run of signoff/kenola.toml (make signoff)" doc/values.rst
@@ -92,6 +92,12 @@ datasheet-table:
 plots: layout-png
 	$(PYTHON) -m kenola.plots spectrum $(RUN)/adc_fft/tt doc/adc_spectrum_tt.png
 	$(PYTHON) -m kenola.plots settling $(RUN)/mdac_settle/tt doc/mdac_settle_tt.png
+	$(PYTHON) -m kenola.plots linearity $(RUN)/model doc/model_linearity.png
+	$(PYTHON) -m kenola.plots residue $(RUN)/model/tt doc/model_residue_tt.png
+
+# each error source alone at tt, from the model's parameters of the same run
+budget:
+	$(PYTHON) -m kenola.budget $(RUN)/model/tt doc/error_budget.rst "the model bench at tt in the sign-off run of signoff/kenola.toml (make signoff)"
 
 # alignment logic: Icarus bench, then the OpenROAD flow, outside sign-off
 logic:

@@ -21,16 +21,17 @@ riref iref 0 1meg
 xbias iref ib1 ib2 ib3 ib4 vdd 0 kenola_bias
 
 * stage k amplifies with the middle DAC level; its plate B is forced about its own vcmi by the
-* swept vd and by its own step sk, which comes 10 ns after the step of the stage before
+* swept vd and by its own step sk. the steps come together, alternate in sign, so that the
+* shared references see little of them
 vhi hi 0 {vdd}
 rhi hi ctlhi 50
 rlo 0 ctllo 50
 rin cm stin 50
 vvd vd 0 dc 0 ac 1
 vs1 s1 0 dc 0 pwl(0 0 2n 0 2.1n 0.24)
-vs2 s2 0 dc 0 pwl(0 0 12n 0 12.1n -0.24)
-vs3 s3 0 dc 0 pwl(0 0 22n 0 22.1n 0.24)
-vs4 s4 0 dc 0 pwl(0 0 32n 0 32.1n -0.24)
+vs2 s2 0 dc 0 pwl(0 0 2n 0 2.1n -0.24)
+vs3 s3 0 dc 0 pwl(0 0 2n 0 2.1n 0.24)
+vs4 s4 0 dc 0 pwl(0 0 2n 0 2.1n -0.24)
 bb1p xs1.bp 0 v = v(xs1.vcmi) + (v(vd) + v(s1))/2
 bb1n xs1.bn 0 v = v(xs1.vcmi) - (v(vd) + v(s1))/2
 bb2p xs2.bp 0 v = v(xs2.vcmi) + (v(vd) + v(s2))/2
@@ -85,8 +86,8 @@ let x = onoise_total
 echo "noise_out_v = $&x"
 setplot const
 
-* step response of each stage, one after another
-tran 10p 42n 0 50p
+* step response of every stage
+tran 10p 12n 0 50p
 wrdata @dir@/model_step.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n)
 rusage time
 

@@ -58,7 +58,7 @@ benches/model_draw.sp                 four kenola_mdac instances (the drawn core
                                       as while sampling, and stage 4 carries the flash's input capacitors.
 benches/model_thresholds.sp           four kenola_subadc and one kenola_flash, as in cells/, each with one input line
                                       (1.1 kohm, 260 fF). A sub-ADC alternates between its two thresholds and the flash
-                                      cycles through its three, each searched by an 8-step bisection inside one 245 ns
+                                      cycles through its three, each searched by a 6-step bisection inside one 185 ns
                                       transient. The draw deck loads this circuit after its own analyses, so the four static
                                       stages are not carried through the long transient, which would double its cost.
 benches/model_front.sp                kenola_sampler, stage 1 and sub-ADC 1 on H: the track bandwidth (.ac), the hold ratio

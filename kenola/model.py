@@ -25,16 +25,18 @@ every stage and the noise of stage 1, which the later stages repeat,
 benches/model_thresholds.sp for the eleven thresholds,
 loaded by the former in the same ngspice run, and benches/model_front.sp for the
 sampler. Settling and noise are measured in every invocation, sample runs included,
-because they cost a 42 ns transient and one .noise in the draw deck (a few seconds of
+because they cost a 12 ns transient and one .noise in the draw deck (a few seconds of
 the draw) and so need no separate corner run. The step drives plate B directly, so tau
 leaves out the DAC switch, plate A's wiring and the lag of the floating follower gate,
 and it comes out shorter than the whole stage's settling (doc/model.rst).
 """
 
+import json
 import math
+import os
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -205,10 +207,15 @@ def worst(values):
     return float(array[np.argmax(np.abs(array))])
 
 
-def figures(params, seed=0):
-    """Every figure of the model, as (name, value) pairs in print order."""
+def figures(params, seed=0, linearity_out=None):
+    """Every figure of the model, as (name, value) pairs in print order.
+
+    linearity_out, a dict, receives the DNL and INL of every code when given.
+    """
     rng = np.random.default_rng(seed)
     result = ramp_linearity(params, rng)
+    if linearity_out is not None:
+        linearity_out.update(result)
     rows = [
         ("dnl_lsb", abs(worst(result["dnl"]))),
         ("inl_lsb", abs(worst(result["inl"]))),
@@ -259,6 +266,37 @@ def parameter_figures(params):
     return rows
 
 
+def to_dict(params):
+    return asdict(params)
+
+
+def from_dict(data):
+    """Parameters from the dict that save() wrote; a missing or extra field fails."""
+    expected = set(asdict(Parameters()))
+    if set(data) != expected:
+        raise ValueError(f"model parameters are incomplete or garbled: fields {sorted(set(data) ^ expected)}")
+    stage_fields = set(asdict(Stage()))
+    if any(not isinstance(stage, dict) or set(stage) != stage_fields for stage in data["stages"]):
+        raise ValueError("model parameters are incomplete or garbled: a stage's fields differ")
+    try:
+        stages = [Stage(**{**stage, "poly": tuple(stage["poly"])}) for stage in data["stages"]]
+        fields = {key: value for key, value in data.items() if key != "stages"}
+        fields["thresholds"] = tuple(fields["thresholds"])
+        return Parameters(stages=stages, **fields)
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"model parameters are incomplete or garbled: {error}") from error
+
+
+def save(folder, params, result):
+    """Parameters (params.json), DNL of every inner code and INL at every transition of this run."""
+    with open(os.path.join(folder, "params.json"), "w") as handle:
+        json.dump(to_dict(params), handle, indent=1)
+    np.savetxt(os.path.join(folder, "dnl.txt"), np.column_stack((result["codes"], result["dnl"])),
+               fmt=("%d", "%.5f"), header="code dnl_lsb")
+    np.savetxt(os.path.join(folder, "inl.txt"), np.column_stack((result["transitions"], result["inl"])),
+               fmt=("%d", "%.5f"), header="transition inl_lsb")
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -271,7 +309,9 @@ def main(argv=None):
     try:
         run = model_runs.Run.from_environment()
         params = model_runs.measure(run)
-        rows = parameter_figures(params) + figures(params, run.seed)
+        linearity_result = {}
+        rows = parameter_figures(params) + figures(params, run.seed, linearity_result)
+        save(run.folder, params, linearity_result)
     except (model_runs.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

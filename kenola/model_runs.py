@@ -22,13 +22,14 @@ STAGE_COUNT = 4
 
 # threshold search: first step, its ratio and the steps per threshold, three cycles a step for
 # the flash's three thresholds. The reach, first/(1 - ratio) = 0.3 V, covers a flash threshold
-# moved to its neighbour's reference, and the last step is 1.2 mV.
+# moved to its neighbour's reference, and the last step is 4.7 mV, 0.3 mV at the input for
+# a flash threshold.
 SEARCH_FIRST = 0.15
 SEARCH_RATIO = 0.5
-SEARCH_STEPS = 8
+SEARCH_STEPS = 6
 
 # step of each stage in the draw deck: start, and the time at which its settled value is read
-STEP_STARTS = (2e-9, 12e-9, 22e-9, 32e-9)
+STEP_STARTS = (2e-9, 2e-9, 2e-9, 2e-9)
 STEP_EDGE = 0.05e-9
 STEP_FINAL = 9.5e-9
 

@@ -2,14 +2,19 @@
 
     python3 -m kenola.plots spectrum RUN_FOLDER OUT.png
     python3 -m kenola.plots settling RUN_FOLDER OUT.png
+    python3 -m kenola.plots linearity MODEL_SPEC_FOLDER OUT.png
+    python3 -m kenola.plots residue MODEL_RUN_FOLDER OUT.png
 """
 
+import glob
+import json
+import math
 import os
 import sys
 
 import numpy as np
 
-from kenola import spectrum
+from kenola import model, spectrum
 
 
 def plot_spectrum(folder, out, signal_bin=25):
@@ -77,7 +82,70 @@ def plot_settling(folder, out, pa_rise=7e-9, read=11e-9):
     figure.savefig(out)
 
 
-PLOTS = {"spectrum": plot_spectrum, "settling": plot_settling}
+def plot_linearity(folder, out):
+    """DNL and INL of every mismatch draw of the model bench, from its tt_sample_* folders."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    draws = sorted(glob.glob(os.path.join(folder, "tt_sample_*")))
+    if not draws:
+        raise ValueError(f"{folder}: no tt_sample_* folders")
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
+    worst_dnl = worst_inl = 0.0
+    for draw in draws:
+        dnl = np.loadtxt(os.path.join(draw, "dnl.txt"), ndmin=2)
+        inl = np.loadtxt(os.path.join(draw, "inl.txt"), ndmin=2)
+        axes[0].plot(dnl[:, 0], dnl[:, 1], linewidth=0.6, alpha=0.5)
+        axes[1].plot(inl[:, 0], inl[:, 1], linewidth=0.6, alpha=0.5)
+        worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl[:, 1]))))
+        worst_inl = max(worst_inl, float(np.max(np.abs(inl[:, 1]))))
+    for limit in (-0.5, 0.5):
+        axes[0].axhline(limit, color="red", linewidth=0.8, linestyle="--")
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_title(f"model, {len(draws)} mismatch draws at tt: worst |DNL| {worst_dnl:.2f} LSB, "
+                      f"worst |INL| {worst_inl:.2f} LSB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def plot_residue(folder, out):
+    """Stage-1 residue against the differential input, from the model's parameters of one run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(os.path.join(folder, "params.json")) as handle:
+        params = model.from_dict(json.load(handle))
+    stage = params.stages[0]
+    x = np.linspace(-params.full_scale, params.full_scale, 2001)
+    held = params.hold_ratio * x
+    decision = (held >= params.thresholds[0]).astype(int) - (held < params.thresholds[1]).astype(int)
+    settled = 1 - math.exp(-model.settling_time(model.FS) / stage.tau) if stage.tau > 0 else 1.0
+    residue = -stage.transfer(-stage.divider * (held - decision * params.dac)) * settled
+    ideal = 2 * (held - decision * params.dac)
+    corner = os.path.basename(os.path.normpath(folder))
+
+    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    axis.plot(x, residue, linewidth=1.4, label="model, measured parameters")
+    axis.plot(x, ideal, linewidth=0.8, linestyle="--", color="grey", label="gain of exactly 2")
+    for level in (-params.dac * 2, params.dac * 2):
+        axis.axhline(level, color="grey", linewidth=0.6)
+    axis.set_xlabel("differential input (V)")
+    axis.set_ylabel("stage-1 residue (V)")
+    axis.set_title(f"stage-1 residue transfer, model at {corner}: gain {stage.gain:.3f}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+PLOTS = {"spectrum": plot_spectrum, "settling": plot_settling, "linearity": plot_linearity,
+         "residue": plot_residue}
 
 
 def main(argv):

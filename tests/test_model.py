@@ -223,3 +223,23 @@ def test_divider_counts_quiet_moving_and_opposite_nets(follow):
 def test_netlist_without_sampling_capacitors_fails():
     with pytest.raises(ValueError, match="no sampling capacitor"):
         model_runs.plate_loads(STAGE.replace("xcn bn an", "xcn bn vss"))
+
+
+def test_saved_parameters_read_back(tmp_path):
+    params = model.ideal()
+    params.stages[0].gain = 1.97
+    result = model.ramp_linearity(params)
+    model.save(str(tmp_path), params, result)
+    import json
+    back = model.from_dict(json.loads((tmp_path / "params.json").read_text()))
+    assert back == params
+    dnl = np.loadtxt(tmp_path / "dnl.txt")
+    assert dnl.shape == (62, 2) and dnl[0, 0] == 1
+
+
+def test_garbled_saved_parameters_fail():
+    data = model.to_dict(model.ideal())
+    del data["hold_ratio"]
+    data["stages"][0]["unknown"] = 1.0
+    with pytest.raises(ValueError, match="incomplete or garbled"):
+        model.from_dict(data)
