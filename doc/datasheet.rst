@@ -111,11 +111,46 @@ D[5:0] swing from VSS to VDD.
 Error budget
 ------------
 
+The table puts each error source of the model alone on an ideal converter that has the run's
+own references and hold ratio, at tt (``make budget``). Its parameters are those that the model
+bench measured at tt on the extracted core and the schematic comparators, and the last row is the
+whole model. The long record has 8192 samples, so its SNDR moves little with the sampling
+instant, while the 128-sample record is the transistor bench's own and moves by a few tenths of
+a dB with any small change. Errors far below an LSB do not add as powers to the quantization
+error of a 6-bit code, so the losses are read one by one.
+
+.. include:: error_budget.rst
+
+Every source alone costs at most about 0.1 dB of the long record's SNDR, against the 4 dB between
+quantization (37.0 dB at this input level) and the 33 dB of the specification. DNL at tt without
+mismatch is set by plate A's carry of the previous DAC level into H. Under mismatch it is set by
+the stage-1 gain: a gain error d at stage 1 moves the codes at its transitions by 16 d LSB, and
+the stage gain spreads by 1.3 % (sigma) over the draws, so the worst of the 40 draws reaches the
+DNL limit (the DNL and INL plot below, and the gain_sigma and dnl rows of the table above).
+
 Plots
 -----
 
+Each plot is drawn by ``make plots`` from the same sign-off run as the table.
+
 .. image:: adc_spectrum_tt.png
+
+Spectrum of the whole converter at tt, 128 samples, extracted MDAC cores, codes from
+``kenola_align`` acting in the transient.
+
+.. image:: model_linearity.png
+
+DNL and INL of the model over the 40 mismatch draws at tt.
+
+.. image:: model_residue_tt.png
+
+Stage-1 residue against the input, model with the parameters measured at tt.
 
 .. image:: mdac_settle_tt.png
 
+Stage-1 residue after PA rises, extracted core driven from the sampler and loaded by stage 2
+(mdac_settle at tt).
+
 .. image:: mdac_layout.png
+
+The drawn MDAC core (``make layout-png``).
