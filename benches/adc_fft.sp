@@ -50,11 +50,27 @@ cb2 b2 0 5f
 cb1 b1 0 5f
 cb0 b0 0 5f
 
+* reset of the alignment logic, asserted over the first three CLK rising edges
+vrst rst_n 0 pwl(0 0 32n 0 32.1n {vdd})
+
+* alignment logic, Icarus under d_cosim; its inputs are read at vdd/2
+abits [clk rst_n hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0]
++ [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d b0_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aalign [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d b0_d]
++ [d5_d d4_d d3_d d2_d d1_d d0_d] kenola_align
+.model kenola_align d_cosim simulation="ivlng" sim_args=["kenola_align.vvp"] delay=10p
+acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
 * klu cuts factoring and solving from 1150 to 240 s a corner and leaves the figures as they were
 * the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
 .options method=gear klu
 .control
-save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+* the logic is compiled into this run's folder before every run, and a failed compile stops it
+shell sh $ROOT/tb/kenola_align_cosim.sh $ROOT
+
+save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) d5 d4 d3 d2 d1 d0
 tran 20p 1.37u 0 100p
 rusage all
 
@@ -68,6 +84,6 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata adc_bits.txt v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0
+wrdata adc_bits.txt v(xadc.p1e) clk hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 d5 d4 d3 d2 d1 d0
 .endc
 .end
