@@ -59,7 +59,9 @@ abits [clk rst_n hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0]
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aalign [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d b0_d]
 + [d5_d d4_d d3_d d2_d d1_d d0_d] kenola_align
-.model kenola_align d_cosim simulation="ivlng" sim_args=["kenola_align.vvp"] delay=10p
+* d appears 200 ps after its clock edge, twice the step ceiling. A shorter delay lets d_cosim cut
+* steps back, and with trtol at 7 that turns Icarus' time back, an error that voids the run.
+.model kenola_align d_cosim simulation="ivlng" sim_args=["kenola_align.vvp"] delay=200p
 acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
@@ -69,6 +71,10 @@ acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
 .control
 * the logic is compiled into this run's folder before every run, and a failed compile stops it
 shell sh $ROOT/tb/kenola_align_cosim.sh $ROOT
+
+* XSPICE devices make ngspice lower trtol from 7 to 1, which doubles the CPU time; the logic
+* only reads the converter, so the converter keeps its own step control
+set xtrtol=7
 
 save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) d5 d4 d3 d2 d1 d0
 tran 20p 1.37u 0 100p
