@@ -7,10 +7,11 @@ CORNERS = tt ss_cold ss_hot ff_hot
 
 all: check
 
-# python packages the project imports; ngspice, the kit and signoff come with the machine
+# python packages the project imports; ngspice, Icarus, the kit and signoff come with the machine
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib gdstk
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
 
 # the README's test command: unit tests, then sign-off of every configuration
