@@ -44,7 +44,7 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | dnl, model_sndr, sndr_150, model agreement | | | | | | model | | not built yet, pending |
 | logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
 
-Every figure in the table comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+Every figure in the table comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. In that run the whole-converter codes came from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones. The bench now converts through the alignment logic, co-simulated by Icarus in ngspice, and counts the codes that differ from that reference (doc/adc_cosim.rst). The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
