@@ -1,11 +1,7 @@
 """Codes, spectrum and raw-bit timing of the whole-converter transient.
 
-Reads adc_bits.txt that benches/adc_fft.sp writes in $SIGNOFF_DIR (or the folder
-given as the first argument). The codes are those of the alignment logic, read
-from d at its latency, and the correction reference reads the raw bits
-directly. Prints sndr_db, sfdr_db, enob, code_mismatches, the flash bubbles and
-each raw bit's setup and hold margin against flow/kenola_align.sdc as
-"name = number" lines.
+Reads adc_bits.txt that benches/adc_fft.sp writes in $SIGNOFF_DIR, or in the folder
+given as the first argument, and prints its figures as "name = number" lines.
 """
 
 import argparse
