@@ -23,6 +23,23 @@ Reading
 
 The sample taken at the CLK falling edge t appears on d after the CLK rising edge at t + 35 ns, and d is read at t + 38 ns, where t is the p1e falling edge of that sample. kenola/adc_fft.py prints code_mismatches, the number of the 128 records whose logic code differs from the reference code, and computes sndr_db and the other spectrum figures from the logic's codes. A run in which d never changes fails, because then the logic did not act.
 
+Results at tt
+-------------
+
+`signoff sim signoff/kenola.toml adc_fft --corner tt` (extracted core) gave the figures below beside those of the last `signoff run signoff/kenola.toml`, whose codes came from the correction reference alone. One code of the 128 moved by one LSB between the two runs, because the breakpoints of the logic's events add about 1 % of time points. The CPU time is ngspice's analysis time. Both runs shared the machine with other jobs, and in the 300 ns runs above the logic cost no CPU time of its own, so most of the difference is load.
+
+==================================  ===============  ==============
+Figure                              with the logic   reference only
+==================================  ===============  ==============
+sndr_db                             36.538           36.559
+sfdr_db                             44.292           45.068
+code_mismatches                     0
+bit_setup_margin_ns                 0.454 (hi4)
+bit_hold_margin_ns                  0.380 (lo3)
+accepted time points                44 796           44 252
+analysis time, s                    1842             1634
+==================================  ===============  ==============
+
 Raw-bit margins
 ---------------
 

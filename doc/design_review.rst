@@ -55,8 +55,8 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
    * - C2
      - Without SR latches the raw bits reset soon after their window closes. If the logic captures them on a clock edge whose hold margin is taken at tt only, the fast corner captures the reset state and the code can be 16 LSB wrong.
      - serious
-     - The raw bits' valid window is measured in the whole-converter run at every corner (adc_fft.bit_window_min_ns). The comparison with the window in the logic's SDC, and the replay of the timed bits through the alignment logic, come with the logic.
-     - adc_fft.bit_window_min_ns at every corner; the comparison with the SDC and the replay through the logic stand in signoff/pending (raw_bit_capture) until the logic is built.
+     - The alignment logic converts inside the whole-converter run under co-simulation, and the run measures each raw bit's setup and hold margin against the window that the logic's SDC states, on the run's own CLK node.
+     - The rows code_mismatches (adc_fft.code_mismatches, 0), bit_setup_margin and bit_hold_margin (adc_fft.bit_setup_margin_ns and bit_hold_margin_ns, at least 0), at every corner (doc/adc_cosim.rst).
    * - C3
      - In common mode R1 carries no current, so the local loop's gain-bandwidth is about 2.3 times higher and the pole at X lower than for a differential signal. A loop with 60 degrees differentially has about 30 degrees in common mode, and plate-B switching excites that mode every cycle.
      - serious
