@@ -54,8 +54,8 @@ module kenola_align (
     assign code = {stage_half + {4'b0, flash_carry}, flash_sum};
 
     // refill after reset
-    // The captures are not reset, so d holds the mid code for three rising edges after
-    // rst_n rises. By then every bit in the sum was captured after reset ended.
+    // The captures are not reset, so d holds the mid code for the first three rising edges
+    // that sample rst_n high. By then every bit in the sum was captured after reset ended.
     logic [1:0] fill;
 
     always_ff @(posedge clk) begin
