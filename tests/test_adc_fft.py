@@ -210,6 +210,15 @@ def test_sdc_windows(sdc):
     assert windows["b0"]["min"] == pytest.approx(1.1e-9)
 
 
+def test_project_sdc_states_every_bit():
+    from conftest import ROOT
+    windows = adc_fft.read_sdc(ROOT / adc_fft.SDC)
+    assert set(windows) == set(adc_fft.BITS)
+    for name, window in windows.items():
+        assert window["edge"] == ("rise" if name in ("hi2", "lo2", "hi4", "lo4") else "fall"), name
+        assert 0 < window["min"] < window["max"] < adc_fft.PERIOD, name
+
+
 def edited_sdc(tmp_path, sdc, old, new):
     text = open(sdc).read()
     assert old in text
