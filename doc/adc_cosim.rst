@@ -23,27 +23,27 @@ Reading
 
 The sample taken at the CLK falling edge t appears on d after the CLK rising edge at t + 35 ns, and d is read at t + 38 ns, where t is the p1e falling edge of that sample. kenola/adc_fft.py prints code_mismatches, the number of the 128 records whose logic code differs from the reference code, and computes sndr_db and the other spectrum figures from the logic's codes. A run in which d never changes fails, because then the logic did not act.
 
-Results at tt
--------------
+Results
+-------
 
-`signoff sim signoff/kenola.toml adc_fft --corner tt` (extracted core) gave the figures below beside those of the last `signoff run signoff/kenola.toml`, whose codes came from the correction reference alone. One code of the 128 moved by one LSB between the two runs, because the breakpoints of the logic's events add about 1 % of time points. The CPU time is ngspice's analysis time. Both runs shared the machine with other jobs, and in the 300 ns runs above the logic cost no CPU time of its own, so most of the difference is load.
+The whole-converter run with the logic was made at tt, ss_cold and ff_hot (`signoff sim signoff/kenola.toml adc_fft --corner tt`, then `--corner ss_cold,ff_hot`, extracted core). ss_hot was not run with the logic. The table sets each figure beside that of the last `signoff run signoff/kenola.toml`, whose codes came from the correction reference alone. The breakpoints of the logic's events add about 1 % of time points, which moves the raw bits slightly: one tt code of the 128 moved by one LSB, and SNDR by up to 0.2 dB. The CPU time is ngspice's analysis time. The runs shared the machine with other jobs, so it differs by load more than by the logic, which cost no CPU time of its own in the 300 ns runs above.
 
-==================================  ===============  ==============
-Figure                              with the logic   reference only
-==================================  ===============  ==============
-sndr_db                             36.538           36.559
-sfdr_db                             44.292           45.068
-code_mismatches                     0
-bit_setup_margin_ns                 0.454 (hi4)
-bit_hold_margin_ns                  0.380 (lo3)
-accepted time points                44 796           44 252
-analysis time, s                    1842             1634
-==================================  ===============  ==============
+==========================  ==============  ==============  ==============
+Figure                      tt              ss_cold         ff_hot
+==========================  ==============  ==============  ==============
+code_mismatches             0               0               0
+sndr_db                     36.54 (36.56)   34.81 (34.61)   34.40 (34.44)
+sfdr_db                     44.29 (45.07)   38.51 (38.32)   38.41 (38.41)
+bit_setup_margin_ns         0.454 (hi4)     0.216 (lo2)     0.548 (hi2)
+bit_hold_margin_ns          0.380 (lo3)     0.724 (lo1)     0.205 (lo3)
+bits_without_window         1 (b2)          0               0
+analysis time, s            1842 (1634)     1639 (1714)     1455 (1602)
+==========================  ==============  ==============  ==============
 
 Raw-bit margins
 ---------------
 
-Each raw bit's window is stated in flow/kenola_align.sdc as a -max and a -min input delay against the CLK falling edge (stages 1 and 3, flash) or the rising edge (stages 2 and 4). The bench measures every change of each bit at vdd/2 after the first record starts, and takes its time after the latest CLK edge of that kind, read on the CLK node of the run. The setup margin is the -max delay less the latest change after the edge (a rise), and the hold margin is the earliest change after the edge (a reset) less the -min delay. A bit that never changes over the records has no window, and is counted in bits_without_window and left out of the worst margins (b2 at tt, whose input never reaches its threshold). A missing SDC line, a line out of the stated form or a number that does not read stops the bench.
+Each raw bit's window is stated in flow/kenola_align.sdc as a -max and a -min input delay against the CLK falling edge (stages 1 and 3, flash) or the rising edge (stages 2 and 4). The bench measures every change of each bit at vdd/2 after the first record starts, and takes its time after the latest CLK edge of that kind, read on the CLK node of the run. The setup margin is the -max delay less the latest change after the edge (a rise), and the hold margin is the earliest change after the edge (a reset) less the -min delay. A bit that never changes over the records has no window, and is counted in bits_without_window and left out of the worst margins (b2 at tt, because the last residue never reaches its threshold there). A missing SDC line, a line out of the stated form or a number that does not read stops the bench.
 
 =======  ======================  =====================  ===================
 Corner   bit_setup_margin_ns     bit_hold_margin_ns     bits_without_window
