@@ -11,3 +11,8 @@ Cause
 
 Fix
   Meeting gain_sigma's budget. At 0.7 % the worst of 40 draws is near 1.8 % off nominal, about 0.3 LSB from stage 1, and with the carry added still under 0.5 LSB. In this run sample 7, with a stage-1 gain 2.8 % high, gives 0.49 LSB. The attempts on the M5 to M6 copy in doc/failures/gain_sigma.rst show that the present topology trades that spread against settling at ff_hot. A smaller carry would add some margin. It is 0.16 LSB at tt and 0.003 LSB at ss_cold, and a longer stage-1 reset lowered it before (doc/failures/symbol_memory.rst).
+
+Attempts
+  1. A longer stage-1 reset, to take the carry out. The model's front deck was run at tt with P2R held 1.54 ns in place of 0.94 ns and P2D 0.6 ns later (a copy of the deck outside the project, the clock generator unchanged). H after an amplify phase at VREFP and at VREFN moved by 0.05 mV, so the carry stayed at -0.16 LSB. The reset is complete at 0.94 ns, and the carry comes from another path between plate A's DAC level and H, which was not found. The clock generator was left as it was.
+
+  The carry is about a quarter of the miss. The rest is the stage-1 gain spread, whose three attempts are recorded with the gain_sigma row, so a fix of this row is a fix of that one.
