@@ -143,8 +143,8 @@ Review of the plan for the drawn core, the model and the logic
    * - N1
      - A model draw that simulates four whole stages over mdac_gain's staircase costs about 340 s of CPU, so 40 draws take hours.
      - serious
-     - Each draw simulates only what mismatch moves, in one deck.
-     - the model bench, which is not built yet (signoff/pending).
+     - Each draw simulates only what mismatch moves, in one ngspice run of two circuits (the four stages' DC sweep, step and noise, then the eleven thresholds by a search inside one transient), with a short front-end deck for the sampler.
+     - model.cpu_s, printed by every run of the model bench (doc/model.rst).
    * - N2
      - mdac_gain read @m device probes, which fail on an extracted netlist.
      - serious
@@ -163,8 +163,8 @@ Review of the plan for the drawn core, the model and the logic
    * - N5
      - A fault planted in a drawn cell's schematic changes nothing that is simulated.
      - serious
-     - Circuit faults go into the comparator, which stays schematic; the layout fault patches the drawing script.
-     - the [[fault]] entries of signoff/kenola.toml and signoff/mdac.toml.
+     - Circuit faults go into the comparator and the flash, which stay schematic; the layout fault patches the drawing script.
+     - the [[fault]] entries of signoff/kenola.toml and signoff/mdac.toml (the flash fault is not caught while its row dnl misses, signoff/pending).
 
 Review of the second revision of the stage core
 -----------------------------------------------

@@ -83,8 +83,13 @@ def run(folder):
     work.mkdir(parents=True)
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                "NUM_CORES=2", "finish"]
+    # a parent make's job server reaches the flow through MAKEFLAGS and runs its steps out of
+    # order, so the flow gets an environment without it
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(folder / "logic_flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT,
+                                env=environment)
     if result.returncode != 0:
         raise RuntimeError(f"flow exited with {result.returncode}, see {folder / 'logic_flow.log'}")
 

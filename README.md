@@ -68,13 +68,15 @@ The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25
 
 ## Using it
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is installed on the machines that build Kenola. Only a `SIGNOFF PASS` verdict is signed off. `make setup` installs the Python packages and checks for the rest.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and `signoff`, the project's sign-off command, which is installed on the machines that build Kenola. Only a `SIGNOFF PASS` verdict is signed off. `make setup` installs the Python packages and checks for the rest.
 
 ```
 make layout     # the drawn MDAC core, build/layout/kenola_mdac.gds
 make extracted  # its own extracted netlist, which sign-off simulates
 make adc        # the whole converter at typical, and doc/adc_spectrum_tt.png
+make logic      # the alignment logic's Icarus bench and its OpenROAD flow, outside sign-off
 make check      # the tests: pytest, then the layout and signoff run on every configuration in signoff/
+make datasheet  # doc/values.rst, doc/error_budget.rst and the plots, from the last make signoff
 ```
 
 gdstk, Magic and Netgen are needed for the layout; `make setup` installs gdstk.
@@ -86,9 +88,12 @@ Design runs that no row holds are make targets whose results are recorded in doc
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
-| benches/ | plain ngspice decks, one a row, the model's deck templates, and the design-run decks |
+| benches/ | plain ngspice decks, one a row, the model's decks and the design-run decks |
 | layout/ | the gdstk script that draws the MDAC core, its primitives and channel wiring, the own extracted netlist |
-| kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture, model of errors and noise with its block runs, gm/ID tables, plots |
+| rtl/ | kenola_align, the alignment and correction logic |
+| tb/ | its self-checking Icarus bench, and the wrapper and compile script that put it into the whole-converter run |
+| flow/ | the OpenROAD flow's configuration, SDC and hooks for kenola_align |
+| kenola/ | spectrum, gain fit, DNL and INL, correction reference, raw-bit capture and margins, the model of errors and noise, the error budget, the logic's bench and flow drivers, gm/ID tables, datasheet table and plots |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
 | tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | stage core, layout and model references, design review, design failure notes, recorded design runs, plots |
+| doc/ | datasheet, stage core, layout, logic and model references, design review, design failure notes, recorded design runs, plots |
