@@ -77,8 +77,11 @@ periodic noise analysis. Note that signoff's values.csv labels every row of this
 
 .. include:: values.rst
 
-Rows marked pending miss their limit, or are not yet built, and stand in signoff/pending with
-their reason and best figure.
+Rows marked pending miss their limit and stand in signoff/pending with their reason and best
+figure. In the run of this table the logic flow stopped under the parent make's job server and
+gave no figure (doc/failures/logic_flow_jobserver.rst). On the mended script it gives no route
+violation and 0.313 ns and 0.099 ns of slack at the slow and fast corners (``signoff sim
+signoff/kenola.toml logic_flow``).
 
 Timing and latency
 ------------------
@@ -88,15 +91,23 @@ early phase p1e falls there). ``kenola_align`` captures each stage's raw bits at
 their valid window and gives the code of a sample at its register output just after the rising
 edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds for one period.
 
-=========================  ==============  ===============================================
-Raw bits                   Capture edge    Valid window, measured over the four corners
-=========================  ==============  ===============================================
-hi1 lo1 (stage 1)          CLK falling     from 5.45 to 5.94 ns after CLK rises, until 1.09 ns after CLK falls
-hi2 lo2 (stage 2)          CLK rising      from 0.51 to 0.99 ns after CLK falls, until 1.10 ns after CLK rises
-hi3 lo3 (stage 3)          CLK falling     as stage 1
-hi4 lo4 (stage 4)          CLK rising      as stage 2
-b2 b1 b0 (flash)           CLK falling     from 5.45 to 5.94 ns after CLK rises, until 1.27 ns after CLK falls
-=========================  ==============  ===============================================
+The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
+against CLK. -max is the latest time after the edge before the window at which a bit is stable,
+and -min is the earliest time after the capture edge at which it may change. The margins are
+those of the whole-converter run (adc_fft, extracted MDAC cores, make signoff) against the SDC,
+the worst bit over the four corners.
+
+=============  ============  ==============  ==============  =======================  ======================
+Raw bits       Capture edge  SDC -max (ns)   SDC -min (ns)   Worst setup margin (ns)  Worst hold margin (ns)
+=============  ============  ==============  ==============  =======================  ======================
+stages 1, 3    CLK falling   6.20            0.90            0.280 (hi3, ss_cold)     0.205 (lo3, ff_hot)
+stages 2, 4    CLK rising    6.20            0.90            0.206 (hi4, ss_hot)      0.213 (lo2, ff_hot)
+flash          CLK falling   6.20            1.05            0.418 (b1, ss_hot)       0.222 (b2, ff_hot)
+=============  ============  ==============  ==============  =======================  ======================
+
+The logic meets these windows with 0.31 ns of slack at the slow corner and 0.10 ns at the fast
+one, setup and hold, after routing with a 5 % derate (logic_flow, doc/logic.rst). d is
+registered on the rising edge of CLK, and the receiving register's budget in the SDC is 4 ns.
 
 Interface levels
 ----------------

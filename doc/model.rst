@@ -76,12 +76,14 @@ The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in 
 CPU time
 --------
 
-One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, and the search cut to 8 steps. One invocation now takes 56 to 65 s of CPU when it runs alone: about 6 s for the front end, 15 s for the stage circuit and 35 s for the thresholds. With three invocations running side by side on this machine each took 104 to 170 s of CPU (140 s on average over the 40 samples), so the 40 samples cost about 93 CPU-minutes, against the aim of 30 to 40 s a sample and 40 minutes for the 40 in the CI budget. The threshold transient is the largest part. Six search steps in place of eight (a last step of 4.7 mV at the flash, 0.02 LSB at the input) would save about a quarter of it.
+One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, the search cut to six steps (a last step of 4.7 mV, 0.3 mV at the converter's input for a flash threshold), and the four stage steps were put together into one 12 ns transient. Alone on this machine an invocation then takes about 60 s of CPU: about 8 s to read the kit's models for each of the three circuits, 6 s for the front end, 10 s for the stages and 22 s for the thresholds.
+
+In make signoff, with every core busy, the 41 invocations (tt and the 40 samples) took 83 to 137 s of CPU each, 78 CPU-minutes in all (model.cpu_s of that run), against the plan's budget of about a minute a draw and 40 minutes for the 40. The planted fault on the dnl row reruns the 40 samples, which signoff runs two at a time, so that fault alone adds about 35 minutes to the wall time of a sign-off run. The plan's CPU budget for the model and the faults is therefore too small by about a factor of two for the model and much more for a fault aimed at the 40-draw row.
 
 Check against the transistors
 -----------------------------
 
-The model's figures below come from `signoff sim signoff/kenola.toml model` (extracted core, schematic sub-ADC, flash, sampler and bias), and the transistor figures from the same design's `make signoff` (README, Results). The model is not fitted to any of them.
+The model's figures below come from `signoff sim signoff/kenola.toml model` (extracted core, schematic sub-ADC, flash, sampler and bias), and the transistor figures from the same design's `make signoff` (README, Results). The model is not fitted to any of them. These runs used an eight-step search and one stage step after another. After the change to six steps and steps together, make signoff gave the same tt figures to the digits shown (stage gain 1.995, SNDR 36.29 dB) and a tt DNL of 0.135 LSB against 0.124 LSB; the ss_cold and ff_hot runs were not repeated.
 
 =====================================  =================  ==============================  ===============================================
 Quantity                               Model              Transistors                     Run of the transistor figure
@@ -100,12 +102,12 @@ sigma (b2, b1, b0)                     -3.8 and 5.0,      +0.2 and 6.8 mV
 stage-1 residue error 4 ns into hold   0.64 % (tau 0.79   1.32 %                          mdac_settle, extracted core
 at tt                                  ns)
 input noise at tt                      0.040 LSB          0.041 LSB (estimate)            noise, extracted core
-SNDR at tt                             36.29 dB           36.56 dB                        adc_fft, extracted core
+SNDR at tt                             36.29 dB           36.54 dB                        adc_fft, extracted core
 SNDR at ss_cold                        37.42 dB           34.6 dB                         adc_fft, extracted core
 SNDR at ff_hot                         36.52 dB           34.4 dB                         adc_fft, extracted core
 =====================================  =================  ==============================  ===============================================
 
-At tt the model's SNDR is 0.27 dB under the transistors', inside the 1.5 dB of the specification's agreement. The 128-sample SNDR of a 6-bit code moves by about 0.5 dB for 100 ps of sampling instant, which is why the record starts at the whole-converter bench's own p1e edge plus the sampler's measured aperture. Over the 40 mismatch samples it spreads from 35.3 to 38.0 dB.
+At tt the model's SNDR is 0.25 dB under the transistors' (36.29 against 36.54 dB in make signoff with the logic acting), inside the 1.5 dB of the specification's agreement. The 128-sample SNDR of a 6-bit code moves by about 0.5 dB for 100 ps of sampling instant, which is why the record starts at the whole-converter bench's own p1e edge plus the sampler's measured aperture. Over the 40 mismatch samples of make signoff it spreads from 35.2 to 37.9 dB.
 
 The stage gain is 0.4 to 0.7 % above mdac_gain's at the three corners, and its spread matches. The sub-ADC thresholds agree with subadc_offset. The flash's upper threshold sits about 6 mV higher than in flash_offset. Two differences in the search account for it: the model's flash is clocked from an ideal 50 ohm pulse in place of kenola_clkgen, which moves its nominal b2 from +2.8 mV (a design run of the same deck with kenola_clkgen at tt, which took 99 s) to +7.0 mV, and its input changes between the three thresholds every cycle, as a flash input does in the converter, where flash_offset holds each flash near one threshold. In the converter's input units 6 mV at the flash is 0.02 LSB.
 

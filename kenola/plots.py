@@ -91,13 +91,13 @@ def plot_linearity(folder, out):
     draws = sorted(glob.glob(os.path.join(folder, "tt_sample_*")))
     if not draws:
         raise ValueError(f"{folder}: no tt_sample_* folders")
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=80, sharex=True)
     worst_dnl = worst_inl = 0.0
     for draw in draws:
         dnl = np.loadtxt(os.path.join(draw, "dnl.txt"), ndmin=2)
         inl = np.loadtxt(os.path.join(draw, "inl.txt"), ndmin=2)
-        axes[0].plot(dnl[:, 0], dnl[:, 1], linewidth=0.6, alpha=0.5)
-        axes[1].plot(inl[:, 0], inl[:, 1], linewidth=0.6, alpha=0.5)
+        axes[0].plot(dnl[:, 0], dnl[:, 1], linewidth=0.5, color="tab:blue")
+        axes[1].plot(inl[:, 0], inl[:, 1], linewidth=0.5, color="tab:blue")
         worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl[:, 1]))))
         worst_inl = max(worst_inl, float(np.max(np.abs(inl[:, 1]))))
     for limit in (-0.5, 0.5):

@@ -21,13 +21,13 @@ The residue amplifier's follower copies its input across R1, and its return M5 t
 
 ## Results
 
-From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on the present design. Every bench that holds an MDAC stage simulates the own extracted netlist of the drawn core (`make extracted`, doc/layout.rst), and every other block is a schematic with junction areas; the Source column says which. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+From one `make signoff` on the present design (both configurations). Every bench that holds an MDAC stage simulates the own extracted netlist of the drawn core (`make extracted`, doc/layout.rst), and every other block is a schematic with junction areas; the Source column says which. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr_typical | >= 33 dB | 36.6 | | | | adc_fft | extracted core | met |
-| sndr | >= 31 dB | 36.6 | 34.6 | 34.7 | 34.4 | adc_fft | extracted core | met |
-| power | <= 22 mW | 19.5 | (18.2) | (18.7) | (20.8) | adc_fft | extracted core | met |
+| sndr_typical | >= 33 dB | 36.5 | | | | adc_fft | extracted core | met |
+| sndr | >= 31 dB | 36.5 | 34.8 | 34.7 | 34.4 | adc_fft | extracted core | met |
+| power | <= 22 mW | 19.5 | | | | adc_fft | extracted core | met |
 | stage_gain (kenola) | 1.95 to 2.05 | 1.987 | 1.990 | 1.997 | 1.959 | mdac_gain | extracted core | met |
 | stage_gain (mdac, drawn cores only) | 1.95 to 2.05 | 1.987 | 1.980 | 1.994 | 1.963 | mdac_gain (benches/mdac_gain_core.sp) | extracted core | met, SIGNOFF PASS |
 | residue_settling | <= 0.4 % | 1.32 | 1.61 | 2.91 | 4.07 | mdac_settle | extracted core | pending |
@@ -35,21 +35,30 @@ From `signoff run signoff/kenola.toml` and `signoff run signoff/mdac.toml` on th
 | cmfb_stability | >= 45 deg | 61.5 | 69.0 | 67.0 | 54.0 | cmfb_loop | extracted core | met |
 | startup | <= 5 us | 0.027 | 0.091 | 0.037 | 0.035 | mdac_startup | extracted core | met |
 | noise (estimate) | <= 0.2 LSB | 0.041 | | | | noise | extracted core | met |
+| dnl | <= 0.5 LSB in each of 40 samples | 0.047 to 0.592 | | | | model, 40 mismatch samples | model | pending (3 of 40 over) |
+| model_sndr (stretch) | printed | 36.29 | | | | model | model | printed |
+| model_agreement (goal) | <= 1.5 dB | 0.25 | | | | model, adc_fft | model against extracted core | met |
+| sndr_150 (stretch) | >= 33 dB | 34.87 | | | | model | model | met |
+| logic_bench | 0 failures | 0 of 8194 | | | | logic_sim | RTL, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | | | logic_sim | RTL, Icarus | met |
+| logic_route | 0 violations | 0 | | | | logic_flow | OpenROAD, sky130_fd_sc_hd | met |
+| logic_slack_slow | >= 0 ns | 0.313 | | | | logic_flow | OpenROAD, 5 % derate | met |
+| logic_slack_fast | >= 0 ns | 0.099 | | | | logic_flow | OpenROAD, 5 % derate | met |
 | symbol_memory (own row) | <= 0.5 LSB | 0.36 | 0.33 | 0.40 | 0.40 | symbol_step | extracted core | met |
 | return_current (own row) | >= 0.333 | 0.49 | 0.54 | 0.57 | 0.42 | amp_dc | schematic of kenola_amp | met |
 | cm_shift (own row) | <= 25 mV | 7.1 | 2.8 | 7.6 | 12.5 | mdac_gain | extracted core | met |
 | gain_sigma (own row) | sigma/mean <= 0.7 % | 1.29 % | | | | mdac_gain, 20 mismatch samples | extracted core | pending |
 | subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
 | flash_offset_b2, flash_offset_b1, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -13.0 to 12.1, -9.3 to 10.1, -20.3 to 20.6 | | | | flash_offset, 20 mismatch samples | schematic | met |
-| dnl | <= 0.5 LSB over 40 samples | 0.124 (samples 0.045 to 0.601) | (0.086) | | (0.170) | model | model, extracted core | pending (2 of 40 samples) |
-| model_sndr (stretch) | | 36.29 | (37.42) | | (36.52) | model | model, extracted core | printed |
-| model agreement | <= 1.5 dB | 0.27 | | | | model, adc_fft | model against extracted core | met |
-| sndr_150 (stretch) | >= 33 dB | 34.84 | (35.32) | | (34.46) | model | model, extracted core | met |
-| logic rows | | | | | | logic_sim, logic_flow | | not built yet, pending |
+| code_mismatches (own row) | 0 | 0 | 0 | 0 | 0 | adc_fft | extracted core, logic in Icarus | met |
+| bit_setup_margin (own row) | >= 0 ns | 0.454 | 0.216 | 0.206 | 0.548 | adc_fft | extracted core | met |
+| bit_hold_margin (own row) | >= 0 ns | 0.380 | 0.724 | 0.723 | 0.205 | adc_fft | extracted core | met |
 
-Every figure in the table but the model's comes from one `make signoff` (both configurations, 30.7 minutes of wall time on 8 cores). Each whole-converter corner took 1593 to 1714 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out, after the deck moved to the KLU solver and a 100 ps step ceiling (doc/failures/adc_fft_timeout.rst). SFDR at tt is 45.1 dB (38.3, 40.5 and 38.4 dB at ss_cold, ss_hot and ff_hot), no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.55 ns (ff_hot). Power at the other corners is printed by the same run, but only tt is a row. The spectrum at tt (doc/adc_spectrum_tt.png) is drawn by `python3 -m kenola.plots spectrum` from that run's tt folder. The output common mode of a stage at idle is 0.886 to 0.919 V over the corners (mdac_gain.cm_out_v, extracted core, the same run). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The whole-converter codes come from the Python correction reference (kenola/correction.py) applied to the raw bits captured from the transient, with the flash decoded by counting its ones, because the alignment logic is not built yet. The gain spread is a sigma over 20 samples, which moves with the draw that each device gets: the same core gave 1.72 % in an earlier run whose flash had fewer devices. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
+The whole converter converts through the alignment logic kenola_align, which ngspice runs by d_cosim in Icarus, and its codes are compared with the Python correction reference on the same raw bits (doc/adc_cosim.rst). Each whole-converter corner took 1650 to 1860 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out. SFDR is 44.3, 38.5, 40.5 and 38.4 dB at tt, ss_cold, ss_hot and ff_hot, no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.54 ns (ff_hot). At tt the flash's b2 never rises, so its margin is taken at the other corners. Power at the other corners is printed by the same run, but only tt is a row. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model's rows come from `signoff sim signoff/kenola.toml model` at tt with its 40 mismatch samples, and at ss_cold and ff_hot without samples (ss_hot was not run). The model is fed by the extracted core and the schematic sub-ADC, flash and sampler, and the agreement is its tt SNDR against adc_fft's 36.56 dB from the make signoff above. Only tt is a row for model_sndr and sndr_150; the other corners are printed by the same runs. doc/model.rst gives the model's equations, its block runs and its check against the transistors, which shows that it leaves out part of the settling at ff_hot and about 2.3 dB of some other loss at ss_cold.
+The model (doc/model.rst) takes its parameters from block runs that it makes itself on the extracted core and the schematic sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws. It agrees with the transistors within 0.25 dB at tt, which is the only corner where agreement is a goal. The dnl row misses in 3 of the 40 draws (0.592, 0.557 and 0.510 LSB) because of the stage-1 gain spread, the same cause as the gain_sigma row (doc/failures/model_dnl.rst). The planted flash fault that the dnl row must catch therefore cannot be caught yet, and stands in signoff/pending.
+
+The logic figures come from the benches logic_sim and logic_flow (doc/logic.rst). In this make signoff the flow stopped under the parent make's job server and gave no figure (doc/failures/logic_flow_jobserver.rst), so the logic_flow figures above are from `signoff sim signoff/kenola.toml logic_flow` on the mended script; CI's sign-off runs it whole. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
 ## Signal levels
 
