@@ -1,6 +1,6 @@
 Kenola model, one mismatch draw: stage amplifiers, plate-B loads, settling, noise, thresholds
 
-* kenola.model fills the @...@ fields and runs this deck once per invocation. Every stage and
+* kenola.model fills the @...@ fields and runs this deck once per invocation. every stage and
 * comparator block is its own instance, so each gets its own mismatch draw.
 .include @header@
 .include @netlist@

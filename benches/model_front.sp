@@ -1,6 +1,6 @@
 Kenola model, front end: track bandwidth, hold ratio and plate A's carry of the last DAC level
 
-* kenola.model fills the @...@ fields. The sampler holds a fixed input three times; stage 1
+* kenola.model fills the @...@ fields. the sampler holds a fixed input three times; stage 1
 * resets and samples H each time, after amplifying with no DAC level, with VREFP and with VREFN.
 .include @header@
 .include @netlist@
@@ -76,7 +76,7 @@ cdhi dhi 0 10f
 cdlo dlo 0 10f
 
 * a second sampler on a ramp of 60 mV/ns, about the slope of a full-scale sine at fs/5, gives
-* the effective sampling instant against the p1e edge. It has its own phases, and its load stands for the wiring, the
+* the effective sampling instant against the p1e edge. it has its own phases, and its load stands for the wiring, the
 * sub-ADC and stage 1's open input gate on H
 .param slope = 0.06e9
 vrp rps 0 pwl(0 {0.9 + vin/2 - slope*4.65n/2} 10n {0.9 + vin/2 + slope*(10n - 4.65n)/2})

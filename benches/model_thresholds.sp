@@ -26,7 +26,7 @@ vpa pa_s 0 pulse(0 {vdd} 1.15n 100p 100p 4.6n 10n)
 rpa pa_s pa 50
 
 * threshold search
-* Every search node starts on its nominal threshold and takes one step in each of its own cycles,
+* every search node starts on its nominal threshold and takes one step in each of its own cycles,
 * down after a decision above it and up after one below it, the step shrinking by ratio. A sub-ADC
 * takes its two thresholds in turn and the flash its three, so each block sees one input as in the
 * converter. ph2 selects a sub-ADC's high threshold, ph3a to ph3c the flash's three.

@@ -115,7 +115,7 @@ Interface levels
 The reference span VREFP - VREFN is 0.239 V, 0.25 V scaled by 0.955, the hold ratio H/vin of the
 first cut's schematic. The differential full scale is twice the reference span divided by the
 hold ratio of the sampler. With the extracted core the hold ratio is 0.882 to 0.900 over the
-corners, so the full scale is 1.061 to 1.083 Vpp differential and a 1.0 Vpp input reaches 92 to
+corners (symbol_step.h_span_v, extracted core, make signoff and CI's sign-off run), so the full scale is 1.061 to 1.083 Vpp differential and a 1.0 Vpp input reaches 92 to
 94 % of the code range. One LSB is 1/64 of the full scale, about 16.7 mV at tt. The raw bits and
 D[5:0] swing from VSS to VDD.
 

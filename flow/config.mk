@@ -8,7 +8,7 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/kenola_align.sv
 export SDC_FILE = $(FLOW_DIR)/kenola_align.sdc
 export KENOLA_SDC = $(FLOW_DIR)/kenola_align.sdc
 
-# Hard-mapped full adders keep the flash count at the head of a carry chain, so the half
+# hard-mapped full adders keep the flash count at the head of a carry chain, so the half
 # cycle from the flash capture to d is left to ABC as plain logic.
 export ADDER_MAP_FILE :=
 

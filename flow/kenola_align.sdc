@@ -16,11 +16,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
 
 # raw bit windows
-# Stages 1, 3 and the flash count from CLK falling, stages 2 and 4 from CLK rising.
-# Whole-converter run on the extracted MDAC core, every corner, latest rise after the edge:
+# stages 1, 3 and the flash count from CLK falling, stages 2 and 4 from CLK rising.
+# whole-converter run on the extracted MDAC core, every corner, latest rise after the edge:
 # 5.94 (stages 1, 3, flash at ss_cold), 5.99 (stages 2, 4 at ss_cold and ss_hot), so -max 6.20.
-# Earliest fall after the next edge, at ff_hot: 1.09 (stages 1, 3), 1.10 (stages 2, 4) and
-# 1.27 (flash), so -min 0.90 and 1.05. Every window keeps about 0.2 ns over the measured one.
+# earliest fall after the next edge, at ff_hot: 1.09 (stages 1, 3), 1.10 (stages 2, 4) and
+# 1.27 (flash), so -min 0.90 and 1.05. every window keeps about 0.2 ns over the measured one.
 set_input_delay -clock clk -clock_fall -max 6.20 [get_ports {raw[10]}]
 set_input_delay -clock clk -clock_fall -min 0.90 [get_ports {raw[10]}]
 set_input_delay -clock clk -clock_fall -max 6.20 [get_ports {raw[9]}]

@@ -33,9 +33,9 @@ module kenola_align (
     end
 
     // 1-bit-overlap sum
-    // The stages' part 30 + 16 D1 + 8 D2 + 4 D3 + 2 D4 is even and spans 0 to 60, so it is kept
-    // halved. The flash count is a full adder's sum and carry, so the half cycle from the flash
-    // capture to d holds one incrementer and not a full addition. The code spans exactly 0 to
+    // the stages' part 30 + 16 D1 + 8 D2 + 4 D3 + 2 D4 is even and spans 0 to 60, so it is kept
+    // halved. the flash count is a full adder's sum and carry, so the half cycle from the flash
+    // capture to d holds one incrementer and not a full addition. the code spans exactly 0 to
     // 63 and needs no clip. hi and lo both set count as D = 0, as hi - lo gives.
     logic [4:0] stage_half;
     logic       flash_sum, flash_carry;
@@ -54,8 +54,8 @@ module kenola_align (
     assign code = {stage_half + {4'b0, flash_carry}, flash_sum};
 
     // refill after reset
-    // The captures are not reset, so d holds the mid code for the first three rising edges
-    // that sample rst_n high. By then every bit in the sum was captured after reset ended.
+    // the captures are not reset, so d holds the mid code for the first three rising edges
+    // that sample rst_n high. by then every bit in the sum was captured after reset ended.
     logic [1:0] fill;
 
     always_ff @(posedge clk) begin

@@ -1,7 +1,7 @@
 #!/bin/sh
 # compile the alignment logic for d_cosim into the current folder (the run's)
 # A failed compile stops the calling ngspice at once, because d_cosim waits forever on a
-# missing .vvp. The ngspice process is found among this script's ancestors.
+# missing .vvp. the ngspice process is found among this script's ancestors.
 root=$1
 rm -f kenola_align.vvp
 if iverilog -g2012 -o kenola_align.vvp "$root/tb/kenola_align_cosim.sv" "$root/rtl/kenola_align.sv"; then

@@ -16,7 +16,7 @@ module kenola_align_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // vectors
-    // One line a sample: raw bits (0, 1 or x), rst_n for the next rising edge, expected d after
+    // one line a sample: raw bits (0, 1 or x), rst_n for the next rising edge, expected d after
     // that edge, then rise and fall of each bit group in ps after the sample's falling edge.
     logic [10:0] sample_raw [MAX_SAMPLES];
     logic        sample_rst [MAX_SAMPLES];

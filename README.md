@@ -21,7 +21,7 @@ The residue amplifier's follower copies its input across R1, and its return M5 t
 
 ## Results
 
-From one `make signoff` on the present design (both configurations). Every bench that holds an MDAC stage simulates the own extracted netlist of the drawn core (`make extracted`, doc/layout.rst), and every other block is a schematic with junction areas; the Source column says which. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
+From one `make signoff` on the present design (both configurations). That run was stopped during its faults check, after every bench had run, to free the cores for CI; CI's sign-off run of the same design printed the same figures and gave the verdicts (SIGNOFF PASS for signoff/mdac.toml, SIGNOFF OPEN for signoff/kenola.toml with every failure pending). Every bench that holds an MDAC stage simulates the own extracted netlist of the drawn core (`make extracted`, doc/layout.rst), and every other block is a schematic with junction areas; the Source column says which. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Every level comes from the bench through a real source impedance and is decouple
 | CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
 | VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential) | 50 ohm each |
 
-The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.900 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, from `signoff run signoff/kenola.toml`), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
+The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.899 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, extracted core, make signoff), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
 
 ## Using it
 
