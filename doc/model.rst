@@ -78,7 +78,7 @@ CPU time
 
 One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, the search cut to six steps (a last step of 4.7 mV, 0.3 mV at the converter's input for a flash threshold), and the four stage steps were put together into one 12 ns transient. Alone on this machine an invocation then takes about 60 s of CPU: about 8 s to read the kit's models for each of the three circuits, 6 s for the front end, 10 s for the stages and 22 s for the thresholds.
 
-In make signoff, with every core busy, the 41 invocations (tt and the 40 samples) took 83 to 137 s of CPU each, 78 CPU-minutes in all (model.cpu_s of that run), against the plan's budget of about a minute a draw and 40 minutes for the 40. The planted fault on the dnl row reruns the 40 samples, which signoff runs two at a time, so that fault alone adds about 35 minutes to the wall time of a sign-off run. The plan's CPU budget for the model and the faults is therefore too small by about a factor of two for the model and much more for a fault aimed at the 40-draw row.
+In make signoff, with every core busy, the 41 invocations (tt and the 40 samples) took 83 to 137 s of CPU each, 78 CPU-minutes in all (model.cpu_s of that run), against the plan's budget of about a minute a draw and 40 minutes for the 40. The planted fault on the dnl row reruns the 40 samples, which signoff runs two at a time, so that fault alone adds about half an hour to the wall time of a sign-off run (the faults check took 1658 s in CI's run on 8888f11). The plan's CPU budget for the model and the faults is therefore too small by about a factor of two for the model and much more for a fault aimed at the 40-draw row.
 
 Check against the transistors
 -----------------------------

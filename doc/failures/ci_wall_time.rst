@@ -10,4 +10,4 @@ Cause
   The fault cannot be caught while the dnl row misses on the clean design (signoff/pending), so these 44 minutes show a known miss.
 
 Fix
-  None in this run. A model draw near 30 s (fewer ngspice circuits, each of which reads the kit's models in about 8 s, and a shorter threshold search) would halve both the model's share and the fault's. The wall time of each CI run is given with the run.
+  None in this run. CI on a fresh clone then took 4125 s (69 minutes) of wall time, with 1658 s of faults check, and the row ci_wall_time of signoff/pending holds the miss. A model draw near 30 s (fewer ngspice circuits, each of which reads the kit's models in about 8 s, and a shorter threshold search) would halve both the model's share and the fault's. The wall time of each CI run is given with the run.
