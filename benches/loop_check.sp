@@ -91,7 +91,15 @@ while mode < 2
   let phase = phase - 360*floor((ph0 + 180)/360)
   let fu = -1
   let ph = 0
-  if abs(phase[0]) gt 30
+  * the common-mode loop broken at M5's gate also holds the cmfb, which sets its phase far below
+  * the crossover, so only the differential loop is checked for its sign at 10 Hz
+  let wrong = 0
+  if mode = 0
+    if abs(phase[0]) gt 30
+      let wrong = 1
+    end
+  end
+  if wrong = 1
     echo "loop_check: the loop phase at 10 Hz is far from 0 deg, not a negative-feedback loop"
   else
     meas ac fu when gain=0 fall=1

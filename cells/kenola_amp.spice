@@ -1,88 +1,75 @@
-.subckt kenola_amp INP INN OUTP OUTN T CMC VBP VBPC VBPO VBN VBNC VDD VSS
+.subckt kenola_amp INP INN OUTP OUTN XC VBP VBI VBPC VBN VBNC VDD VSS
 
 * p half
-* 600 uA at gm/ID 13, 0.81 uA/um in the 14 drawn fingers; vsd set by VBPC
-xm1p sp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=742 l=0.5 nf=14 ad=107.59 as=122.96 pd=746.06 ps=852.64
-* cascode at 2 uA/um: it has headroom to spare, and its drain is most of the capacitance at X,
-* which sets the local loop's second pole
-xm1cp XP VBPC sp VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=6 ad=43.5 as=58.0 pd=301.74 ps=402.32
-* follower, 77 uA at gm/ID 12; short channel keeps Cgs small against Cs
-xm2p DP INP XP XP sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-* drain cascode, holds m2 vsd at 0.26 V over the swing
-xm2cp YP KP DP XP sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-* 0.22 V at 41 uA, sets m2 vsd
+* fixed share of x, i2 + level shift - ic/2 = 266 uA, mirrored from the 20 uA ibias diode
+xm1ap s1p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.285 pd=298.9 ps=336.26
+* arm share, (x - vcm)/ra, 3x the replica of the arm; lvt, so its gate leaves the replica's
+* error amplifier room
+xm1bp s1p VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=8 ad=46.4 as=52.2 pd=324.64 ps=365.22
+* cascode at 2 uA/um
+xm1cp XP VBPC s1p VDD sky130_fd_pr__pfet_01v8 w=270 l=0.5 nf=6 ad=39.15 as=52.2 pd=271.74 ps=362.32
+* follower, 250 uA at 1.6 uA/um; bulk on x so its gate sees no body effect
+xm2p DP INP XP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
+* drain cascode; its gate rides 0.22 V plus a vsg under x, so m2 keeps a fixed vsd over the swing
+xm2cp YP KP DP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
 xrkp XP KRP VSS sky130_fd_pr__res_high_po_0p35 l=5.31
-* level shift at the m2c density, so m2c gate tracks X
-xm4p KP KP KRP XP sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-* level shift sink, 41 uA
-xm4sp KP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* cascode at the m5c density
-xm3cp YP VBNC s3p VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* y sink, 77 uA at 1.9 uA/um
-xm3p s3p VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-* x return, 480 uA at gm/ID 19; L 0.15, because the gate area of m5 and m6 is most of the capacitance at Y
-xm5p s5p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-* cascode, 12 fingers as m5
-xm5cp XP VBNC s5p VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-* copy of m5 into r2, one finger more: 13/12 = 1.083 takes up the shortfall of the follower, the
-* plate-B divider and the drawn strap
-xm6p s6p YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=260 l=0.15 nf=13 ad=40.6 as=40.6 pd=284.06 ps=284.06
-* same gate and density as m5c, so both drains sit at the same voltage
-xm6cp OUTP VBNC s6p VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xm7p KP KP KRP XP sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xm7sp KP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* y sink, 250 uA at the 2 uA/um of the vbn diode
+xm3cp YP VBNC s3p VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=2 ad=6.38 as=12.76 pd=45.16 ps=90.32
+xm3p s3p VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=1 nf=4 ad=18.125 as=27.19 pd=127.9 ps=191.85
+* common source into the output, about 330 uA; short for a small gate at y
+xm5p OUTP YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19.58 pd=122.32 ps=137.61
+* output source, 60 uA from the ibias diode
+xm4p s4p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
+xm4cp OUTP VBPC s4p VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * n half, as the p half
-xm1n sn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=742 l=0.5 nf=14 ad=107.59 as=122.96 pd=746.06 ps=852.64
-xm1cn XN VBPC sn VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=6 ad=43.5 as=58.0 pd=301.74 ps=402.32
-xm2n DN INN XN XN sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xm2cn YN KN DN XN sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xm1an s1n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.285 pd=298.9 ps=336.26
+xm1bn s1n VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=8 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xm1cn XN VBPC s1n VDD sky130_fd_pr__pfet_01v8 w=270 l=0.5 nf=6 ad=39.15 as=52.2 pd=271.74 ps=362.32
+xm2n DN INN XN XN sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
+xm2cn YN KN DN XN sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
 xrkn XN KRN VSS sky130_fd_pr__res_high_po_0p35 l=5.31
-xm4n KN KN KRN XN sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xm4sn KN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm3cn YN VBNC s3n VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm3n s3n VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xm5n s5n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-xm5cn XN VBNC s5n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xm6n s6n YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=260 l=0.15 nf=13 ad=40.6 as=40.6 pd=284.06 ps=284.06
-xm6cn OUTN VBNC s6n VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xm7n KN KN KRN XN sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xm7sn KN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3cn YN VBNC s3n VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=2 ad=6.38 as=12.76 pd=45.16 ps=90.32
+xm3n s3n VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=1 nf=4 ad=18.125 as=27.19 pd=127.9 ps=191.85
+xm5n OUTN YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19.58 pd=122.32 ps=137.61
+xm4n s4n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
+xm4cn OUTN VBPC s4n VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* output sources
-* each output has its own source for the standing current of m6, so r2 carries only the signal
-* and T, with no dc current, is the output common mode that the cmfb senses. The fixed share
-* follows m1 and so tracks m6 over the corners; the cmfb trims the rest.
-* fixed share, 428 uA at the m1 density
-xm8ap s8p VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=10 ad=74.82 as=89.784 pd=518.9 ps=622.68
-* cmfb share, 90 uA, three times the cmfb diode
-xm8bp s8p CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* cascode at 4 uA/um and L 0.35, small for the drain load at the output; its gate sits 0.12 V
-* under VBPC to give m8 the headroom that its higher density takes
-xm8cp OUTP VBPO s8p VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
-xm8an s8n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=516 l=0.5 nf=10 ad=74.82 as=89.784 pd=518.9 ps=622.68
-xm8bn s8n CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm8cn OUTN VBPO s8n VDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
+* string OUTP ra XP rb XC rb XN ra OUTN, one 500 ohm unit
+* rb is two units; ra is two units and a trim group of three in parallel, so ra/rb = 1.167
+xrbp1 XP rbp VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrbp2 rbp XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrbn1 XN rbn VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrbn2 rbn XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrap1 OUTP rap1 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrap2 rap1 rap2 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtp1 rap2 XP VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtp2 rap2 XP VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtp3 rap2 XP VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xran1 OUTN ran1 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xran2 ran1 ran2 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtn1 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtn2 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+xrtn3 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
-* R1 and R2 from one 500 ohm unit, 5.73 by 7.6 um
-* each R1 half is two by two units and each R2 two units in series, so R2/R1 = 2 from identical
-* units; the copy ratio 13/12 sets the rest of the gain. Dummy units go at both ends of each row.
-xr1pa XP r1pa VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1pb r1pa XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1pc XP r1pc VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1pd r1pc XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1na XN r1na VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1nb r1na XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1nc XN r1nc VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr1nd r1nc XC VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr2pa OUTP r2p VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr2pb r2p T VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr2na OUTN r2n VSS sky130_fd_pr__res_high_po_5p73 l=7.6
-xr2nb r2n T VSS sky130_fd_pr__res_high_po_5p73 l=7.6
+* miller compensation, out to y
+xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=0.7
+xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=0.7
 
-* compensation at Y
-* each Y is tied to the centre of R1, which is a ground for the differential loop and the
-* output of the common-mode loop. The common-mode X loop, which R1 does not damp, gets Miller
-* compensation through the R1 halves; the differential loop sees a plain 290 fF.
-xccp YP XC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccn YN XC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcyp YP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcyn YN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* xc is a ground for the common mode above about 100 MHz, so the local loop's common mode sees
+* the differential feedback factor at its crossover; an inverted nmos, 3 pF in 360 um2
+xcxc VSS XC VSS VSS sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=52.2 as=54.81 pd=370.44 ps=390.02
+
+* wiring, at the drawn core's budgets
+cwxp XP VSS 60f
+cwxn XN VSS 60f
+cwyp YP VSS 30f
+cwyn YN VSS 30f
 
 .ends

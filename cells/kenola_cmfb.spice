@@ -1,27 +1,22 @@
-.subckt kenola_cmfb T VCM CMC VBN VBPO VDD VSS
+.subckt kenola_cmfb OUTP OUTN VCM XC VBN VDD VSS
 
-* sense pair, T against VCM
-* T is the midpoint of the two R2, so it carries no differential swing and the pair sees only the
-* common-mode error.
-* tail, 60 uA at the m3 density
-xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-* 30 uA at 5 uA/um
-xmsense dt T tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmref CMC VCM tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* output common mode by two 40 kohm resistors
+* a pair on each output could not stay linear: with a sink under it, the low side left
+* saturation at ss_cold, and with a resistor tail the sense became expansive
+xrap OUTP CMS VSS sky130_fd_pr__res_high_po_0p35 l=38
+xran OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=38
 
-* loads
-* cmc diode at 3 uA/um, mirrored three times into each m8b; a small ratio keeps the pole at cmc
-* above the loop's unity gain
-xmlc lc CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode at the m8c density and gate, so the diode sits at the vsd of m8b and the ratio holds
-* from weak inversion at ff_hot to the edge of triode at ss_cold
-xmlcc CMC VBPO lc VDD sky130_fd_pr__pfet_01v8 w=7.7 l=0.35 ad=2.233 as=2.233 pd=15.98 ps=15.98
-* sense side, as the cmc side
-xmlt lt dt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmltc dt VBPO lt VDD sky130_fd_pr__pfet_01v8 w=7.7 l=0.35 ad=2.233 as=2.233 pd=15.98 ps=15.98
+* error amplifier, CMS against VCM, 20 uA a side
+xms A CMS t VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr B VCM t VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt t VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* feedforward from T to cmc
-* carries the loop past the poles of the cmc diode and its cascode, which left 24 to 39 deg alone;
-* 290 fF gives 53 deg at ff_hot
-xcff CMC T sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* mirror load, diode on B, output on A
+xmlb B B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ic into the string centre, 50 uA at balance; A falls as the output common mode rises
+xmic XC A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* dominant pole of the loop
+xca A VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

@@ -46,9 +46,9 @@ cwbn BN VSS 3f
 cwop OUTP VSS 50f
 cwon OUTN VSS 50f
 
-xamp BP BN OUTP OUTN T CMC IBIAS VBPC VBPO VBN VBNC VDD VSS kenola_amp
-xcmfb T VCM CMC VBN VBPO VDD VSS kenola_cmfb
+xamp BP BN OUTP OUTN XC VBP IBIAS VBPC VBN VBNC VDD VSS kenola_amp
+xcmfb OUTP OUTN VCM XC VBN VDD VSS kenola_cmfb
 
-xbias IBIAS VCM VBPC VBPO VBN VBNC VCMI VDD VSS kenola_stagebias
+xbias IBIAS VCM VBP VBPC VBN VBNC VCMI VDD VSS kenola_stagebias
 
 .ends

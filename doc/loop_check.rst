@@ -27,18 +27,18 @@ cross-check only.
 ========================================  =======  =======
 figure                                    tt       ss_cold
 ========================================  =======  =======
-broken loop, differential (deg)           68.95    59.39  
-amp_loop fit, differential (deg)          67.21    53.69  
-broken loop, common mode (deg)            51.79    52.01  
-amp_loop fit, common mode (deg)           69.89    69.72  
-closed-loop step, differential (deg)      70.55    56.86  
-closed-loop step, common mode (deg)       43.45    51.41  
-step undershoot over peak, differential   0.01168  0.1156 
-step undershoot over peak, common mode    0.2501   0.1671 
-loop gain at 10 kHz, differential (dB)    51.92    56.25  
-loop gain at 10 kHz, common mode (dB)     82.09    81.11  
-unity-gain frequency, differential (MHz)  252.7    397.3  
-unity-gain frequency, common mode (MHz)   416.7    566.9  
+broken loop, differential (deg)           69.11    71.54  
+amp_loop fit, differential (deg)          68.69    69.02  
+broken loop, common mode (deg)            70.84    71.83  
+amp_loop fit, common mode (deg)           71.88    71.61  
+closed-loop step, differential (deg)      63.3     63.27  
+closed-loop step, common mode (deg)       63.49    59.79  
+step undershoot over peak, differential   0.06034  0.06057
+step undershoot over peak, common mode    0.05882  0.08955
+loop gain at 10 kHz, differential (dB)    40.76    44.84  
+loop gain at 10 kHz, common mode (dB)     49.91    53.4   
+unity-gain frequency, differential (MHz)  475.5    581.3  
+unity-gain frequency, common mode (MHz)   450.1    544.5  
 ========================================  =======  =======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim
