@@ -58,13 +58,13 @@ xrtn3 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
 * miller compensation, out to y
 xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=0.7
+xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=0.7
+xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 
 * xc is a ground for the common mode above about 100 MHz, so the local loop's common mode sees
 * the differential feedback factor at its crossover; an inverted nmos, 3 pF in 360 um2
-xcxc VSS XC VSS VSS sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=52.2 as=54.81 pd=370.44 ps=390.02
+xcxc XC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * wiring, at the drawn core's budgets
 cwxp XP VSS 60f

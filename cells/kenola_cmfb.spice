@@ -17,6 +17,8 @@ xmla A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 
 * ic into the string centre, 50 uA at balance; A falls as the output common mode rises
 xmic XC A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* dominant pole of the loop
-xca A VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* dominant pole of the loop, an inverted nmos of about 1.7 pF
+* it keeps the loop near 10 MHz, so the cmfb does not answer the amplify phase's own common-mode
+* steps within the phase, whose tail reached the residue at 90 MHz
+xca VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 .ends
