@@ -2,18 +2,18 @@ Kenola whole converter, 128-sample coherent FFT at 100 MS/s
 .include cells/kenola_subadc.spice
 .include cells/kenola_flash.spice
 .include cells/kenola_adc.spice
+.include benches/reference.inc
 
 * fin = 25/128 fs, so 128 samples hold exactly 25 periods
 .param fs = 100e6
 .param fin = {25/128*fs}
 .param amp = 0.25
-.param kref = 0.955
 
 * supply, 0.5 ohm
 vvdd vdds 0 {vdd}
 rvdd vdds vdda 0.5
 
-* references, 10 ohm each; scaled by the stage-1 charge-sharing ratio
+* references, 10 ohm each
 vvcm vcms 0 {0.9 + 0}
 rvcm vcms vcm 10
 vvrefp vrefps 0 {0.9 + 0.125*kref}

@@ -4,13 +4,14 @@ Kenola model, one mismatch draw: stage amplifiers, plate-B loads, settling, nois
 * comparator block is its own instance, so each gets its own mismatch draw.
 .include @header@
 .include @netlist@
+.include @root@/benches/reference.inc
 
 * supply, references, common mode
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
-vrefp refp_s 0 {0.9 + 0.125*0.955}
+vrefp refp_s 0 {0.9 + 0.125*kref}
 rrefp refp_s refp 10
-vrefn refn_s 0 {0.9 - 0.125*0.955}
+vrefn refn_s 0 {0.9 - 0.125*kref}
 rrefn refn_s refn 10
 vcm cm_s 0 {0.9 + 0}
 rcm cm_s cm 10

@@ -5,8 +5,8 @@ Kenola model, front end: track bandwidth, hold ratio and plate A's carry of the 
 .include @header@
 .include @netlist@
 .include @root@/cells/kenola_subadc.spice
+.include @root@/benches/reference.inc
 
-.param kref = 0.955
 .param vin = 0.3
 
 * supply, references, common mode

@@ -6,8 +6,8 @@ Kenola model, one mismatch draw: comparator thresholds
 .include @netlist@
 .include @root@/cells/kenola_subadc.spice
 .include @root@/cells/kenola_flash.spice
+.include @root@/benches/reference.inc
 
-.param kref = 0.955
 
 * supply, references, common mode
 vsup sup 0 {vdd}

@@ -1,7 +1,7 @@
 Kenola front end, full-scale PAM-4 symbol step through the sampler and stage 1
 .include cells/kenola_subadc.spice
+.include benches/reference.inc
 
-.param kref = 0.955
 
 vvdd vdds 0 {vdd}
 rvdd vdds vdda 0.5

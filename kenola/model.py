@@ -34,6 +34,7 @@ and it comes out shorter than the whole stage's settling (doc/model.rst).
 import json
 import math
 import os
+import re
 import resource
 import sys
 from dataclasses import asdict, dataclass, field
@@ -44,7 +45,26 @@ from kenola import correction, linearity, spectrum
 
 STAGES = correction.STAGES
 VREF = 0.5
-KREF = 0.955
+REFERENCE_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "reference.inc")
+
+
+def reference_ratio(path=REFERENCE_FILE):
+    """kref, the scale of the reference span, from the .param line that the decks include."""
+    with open(path) as handle:
+        text = handle.read()
+    found = re.findall(r"^\s*\.param\s+kref\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} .param kref lines, need exactly one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: kref {found[0]!r} is not a number") from None
+    if not 0.5 < value <= 1.0:
+        raise ValueError(f"{path}: kref {value} lies outside 0.5 to 1")
+    return value
+
+
+KREF = reference_ratio()
 BOLTZMANN = 1.380649e-23
 FS = 100e6
 

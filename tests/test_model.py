@@ -1,4 +1,5 @@
 import math
+import pathlib
 from dataclasses import replace
 
 import numpy as np
@@ -243,3 +244,41 @@ def test_garbled_saved_parameters_fail():
     data["stages"][0]["unknown"] = 1.0
     with pytest.raises(ValueError, match="incomplete or garbled"):
         model.from_dict(data)
+
+
+# reference span
+
+def test_reference_ratio_is_the_decks_own(tmp_path):
+    assert model.KREF == model.reference_ratio()
+    assert model.KREF == pytest.approx(0.955)
+
+
+def test_reference_ratio_reads_the_param_line(tmp_path):
+    path = tmp_path / "reference.inc"
+    path.write_text("* span\n.PARAM kref = 0.899\n")
+    assert model.reference_ratio(str(path)) == pytest.approx(0.899)
+
+
+@pytest.mark.parametrize("text", [
+    "* no parameter\n",
+    ".param kref = 0.9\n.param kref = 0.95\n",
+    ".param kref = {0.9}\n",
+    ".param kref = 1.2\n",
+])
+def test_reference_ratio_without_one_plain_value_fails(tmp_path, text):
+    path = tmp_path / "reference.inc"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.reference_ratio(str(path))
+
+
+@pytest.mark.parametrize("deck", [
+    "benches/adc_fft.sp", "benches/symbol_step.sp", "benches/model_front.sp",
+    "benches/model_thresholds.sp", "benches/model_draw.sp",
+])
+def test_converter_decks_take_the_span_from_one_file(deck):
+    root = pathlib.Path(model.REFERENCE_FILE).parent.parent
+    text = (root / deck).read_text()
+    assert "reference.inc" in text
+    assert ".param kref" not in text.lower()
+    assert "0.955" not in text
