@@ -298,8 +298,8 @@ def main(argv):
         print(f"enob = {result['enob']:.3f}")
     else:
         print(f"note: {options.records} of {RECORD} records, so no spectrum")
-    print(f"codes_min = {int(codes.min())}")
-    print(f"codes_max = {int(codes.max())}")
+    print(f"code_min = {int(codes.min())}")
+    print(f"code_max = {int(codes.max())}")
     print(f"flash_bubbles = {correction.flash_bubbles(raw)}")
     finite = [value for value in bit_windows.values() if np.isfinite(value)]
     if finite:

@@ -151,6 +151,26 @@ def test_logic_codes_match_the_reference(tmp_path, capsys, sdc):
     assert np.array_equal(codes, correction.correct(correction.trace(sine_inputs())))
 
 
+def test_code_range_is_the_logic_codes_extremes(tmp_path, capsys, sdc):
+    inputs = 0.3 * sine_inputs() / 0.499
+    synthetic_record(tmp_path, inputs)
+    assert adc_fft.main(["adc_fft", str(tmp_path), "--sdc", sdc]) == 0
+    values = figures(capsys.readouterr().out)
+    codes = correction.correct(correction.trace(inputs))
+    assert 0 < codes.min() and codes.max() < 63
+    assert values["code_min"] == codes.min()
+    assert values["code_max"] == codes.max()
+
+
+def test_code_range_follows_a_planted_code(tmp_path, capsys, sdc):
+    inputs = 0.3 * sine_inputs() / 0.499
+    synthetic_record(tmp_path, inputs, planted={40: 63, 41: 0})
+    assert adc_fft.main(["adc_fft", str(tmp_path), "--sdc", sdc]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["code_min"] == 0
+    assert values["code_max"] == 63
+
+
 def test_one_planted_code_is_one_mismatch(tmp_path, capsys, sdc):
     expected = correction.correct(correction.trace(sine_inputs()))
     synthetic_record(tmp_path, sine_inputs(), planted={40: expected[40] ^ 4})
