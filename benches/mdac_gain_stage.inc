@@ -39,15 +39,16 @@ vinn inns 0 pwl(0 {0.9+0} 19.7n {0.9+0} 19.8n {0.9+0.125} 39.7n {0.9+0.125} 39.8
 rinp inps inp 50
 rinn inns inn 50
 
-* stage under test
-xdut inp inn outp outn vrefp vrefn vcm ib0 p1 p1b p1e ctllo ctlhi sz szb ctllo ctlhi vdd 0 kenola_mdac
+* stage under test, on a supply ammeter of its own
+vdut vdd vdd_dut 0
+xdut inp inn outp outn vrefp vrefn vcm ib0 p1 p1b p1e ctllo ctlhi sz szb ctllo ctlhi vdd_dut 0 kenola_mdac
 
 * load: next stage sampling on p2, crossed, with its sub-ADC
 xnext outn outp o2p o2n vrefp vrefn vcm ib1 p2 p2b p2e ctllo ctlhi ctllo ctlhi ctllo ctlhi vdd 0 kenola_mdac
 co2p o2p 0 250f
 co2n o2n 0 250f
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) i(vdut)
 
 .control
 set noaskquit
@@ -93,6 +94,10 @@ while k < 11
   let k = k + 1
 end
 
+* supply current of the stage under test over the eleven periods after the preamble
+meas tran idut avg i(vdut) from=20n to=240n
+let idutma = idut*1e3
+
 * straight-line fit of residue against input; deviation in % of the 1 V full scale
 if bad = 0
   let mx = mean(vin)
@@ -105,6 +110,7 @@ if bad = 0
   let cmmv = cmshift*1000
   echo "cm_out_v = $&cmidle"
   echo "cm_shift_mv = $&cmmv"
+  echo "stage_supply_ma = $&idutma"
 else
   echo "mdac_gain: $&bad measures failed, no figure"
 end
