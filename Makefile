@@ -24,15 +24,17 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, so that the drawn core's few minutes of checks overlap the
-# whole-converter corners
-signoff: extracted
+# both configurations at once. signoff/kenola.toml queues the whole-converter corners first and
+# simulates the stage core's schematic, so it starts at once and only the drawn core's
+# configuration waits for the extraction. Once kenola_mdac has its layout key there again,
+# signoff-kenola needs extracted as well.
+signoff:
 	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
 
 signoff-kenola:
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 
-signoff-mdac:
+signoff-mdac: extracted
 	$(SIGNOFF) run signoff/mdac.toml -j 2
 
 # the drawn MDAC core; the GDS stays in build/
