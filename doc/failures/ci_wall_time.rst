@@ -1,13 +1,42 @@
-CI's wall time with the model and its planted fault
-===================================================
+CI's wall time
+==============
 
 Symptom
-  The make signoff that made the figures of README and the datasheet (both configurations, 8 cores) ran every bench of signoff/kenola.toml in 41 minutes of wall time, against 25 to 31 minutes before the model and the logic. Its faults check then ran for more than 20 further minutes, and 18 of the flash fault's 40 model draws were done when the run was stopped. At that rate the faults check takes about 44 minutes, and a whole sign-off about 85, against the aim of about 30 minutes.
+  CI on a fresh clone of 8888f11 took 4125 s (69 minutes) of wall time on 8 cores, against the specification's aim of 30 minutes and its bound of 45. The benches of signoff/kenola.toml took about 41 minutes in the make signoff of the same design, and CI's faults check took 1658 s.
 
 Cause
-  The model bench runs once at tt and once for each of the dnl row's 40 mismatch samples. Alone an invocation takes about 60 s of CPU, and with every core busy 83 to 137 s (model.cpu_s), 78 CPU-minutes for the 41 against the plan's 40. The planted fault flash_tap_wrong_node is aimed at the dnl row, so it reruns the 40 draws, and signoff runs the draws of a fault two at a time, so they take about 44 minutes of wall time while the other cores stand idle. The plan's CPU table gives the planted faults 15 minutes in all, which is too small for a fault on a 40-draw row.
+  The model bench runs once at tt and once for each of the dnl row's 40 mismatch samples. Alone an invocation takes about 60 s of CPU, and with every core busy 83 to 137 s (model.cpu_s), 78 CPU-minutes for the 41. The planted fault flash_tap_wrong_node is aimed at the dnl row, so it reruns the 40 draws, and signoff runs the draws of a fault two at a time while the other cores stand idle. In the make signoff run, 18 of the 40 draws were done after 20 minutes of the faults check. The fault cannot be caught while the dnl row misses on the clean design (signoff/pending), so this time only shows a known miss.
 
-  The fault cannot be caught while the dnl row misses on the clean design (signoff/pending), so these 44 minutes show a known miss.
+  Before either configuration started, make check ran the layout script and Magic's extraction of the drawn core on one core. It then ran signoff/mdac.toml with two runs beside signoff/kenola.toml with eight, ten runs on eight cores while the drawn core's checks lasted.
+
+Order of the runs
+  The manual (``signoff help``, ``help settings``, ``help spec`` and ``help project``) states no order of runs and has no priority key. A bench's ``minutes`` sets its time-out only. ``--only`` takes whole checks (spec, faults and the others) and no single row, and signoff has no dry run, so the order was read from the logs of two short runs.
+
+  ``signoff run signoff/kenola.toml --only lock`` lists the checks of this kind in the order lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults. The faults check therefore starts when the last bench of the spec check has finished.
+
+  ``signoff sim signoff/kenola.toml amp_dc model mdac_gain --corner tt,ss_cold --samples 0 -j 1`` started its runs in the order mdac_gain tt, mdac_gain ss_cold, model tt, model ss_cold, amp_dc tt, amp_dc ss_cold (the times of the files in each run's folder). That is neither the order of the command line nor that of the ``[[bench]]`` entries. It is the order of each bench's first row, stage_gain and dnl in the locked limits, then return_current in signoff/kenola.toml, with every corner of a bench ahead of the next bench. Two runs went side by side although ``-j 1`` was given, as the draws of a fault do.
+
+  adc_fft holds the first three rows of the locked limits (sndr_typical, sndr and power) and is the first ``[[bench]]`` of signoff/kenola.toml, so its four corners take four of the eight places first under either order. The project can change neither the locked rows nor signoff's queue, and needs to change neither.
 
 Fix
-  None in this run. CI on a fresh clone then took 4125 s (69 minutes) of wall time, with 1658 s of faults check, and the row ci_wall_time of signoff/pending holds the miss. A model draw near 30 s (fewer ngspice circuits, each of which reads the kit's models in about 8 s, and a shorter threshold search) would halve both the model's share and the fault's. The wall time of each CI run is given with the run.
+  signoff/kenola.toml simulates the stage core's schematic (``layout = ""``), so only signoff/mdac.toml reads the extraction. ``make signoff`` now starts signoff/kenola.toml at once, and the extraction belongs to the ``signoff-mdac`` target, which runs beside the whole-converter corners instead of ahead of them. For the few minutes of the extraction and the drawn core's checks, nine or ten runs share the eight cores. Lowering the drawn core's priority was not done, because its runs would then be starved for the whole spec check and could pass their time-outs.
+
+  Once started first, the four corners are not the last runs of the spec check. Its length is set by the CPU time of all its runs on eight cores.
+
+Estimate
+  The estimate below was made from figures of earlier runs. Neither CI nor make signoff was run on this arrangement.
+
+  ============================  ==============  ============================================================
+  Part of make check            Wall, minutes   Figures it rests on
+  ============================  ==============  ============================================================
+  setup and pytest              under 1         pytest took 12 s on this machine
+  spec check                    about 38        four whole-converter corners of 1650 to 1860 s of CPU each
+                                                (make signoff), which end after about 31 minutes, and about
+                                                175 CPU-minutes of other runs on the places left free (model
+                                                78, comparator offsets 29, gain samples 20 to 37, logic 10,
+                                                block benches about 25)
+  faults check                  about 28        1658 s in CI, mostly the dnl fault's 40 draws
+  total on 8 cores              about 67        against 69 in CI before
+  ============================  ==============  ============================================================
+
+  With the model's planted fault aimed at a figure of one nominal draw, the faults check would take about 10 minutes (the comparator fault's 20 subadc_offset draws two at a time, 756 s of CPU, then one model draw and the logic fault), and CI about 49 minutes. It would still miss the bound of 45 minutes, and the aim of 30 needs less CPU in the spec check than its present 300 CPU-minutes.

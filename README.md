@@ -73,7 +73,7 @@ Every level comes from the bench through a real source impedance and is decouple
 | CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
 | VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential) | 50 ohm each |
 
-The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.899 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, extracted core, make signoff), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt.
+The reference span VREFP - VREFN is an interface value of 0.239 V, which is 0.25 V scaled by 0.955, the hold ratio H/vin of the first cut's schematic. The converter's differential full scale is the reference span times two, divided by the hold ratio. On the present design with the extracted core the hold ratio is 0.899 at tt, 0.900 at ss_cold, 0.887 at ss_hot and 0.882 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, extracted core, make signoff), so the full scale is 1.061 to 1.083 Vpp differential over the corners, and a 1.0 Vpp input reaches 92 to 94 % of the code range. The drawn plate A of stage 1 adds about 100 fF to the charge that H shares (doc/layout.rst), which is why the ratio fell from 0.93 to 0.95 on the schematic. One LSB is 1/64 of the full scale, about 16.7 mV at tt. The scale 0.955 is kref in benches/reference.inc, which the whole-converter bench, symbol_step and the model's decks include and kenola.model reads, so the span is set there alone. The block benches (mdac_gain, mdac_settle, mdac_startup, amp_loop, cmfb_loop, noise, subadc, subadc_offset, flash_offset, clkgen_gaps and loop_check) drive their blocks at the unscaled 0.25 V span and do not read kref.
 
 ## Using it
 
