@@ -77,6 +77,9 @@ shell sh $ROOT/tb/kenola_align_cosim.sh $ROOT
 set xtrtol=7
 
 save clk v(xadc.p1e) hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0 vdds vrefps vrefns vcms iref i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) d5 d4 d3 d2 d1 d0
+save i(v.xadc.vstage_vdd) i(v.xadc.vstage_vrefp) i(v.xadc.vstage_vrefn) i(v.xadc.vstage_vcm)
+save i(v.xadc.vcomp_vdd) i(v.xadc.vcomp_vrefp) i(v.xadc.vcomp_vrefn) i(v.xadc.vcomp_vcm)
+save i(v.xadc.vclock_vdd) i(v.xadc.vbias_vdd)
 tran 20p 1.37u 0 100p
 rusage all
 
@@ -87,6 +90,26 @@ if pavg > 0
   let pmw = pavg*1e3
   echo "power_mw = $&pmw"
 end
+
+* the same power by group, from the ammeters in kenola_adc
+* each group's current is charged at the source voltage, so the source resistors' loss falls
+* into the groups and the four add up to power_mw
+let pstages = v(vdds)*i(v.xadc.vstage_vdd) + v(vrefps)*i(v.xadc.vstage_vrefp) + v(vrefns)*i(v.xadc.vstage_vrefn) + v(vcms)*i(v.xadc.vstage_vcm)
+let pcomparators = v(vdds)*i(v.xadc.vcomp_vdd) + v(vrefps)*i(v.xadc.vcomp_vrefp) + v(vrefns)*i(v.xadc.vcomp_vrefn) + v(vcms)*i(v.xadc.vcomp_vcm)
+let pclock = v(vdds)*i(v.xadc.vclock_vdd)
+let pbias = v(vdds)*i(v.xadc.vbias_vdd) + v(iref)*20u
+meas tran pstagesavg avg pstages from=50n to=1330n
+meas tran pcomparatorsavg avg pcomparators from=50n to=1330n
+meas tran pclockavg avg pclock from=50n to=1330n
+meas tran pbiasavg avg pbias from=50n to=1330n
+let stagesmw = pstagesavg*1e3
+let comparatorsmw = pcomparatorsavg*1e3
+let clockmw = pclockavg*1e3
+let biasmw = pbiasavg*1e3
+echo "power_stages_mw = $&stagesmw"
+echo "power_comparators_mw = $&comparatorsmw"
+echo "power_clock_mw = $&clockmw"
+echo "power_bias_mw = $&biasmw"
 
 set wr_singlescale
 set wr_vecnames

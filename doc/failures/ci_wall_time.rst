@@ -24,19 +24,17 @@ Fix
   Once started first, the four corners are not the last runs of the spec check. Its length is set by the CPU time of all its runs on eight cores.
 
 Estimate
-  The estimate below was made from figures of earlier runs. Neither CI nor make signoff was run on this arrangement.
+  The estimate rests on figures of earlier runs and of the short runs named here. Neither CI nor make signoff was run on this arrangement. With the stage core as a schematic, adc_fft at tt took 856 s of CPU (ngspice's analysis time, ``signoff sim signoff/kenola.toml adc_fft --corner tt``), against 1650 to 1860 s a corner on the extracted core in make signoff. In the ordering run above, with two runs side by side on the schematic core, a model invocation took 68 s at tt and 79 s at ss_cold of wall time and mdac_gain about 40 to 80 s.
 
-  ============================  ==============  ============================================================
-  Part of make check            Wall, minutes   Figures it rests on
-  ============================  ==============  ============================================================
-  setup and pytest              under 1         pytest took 12 s on this machine
-  spec check                    about 38        four whole-converter corners of 1650 to 1860 s of CPU each
-                                                (make signoff), which end after about 31 minutes, and about
-                                                175 CPU-minutes of other runs on the places left free (model
-                                                78, comparator offsets 29, gain samples 20 to 37, logic 10,
-                                                block benches about 25)
-  faults check                  about 28        1658 s in CI, mostly the dnl fault's 40 draws
-  total on 8 cores              about 67        against 69 in CI before
-  ============================  ==============  ============================================================
+  =================================================  ===================  =====================
+  Part of make check, wall minutes on 8 cores        Schematic core, now  Extracted core, as CI
+  =================================================  ===================  =====================
+  setup and pytest (pytest took 12 s)                under 1              under 1
+  whole-converter corners, from the start            about 15             about 31
+  spec check, all its runs                           about 25             about 38
+  faults check                                       about 25             about 28
+  total                                              about 51             about 67
+  total, the model's fault aimed at one draw         about 33             about 46
+  =================================================  ===================  =====================
 
-  With the model's planted fault aimed at a figure of one nominal draw, the faults check would take about 10 minutes (the comparator fault's 20 subadc_offset draws two at a time, 756 s of CPU, then one model draw and the logic fault), and CI about 49 minutes. It would still miss the bound of 45 minutes, and the aim of 30 needs less CPU in the spec check than its present 300 CPU-minutes.
+  Beside the four corners, the spec check holds about 135 CPU-minutes of other runs on the schematic core and about 175 on the extracted one (the model's 41 invocations 50 to 78, the comparator offsets' 40 samples 29, the 20 gain samples 20 to 37, the logic 10 and the block benches 15 to 25). The faults check is mostly the dnl fault's 40 model draws two at a time, which took 1658 s in CI. With the model's planted fault aimed at a figure of one nominal draw, the faults check is left with the comparator fault's 20 subadc_offset samples (756 s of CPU, two at a time) and the logic fault, about 7 minutes. The bound of 45 minutes is then met on the schematic core and missed by about a minute on the extracted one, and the aim of 30 is met on neither.

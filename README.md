@@ -60,6 +60,20 @@ The model (doc/model.rst) takes its parameters from block runs that it makes its
 
 The logic figures come from the benches logic_sim and logic_flow (doc/logic.rst). In this make signoff the flow stopped under the parent make's job server and gave no figure (doc/failures/logic_flow_jobserver.rst), so the logic_flow figures above are from `signoff sim signoff/kenola.toml logic_flow` on the mended script; CI's sign-off runs it whole. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
+### Power by group
+
+adc_fft splits the converter's power by zero-volt ammeters in kenola_adc, one for each group on each supply, reference and common-mode line. Each group's average current is taken at its bench source's voltage, so the source resistors' loss falls into the groups and the groups add up to power_mw. The sampler's supply feeds only its bottom-plate gate and is counted with the clock drivers, and IREF's power is the bias network's. The figures below come from one run at tt with the stage core as a schematic (`signoff sim signoff/kenola.toml adc_fft --corner tt`, 856 s of CPU), which is not the make signoff of the table above.
+
+| Group | Figure | tt, mW |
+|---|---|---|
+| four stage cores (kenola_mdac) | power_stages_mw | 17.06 |
+| sub-ADCs and flash with their decoders | power_comparators_mw | 0.88 |
+| clock generator, its drivers and the sampler's plate gate | power_clock_mw | 1.11 |
+| bias network | power_bias_mw | 0.015 |
+| whole converter | power_mw | 19.07 |
+
+The same run gave an SNDR of 37.46 dB, no code mismatch, and codes from 0 to 63 (code_min, code_max), because the schematic core's hold ratio is near kref (0.941 at tt in the model's front-end run on the schematic). mdac_gain prints the stage's own supply current averaged over its eleven periods (stage_supply_ma), 2.37 mA at tt and 2.35 mA at ss_cold on the schematic core.
+
 ## Signal levels
 
 Every level comes from the bench through a real source impedance and is decoupled on chip.
