@@ -62,8 +62,8 @@ xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 
-* xc is a ground for the common mode above about 100 MHz, so the local loop's common mode sees
-* the differential feedback factor at its crossover; an inverted nmos, 3 pF in 360 um2
+* xc is a common-mode ground above about 150 MHz, so the common-mode local loop sees the
+* differential feedback factor near its crossover
 xcxc XC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * wiring, at the drawn core's budgets
