@@ -1,4 +1,4 @@
-Kenola model, one mismatch draw: stage amplifiers, plate-B loads, settling, noise, thresholds
+Kenola model, one mismatch draw: stage amplifiers, plate-B loads, noise, thresholds
 
 * kenola.model fills the @...@ fields and runs this deck once per invocation. every stage and
 * comparator block is its own instance, so each gets its own mismatch draw.
@@ -21,25 +21,20 @@ riref iref 0 1meg
 xbias iref ib1 ib2 ib3 ib4 vdd 0 kenola_bias
 
 * stage k amplifies with the middle DAC level; its plate B is forced about its own vcmi by the
-* swept vd and by its own step sk. the steps come together, alternate in sign, so that the
-* shared references see little of them
+* swept vd
 vhi hi 0 {vdd}
 rhi hi ctlhi 50
 rlo 0 ctllo 50
 rin cm stin 50
 vvd vd 0 dc 0 ac 1
-vs1 s1 0 dc 0 pwl(0 0 2n 0 2.1n 0.24)
-vs2 s2 0 dc 0 pwl(0 0 2n 0 2.1n -0.24)
-vs3 s3 0 dc 0 pwl(0 0 2n 0 2.1n 0.24)
-vs4 s4 0 dc 0 pwl(0 0 2n 0 2.1n -0.24)
-bb1p xs1.bp 0 v = v(xs1.vcmi) + (v(vd) + v(s1))/2
-bb1n xs1.bn 0 v = v(xs1.vcmi) - (v(vd) + v(s1))/2
-bb2p xs2.bp 0 v = v(xs2.vcmi) + (v(vd) + v(s2))/2
-bb2n xs2.bn 0 v = v(xs2.vcmi) - (v(vd) + v(s2))/2
-bb3p xs3.bp 0 v = v(xs3.vcmi) + (v(vd) + v(s3))/2
-bb3n xs3.bn 0 v = v(xs3.vcmi) - (v(vd) + v(s3))/2
-bb4p xs4.bp 0 v = v(xs4.vcmi) + (v(vd) + v(s4))/2
-bb4n xs4.bn 0 v = v(xs4.vcmi) - (v(vd) + v(s4))/2
+bb1p xs1.bp 0 v = v(xs1.vcmi) + v(vd)/2
+bb1n xs1.bn 0 v = v(xs1.vcmi) - v(vd)/2
+bb2p xs2.bp 0 v = v(xs2.vcmi) + v(vd)/2
+bb2n xs2.bn 0 v = v(xs2.vcmi) - v(vd)/2
+bb3p xs3.bp 0 v = v(xs3.vcmi) + v(vd)/2
+bb3n xs3.bn 0 v = v(xs3.vcmi) - v(vd)/2
+bb4p xs4.bp 0 v = v(xs4.vcmi) + v(vd)/2
+bb4n xs4.bn 0 v = v(xs4.vcmi) - v(vd)/2
 
 * each stage loads the one before through its closed input gates, crossed as in the converter;
 * plate B is forced, so the load is plate A, Cs and the gates as while sampling
@@ -85,11 +80,6 @@ noise v(o1p,o1n) vvd dec 10 1e5 2e10
 let x = onoise_total
 echo "noise_out_v = $&x"
 setplot const
-
-* step response of every stage
-tran 10p 12n 0 50p
-wrdata @dir@/model_step.txt v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n)
-rusage time
 
 * comparator thresholds, in the circuit of their own deck
 source @dir@/model_thresholds.cir

@@ -1,7 +1,9 @@
-Kenola model, front end: track bandwidth, hold ratio and plate A's carry of the last DAC level
+Kenola model, front end: track bandwidth, hold transfer and plate A's carry of the last DAC level
 
 * kenola.model fills the @...@ fields. the sampler holds a fixed input three times; stage 1
 * resets and samples H each time, after amplifying with no DAC level, with VREFP and with VREFN.
+* in the symbols that follow, the input steps through the levels of the hold transfer, with no
+* DAC level in between.
 .include @header@
 .include @netlist@
 .include @root@/cells/kenola_subadc.spice
@@ -23,8 +25,8 @@ riref iref 0 1meg
 xbias iref ib1 ib2 ib3 ib4 vdd 0 kenola_bias
 
 * input, 50 ohm a side
-vinp inps 0 dc {0.9 + vin/2} ac 0.5
-vinn inns 0 dc {0.9 - vin/2} ac 0.5 180
+vinp inps 0 dc {0.9 + vin/2} ac 0.5 pwl(@input_p@)
+vinn inns 0 dc {0.9 - vin/2} ac 0.5 180 pwl(@input_n@)
 rinp inps inp 50
 rinn inns inn 50
 
@@ -48,10 +50,10 @@ vp2db p2dbs 0 pulse({vdd} 0 6.05n 100p 100p 3.6n 10n)
 rp2db p2dbs p2db 50
 
 * stage-1 selects: middle level while idle and in each reset, VREFP in the second symbol's
-* amplify phase and VREFN in the third's
-vsz szs 0 pwl(0 {vdd} 4.75n {vdd} 4.85n 0 5.0n 0 5.1n {vdd} 5.94n {vdd} 6.04n 0 15.0n 0 15.1n {vdd} 15.94n {vdd} 16.04n 0 25.0n 0 25.1n {vdd} 25.94n {vdd} 26.04n 0)
+* amplify phase and VREFN in the third's, middle level in every later amplify phase
+vsz szs 0 pwl(0 {vdd} 4.75n {vdd} 4.85n 0 5.0n 0 5.1n {vdd} 5.94n {vdd} 6.04n 0 15.0n 0 15.1n {vdd} 15.94n {vdd} 16.04n 0 25.0n 0 25.1n {vdd} 25.94n {vdd} 26.04n 0 @zero@)
 rsz szs sz 50
-vszb szbs 0 pwl(0 0 4.75n 0 4.85n {vdd} 5.0n {vdd} 5.1n 0 5.94n 0 6.04n {vdd} 15.0n {vdd} 15.1n 0 15.94n 0 16.04n {vdd} 25.0n {vdd} 25.1n 0 25.94n 0 26.04n {vdd})
+vszb szbs 0 pwl(0 0 4.75n 0 4.85n {vdd} 5.0n {vdd} 5.1n 0 5.94n 0 6.04n {vdd} 15.0n {vdd} 15.1n 0 15.94n 0 16.04n {vdd} 25.0n {vdd} 25.1n 0 25.94n 0 26.04n {vdd} @zero_b@)
 rszb szbs szb 50
 vsp sps 0 pwl(0 0 10.1n 0 10.2n {vdd} 14.75n {vdd} 14.85n 0)
 rsp sps sp 50
@@ -125,8 +127,8 @@ meas ac f3db when gh=g3 fall=1
 echo "track_gain = $&g0"
 echo "track_f3db_hz = $&f3db"
 
-* hold ratio after no DAC level, and H after VREFP and after VREFN
-tran 10p 29.7n 0 50p
+* hold ratio after no DAC level, H after VREFP and after VREFN, then H at every level
+tran 10p @front_stop@ 0 50p
 let hd = v(hp) - v(hn)
 meas tran hz find hd at=9.6n
 let rd = v(rhp) - v(rhn)
@@ -141,6 +143,7 @@ echo "input_v = 0.3"
 echo "hold_after_zero_v = $&hz"
 echo "hold_after_refp_v = $&hp"
 echo "hold_after_refn_v = $&hn"
+@level_measures@
 rusage time
 .endc
 .end

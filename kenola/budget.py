@@ -47,7 +47,7 @@ def offset_part(measured, ideal):
 
 
 def settling_part(measured, ideal):
-    return replace(ideal, tau=measured.tau)
+    return replace(ideal, tau=measured.tau, delay=measured.delay)
 
 
 def noise_part(measured, ideal):
@@ -69,6 +69,7 @@ def sources(params):
         ("sub-ADC thresholds", replace(reference, thresholds=stage_thresholds)),
         ("flash thresholds", replace(reference, thresholds=flash_thresholds)),
         ("plate-A carry into H", replace(reference, carry=params.carry)),
+        ("front-end odd-order hold", replace(reference, hold_odd=params.hold_odd)),
         ("input gate bandwidth and aperture", replace(reference, track_tau=params.track_tau,
                                                       aperture=params.aperture)),
         ("sampler kT/C", replace(reference, sampler_noise=params.sampler_noise)),

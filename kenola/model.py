@@ -1,34 +1,27 @@
 """Model of Kenola's errors and noise, fed by block simulations at the run's corner and draw.
 
 The input x (differential, V) is sampled on H through the input gate's first-order
-bandwidth and scaled by the hold ratio h. Stage 1's plate A keeps a little of its last
-DAC level through the reset and hands it to H, so
+bandwidth and an odd-order hold transfer h(x) = h1 x + h3 x**3 + h5 x**5. Stage 1's plate A
+keeps a little of its last DAC level through the reset and hands it to H, so
 
-    H[n] = h x[n] + c D1[n-1] + n_sampler
+    H[n] = h(x[n]) + c D1[n-1] + n_sampler
 
 Every stage k resolves D = +1 at or above its high threshold, -1 below its low one and
-0 between, and passes on the settled output of its amplifier, which starts each hold
-from VCM:
+0 between, and passes on the output of its amplifier, which starts each hold from VCM:
 
     e = x - D Vd                  Vd = VREFP - VREFN, the DAC level
-    y = -A(-k e) (1 - exp(-ts/tau)) + n_amp + n_ktc
+    y = -A(-k e) (1 - exp(-(ts - td)/tau)) + n_amp + n_ktc
 
 where A is the amplifier's transfer fitted from its DC sweep (offset, linear and odd
-terms), k = Cs/(Cs + Cp) is the plate-B divider and ts is the settling time from the
-DAC step to the next stage's sampling instant. The sign follows the crossed connection
-of every stage into the next. The flash compares the fourth residue with its three
-thresholds, and kenola.correction turns the eleven raw bits into codes.
+terms), k = Cs/(Cs + Cp) is the plate-B divider, ts is the time from the DAC step to the
+next stage's sampling instant, and td and tau come from a step of the whole stage. The sign
+follows the crossed connection of every stage into the next. The flash compares the fourth
+residue with its three thresholds, and kenola.correction turns the eleven raw bits into codes.
 
-Parameters come from three decks that each invocation runs itself (kenola.model_runs):
-benches/model_draw.sp for everything that mismatch moves, with the step response of
-every stage and the noise of stage 1, which the later stages repeat,
-benches/model_thresholds.sp for the eleven thresholds,
-loaded by the former in the same ngspice run, and benches/model_front.sp for the
-sampler. Settling and noise are measured in every invocation, sample runs included,
-because they cost a 12 ns transient and one .noise in the draw deck (a few seconds of
-the draw) and so need no separate corner run. The step drives plate B directly, so tau
-leaves out the DAC switch, plate A's wiring and the lag of the floating follower gate,
-and it comes out shorter than the whole stage's settling (doc/model.rst).
+Parameters come from four decks that each invocation runs itself (kenola.model_runs):
+benches/model_draw.sp for the amplifiers, dividers and noise, benches/model_thresholds.sp for
+the eleven thresholds, loaded by the former in the same ngspice run, benches/model_settle.sp
+for the settling of every stage, and benches/model_front.sp for the sampler.
 """
 
 import json
@@ -51,6 +44,11 @@ FS = 100e6
 # the next stage samples when its early phase falls, 4.75 ns of phase less the early lead and
 # the select decode, 4.3 ns after the DAC step at 100 MS/s
 PHASE_LOSS = 0.7e-9
+
+# mdac_settle and the model's settling deck raise the select 100 ps after PA and read the
+# residue 4 ns after PA
+SELECT_DELAY = 0.1e-9
+SETTLE_READ = 4e-9
 
 # 128-sample record of the whole-converter bench: fin = 25/128 fs, first sample at its sixth
 # p1e edge, whose mid-swing crossing is at 60.37 ns at tt (adc_fft, extracted core). The
@@ -80,12 +78,23 @@ class Stage:
     divider: float = 1.0
     poly: tuple = (0.0, 2.0, 0.0)
     tau: float = 0.0
+    delay: float = 0.0
     amp_noise: float = 0.0
     ktc_noise: float = 0.0
 
     def transfer(self, u):
         """Amplifier output against plate-B input, sum of poly[i] u**i."""
         return np.polynomial.polynomial.polyval(u, self.poly)
+
+    def settled(self, ts):
+        """Settled fraction of the output ts after the DAC step."""
+        if self.tau <= 0:
+            return 1.0
+        return 1 - math.exp(-max(ts - self.delay, 0.0) / self.tau)
+
+    def settle_error(self, after_pa=SETTLE_READ):
+        """Settling error (fraction of the step) after_pa after PA rises, as mdac_settle reads it."""
+        return 1 - self.settled(after_pa - SELECT_DELAY)
 
 
 @dataclass
@@ -98,11 +107,25 @@ class Parameters:
     thresholds: tuple = (VREF / 4, -VREF / 4) * STAGES + (VREF / 2, 0.0, -VREF / 2)
     stages: list = field(default_factory=lambda: [Stage() for _ in range(STAGES)])
     sampler_noise: float = 0.0
+    hold_odd: tuple = (0.0, 0.0)
+
+    def held(self, x):
+        """H against the differential input: hold_ratio x plus the odd terms x**3 and x**5."""
+        x = np.asarray(x, dtype=float)
+        cubic, fifth = self.hold_odd
+        return self.hold_ratio * x + cubic * x**3 + fifth * x**5
 
     @property
     def full_scale(self):
-        """Input span (V, differential peak) that fills the code range."""
-        return 2 * self.dac / self.hold_ratio
+        """Input span (V, differential peak) whose H reaches 2 Vd, the end of the code range."""
+        target = 2 * self.dac
+        low, high = 0.0, 2 * target / self.hold_ratio
+        if self.held(high) < target:
+            raise ValueError("the hold transfer never reaches the full scale")
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.held(middle) < target else (low, middle)
+        return (low + high) / 2
 
 
 def ideal(vref=VREF):
@@ -136,6 +159,7 @@ def convert(x, params, fs=FS, rng=None, passes=3):
         raise ValueError(f"parameters need {STAGES} stages and {correction.RAW_BITS} thresholds")
     n = inputs.size
     ts = settling_time(fs)
+    held = params.held(inputs)
 
     def noise(sigma):
         if sigma == 0 or rng is None:
@@ -149,7 +173,7 @@ def convert(x, params, fs=FS, rng=None, passes=3):
     previous = np.zeros(n)
     for _ in range(passes):
         raw = np.zeros((n, correction.RAW_BITS), dtype=int)
-        residue = params.hold_ratio * inputs + params.carry * previous + sampler
+        residue = held + params.carry * previous + sampler
         for k, stage in enumerate(params.stages):
             amp, ktc = stage_noise[k]
             residue = residue + ktc
@@ -159,8 +183,7 @@ def convert(x, params, fs=FS, rng=None, passes=3):
             raw[:, 2 * k + 1] = lo
             decision = hi.astype(int) - lo.astype(int)
             error = residue - decision * params.dac
-            settled = 1 - math.exp(-ts / stage.tau) if stage.tau > 0 else 1.0
-            residue = -stage.transfer(-stage.divider * error) * settled + amp
+            residue = -stage.transfer(-stage.divider * error) * stage.settled(ts) + amp
             if k == 0:
                 first = decision
         for j in range(3):
@@ -227,6 +250,12 @@ def figures(params, seed=0, linearity_out=None):
     return rows
 
 
+def hold_odd_error(params):
+    """Odd terms of the hold transfer at the full-scale input, as a fraction of the linear term."""
+    x = params.full_scale
+    return (params.held(x) - params.hold_ratio * x) / (params.hold_ratio * x)
+
+
 def parameter_figures(params):
     """The fitted parameters as figures, each with its unit in its name."""
     lsb = 2 * params.full_scale / 64
@@ -236,7 +265,9 @@ def parameter_figures(params):
         ("aperture_ps", params.aperture * 1e12),
         ("carry_lsb", params.carry / params.hold_ratio / lsb),
         ("full_scale_vpp", 2 * params.full_scale),
+        ("hold_odd_pct", 100 * hold_odd_error(params)),
         ("sampler_noise_uv", params.sampler_noise * 1e6),
+        ("settle_error_4ns_pct", 100 * params.stages[0].settle_error()),
     ]
     for k, stage in enumerate(params.stages, start=1):
         u = stage.divider * params.dac
@@ -249,6 +280,7 @@ def parameter_figures(params):
             (f"amp_offset{k}_mv", stage.poly[0] * 1e3),
             (f"odd_error{k}_pct", 100 * odd / (linear * u)),
             (f"tau{k}_ns", stage.tau * 1e9),
+            (f"delay{k}_ns", stage.delay * 1e9),
             (f"amp_noise{k}_uv", stage.amp_noise * 1e6),
             (f"ktc_noise{k}_uv", stage.ktc_noise * 1e6),
         ]
@@ -282,6 +314,7 @@ def from_dict(data):
         stages = [Stage(**{**stage, "poly": tuple(stage["poly"])}) for stage in data["stages"]]
         fields = {key: value for key, value in data.items() if key != "stages"}
         fields["thresholds"] = tuple(fields["thresholds"])
+        fields["hold_odd"] = tuple(fields["hold_odd"])
         return Parameters(stages=stages, **fields)
     except (KeyError, TypeError) as error:
         raise ValueError(f"model parameters are incomplete or garbled: {error}") from error

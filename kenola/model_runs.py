@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DRAW_DECK = "benches/model_draw.sp"
 THRESHOLD_DECK = "benches/model_thresholds.sp"
 FRONT_DECK = "benches/model_front.sp"
+SETTLE_DECK = "benches/model_settle.sp"
 TIMEOUT = 900
 STAGE_CELL = "kenola_mdac"
 PLATES = ("bp", "bn")
@@ -28,10 +29,16 @@ SEARCH_FIRST = 0.15
 SEARCH_RATIO = 0.5
 SEARCH_STEPS = 6
 
-# step of each stage in the draw deck: start, and the time at which its settled value is read
-STEP_STARTS = (2e-9, 2e-9, 2e-9, 2e-9)
-STEP_EDGE = 0.05e-9
-STEP_FINAL = 9.5e-9
+# settling deck: PA rises at 3 ns and the amplify phase lasts to the final value at 14 ns after it
+SETTLE_PA = 3e-9
+SETTLE_FINAL = 14e-9
+
+# front-end levels of the hold transfer (differential V), one symbol each after the first three
+LEVELS = (0.1, -0.1, 0.25, -0.25, 0.4, -0.4, 0.5, -0.5)
+CARRY_INPUT = 0.3
+SYMBOL = 10e-9
+FIRST_LEVEL_SYMBOL = 3
+HOLD_READ = 9.6e-9
 
 THRESHOLD_NODES = ("xq1.sh", "xq1.sl", "xq2.sh", "xq2.sl", "xq3.sh", "xq3.sl",
                    "xq4.sh", "xq4.sl", "f2", "f1", "f0")
@@ -368,14 +375,60 @@ def divider(loads, stage, op, dc):
     return results
 
 
-def settling_tau(time, wave, start, settle):
-    base = np.interp(start, time, wave)
-    final = np.interp(start + STEP_FINAL, time, wave)
-    value = np.interp(start + STEP_EDGE + settle, time, wave)
+def settling_fit(time, wave, pa=SETTLE_PA):
+    """Dead time and time constant of a stage's step, both counted from the DAC step.
+
+    The fit goes through the error 4 ns after PA, where mdac_settle reads it, and through the
+    error at the 150 MS/s sampling instant. Where the earlier error is not the larger (a
+    ringing step), the dead time is zero and the 4 ns point alone sets the time constant.
+    """
+    base = np.interp(pa, time, wave)
+    final = np.interp(pa + SETTLE_FINAL, time, wave)
     if abs(final - base) < 0.1:
-        raise SimulationError(f"the step at {start * 1e9:.0f} ns moved its output by {final - base:.3f} V only")
-    error = abs((final - value) / (final - base))
-    return settle / math.log(1 / max(error, 1e-9))
+        raise SimulationError(f"the step at {pa * 1e9:.0f} ns moved its output by {final - base:.3f} V only")
+
+    def error(after_dac):
+        value = np.interp(pa + model.SELECT_DELAY + after_dac, time, wave)
+        return max(abs((final - value) / (final - base)), 1e-9)
+
+    late_time = model.SETTLE_READ - model.SELECT_DELAY
+    early_time = model.settling_time(model.FS_150)
+    late, early = error(late_time), error(early_time)
+    if early > late:
+        tau = (late_time - early_time) / math.log(early / late)
+        delay = late_time - tau * math.log(1 / late)
+        if delay >= 0:
+            return delay, tau
+    return 0.0, late_time / math.log(1 / late)
+
+
+def hold_fit(levels, held):
+    """Odd-order hold transfer: the linear term and the cubic and fifth-order coefficients."""
+    _, linear, _, cubic, _, fifth = fit_transfer(np.asarray(levels), np.asarray(held), span=max(map(abs, levels)))
+    return linear, (cubic, fifth)
+
+
+def front_fields(levels=LEVELS):
+    """PWL tails and measures of the front-end deck for the hold-transfer levels."""
+    input_p, input_n = [f"0 {0.9 + CARRY_INPUT / 2:.4f}"], [f"0 {0.9 - CARRY_INPUT / 2:.4f}"]
+    zero, zero_b, measures = [], [], []
+    previous = CARRY_INPUT
+    for index, level in enumerate(levels):
+        start = (FIRST_LEVEL_SYMBOL + index) * SYMBOL * 1e9
+        for level_now, when in ((previous, start + 0.05), (level, start + 0.35)):
+            input_p.append(f"{when:.2f}n {0.9 + level_now / 2:.4f}")
+            input_n.append(f"{when:.2f}n {0.9 - level_now / 2:.4f}")
+        previous = level
+        # middle DAC level in the amplify phase, reset, then sampling
+        for edge, high in ((0.0, False), (0.1, True), (4.75, True), (4.85, False), (5.0, False), (5.1, True),
+                           (5.94, True), (6.04, False)):
+            zero.append(f"{start + edge:.2f}n {'{vdd}' if high else 0}")
+            zero_b.append(f"{start + edge:.2f}n {0 if high else '{vdd}'}")
+        read = start + HOLD_READ * 1e9
+        measures += [f"meas tran level{index} find hd at={read:.2f}n", f'echo "level {level} = $&level{index}"']
+    stop = (FIRST_LEVEL_SYMBOL + len(levels)) * SYMBOL * 1e9 - 0.3
+    return {"input_p": " ".join(input_p), "input_n": " ".join(input_n), "zero": " ".join(zero),
+            "zero_b": " ".join(zero_b), "level_measures": "\n".join(measures), "front_stop": f"{stop:.2f}n"}
 
 
 def thermal_noise(temp_c, capacitance):
@@ -394,14 +447,18 @@ def measure(run):
         "header": run.header, "netlist": run.netlist, "root": ROOT, "dir": run.folder,
         "op_lines": op_lines(loads), "dc_vectors": " ".join(dc_vectors(loads)),
         "steps": steps, "cycles": cycles, "first": SEARCH_FIRST, "ratio": SEARCH_RATIO, "tran_stop": f"{cycles * 10 + 5}n",
+        **front_fields(),
     }
     (run.folder / "model_thresholds.cir").write_text(fill(THRESHOLD_DECK, fields))
     draw_deck = run.folder / "model_draw.sp"
     draw_deck.write_text(fill(DRAW_DECK, fields))
     front_deck = run.folder / "model_front.sp"
     front_deck.write_text(fill(FRONT_DECK, fields))
+    settle_deck = run.folder / "model_settle.sp"
+    settle_deck.write_text(fill(SETTLE_DECK, fields))
 
     front_log = run_ngspice(front_deck, run.folder)
+    settle_log = run_ngspice(settle_deck, run.folder)
     draw_log = run_ngspice(draw_deck, run.folder)
     return parameters(run, loads, front_log, draw_log)
 
@@ -424,19 +481,18 @@ def parameters(run, loads, front_log, draw_log):
 
     dc_columns = ["v-sweep"] + dc_vectors(loads)
     dc = read_table(run.folder / "model_dc.txt", dc_columns)
-    step = read_table(run.folder / "model_step.txt", ["time"] + [f"v(o{k}p)-v(o{k}n)" for k in range(1, 5)])
+    step = read_table(run.folder / "model_settle.txt", ["time"] + [f"v(o{k}p)-v(o{k}n)" for k in range(1, 5)])
 
-    input_v = need(front, "input_v", "model_front")
-    hold_zero = need(front, "hold_after_zero_v", "model_front")
     hold_p = need(front, "hold_after_refp_v", "model_front")
     hold_n = need(front, "hold_after_refn_v", "model_front")
     f3db = need(front, "track_f3db_hz", "model_front")
-    hold_ratio = hold_zero / input_v
+    at_level = echoed(front_log, "level ")
+    held = [need(at_level, str(level), "model_front") for level in LEVELS]
+    hold_ratio, hold_odd = hold_fit(LEVELS, held)
 
     noise_gain = need(draw, "noise_gain", "model_draw")
     noise_out = need(draw, "noise_out_v", "model_draw")
 
-    settle = model.settling_time(model.FS)
     csh = sum(need(echoed(front_log, "op "), f"xsampler.{unit} capacitance", "model_front")
               for unit in ("xcp1", "xcp2", "xcp3", "xcp4"))
     stages = []
@@ -446,9 +502,9 @@ def parameters(run, loads, front_log, draw_log):
         sides = divider(loads, k, op, dc)
         ratio = sum(sides) / 2
         cs = sum(need(op, f"xs{k}.{path} capacitance", "op") for path, pins, _ in loads.mims if "bp" in pins)
-        tau = settling_tau(step["time"], step[f"v(o{k}p)-v(o{k}n)"], STEP_STARTS[k - 1], settle)
+        delay, tau = settling_fit(step["time"], step[f"v(o{k}p)-v(o{k}n)"])
         stages.append(model.Stage(
-            gain=poly[1] * ratio, divider=ratio, poly=poly, tau=tau,
+            gain=poly[1] * ratio, divider=ratio, poly=poly, tau=tau, delay=delay,
             amp_noise=noise_out, ktc_noise=thermal_noise(run.temp, cs)))
     if not 1.5 < noise_gain < 2.5:
         raise SimulationError(f"model_draw: stage-1 gain {noise_gain:.3f} at 1 MHz, not near 2")
@@ -462,4 +518,5 @@ def parameters(run, loads, front_log, draw_log):
         thresholds=levels,
         stages=stages,
         sampler_noise=thermal_noise(run.temp, csh),
+        hold_odd=hold_odd,
     )

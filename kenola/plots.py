@@ -8,7 +8,6 @@
 
 import glob
 import json
-import math
 import os
 import sys
 
@@ -123,9 +122,9 @@ def plot_residue(folder, out):
         params = model.from_dict(json.load(handle))
     stage = params.stages[0]
     x = np.linspace(-params.full_scale, params.full_scale, 2001)
-    held = params.hold_ratio * x
+    held = params.held(x)
     decision = (held >= params.thresholds[0]).astype(int) - (held < params.thresholds[1]).astype(int)
-    settled = 1 - math.exp(-model.settling_time(model.FS) / stage.tau) if stage.tau > 0 else 1.0
+    settled = stage.settled(model.settling_time(model.FS))
     residue = -stage.transfer(-stage.divider * (held - decision * params.dac)) * settled
     ideal = 2 * (held - decision * params.dac)
     corner = os.path.basename(os.path.normpath(folder))

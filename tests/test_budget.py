@@ -8,6 +8,7 @@ from kenola import budget, model
 def measured():
     params = model.ideal(0.478)
     params.hold_ratio = 0.9
+    params.hold_odd = (-0.05, 0.0)
     for stage in params.stages:
         stage.poly = (1e-3, 2.1, 0.0, -0.4)
         stage.divider = 0.95
@@ -45,6 +46,8 @@ def test_each_source_alone():
     assert reference.hold_ratio == 0.9 and reference.dac == params.dac
     assert all(stage.tau == 0 for stage in named["stage gain error (linear)"].stages)
     assert all(stage.tau == 0.8e-9 for stage in named["incomplete settling"].stages)
+    assert named["front-end odd-order hold"].hold_odd == (-0.05, 0.0)
+    assert reference.hold_odd == (0.0, 0.0)
     assert named["all sources (the model)"] is params
 
 

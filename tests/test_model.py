@@ -78,6 +78,105 @@ def test_settling_time_follows_the_clock():
     assert model.settling_time(150e6) == pytest.approx(0.5 / 150e6 - 0.7e-9)
 
 
+def test_dead_time_delays_the_exponential():
+    stage = model.Stage(tau=0.5e-9, delay=1e-9)
+    assert stage.settled(4.3e-9) == pytest.approx(1 - math.exp(-6.6))
+    assert stage.settled(0.8e-9) == 0.0
+    # mdac_settle's reading 4 ns after PA is 3.9 ns after the select
+    assert stage.settle_error() == pytest.approx(math.exp(-5.8))
+
+
+def step_wave(delay, tau, final=-0.4, ringing=0.0):
+    """A stage step as the settling deck writes it: PA at 3 ns, select 100 ps later."""
+    time = np.linspace(0, 17.1e-9, 17101)
+    after = np.clip(time - model_runs.SETTLE_PA - model.SELECT_DELAY - delay, 0, None)
+    envelope = np.exp(-after / tau)
+    wave = final * (1 - envelope * np.cos(2 * math.pi * ringing * after))
+    return time, wave
+
+
+@pytest.mark.parametrize("delay, tau", [(1.1e-9, 0.48e-9), (0.3e-9, 0.7e-9)])
+def test_settling_fit_recovers_dead_time_and_time_constant(delay, tau):
+    fitted_delay, fitted_tau = model_runs.settling_fit(*step_wave(delay, tau))
+    assert fitted_delay == pytest.approx(delay, rel=1e-3)
+    assert fitted_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_settling_fit_meets_the_error_at_4ns_exactly():
+    time, wave = step_wave(0.9e-9, 0.5e-9, ringing=0.3e9)
+    read = np.interp(model_runs.SETTLE_PA + 4e-9, time, wave)
+    expected = abs((wave[-1] - read) / wave[-1])
+    delay, tau = model_runs.settling_fit(time, wave)
+    assert model.Stage(tau=tau, delay=delay).settle_error() == pytest.approx(expected, rel=1e-6)
+
+
+def test_settling_fit_without_a_larger_early_error_has_no_dead_time():
+    # a step that has rung back through zero error at the 150 MS/s instant
+    time, wave = step_wave(0.0, 0.4e-9, ringing=1 / (4 * 2.633e-9))
+    delay, tau = model_runs.settling_fit(time, wave)
+    assert delay == 0.0
+    read = np.interp(model_runs.SETTLE_PA + 4e-9, time, wave)
+    assert tau == pytest.approx(3.9e-9 / math.log(abs(wave[-1] / (wave[-1] - read))), rel=1e-6)
+
+
+def test_settling_fit_of_a_dead_stage_fails():
+    time = np.linspace(0, 17.1e-9, 1000)
+    with pytest.raises(model_runs.SimulationError, match="moved its output"):
+        model_runs.settling_fit(time, np.full_like(time, 0.01))
+
+
+# odd-order hold transfer
+
+def test_hold_fit_recovers_odd_terms_and_ignores_offset():
+    levels = np.array(model_runs.LEVELS)
+    held = 1e-3 + 0.93 * levels + 0.02 * levels**3 - 0.1 * levels**5
+    linear, odd = model_runs.hold_fit(model_runs.LEVELS, held)
+    assert linear == pytest.approx(0.93, rel=1e-9)
+    assert odd == pytest.approx((0.02, -0.1), rel=1e-6)
+
+
+def test_full_scale_follows_the_odd_hold_transfer():
+    params = replace(model.ideal(), hold_ratio=0.94, hold_odd=(-0.2, 0.0))
+    assert params.held(params.full_scale) == pytest.approx(2 * params.dac, rel=1e-9)
+    assert params.full_scale > 2 * params.dac / 0.94
+
+
+def inverse_held(params, levels):
+    """Input at which H reaches each level, by bisection on the monotonic hold transfer."""
+    low = np.full(len(levels), -1.0)
+    high = np.full(len(levels), 1.0)
+    for _ in range(60):
+        middle = (low + high) / 2
+        above = params.held(middle) >= levels
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return (low + high) / 2
+
+
+def test_cubic_hold_gives_the_s_shaped_inl_of_its_transitions():
+    # the ideal converter's transitions sit at H = k/64 (k = -31 to 31); a cubic hold moves them
+    # in x, and the end-point INL is their distance from the line through the first and last
+    params = replace(model.ideal(), hold_odd=(-0.3, 0.0))
+    x = inverse_held(params, np.arange(-31, 32) / 64)
+    line = np.linspace(x[0], x[-1], x.size)
+    expected = (x - line) / ((x[-1] - x[0]) / (x.size - 1))
+    result = model.ramp_linearity(params)
+    assert np.max(np.abs(result["inl"])) == pytest.approx(np.max(np.abs(expected)), abs=0.02)
+    assert result["inl"] == pytest.approx(expected, abs=0.02)
+    # compression stretches the ends, so the S lies above the end-point line below mid-scale
+    assert expected[15] > 0.3 and expected[47] < -0.3
+
+
+def test_front_deck_reads_one_level_a_symbol():
+    fields = model_runs.front_fields()
+    measures = fields["level_measures"].splitlines()
+    assert len(measures) == 2 * len(model_runs.LEVELS)
+    assert measures[0] == "meas tran level0 find hd at=39.60n"
+    assert measures[-1] == 'echo "level -0.5 = $&level7"'
+    assert fields["front_stop"] == "109.70n"
+    assert fields["input_p"].startswith("0 1.0500 30.05n 1.0500 30.35n 0.9500")
+
+
 # comparator thresholds
 
 def test_threshold_error_inside_the_redundancy_leaves_the_codes():
