@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check logic datasheet datasheet-table plots budget clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
 
 all: check
 
@@ -82,6 +82,26 @@ loop-check:
 	mkdir -p build
 	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
+
+# whole converter on transistors beside the model, outside CI; results in doc/
+ADC150_RECORDS ?= 128
+ADC150_BIN ?= 61
+RAMP_SAMPLES ?= 4096
+RAMP_CHUNKS ?= 8
+DESIGN_JOBS ?= 2
+
+adc-150:
+	$(PYTHON) -m kenola.converter_runs settings adc_150 records=$(ADC150_RECORDS) bin=$(ADC150_BIN)
+	$(SIGNOFF) sim benches/converter_runs.toml adc_150 --corner tt --out build/signoff/converter_runs.adc_150
+	$(PYTHON) -m kenola.converter_runs report adc_150 build/signoff/converter_runs.adc_150 > build/converter_runs/adc_150.rst
+	mv build/converter_runs/adc_150.rst doc/model_adc_150.rst
+
+# chunks of the ramp run side by side, DESIGN_JOBS at a time
+ramp-inl:
+	$(PYTHON) -m kenola.converter_runs settings ramp_inl samples=$(RAMP_SAMPLES) chunks=$(RAMP_CHUNKS) jobs=$(DESIGN_JOBS)
+	$(SIGNOFF) sim benches/converter_runs.toml ramp_inl --corner tt --out build/signoff/converter_runs.ramp_inl
+	$(PYTHON) -m kenola.converter_runs report ramp_inl build/signoff/converter_runs.ramp_inl > build/converter_runs/ramp_inl.rst
+	mv build/converter_runs/ramp_inl.rst doc/model_ramp_inl.rst
 
 # datasheet table and plots, from the last make signoff
 RUN = build/signoff/kenola/spec

@@ -2,8 +2,8 @@ Kenola model, front end: track bandwidth, hold transfer and plate A's carry of t
 
 * kenola.model fills the @...@ fields. the sampler holds a fixed input three times; stage 1
 * resets and samples H each time, after amplifying with no DAC level, with VREFP and with VREFN.
-* in the symbols that follow, the input steps through the levels of the hold transfer, with no
-* DAC level in between.
+* the input then takes each level of the hold transfer for two symbols, read in the second, with
+* no DAC level in between.
 .include @header@
 .include @netlist@
 .include @root@/cells/kenola_subadc.spice

@@ -33,7 +33,7 @@ SEARCH_STEPS = 6
 SETTLE_PA = 3e-9
 SETTLE_FINAL = 14e-9
 
-# front-end levels of the hold transfer (differential V), one symbol each after the first three
+# front-end levels of the hold transfer (differential V), two symbols each after the first three
 LEVELS = (0.1, -0.1, 0.25, -0.25, 0.4, -0.4, 0.5, -0.5)
 CARRY_INPUT = 0.3
 SYMBOL = 10e-9
@@ -409,24 +409,30 @@ def hold_fit(levels, held):
 
 
 def front_fields(levels=LEVELS):
-    """PWL tails and measures of the front-end deck for the hold-transfer levels."""
+    """PWL tails and measures of the front-end deck for the hold-transfer levels.
+
+    Each level is held for two symbols and read in the second, so H holds no memory of
+    another level, as on a slow ramp.
+    """
     input_p, input_n = [f"0 {0.9 + CARRY_INPUT / 2:.4f}"], [f"0 {0.9 - CARRY_INPUT / 2:.4f}"]
     zero, zero_b, measures = [], [], []
     previous = CARRY_INPUT
     for index, level in enumerate(levels):
-        start = (FIRST_LEVEL_SYMBOL + index) * SYMBOL * 1e9
+        start = (FIRST_LEVEL_SYMBOL + 2 * index) * SYMBOL * 1e9
         for level_now, when in ((previous, start + 0.05), (level, start + 0.35)):
             input_p.append(f"{when:.2f}n {0.9 + level_now / 2:.4f}")
             input_n.append(f"{when:.2f}n {0.9 - level_now / 2:.4f}")
         previous = level
-        # middle DAC level in the amplify phase, reset, then sampling
-        for edge, high in ((0.0, False), (0.1, True), (4.75, True), (4.85, False), (5.0, False), (5.1, True),
-                           (5.94, True), (6.04, False)):
-            zero.append(f"{start + edge:.2f}n {'{vdd}' if high else 0}")
-            zero_b.append(f"{start + edge:.2f}n {0 if high else '{vdd}'}")
-        read = start + HOLD_READ * 1e9
+
+        # middle DAC level in each amplify phase, reset, then sampling
+        for symbol in (0, SYMBOL * 1e9):
+            for edge, high in ((0.0, False), (0.1, True), (4.75, True), (4.85, False), (5.0, False), (5.1, True),
+                               (5.94, True), (6.04, False)):
+                zero.append(f"{start + symbol + edge:.2f}n {'{vdd}' if high else 0}")
+                zero_b.append(f"{start + symbol + edge:.2f}n {0 if high else '{vdd}'}")
+        read = start + (SYMBOL + HOLD_READ) * 1e9
         measures += [f"meas tran level{index} find hd at={read:.2f}n", f'echo "level {level} = $&level{index}"']
-    stop = (FIRST_LEVEL_SYMBOL + len(levels)) * SYMBOL * 1e9 - 0.3
+    stop = (FIRST_LEVEL_SYMBOL + 2 * len(levels)) * SYMBOL * 1e9 - 0.3
     return {"input_p": " ".join(input_p), "input_n": " ".join(input_n), "zero": " ".join(zero),
             "zero_b": " ".join(zero_b), "level_measures": "\n".join(measures), "front_stop": f"{stop:.2f}n"}
 

@@ -167,13 +167,14 @@ def test_cubic_hold_gives_the_s_shaped_inl_of_its_transitions():
     assert expected[15] > 0.3 and expected[47] < -0.3
 
 
-def test_front_deck_reads_one_level_a_symbol():
+def test_front_deck_reads_each_level_in_its_second_symbol():
     fields = model_runs.front_fields()
     measures = fields["level_measures"].splitlines()
     assert len(measures) == 2 * len(model_runs.LEVELS)
-    assert measures[0] == "meas tran level0 find hd at=39.60n"
+    assert measures[0] == "meas tran level0 find hd at=49.60n"
     assert measures[-1] == 'echo "level -0.5 = $&level7"'
-    assert fields["front_stop"] == "109.70n"
+    assert measures[-2] == "meas tran level7 find hd at=189.60n"
+    assert fields["front_stop"] == "189.70n"
     assert fields["input_p"].startswith("0 1.0500 30.05n 1.0500 30.35n 0.9500")
 
 
