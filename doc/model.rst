@@ -6,131 +6,176 @@ The model (kenola/model.py) converts long records through the equations of the p
 Equations
 ---------
 
-The differential input x is tracked on H through the input gate's first-order bandwidth and held with the hold ratio h. Stage 1's plate A keeps part of its last DAC level through its reset, and that charge reaches H:
+The differential input x is tracked on H through the input gate's first-order bandwidth and held through an odd-order transfer h(x). Stage 1's plate A keeps part of its last DAC level through its reset, and that charge reaches H:
 
 .. code-block:: text
 
-   H[n] = h x[n] + c D1[n-1] + n_sh
+   H[n] = h(x[n]) + c D1[n-1] + n_sh          h(x) = h1 x + h3 x^3 + h5 x^5
 
-Stage k (k = 1 to 4) decides D = +1 at or above its upper threshold, -1 below its lower one and 0 between. Its amplifier output returns to VCM while the stage samples, so every hold starts from zero and settles with the time constant tau for ts = T/2 - 0.7 ns (4.3 ns at 100 MS/s) before the next stage samples it:
+Stage k (k = 1 to 4) decides D = +1 at or above its upper threshold, -1 below its lower one and 0 between. Its amplifier output returns to VCM while the stage samples, so every hold starts from zero. The output settles after a dead time td with the time constant tau, and the next stage samples it ts = T/2 - 0.7 ns after the DAC step (4.3 ns at 100 MS/s, 2.63 ns at 150 MS/s):
 
 .. code-block:: text
 
    e      = x_k + n_ktc - D Vd                 Vd = VREFP - VREFN
-   x_k+1  = -A_k(-k_k e) (1 - exp(-ts/tau_k)) + n_amp
+   x_k+1  = -A_k(-k_k e) (1 - exp(-(ts - td_k)/tau_k)) + n_amp
 
-A_k is the amplifier's transfer against its plate-B input, fitted from a DC sweep as an offset, a linear term and third- and fifth-order terms. k_k = Cs/(Cs + Cp) is the plate-B divider, so the stage gain is G_k = a1 k_k. The signs follow the crossed connection of each stage into the next. The flash compares x_5 with its three thresholds, and kenola.correction turns the eleven raw bits into the 6-bit code. The references are scaled by 0.955 as in the whole-converter bench, so Vd is 0.239 V and the full scale is 2 Vd / h.
+A_k is the amplifier's transfer against its plate-B input, fitted from a DC sweep as an offset, a linear term and third- and fifth-order terms. k_k = Cs/(Cs + Cp) is the plate-B divider, so the stage gain is G_k = a1 k_k. The signs follow the crossed connection of each stage into the next. The flash compares x_5 with its three thresholds, and kenola.correction turns the eleven raw bits into the 6-bit code. The references are scaled by 0.955 as in the whole-converter bench, so Vd is 0.239 V, and the full scale is the input at which h(x) reaches 2 Vd.
 
 The noise terms are Gaussian from a numpy generator seeded with the sample number: n_sh is the sampler's kT/C (2kT/Csh), n_ktc the stage's own kT/C (2kT/Cs) and n_amp stage 1's amplifier output noise, integrated by .noise from 100 kHz to 20 GHz and used for every stage. ngspice has no periodic noise analysis, so the amplifier term is an estimate.
 
 Figures
 -------
 
-===============  ==================================================================================
-Figure           Definition
-===============  ==================================================================================
-dnl_lsb          largest DNL magnitude, end-point, from the code density of a ramp over 110 % of
-                 the full scale (2^18 samples); a missing code counts as DNL = -1
-inl_lsb          largest INL magnitude of the same record
-missing_codes    inner codes that the ramp never reaches
-sndr_db          128-sample coherent record, fin = 25/128 fs, 0.25 V a side, as the whole-converter
-                 bench takes it (first sample at its sixth p1e edge, 60.37 ns, plus the aperture)
-sndr_long_db     8192-sample coherent record, fin = 1601/8192 fs
-sndr_150_db      4096 samples at 150 MS/s, fin = 2039/4096 fs (74.7 MHz)
-cpu_s            CPU time of the invocation, ngspice included
-===============  ==================================================================================
+=====================  ==================================================================================
+Figure                 Definition
+=====================  ==================================================================================
+dnl_lsb                largest DNL magnitude, end-point, from the code density of a ramp over 110 % of
+                       the full scale (2^18 samples); a missing code counts as DNL = -1
+inl_lsb                largest INL magnitude of the same record
+missing_codes          inner codes that the ramp never reaches
+sndr_db                128-sample coherent record, fin = 25/128 fs, 0.25 V a side, as the whole-converter
+                       bench takes it (first sample at its sixth p1e edge, 60.37 ns, plus the aperture)
+sndr_long_db           8192-sample coherent record, fin = 1601/8192 fs
+sndr_150_db            4096 samples at 150 MS/s, fin = 2039/4096 fs (74.7 MHz)
+settle_error_4ns_pct   stage 1's settling error 4 ns after PA rises, in % of its step, the instant at
+                       which mdac_settle reads error_pct
+hold_odd_pct           odd terms of h(x) at the full-scale input, in % of the linear term
+cpu_s                  CPU time of the invocation, ngspice included
+=====================  ==================================================================================
 
-The ramp puts about 3700 samples in a code, and the noise smears each transition over about 150 of them, so the density noise of the DNL is near 0.003 LSB. The parameters are printed as figures too: hold_ratio, track_tau_ps, aperture_ps, carry_lsb, full_scale_vpp and sampler_noise_uv, and for each stage gainK, dividerK, amp_gainK, amp_offsetK_mv (output-referred), odd_errorK_pct (odd terms at full-scale input, in % of the linear term), tauK_ns, amp_noiseK_uv and ktc_noiseK_uv, then the eleven threshold errors threshold_NAME_mv against 0.955 times the nominal thresholds, and input_noise_lsb.
+The ramp puts about 3700 samples in a code, and the noise smears each transition over about 150 of them, so the density noise of the DNL is near 0.003 LSB. The parameters are printed as figures too: hold_ratio (h1), track_tau_ps, aperture_ps, carry_lsb, full_scale_vpp and sampler_noise_uv, and for each stage gainK, dividerK, amp_gainK, amp_offsetK_mv (output-referred), odd_errorK_pct (odd terms at full-scale input, in % of the linear term), tauK_ns, delayK_ns, amp_noiseK_uv and ktc_noiseK_uv, then the eleven threshold errors threshold_NAME_mv against 0.955 times the nominal thresholds, and input_noise_lsb.
 
 Block runs
 ----------
 
-Each invocation runs two ngspice processes on one thread. Nothing is read from another bench and nothing is kept between invocations.
+Each invocation runs three ngspice processes one after another, each on one thread. Nothing is read from another bench and nothing is kept between invocations. The front and settling decks reach kenola_mdac through its ports only, and the draw deck through its ports and its nets BP, BN and VCMI, so they hold for any amplifier inside it. Only the divider's operating-point reads name devices and nets inside the amplifier, and those names are found in the netlist of the run (below).
 
 ====================================  =========================================================================================
 Deck                                  Parameters
 ====================================  =========================================================================================
-benches/model_draw.sp                 four kenola_mdac instances (the drawn core's extracted netlist), each with plate B
-                                      forced about its own VCMI through bp and bn: operating point (MIM and device
-                                      capacitances at plate B), DC sweep of vd from -0.3 to 0.3 V (transfer A_k and the
-                                      motion of every net coupled to plate B), .noise of stage 1, and a 0.24 V step on each
-                                      stage in turn (tau_k). Each stage loads the one before through its closed input gate,
-                                      as while sampling, and stage 4 carries the flash's input capacitors.
+benches/model_front.sp                kenola_sampler, stage 1 and sub-ADC 1 on H: the track bandwidth (.ac), H after an
+                                      amplify phase at VREFP and at VREFN for 0.3 V (the carry c is half their difference),
+                                      H at +/-0.1, 0.25, 0.4 and 0.5 V differential, each level held for two symbols and read
+                                      after stage 1's reset and sampling in the second, and the aperture from a second
+                                      sampler on a 60 mV/ns ramp
+benches/model_settle.sp               four kenola_mdac stages, each sampling 0.45 V differential from 50 ohm, then
+                                      switching plate A to VREFP (stages 1 and 3) or VREFN (2 and 4) with plate B floating.
+                                      Stages 1 to 3 drive the next stage sampling on PA and its sub-ADC, as mdac_settle
+                                      loads stage 1, and stage 4 drives kenola_flash. The amplify phase is 14 ns long, and
+                                      its end gives the final value.
+benches/model_draw.sp                 four kenola_mdac stages, each with plate B forced about its own VCMI through BP and
+                                      BN: operating point (MIM and device capacitances at plate B), DC sweep of vd from
+                                      -0.3 to 0.3 V (transfer A_k and the motion of every net coupled to plate B), and
+                                      .noise of stage 1. Each stage loads the one before through its closed input gate, as
+                                      while sampling, and stage 4 carries the flash's input capacitors.
 benches/model_thresholds.sp           four kenola_subadc and one kenola_flash, as in cells/, each with one input line
                                       (1.1 kohm, 260 fF). A sub-ADC alternates between its two thresholds and the flash
                                       cycles through its three, each searched by a 6-step bisection inside one 185 ns
                                       transient. The draw deck loads this circuit after its own analyses, so the four static
-                                      stages are not carried through the long transient, which would double its cost.
-benches/model_front.sp                kenola_sampler, stage 1 and sub-ADC 1 on H: the track bandwidth (.ac), the hold ratio
-                                      after stage 1's reset and sampling, H after an amplify phase at VREFP and at VREFN
-                                      (the carry c is half their difference), and the aperture from a second sampler on a
-                                      60 mV/ns ramp
+                                      stages are not carried through the long transient.
 ====================================  =========================================================================================
 
-The divider comes from charge conservation at plate B. Every capacitance on bp (the extracted wiring, the MIM units with the kit's coefficients as ngspice evaluates them, the follower's gate and the plate-B switch's drain from the operating point) is weighted by one less the motion of its other end against plate B: zero for ports and quiet nets, the slope from the DC sweep for nets of the amplifier (the follower's source and drain follow the gate), -1 for the other plate B. Capacitance to plate A is the sampling capacitance, since plate A moves with the DAC.
+The divider comes from charge conservation at plate B. Every capacitance on BP (the wiring, the MIM units with the kit's coefficients as ngspice evaluates them, the follower's gate and the plate-B switch's drain from the operating point) is weighted by one less the motion of its other end against plate B: zero for ports and quiet nets, the slope from the DC sweep for nets of the amplifier (the follower's source and drain follow the gate), -1 for the other plate B. Capacitance to plate A is the sampling capacitance, since plate A moves with the DAC. The devices on BP and BN, the follower inside the amplifier among them, are found by parsing the run's netlist, and their probes are written from it, so a new amplifier's follower is found the same way.
 
-Settling and noise are measured in every invocation, mismatch samples included, because the step and the .noise cost about 8 s of the stage deck. The step drives plate B directly, so tau leaves out the DAC switch and the lag of the floating follower gate, and comes out shorter than the full stage's settling (see below).
+The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in either (a reference tap on a wrong node, say) moves the thresholds and reaches the DNL. The search reaches 0.3 V from each nominal threshold, and a threshold outside it voids the run.
 
-The sub-ADC and flash cells are simulated as they stand in cells/, so a slip in either (a reference tap on a wrong node, say) moves the thresholds and reaches the DNL. The search reaches 0.3 V from each nominal threshold, and a threshold outside it voids the run. In a design run of the threshold deck at tt with the flash's upper comparator on the common-mode tap in place of locp and locn, b2 came out at 0.022 V, 217 mV low, and b0 moved by 121 mV.
+Settling
+--------
+
+Each stage's settling is taken from a step of the whole stage: its DAC switches move plate A, plate B floats on the follower's gate, and the output charges the next stage's plate A from its reset level together with the next sub-ADC's inputs. This is the step that mdac_settle gives stage 1. The error e(t) = (v_final - v(t))/(v_final - v_start) is read at two instants after PA rises: at 4 ns, where mdac_settle reads it, and at the 150 MS/s sampling instant, 2.63 ns after the DAC step. The dead time td and the time constant tau of e(t) = exp(-(t - td)/tau), counted from the DAC step (100 ps after PA), go through both points, so the model's error at 4 ns equals the stage's exactly, and its error at 150 MS/s is read off the measured step, not extrapolated from 100 MS/s. Where the earlier error is not the larger, as on a ringing step, td is set to zero and tau comes from the 4 ns point alone.
+
+The measured step is not one exponential from the DAC step. On the present core at tt its error falls from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would give 2.0 % at the 150 MS/s instant, where the step has 4.3 %.
+
+The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
+
+Hold transfer
+-------------
+
+H is read at eight input levels after stage 1 has reset and sampled it, as in the converter. The levels are fitted with an offset, a linear term and third- and fifth-order terms, and the model uses the linear and odd terms (h1, h3, h5). The offset comes from the sampler's mismatch and is below 0.1 mV at tt. Each level is held for two symbols and read in the second, because H keeps a part of the previous symbol's input (the symbol_memory row), and a level read after a different one leaves up to 0.5 mV of that in the reading. A slow ramp sees the static transfer that the repeated levels give.
+
+==========================  ==========  ==========  ==========  ==========
+Input (V, differential)     0.1         0.25        0.4         0.5
+==========================  ==========  ==========  ==========  ==========
+H/x, positive level         0.9394      0.9387      0.9377      0.9348
+H/x, negative level         0.9391      0.9387      0.9366      0.9348
+==========================  ==========  ==========  ==========  ==========
+
+From `signoff sim signoff/kenola.toml model --corner tt --samples 0` on 0641f59 (model, schematic core). The fit gives h1 = 0.9392 and odd terms of -0.51 % at the full-scale input (hold_odd_pct).
+
+Fault row
+---------
+
+The row dnl_nominal of signoff/kenola.toml holds model.dnl_lsb to 0.5 LSB on the nominal draw at tt, and the planted fault tests/faults/flash_tap_wrong_node.patch (the top flash comparator's reference pair on the common-mode tap) is aimed at it, so a fault check reruns one invocation in place of the dnl row's 40. On 59fe6c5, `signoff sim signoff/kenola.toml model --corner tt --samples 0` gave 0.134 LSB on the clean tree (met) and 1.001 LSB on a copy of the tree with the patch applied (missed), with b2 at -215.4 mV, b0 moved by 117 mV and sndr_db at 32.8 dB against 38.1 dB. The dnl row itself stays as it was.
 
 CPU time
 --------
 
-One draw was timed first on the present design (extracted core, tt, one thread): with the four stages kept in the threshold transient, 11 search steps and the DC sweep in the same circuit, it took 143 s, of which 120 s were the transient. Without the stages that transient took 45 s. The deck was then split into two circuits in one run, the search cut to six steps (a last step of 4.7 mV, 0.3 mV at the converter's input for a flash threshold), and the four stage steps were put together into one 12 ns transient. Alone on this machine an invocation then takes about 60 s of CPU: about 8 s to read the kit's models for each of the three circuits, 6 s for the front end, 10 s for the stages and 22 s for the thresholds.
-
-In make signoff, with every core busy, the 41 invocations (tt and the 40 samples) took 83 to 137 s of CPU each, 78 CPU-minutes in all (model.cpu_s of that run), against the plan's budget of about a minute a draw and 40 minutes for the 40. The planted fault on the dnl row reruns the 40 samples, which signoff runs two at a time, so that fault alone adds about half an hour to the wall time of a sign-off run (the faults check took 1658 s in CI's run on 8888f11). The plan's CPU budget for the model and the faults is therefore too small by about a factor of two for the model and much more for a fault aimed at the 40-draw row.
+On 0641f59 the nominal tt invocation took 75.6 s of CPU (model.cpu_s) with one whole-converter transient of this branch and other work on the machine. ngspice's analysis time was 20.9 s for the front end (190 ns with the repeated levels), 13.6 s for the settling step and 11.6 s for the draw deck with the thresholds, and each of the three processes reads the kit's models in about 8 s. The invocation before the settling deck and the eight levels took 34.1 s on the same netlists at a lighter load, and one with them, still read one symbol a level, took 41.8 s. The plan's budget is about a minute a draw, and with every core busy a draw takes up to twice its time alone (make signoff gave 83 to 137 s on the earlier model). No invocation was timed alone on an idle machine, and the 40 mismatch draws were not run on this branch.
 
 Check against the transistors
 -----------------------------
 
-The model's figures below come from `signoff sim signoff/kenola.toml model` (extracted core, schematic sub-ADC, flash, sampler and bias), and the transistor figures from the same design's `make signoff` (README, Results). The model is not fitted to any of them. These runs used an eight-step search and one stage step after another. After the change to six steps and steps together, make signoff gave the same tt figures to the digits shown (stage gain 1.995, SNDR 36.29 dB) and a tt DNL of 0.135 LSB against 0.124 LSB; the ss_cold and ff_hot runs were not repeated.
+The present stage core is simulated as a schematic with the drawn budgets of its wiring (signoff/kenola.toml), and the model is fed by the same netlists. The model is not fitted to any whole-converter figure.
 
 =====================================  =================  ==============================  ===============================================
-Quantity                               Model              Transistors                     Run of the transistor figure
+Quantity at tt                         Model              Transistors                     Run of the transistor figure
 =====================================  =================  ==============================  ===============================================
-stage gain at tt                       1.995              1.987                           mdac_gain, extracted core
-stage gain at ss_cold, ff_hot          2.004, 1.971       1.990, 1.959                    mdac_gain, extracted core
-stage gain sigma/mean                  1.30 % (160        1.29 % (20 samples)             mdac_gain, extracted core
-                                       stage draws)
-hold ratio at tt, ss_cold, ff_hot      0.898, 0.907,      0.900, 0.900, 0.882             symbol_step.h_span_v, extracted core
-                                       0.870
-sub-ADC threshold error, mean and      -1.3 and 7.7 mV,   -3.6 and 6.95 mV,               subadc_offset, schematic, 20 samples
-sigma (upper, lower)                   +1.4 and 7.9 mV    +1.5 and 6.29 mV
-flash threshold error, mean and        +6.0 and 6.2,      -0.4 and 4.2, +0.4 and 3.2,     flash_offset, schematic, 20 samples
-sigma (b2, b1, b0)                     -3.8 and 5.0,      +0.2 and 6.8 mV
-                                       -2.8 and 5.0 mV
-stage-1 residue error 4 ns into hold   0.64 % (tau 0.79   1.32 %                          mdac_settle, extracted core
-at tt                                  ns)
-input noise at tt                      0.040 LSB          0.041 LSB (estimate)            noise, extracted core
-SNDR at tt                             36.29 dB           36.54 dB                        adc_fft, extracted core
-SNDR at ss_cold                        37.42 dB           34.6 dB                         adc_fft, extracted core
-SNDR at ff_hot                         36.52 dB           34.4 dB                         adc_fft, extracted core
+stage-1 settling error 4 ns after PA   0.300 %            0.298 %                         `signoff sim signoff/kenola.toml mdac_settle
+                                                                                          --corner tt`, schematic core
+SNDR at 150 MS/s, 64-sample record,    34.89 dB           36.23 dB                        make adc-150, short run of 64 records
+fin = 31/64 fs                                                                            (doc/model_adc_150.rst), schematic core
 =====================================  =================  ==============================  ===============================================
 
-At tt the model's SNDR is 0.25 dB under the transistors' (36.29 against 36.54 dB in make signoff with the logic acting), inside the 1.5 dB of the specification's agreement. The 128-sample SNDR of a 6-bit code moves by about 0.5 dB for 100 ps of sampling instant, which is why the record starts at the whole-converter bench's own p1e edge plus the sampler's measured aperture. Over the 40 mismatch samples of make signoff it spreads from 35.2 to 37.9 dB.
+The model's figures in the first row come from the tt run on 0641f59, and the second row's from the model run inside make adc-150, whose front deck still read one symbol a level. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.5 V) and in the references (scaled by 0.955 in the model), so their steps differ by 10 % and their errors by under 1 %.
 
-The stage gain is 0.4 to 0.7 % above mdac_gain's at the three corners, and its spread matches. The sub-ADC thresholds agree with subadc_offset. The flash's upper threshold sits about 6 mV higher than in flash_offset. Two differences in the search account for it: the model's flash is clocked from an ideal 50 ohm pulse in place of kenola_clkgen, which moves its nominal b2 from +2.8 mV (a design run of the same deck with kenola_clkgen at tt, which took 99 s) to +7.0 mV, and its input changes between the three thresholds every cycle, as a flash input does in the converter, where flash_offset holds each flash near one threshold. In the converter's input units 6 mV at the flash is 0.02 LSB.
+At 150 MS/s the model gives 1.3 dB less than the transistors on the same 64-sample record, so it is now on the pessimistic side. Its stage-1 error at the 150 MS/s instant is 4.3 %, the stage's own step there. The difference was not traced. The model keeps 0.7 ns of phase loss at every clock rate, where the clock generator's edges at 150 MHz were not measured, and a 64-sample record of a 6-bit code moves by a few tenths of a dB with the sampling instant. The full 128-record run is the comparison that counts.
 
-The model's settling is the main missing term. Its step drives plate B directly, so it leaves out the DAC switch, plate A's wiring and the lag of the floating follower gate, and it gives half of mdac_settle's error at tt and a tenth of it at ff_hot (0.37 % against 4.07 %). A design run that replaced each stage's tau by the one that gives mdac_settle's error at 4 ns (from the model's own logs of the three corner runs, not a part of the model) gave 35.99 dB at tt, 36.90 dB at ss_cold and 33.85 dB at ff_hot, against 36.56, 34.6 and 34.4 dB on transistors. So settling explains ff_hot, and about 2.3 dB at ss_cold remain unexplained. The sampler's static hold ratio is not the cause there: the front-end deck at ss_cold gives H/x of 0.900, 0.907 and 0.900 for 0.1, 0.3 and 0.5 V, a bump of 2 mV. Large-signal (slewing) settling and the input gate's level-dependent tracking are the candidates that remain, and neither is in the model. The fix for settling is a step of one whole stage, DAC switches and sampler included, with its real load (as mdac_settle does) in the front-end deck at every invocation, which would add about 30 s to each.
+On the previous core (extracted netlist of the first drawing, make signoff of that design), the model's settling, taken from plate B driven by a source, gave 0.64 % at 4 ns against mdac_settle's 1.32 %, and one whole-converter run at 150 MS/s with fin = 61/128 fs gave 29.5 dB against the model's 35.8 dB on the same record (the design review of the drawn core, section Model settling). The whole-stage step replaces that source-driven step.
+
+Transistor runs outside CI
+--------------------------
+
+Two make targets run the whole converter on transistors at tt through `signoff sim benches/converter_runs.toml` (kenola/converter_runs.py, benches/converter_tran.sp, a copy of the whole-converter bench without the alignment logic). Each run also measures the model's parameters on the same netlists, and the report in doc/ sets the model's figures beside the transistors'. Neither is a row, and CI runs neither.
+
+==================  =====================================================================================================
+Target              Run
+==================  =====================================================================================================
+make adc-150        150 MS/s, a 0.5 V peak sine at fin = 61/128 fs, 128 records, codes from the raw bits through the
+                    correction reference, SNDR against the model's on the same record and its sndr_150_db
+                    (doc/model_adc_150.rst). ADC150_RECORDS and ADC150_BIN give a shorter record.
+make ramp-inl       100 MS/s, a slow ramp over 105 % of the full scale in 4096 samples, split into 8 chunks that run
+                    DESIGN_JOBS at a time (2 unless set), DNL and INL from the code density of the joined codes against
+                    the model's noise-free code density (doc/model_ramp_inl.rst). RAMP_SAMPLES and RAMP_CHUNKS give a
+                    shorter ramp.
+==================  =====================================================================================================
+
+Only short runs were made on this branch, to prove the targets, because the full runs belong to the new amplifier: `make adc-150 ADC150_RECORDS=64 ADC150_BIN=31` (495 s of CPU, 432 s of it the transient) and `make ramp-inl RAMP_SAMPLES=128 RAMP_CHUNKS=2 DESIGN_JOBS=1` beside it (879 s, 425 and 390 s for the two chunks), both with the code of 0641f59 except that the model's front deck still read one symbol a level. The ramp of 128 samples puts two samples in a code, so its DNL and INL show that the chain works (monotonic codes from 0 to 63 across the chunk boundary, no missing code), not the converter's linearity. The full runs were not made. From these rates the 128-record run at 150 MS/s takes about 15 CPU-minutes, and the 4096-sample ramp 8 chunks of about 50 CPU-minutes each.
+
+.. include:: model_adc_150.rst
+
+.. include:: model_ramp_inl.rst
 
 Results
 -------
 
-From `taskset -c 4,5,6 signoff sim signoff/kenola.toml model --corner tt -j 3` (nominal tt and 40 mismatch samples) and `signoff sim signoff/kenola.toml model --corner ss_cold` and `--corner ff_hot` (nominal only), model fed by the extracted core.
+From `signoff sim signoff/kenola.toml model --corner tt --samples 0` on 0641f59 (model, schematic core with the drawn budgets of its wiring). The 40 mismatch samples and the other corners were not run on this branch.
 
-====================  =========  ============================  ==========  ==========
-Figure                tt         tt, 40 samples: mean (range)  ss_cold     ff_hot
-====================  =========  ============================  ==========  ==========
-dnl_lsb               0.124      0.223 (0.045 to 0.601)        0.086       0.170
-inl_lsb               0.152      0.236 (0.032 to 0.502)        0.160       0.328
-missing_codes         0          0 (0 to 0)                    0           0
-sndr_db               36.29      36.73 (35.31 to 38.03)        37.42       36.52
-sndr_long_db          36.95      36.70 (34.87 to 37.38)        37.20       36.23
-sndr_150_db           34.84      34.49 (32.32 to 36.48)        35.32       34.46
-input_noise_lsb       0.040      0.040                         0.040       0.040
-carry_lsb             -0.163     -0.164                        -0.003      -0.193
-tau1_ns               0.79       0.79 (0.72 to 0.83)           0.83        0.72
-cpu_s                 112        140 (104 to 170)              103         105
-====================  =========  ============================  ==========  ==========
+====================  =========
+Figure                tt
+====================  =========
+dnl_lsb               0.135
+inl_lsb               0.094
+missing_codes         0
+sndr_db               37.80
+sndr_long_db          37.72
+sndr_150_db           35.08
+settle_error_4ns_pct  0.300
+tau1_ns, delay1_ns    0.476, 1.134
+hold_ratio            0.9392
+hold_odd_pct          -0.51
+carry_lsb             -0.052
+input_noise_lsb       0.041
+cpu_s                 75.6
+====================  =========
 
-The dnl row misses in 2 of the 40 samples: 0.601 LSB in sample 1 and 0.578 LSB in sample 12 (doc/failures/model_dnl.rst). Both come from a stage-1 gain 3.8 % off nominal (2.071 and 1.920), which the gain spread of the present core allows. The cpu_s figures were taken with three invocations side by side; one alone takes 56 to 65 s. The ss_hot corner, the whole `signoff run` and a planted fault aimed at the model were not run here.
+The earlier results with 40 samples on the extracted core of the first drawing (dnl from 0.045 to 0.601 LSB, 2 of 40 over 0.5 LSB) belong to the core that is being replaced, and doc/failures/model_dnl.rst records them.

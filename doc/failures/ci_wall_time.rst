@@ -11,3 +11,5 @@ Cause
 
 Fix
   None in this run. CI on a fresh clone then took 4125 s (69 minutes) of wall time, with 1658 s of faults check, and the row ci_wall_time of signoff/pending holds the miss. A model draw near 30 s (fewer ngspice circuits, each of which reads the kit's models in about 8 s, and a shorter threshold search) would halve both the model's share and the fault's. The wall time of each CI run is given with the run.
+
+  Later the planted flash fault was aimed at the own row dnl_nominal, the dnl limit on the model's nominal draw at tt, so its check reruns one invocation of 42 to 76 s of CPU in place of the 40 draws (doc/model.rst). CI's wall time was not measured again after that change.

@@ -56,7 +56,7 @@ From one `make signoff` on the present design (both configurations). That run wa
 
 The whole converter converts through the alignment logic kenola_align, which ngspice runs by d_cosim in Icarus, and its codes are compared with the Python correction reference on the same raw bits (doc/adc_cosim.rst). Each whole-converter corner took 1650 to 1860 s of CPU (ngspice's analysis time in its log), inside the bench's 45-minute time-out. SFDR is 44.3, 38.5, 40.5 and 38.4 dB at tt, ss_cold, ss_hot and ff_hot, no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.54 ns (ff_hot). At tt the flash's b2 never rises, so its margin is taken at the other corners. Power at the other corners is printed by the same run, but only tt is a row. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model (doc/model.rst) takes its parameters from block runs that it makes itself on the extracted core and the schematic sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws. It agrees with the transistors within 0.25 dB at tt, which is the only corner where agreement is a goal. The dnl row misses in 3 of the 40 draws (0.592, 0.557 and 0.510 LSB) because of the stage-1 gain spread, the same cause as the gain_sigma row (doc/failures/model_dnl.rst). The planted flash fault that the dnl row must catch therefore cannot be caught yet, and stands in signoff/pending.
+The model (doc/model.rst) takes its parameters from block runs that it makes itself on the extracted core and the schematic sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws. It agrees with the transistors within 0.25 dB at tt, which is the only corner where agreement is a goal. The dnl row misses in 3 of the 40 draws (0.592, 0.557 and 0.510 LSB) because of the stage-1 gain spread, the same cause as the gain_sigma row (doc/failures/model_dnl.rst). The planted flash fault is aimed at the own row dnl_nominal, the same limit on the model's nominal draw at tt, so its check reruns one invocation. With the stage core as a schematic, `signoff sim signoff/kenola.toml model --corner tt --samples 0` gives 0.134 LSB there on the clean tree and 1.001 LSB on a copy with the fault applied. The model now takes each stage's settling from a step of the whole stage and the sampler's odd-order hold transfer from eight input levels (doc/model.rst).
 
 The logic figures come from the benches logic_sim and logic_flow (doc/logic.rst). In this make signoff the flow stopped under the parent make's job server and gave no figure (doc/failures/logic_flow_jobserver.rst), so the logic_flow figures above are from `signoff sim signoff/kenola.toml logic_flow` on the mended script; CI's sign-off runs it whole. Rows marked pending stand in signoff/pending with their reason, their best figure and the notes in doc/failures/ that record the attempts. The schematic of the same stage settles to 0.08, 0.22, 0.66 and 2.20 % and has 61.5 deg at ss_cold (mdac_settle and amp_loop with `--schematic`, the design runs in doc/failures/core_settling_ff_hot.rst and doc/failures/core_amp_pm_ss_cold.rst); the difference is the drawn core's wiring (doc/failures/core_settling_extracted.rst).
 
@@ -90,7 +90,7 @@ make datasheet  # doc/values.rst, doc/error_budget.rst and the plots, from the l
 
 gdstk, Magic and Netgen are needed for the layout; `make setup` installs gdstk.
 
-Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst), `make sampler-ron` (doc/sampler_ron.rst), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst) `make loop-check` (the amplifier's local loop broken at M5's gate, beside amp_loop's figures, doc/loop_check.rst) and `make comparator-cm` (the sub-ADC comparator's threshold against the residue line's common mode, doc/comparator_cm.rst, which bounds the cm_shift row). They run at most three ngspice processes at once unless DESIGN_JOBS says otherwise. `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
+Design runs that no row holds are make targets whose results are recorded in doc/: `make clkgen-gaps` (doc/clkgen_gaps.rst), `make sampler-ron` (doc/sampler_ron.rst), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and process ranges, doc/crossings.rst) `make loop-check` (the amplifier's local loop broken at M5's gate, beside amp_loop's figures, doc/loop_check.rst) and `make comparator-cm` (the sub-ADC comparator's threshold against the residue line's common mode, doc/comparator_cm.rst, which bounds the cm_shift row). They run at most three ngspice processes at once unless DESIGN_JOBS says otherwise. `make adc-150` (the whole converter at 150 MS/s near Nyquist) and `make ramp-inl` (a slow ramp in chunks, at most two at once unless DESIGN_JOBS says otherwise) set the whole converter on transistors beside the model (doc/model.rst). `make gmid` builds the gm/ID and delay tables from ngspice sweeps of the kit's devices, which the sizing comments in cells/ quote.
 
 ## Files
 
