@@ -86,7 +86,7 @@ Each stage's settling is taken from a step of the whole stage: its DAC switches 
 
 The measured step is not one exponential from the DAC step. On the present core at tt its error falls from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would give 2.0 % at the 150 MS/s instant, where the step has 4.3 %.
 
-The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
+The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. Mismatch moves the step: two draws at tt gave settle_error_4ns_pct of 0.278 and 0.399 % against 0.300 % nominal (`signoff sim signoff/kenola.toml model --corner tt --samples 2 -j 2` on ac1980b, model, schematic core). A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
 
 Hold transfer
 -------------
@@ -110,7 +110,7 @@ The row dnl_nominal of signoff/kenola.toml holds model.dnl_lsb to 0.5 LSB on the
 CPU time
 --------
 
-On 0641f59 the nominal tt invocation took 75.6 s of CPU (model.cpu_s) with one whole-converter transient of this branch and other work on the machine. ngspice's analysis time was 20.9 s for the front end (190 ns with the repeated levels), 13.6 s for the settling step and 11.6 s for the draw deck with the thresholds, and each of the three processes reads the kit's models in about 8 s. The invocation before the settling deck and the eight levels took 34.1 s on the same netlists at a lighter load, and one with them, still read one symbol a level, took 41.8 s. The plan's budget is about a minute a draw, and with every core busy a draw takes up to twice its time alone (make signoff gave 83 to 137 s on the earlier model). No invocation was timed alone on an idle machine, and the 40 mismatch draws were not run on this branch.
+On 0641f59 the nominal tt invocation took 75.6 s of CPU (model.cpu_s) with one whole-converter transient of this branch and other work on the machine. ngspice's analysis time was 20.9 s for the front end (190 ns with the repeated levels), 13.6 s for the settling step and 11.6 s for the draw deck with the thresholds, and each of the three processes reads the kit's models in about 8 s. The invocation before the settling deck and the eight levels took 34.1 s on the same netlists at a lighter load, and one with them, still read one symbol a level, took 41.8 s. In the run with two mismatch draws on ac1980b, two invocations side by side, the draws took 57.9 and 64.8 s and the nominal one 83.8 s. The plan's budget is about a minute a draw, and with every core busy a draw takes up to twice its time alone (make signoff gave 83 to 137 s on the earlier model). No invocation was timed alone on an idle machine, and the 40 mismatch draws were not run on this branch.
 
 Check against the transistors
 -----------------------------
