@@ -91,7 +91,7 @@ The settling deck runs in every invocation, mismatch draws included, so no draw 
 Hold transfer
 -------------
 
-H is read at eight input levels after stage 1 has reset and sampled it, as in the converter. The levels are fitted with an offset, a linear term and third- and fifth-order terms, and the model uses the linear and odd terms (h1, h3, h5). The offset comes from the sampler's mismatch and is below 0.1 mV at tt. Each level is held for two symbols and read in the second, because H keeps a part of the previous symbol's input (the symbol_memory row), and a level read after a different one leaves up to 0.5 mV of that in the reading. A slow ramp sees the static transfer that the repeated levels give.
+H is read at eight input levels after stage 1 has reset and sampled it, as in the converter. The levels are fitted with an offset, a linear term and third- and fifth-order terms, and the model uses the linear and odd terms (h1, h3, h5). The offset is below 0.1 mV at tt and is left out. Each level is held for two symbols and read in the second, because H keeps a small part of the previous symbol's input (the memory that the symbol_memory row bounds). When every level was read once, after a different one, +0.1 and -0.1 V gave H of 0.0936 and -0.0945 V, and with the levels held for two symbols 0.0939 and -0.0939 V. A slow ramp sees the static transfer that the repeated levels give.
 
 ==========================  ==========  ==========  ==========  ==========
 Input (V, differential)     0.1         0.25        0.4         0.5
@@ -126,7 +126,7 @@ SNDR at 150 MS/s, 64-sample record,    34.89 dB           36.23 dB              
 fin = 31/64 fs                                                                            (doc/model_adc_150.rst), schematic core
 =====================================  =================  ==============================  ===============================================
 
-The model's figures in the first row come from the tt run on 0641f59, and the second row's from the model run inside make adc-150, whose front deck still read one symbol a level. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.5 V) and in the references (scaled by 0.955 in the model), so their steps differ by 10 % and their errors by under 1 %.
+The model's figures in the first row come from the tt run on 0641f59, and the second row's from the model run inside make adc-150, whose front deck still read one symbol a level. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.5 V) and in the references (scaled by 0.955 in the model), so their steps differ by about 12 % and their errors by under 1 %.
 
 At 150 MS/s the model gives 1.3 dB less than the transistors on the same 64-sample record, so it is now on the pessimistic side. Its stage-1 error at the 150 MS/s instant is 4.3 %, the stage's own step there. The difference was not traced. The model keeps 0.7 ns of phase loss at every clock rate, where the clock generator's edges at 150 MHz were not measured, and a 64-sample record of a 6-bit code moves by a few tenths of a dB with the sampling instant. The full 128-record run is the comparison that counts.
 
