@@ -25,16 +25,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations at once. signoff/kenola.toml queues the whole-converter corners first and
-# simulates the stage core's schematic, so it starts at once and only the drawn core's
-# configuration waits for the extraction. Once kenola_mdac has its layout key there again,
-# signoff-kenola needs extracted as well.
+# simulates the stage core's schematic. The drawing in layout/ is of the previous amplifier and
+# does not place the present schematic, so signoff/mdac.toml runs without a layout until the core
+# is redrawn, and its drawn checks stand in signoff/pending. Once redrawn, signoff-mdac and
+# signoff-kenola need extracted again.
 signoff:
 	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
 
 signoff-kenola:
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 
-signoff-mdac: extracted
+signoff-mdac:
 	$(SIGNOFF) run signoff/mdac.toml -j 2
 
 # the drawn MDAC core; the GDS stays in build/

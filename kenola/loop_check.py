@@ -125,20 +125,21 @@ def main(argv):
 
 LEAD = """\
 The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
-extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml, which simulates the
-drawn core's own extracted netlist, so the two columns differ by the drawn wiring as well as by the
-method. The local loop of the residue amplifier (X, M2's drain current, Y, M5's gate,
-X) is broken at the gate of the return device M5 on each side, in a copy of the amplifier written at
-run time in which only M5's gate leaves its net {gates}. M6 keeps its gate on Y. The copy is
-simulated inside kenola_mdac with the next stage and its sub-ADC as load, biased as in amp_loop.
+extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml with the same
+cells, so the two columns differ by the method alone while the stage core is simulated as a
+schematic. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
+M5's gate, OUT) is broken at the gate of the common-source device M5 on each side, in a copy of the
+amplifier written at run time in which only M5's gate leaves its net {gates}. The Miller capacitor
+stays on Y. The copy is simulated inside kenola_mdac with the next stage and its sub-ADC as load,
+biased as in amp_loop.
 
 Middlebrook's double injection is used. A series voltage and then a shunt current are injected at
 M5's gate, and the two return ratios Tv and Ti give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2),
 which holds although M5's gate capacitance loads Y. The margin is the distance of the phase of T from
 the nearest odd multiple of 180 deg where T crosses 0 dB. This reading also holds for the common-mode
-loop, whose broken-loop phase rises from 0 to about +90 deg between 1 kHz and 100 kHz as its
-magnitude falls, the sign of an open-loop pole in the right half plane. The closed loop is stable
-there, because T is far above 0 dB at that pole.
+loop, which broken at M5's gate also holds the CMFB through the string centre. Its phase lies near
+180 deg far below the crossover, so the deck checks the sign of the loop at 10 Hz in the
+differential mode only.
 
 The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
 differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
