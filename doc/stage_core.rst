@@ -1,80 +1,142 @@
-Stage core, second revision
-===========================
+Stage core
+==========
 
-The second revision changes the output side of the residue amplifier and the CMFB, and rebalances R1, R2 and the return current. The input side (M1 and its cascode, the follower M2 with its drain cascode and level shift, M3 and its cascode, the return M5 and its cascode, the VCMI replica and the local bias) keeps the first cut's topology. The first cut's figures quoted here are from its DC operating points with the amplifier input held at VCMI and at VCMI +/- 0.125 V a side (schematic, an own design run of kenola_mdac in amplify).
+The stage core (``kenola_mdac``) holds the sampling capacitors, the input, DAC and plate-B switches, the residue amplifier (``kenola_amp``), its CMFB (``kenola_cmfb``) and its local bias (``kenola_stagebias``). The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, "Low-Power 6-bit 1-GS/s Two-Channel Pipeline ADC with Open-Loop Amplification using Amplifiers with Local-Feedback", Section III.A and Fig. 5). A PMOS follower M2 copies plate B onto X, and the common-source device M5 drives the output itself. The resistor string from the output back to X closes the local loop, so the follower's current stays constant and the gain is a ratio of resistors with no current copy in it.
 
-Output side
------------
+Every simulated figure in this manual is of the schematic, simulated with the wiring estimates below. The core has not been redrawn for this amplifier, so no figure of an extracted layout exists for it.
 
-In the first cut, the two R2 met at T, which a fixed PMOS M7a (830 uA) and a CMFB-driven PMOS M7b (110 uA) fed. Two source-coupled pairs sensed OUTP and OUTN against VCM. The output common mode moved by -121 mV at ss_cold and +106 mV at ff_hot between idle and a full-scale residue, because the sense pairs left their linear range and the CMFB held only 12 % of the common-mode current. T also had to stay under VDD less the M7 stack, which capped R2 I6 near 0.47 V.
+MDAC
+----
 
-In the revision, each output has its own cascoded PMOS source M8 (M8a on VBP, a fixed share, and M8b on CMC, the CMFB share, both into one cascode M8c on VBPC). M8 supplies the standing current of M6, so R2 carries only the signal current and T carries no DC current. T is then the resistive midpoint of the two outputs, that is the output common mode itself, and the CMFB senses T.
+Cs is four 50 fF cap_mim_m3_1 units a side (4.85 by 4.85 um), with the capm plate on plate B, the follower's gate. In sampling, plate A follows the previous stage's output through an lvt transmission gate (nfet 6 um at L 0.15, pfet 12 um at L 0.35, well on the signal side), and plate B is held at VCMI by an lvt NMOS switch that opens first on PSE. In amplify, plate A is switched to VREFP, VCM or VREFN by transmission gates of the same size, and plate B floats. The plate-B switches are nfet_01v8_lvt at 6 um, because VCMI sits high at ss_hot, where a standard-threshold switch reset plate B too slowly.
 
-The CMFB is one NMOS source-coupled pair (lvt), T against VCM, with a tail from VBN. The drain on the VCM side is the diode CMC, which M8b mirrors, and the drain on the T side has a matching diode to VDD. When T rises, the VCM-side current falls, CMC rises and M8b gives less current, so the output common mode falls. Because T carries no differential swing, the pair sees only the common-mode error, and the sense stays linear at any residue. The budgets:
+==========================  ==========================================================
+Net                         Use
+==========================  ==========================================================
+INP, INN                    amplifier inputs, plates B (BP, BN) inside kenola_mdac
+OUTP, OUTN                  stage outputs, ends of the string
+XP, XN, XC                  follower sources and string centre
+VBI                         gate of every fixed PMOS source, the IBIAS diode
+VBP                         gate of M1b, driven by the arm replica's error amplifier
+VBPC, VBN, VBNC             PMOS cascode gate, NMOS sink gate, NMOS cascode gate
+VCMI                        plate-B reset level from the VCMI replica
+VCM                         0.9 V reference of the output common mode
+==========================  ==========================================================
 
-====================================================  ===========================================
-Item                                                  Budget
-====================================================  ===========================================
-share of the output common-mode current on CMC        at least 60 %
-CMFB loop gain at idle and at full-scale residue      at least 100
-CMFB phase margin (cmfb_loop)                         at least 45 deg at every corner
-output common-mode shift, idle to full-scale residue  printed by mdac_gain, bounded by an own row
-M8 output resistance against R2 (gain error)          at most 0.3 %
-====================================================  ===========================================
-
-Headroom at 1.71 V: the output spans VCM +/- 0.25 V a side, so M8 and M8c share 0.56 V at the top of the swing and M6 and M6c share 0.65 V at the bottom.
-
-Return and R1, R2
+Residue amplifier
 -----------------
 
-The return M5 carries I5 = I1 - I2 - ILS - i, where i = vid / (2 R1) is the signal current through R1. With a 1:1 copy into R2, the full-scale signal current is i = 0.25 V / R2, and the low side of M5 keeps I5 - i. In the first cut (R2 = 1.0 kohm, I5 = 470 uA) the low side fell to 214 uA at tt and 176 uA at ff_hot (37 %), where gm5 R1 is 1.3 and the inner loop's unity-gain frequency, roughly gm2 gm5 R1 / CY, falls by the same factor. The residue then settles with a time constant near 0.75 ns.
+The two halves are identical. The table sets their devices side by side.
 
-With T free of DC current, R2 is no longer bound by the headroom of T, so R2 is raised to 1.2 to 1.25 kohm and R1 with it, which lowers i to 200 to 210 uA (225 to 230 uA with resistors low). The low side then keeps at least half of its standing current at every corner, against the budget of a third. The output pole R2 CL rises from 0.27 ns to about 0.33 ns at tt and 0.42 ns at ss_hot, inside the settling time constant of 0.65 ns.
+=========  ===========  ===================  ==========  ==  ===============================================
+Device     Instances    Type                 W/L (um)    nf  Function
+=========  ===========  ===================  ==========  ==  ===============================================
+M1a        xm1ap/an     pfet_01v8            346/0.5     8   fixed share into X, gate on the IBIAS diode
+M1b        xm1bp/bn     pfet_01v8_lvt        320/0.5     8   arm share into X, gate VBP
+M1c        xm1cp/cn     pfet_01v8            270/0.5     6   cascode shared by M1a and M1b, gate VBPC
+M2         xm2p/n       pfet_01v8_lvt        160/0.35    8   follower, gate on plate B, source and bulk on X
+M2c        xm2cp/cn     pfet_01v8_lvt        160/0.35    8   drain cascode, gate K, drain Y, bulk on X
+RK         xrkp/kn      res_high_po_0p35     L 5.31          level shift from X to the source of M7
+M7         xm7p/n       pfet_01v8_lvt        26/0.35     2   diode of the level shift on K, bulk on X
+M7s        xm7sp/sn     nfet_01v8_lvt        20/1        1   level-shift sink, gate VBN
+M3         xm3p/n       nfet_01v8_lvt        125/1       4   sink at Y, gate VBN
+M3c        xm3cp/cn     nfet_01v8_lvt        44/0.35     2   cascode of M3, gate VBNC
+M5         xm5p/n       nfet_01v8_lvt        120/0.15    8   common source, gate Y, drain OUT
+M4         xm4p/n       pfet_01v8            67/0.5      2   output source, gate VBI
+M4c        xm4cp/cn     pfet_01v8            30/0.5      1   cascode of M4, gate VBPC
+=========  ===========  ===================  ==========  ==  ===============================================
 
-The copy M5 to M6 and the resistor units are sized together for a gain sigma of at most 0.7 % over 20 fixed-seed draws. The resistor units of R1 and R2 are of one unit type with at least four times the first cut's area per resistor, which brings their share from about 0.5 % to about 0.25 %. M5 and M6 run at a lower gm/ID than the first cut's 21 with more area, so their share falls from about 0.8 % to about 0.55 %.
+M2's bulk is tied to X, so its gate sees no body effect. M2c takes its gate from X through RK and the diode M7, which run at M2c's density. K therefore sits about 0.22 V plus one Vsg under X and follows it, and M2 keeps a fixed Vsd of about 0.22 V over the whole swing. The cascode is needed because pfet_01v8_lvt alone reaches a gm ro of only 18 to 21 at L 0.35 to 0.5 um (failure note "Follower gain short and spread over corners"). M5 is at minimum length to keep the gate capacitance at Y small.
+
+The current into X has two parts on a shared cascode M1c. M1a is a fixed copy of the IBIAS diode, sized for I2 plus the level-shift current less half of Ic. M1b is three times the arm replica in the stage bias, so it gives the standing current of the arm Ra, (X - VCM)/Ra. M1b, its replica and the error amplifier's loads are pfet_01v8_lvt, because a standard device needs about 1 V of gate drive at these densities and left the error amplifier no room (failure note "Arm replica starved by standard-threshold PMOS"). M4 supplies the output's standing current, and M5 takes M4's current plus the arm current.
+
+Resistor string
+---------------
+
+The string runs OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN. Every element is one res_high_po_5p73 unit of L 7.6 um, about 500 ohm. Rb is two units in series. Ra is two units in series with a trim group of three units in parallel, so Ra/Rb = 1.167. The follower puts the input across R1 = 2 Rb, the loop returns the same current through the whole string R2 = 2 Ra + 2 Rb, and the gain is
+
+  vod / vx = R2 / R1 = 1 + Ra/Rb = 2.167
+
+The nominal shortfall of about 6 % (the plate-B divider, near 0.957 by hand estimate with the 3 fF of plate-B wiring, and the finite loop gain) is taken up by the trim group. A trim group of k identical units adds one unit divided by k to Ra, so the gain can be centred in steps far finer than a whole unit while every element stays the same unit. A full-scale input of 0.125 V a side at X drives 125 uA through R1.
 
 Compensation
 ------------
 
-The local loop keeps its Miller capacitors from each Y to the R1 centre tap. They are resized for at least 60 deg in both modes at every corner with the higher R1, which lowers the pole at X.
+OUT is a high-impedance node whose only DC path is the string, so its pole lies inside the local loop. Each side has a Miller capacitor from OUT to Y, a cap_mim_m3_1 of 6 by 6 um (about 76 fF by the kit's area and perimeter terms), in series with a nulling resistor of res_high_po_0p35 at L 1.5 um (about 2.3 kohm). The Miller capacitor splits the poles at Y and OUT, and the resistor moves the right-half-plane zero of M5.
 
-Power
------
+The string centre XC carries a cap_mim_m3_1 of 26 by 26 um (about 1.37 pF) to VSS. XC is a common-mode ground above about 150 MHz, so near the crossover the common-mode local loop sees the same feedback factor as the differential loop. Without it the common-mode loop has twice the differential feedback factor, because the two Rb then lead to no ground. The sizes were set by mdac_settle and amp_loop at every corner (failure note "Residue settling tail of the reference amplifier").
 
-The output branch carries the same 2 x 470 uA, now from M8 at the outputs in place of M7 at T. The CMFB tail stays at 40 uA. The stage stays near 2.3 mA, and the converter at or under 20 mW at tt.
+Wiring estimates
+----------------
 
-Benches
+The schematic carries the drawn budgets of the next drawing as capacitors to VSS, and signoff/kenola.toml simulates it with them (``layout = ""`` on kenola_mdac). The capacitors must leave the schematic once the redrawn core is extracted, because LVS refuses ideal elements.
+
+=========================  ==========  ============  =========================================
+Node                       Capacitor   Budget        Cell
+=========================  ==========  ============  =========================================
+plate A (AP, AN)           cwap, cwan  30 fF         kenola_mdac
+plate B (BP, BN)           cwbp, cwbn  3 fF          kenola_mdac
+X (XP, XN)                 cwxp, cwxn  60 fF         kenola_amp, wells on X included
+Y (YP, YN)                 cwyp, cwyn  30 fF         kenola_amp
+OUT (OUTP, OUTN)           cwop, cwon  50 fF         kenola_mdac
+=========================  ==========  ============  =========================================
+
+Stage bias
+----------
+
+kenola_stagebias takes 20 uA on IBIAS from the bias network. The IBIAS diode (pfet_01v8, 22.2 um at 0.9 uA/um) is the gate VBI of every fixed PMOS source in the stage. Its cascode and that of the NMOS bias branch have their gates on VSS, so nothing in the bias needs VBPC to start and no start-up circuit is used. The NMOS branch is a self-biased cascode, with 15 kohm between VBNC and VBN. VBPC comes from a narrow diode at 13 uA/um, which leaves M1 about 0.1 V above its Vdsat.
+
+The VCMI replica holds XR at VCM + 0.35 (VDD - VCM) with a res_high_po_0p35 divider, so X follows the supply and the M1 and M2 stacks keep saturation at both supply ends. A copy of M2 at its density (12.8 um, 20 uA), diode connected with its bulk on XR, and a cascoded sink put VCMI one Vsg under XR. VCMI has a 15 by 15 um cap_mim_m3_1 to VSS. Plate B is reset to VCMI, so X returns to XR at every corner.
+
+The arm replica makes the standing arm current. Its source xma (pfet_01v8_lvt, 106.7 um, a third of M1b) and cascode feed node Q, which is tied to VCM through seven string units, three times Ra. An error amplifier (nfet_01v8_lvt pair at 4/0.5 um with a 20 uA tail and pfet_01v8_lvt mirror loads) compares Q with XR and drives VBP, whose load, the M1b gates, is its compensation. Q is then held at XR, the replica carries (XR - VCM)/(3 Ra), and M1b gives (XR - VCM)/Ra into each arm at every corner, supply and resistor spread. With X at XR and Ic at its 50 uA, the arm current drops exactly X - VCM across Ra, so OUT sits at VCM and the CMFB trims only the mismatch.
+
+CMFB
+----
+
+The output common mode is OUT = X - Ra (I1 - I2 - ILS + Ic/2), where Ic is the current into XC. XC carries no differential signal, so Ic does not load the gain, and the common-mode gain from Ic to OUT is Ra/2. Two 40 kohm res_high_po_0p35 resistors (L 38 um) average OUTP and OUTN at CMS. They draw about 6 uA at full scale, which M5 and M4 supply outside the gain, since the string alone sets it. One nfet_01v8_lvt pair (4/0.5 um, 20 uA a side) compares CMS with VCM, with a pfet_01v8_lvt mirror load whose diode is on the VCM side. Its output A drives Ic through a pfet_01v8_lvt of 20 um at L 1, 50 uA at balance, so the CMFB can correct in both directions. When the output common mode rises, A falls, Ic grows and OUT falls.
+
+The dominant pole is at A, an inverted nfet_01v8 of 20 by 10 um (about 1.7 pF). It keeps the CMFB loop near 10 MHz, so that the CMFB does not answer the common-mode steps of the amplify phase within the phase, whose tail reached the residue when the loop was near 90 MHz. With 200 fF there the damping of cmfb_loop was 0.44 at tt, and with 1.7 pF 0.77 (cm_zeta, own runs at the time of that change, before the nulling resistor and the string-centre capacitor took their present sizes).
+
+The single pair departs from the two sense pairs of the architecture (Kenola architecture, section Revision after the drawn core). Two pairs on OUTP and OUTN could not stay linear at full scale at ss_cold (failure note "CMFB sense pairs not linear at full scale").
+
+Operating point
+---------------
+
+One half at tt and 1.8 V. Values marked as design are the sizing targets of the cells and are not simulated figures.
+
+=========================================  ========================  ================================================
+Quantity                                   Value                     Source
+=========================================  ========================  ================================================
+M1a, I2 + ILS - Ic/2                       266 uA                    design, from the 20 uA IBIAS diode
+M1b, (X - VCM)/Ra                          about 267 uA              design, three times the arm replica
+M2 and M3                                  near 245 uA               amp_dc before the step, schematic
+level shift (RK, M7, M7s)                  40 uA                     design, M7s at the 2 uA/um of the VBN diode
+M4                                         60 uA                     design
+M5, I4 + arm current                       about 330 uA              design
+Ic into XC                                 50 uA                     design, at balance
+CMFB pair                                  20 uA a side              design
+XR                                         1.19 V                    own operating point of kenola_stagebias, schematic
+Q against XR                               within 3 to 4 mV          own operating point of kenola_stagebias, schematic
+VBP                                        near 1.2 V (0.93 V at     own operating points of kenola_stagebias,
+                                           ss_cold)                  schematic
+M2 Vsd                                     about 0.22 V              design, drop across RK
+=========================================  ========================  ================================================
+
+amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B. Those figures of the present cells are not recorded here.
+
+Results
 -------
 
-=============================  ====================================================================================================
-Bench                          What it shows
-=============================  ====================================================================================================
-mdac_gain                      gain, largest deviation, output common-mode shift at full-scale residue (ports and nets only)
-amp_dc (kenola_amp schematic)  lowest return current at full scale, headroom of M1, M2, M6 and M8 stacks (device probes, schematic)
-amp_loop                       local loop margin, both modes
-cmfb_loop                      CMFB margin
-mdac_settle                    stage-1 residue error 4 ns into hold
-=============================  ====================================================================================================
+Own runs of the benches named on the present cells, schematic with the wiring estimates.
 
-As built
---------
+====================================  ================================  ======================  ===============================
+Figure                                tt / ss_cold / ss_hot / ff_hot    Limit                   Run
+====================================  ================================  ======================  ===============================
+residue error 4 ns after PA, %        0.237 / 0.126 / 0.352 / 0.179     0.4 (residue_settling)  mdac_settle, error_pct
+local loop margin, both modes, deg    at least 66.4 at every corner     60 (amp_stability)      amp_loop, phase_margin_deg
+output common-mode shift, mV          under 1.1 at every corner         25 (own row cm_shift)   mdac_gain, cm_shift_mv
+====================================  ================================  ======================  ===============================
 
-The review of this plan (doc/design_review.rst, S1 to S6) changed it before the first simulation of the revised circuit, and the runs then moved several sizes. The circuit in cells/ differs from the plan above as follows.
+The residue row is met on the schematic at every corner, but the aim of 0.2 %, which leaves room for the drawn wiring, is not. After the loop has settled the residue keeps a tail of about 0.3 % with a time constant near 1.5 ns (at ss_hot 0.35 % 4 ns after PA and 0.15 % 5.5 ns after it), whose source was not found (failure note "Residue settling tail of the reference amplifier").
 
-==================  =======================  ============================================================================
-Item                Plan                     As built
-==================  =======================  ============================================================================
-CMFB share          at least 60 %            17 % (M8b, about 85 of 510 uA), ratio 3 to a cascoded diode
-sense               pair, T against VCM      one pair, T against VCM, 60 uA tail, 290 fF from T to CMC
-output cascode M8c  gate VBPC                120 um at L 0.35, gate VBPO 0.12 V under VBPC
-R2                  1.2 to 1.25 kohm         1.0 kohm, two 500 ohm units of 5.73 by 7.6 um in series
-R1 half             scaled with R2           500 ohm, two by two units
-gain set by         R2/R1                    R2/R1 = 2 from one unit, and the copy M6/M5 = 13/12
-M5, M6              lower gm/ID, more area   12 and 13 fingers of 20 um at L 0.15 (gm/ID about 19)
-M1, M1 cascode      unchanged (700 um each)  742 um in 14 fingers, and 300 um at 2 uA/um for a higher pole at X
-Y capacitors        resized                  10 um Miller square to the R1 centre tap, 8 um square to VSS
-stage bias          inside kenola_mdac       its own subcircuit, kenola_stagebias, with VBPO, cascode gates 0.05 V higher
-fingers             as the first cut         the schematic's nf follows the drawn core
-==================  =======================  ============================================================================
-
-The L 0.2 copy of the plan was tried and given up, because the gate area of M5 and M6 is most of the capacitance at Y and slowed the residue at ss_hot and ff_hot (doc/failures/core_settling_ff_hot.rst). The gain sigma therefore rests on the larger resistor units alone.
+The broken-loop table of "Local loop of the residue amplifier, broken at M5's gate" was made before the nulling resistor, the string-centre capacitor and the CMFB's capacitor took their present values, and has not been regenerated on the present cells by ``make loop-check``. stage_gain, gain_sigma, cmfb_loop's margin, mdac_startup, noise and the whole converter are not recorded here for the present cells.
