@@ -95,7 +95,7 @@ The first cut's runs were read against the specification and the revised plan. E
    * - F3
      - amp_loop at ss_cold: 53.3 deg differential.
      - serious
-     - The capacitors at Y were resized with the new return (see the results in doc/stage_core.rst).
+     - The capacitors at Y were resized with the new return (failure note "Amplifier margin below 60 deg at ss_cold", section Second revision).
      - amp_loop.phase_margin_deg at every corner, both modes; ``make loop-check``.
    * - F4
      - mdac_gain with 10 fF added on each follower gate gave 1.902 at tt against 1.995.
@@ -169,7 +169,7 @@ Review of the plan for the drawn core, the model and the logic
 Review of the second revision of the stage core
 -----------------------------------------------
 
-The plan in doc/stage_core.rst was given, with the specification and the revised architecture, to a reviewer who had no part in it, before the changed circuit was simulated. It worked device operating points of the kit's models and two-pole estimates, and did not simulate the changed circuit as a whole.
+The plan of the stage core's second revision was given, with the specification and the revised architecture, to a reviewer who had no part in it, before the changed circuit was simulated. It worked device operating points of the kit's models and two-pole estimates, and did not simulate the changed circuit as a whole.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ The plan in doc/stage_core.rst was given, with the specification and the revised
    * - S3
      - A higher R1 raises the local loop's unity gain and lowers the X pole, about 43 deg at ss_cold before recompensation.
      - serious
-     - The capacitors at Y were resized and the result is recorded with its runs in doc/stage_core.rst.
+     - The capacitors at Y were resized and the result is recorded with its runs in the failure note "Amplifier margin below 60 deg at ss_cold", section Second revision.
      - amp_loop at every corner, both modes; ``make loop-check``.
    * - S4
      - With M8 at the outputs, the output resistance against R2 is 0.39 % at ss_cold, over its 0.3 % line, and M8c leaves saturation above about 1.3 V at ss_hot.
@@ -210,3 +210,78 @@ The plan in doc/stage_core.rst was given, with the specification and the revised
      - minor
      - The noise budget carries the line; the total is about 0.35 mV against 3.1 mV.
      - noise.input_noise_lsb.
+
+Review of the drawn core and of the reference amplifier
+-------------------------------------------------------
+
+The drawn core was read with its cells, benches, failure notes, sign-off configurations and pending list, a clean-clone CI run and runs outside CI on its extracted netlist (D1 to D7). The revision that answers them replaces the residue amplifier by that of the reference design (Galhardo, Goes, Paulino, "Low-Power 6-bit 1-GS/s Two-Channel Pipeline ADC with Open-Loop Amplification using Amplifiers with Local-Feedback", Section III.A and Fig. 5). Before it was simulated it was worked through by hand, apart from its design, against the specification, the whole plan, the reference paper and the cells (G1 to G5). The failing cases of D1 to D7 are figures of the extracted core, those of G1 to G5 hand estimates. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - M6 copied M5 into a separate R2, so the gain moved by 0.62 % for each mV of threshold mismatch in M5 or M6. The copy alone gave about 1.1 % of gain sigma (1.29 % over 20 draws), and dnl missed in 3 of 40 draws whose stage-1 gain was 3.5 to 3.8 % off. R2 with its load was a pole outside the local loop (about 0.7 ns), and the residue settled to 1.32 % at tt and 4.07 % at ff_hot. A degenerated copy met the spread but halved the loop's speed.
+     - serious
+     - The reference design's amplifier. M5 drives the output, and the string OUTP Ra XP Rb XC Rb XN Ra OUTN closes the local loop back to X, so the gain is 1 + Ra/Rb and holds no current copy.
+     - the rows gain_sigma, residue_settling, amp_stability and dnl.
+   * - D2
+     - The local loop broken at M5's gate on the schematic gave 51.8 deg at tt and 52.0 deg at ss_cold in common mode, where amp_loop's second-order fit read 69.9 and 69.7 deg. A row read from the fit would pass a loop under 60 deg.
+     - serious
+     - amp_loop is read beside the broken loop in both modes at tt and ss_cold. The loop_check deck checks the sign of the loop at 10 Hz on the differential loop only, because the common-mode loop broken at M5's gate also holds the CMFB, which sets its phase near 180 deg far below the crossover.
+     - ``make loop-check`` beside amp_loop, both modes, tt and ss_cold ("Local loop of the residue amplifier, broken at M5's gate"). Its recorded table was made before the present compensation ("Stage core", section Results).
+   * - D3
+     - The reference span (0.239 V) came from the first cut's hold ratio, 0.955, while the drawn core's plate A took the ratio to 0.899 at tt, so a 1.0 Vpp input filled only 92 to 94 % of the code range.
+     - minor
+     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref still holds 0.955, near the schematic core's ratio (0.939 at tt in the model's front-end run, "Model of errors and noise", section Hold transfer), and must be set again from the redrawn core's ratio.
+     - adc_fft's code_min and code_max at tt, which must reach 0 and 63.
+   * - D4
+     - The model took its time constant from a step with plate B driven by a source, and gave about 0.6 % at 4 ns where mdac_settle gave 1.32 % on the same core. At 150 MS/s a transistor run gave 29.5 dB against the model's 35.8 dB on the same record.
+     - serious
+     - The model takes each stage's settling from its own deck of the whole stage (benches/model_settle.sp), with the DAC switch, plate A, the floating plate B and the next stage's load, as mdac_settle sees it.
+     - the model's settle_error_4ns_pct beside mdac_settle's error_pct at tt ("Model of errors and noise", section Check against the transistors).
+   * - D5
+     - The core was placed from the netlist in two rows facing a channel with one track for each net. Its wiring added 190 fF on X, 87 fF on Y and about 100 fF on each plate A, which took the settling at tt from 0.14 to 1.32 % and the margin at ss_cold from 61.5 to 53.7 deg.
+     - serious
+     - Not fixed, and the finding stays open. The core is redrawn by hand in the next step, with point-to-point wires and a budget on each critical node. Until then kenola_mdac and kenola_amp carry wiring capacitors at those budgets (plate A 30 fF, plate B 3 fF, X 60 fF, Y 30 fF, OUT 50 fF), and signoff/kenola.toml simulates the schematic.
+     - nothing yet. The extracted capacitance of each node against its budget can be read only once the core is redrawn.
+   * - D6
+     - CI on a clean clone took 4125 s (69 minutes), with four whole-converter corners of 30 to 33 minutes each and a planted fault that reran the model's 40 draws two at a time (28 minutes).
+     - minor
+     - The planted flash fault is aimed at the own row dnl_nominal, one model invocation. The extraction no longer runs ahead of signoff/kenola.toml.
+     - CI's wall time, which stands in the pending list. No clean-clone CI has been timed on this arrangement (failure note "CI's wall time", section Estimate).
+   * - D7
+     - A slow ramp of the whole converter on transistors at tt gave an INL from -0.27 to +0.28 LSB with an S-shape, the model -0.15 to +0.12 LSB, because the model's hold ratio did not depend on the input level.
+     - minor
+     - The model's front deck measures the hold ratio at eight input levels, and the model applies it as an odd-order transfer.
+     - ``make ramp-inl``, of which only a short run has been made ("Model of errors and noise", section Transistor runs outside CI).
+   * - G1
+     - M5 is a common-source device, so OUT's only DC path is the string and its pole lies inside the loop, near 300 MHz at tt and 246 MHz at ss_hot with 350 fF. A 350 MHz crossover with a grounded capacitor at Y leaves 31 and 25 deg.
+     - serious
+     - A Miller capacitor from OUT to Y on each side (cap_mim_m3_1, 6 by 6 um) in series with a nulling resistor of res_high_po_0p35 at L 1.5 um.
+     - amp_loop at every corner, the broken loop (``make loop-check``), residue_settling.
+   * - G2
+     - A full-scale step moves each X by 0.125 V while CL holds OUT, so the rising side needs up to 250 uA more string current than M1 supplies. An 80 uA follower cuts off, and the loop slews.
+     - serious
+     - M2 and M3 run near 245 uA.
+     - amp_dc's follower_low_ua and follower_low_ratio through a 50 ps full-scale step of plate B, at every corner.
+   * - G3
+     - With I1 - I2 fixed from IREF and Ra from 0.85 to 1.14 kohm over the corners, the drop from X to OUT runs from 212 to 285 mV while X sits at 1.18 to 1.25 V. A CMFB that only sources into XC leaves OUT 35 mV under VCM at ss_hot, and at ff_hot Ic nears M1's own current.
+     - serious
+     - The arm replica in kenola_stagebias makes the arm current as (XR - VCM) over three times Ra in string units, and M1b copies it three times into each arm. The CMFB drives Ic into XC, biased at 50 uA so that it corrects in both directions.
+     - cm_shift at every corner; amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua.
+   * - G4
+     - The nominal shortfall of about 6 % needs Ra/Rb near 1.13, while one unit of a two-unit Rb moves the gain by 25 %.
+     - serious
+     - Ra is two units in series with a trim group of three in parallel, so Ra/Rb = 1.167 and every element stays the same unit.
+     - stage_gain at every corner.
+   * - G5
+     - The plan gave the whole-converter run 15 minutes a corner, while the drawn core's run took 1387 to 1450 s alone and up to twice that with every core busy.
+     - minor
+     - The measured figures replace the estimate (failure note "CI's wall time").
+     - CI's wall time.
