@@ -2,7 +2,7 @@ CMFB sense pairs not linear at full scale
 =========================================
 
 Symptom
-  Two source-coupled pairs sensed OUTP and OUTN against VCM, as the architecture plans (Kenola architecture, section Revision after the drawn core). On the stage in amplify with plate B forced to full scale (own operating-point runs, schematic), the output common mode moved far from its idle level:
+  Two source-coupled pairs sensed OUTP and OUTN against VCM, as the architecture plans (Kenola architecture, section Revision after the drawn core). On the stage in amplify with plate B forced to full scale (own operating-point runs, schematic), the output common mode moved from its idle level by:
 
   ==============================================  ============  ============
   Sense                                           tt            ss_cold
