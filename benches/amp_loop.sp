@@ -1,11 +1,14 @@
-Kenola residue amplifier, local loop phase margin from the closed-loop response at X
+Kenola residue amplifier, local loop phase margin from the closed-loop step response at X
 
-* The local loop is never broken. A small current is injected at Xp and Xn, differentially and
-* then in common mode, and the transimpedance at X is read. Around its resonance the closed loop
-* behaves as a second-order band-pass, K s / (s^2 + 2 zeta w0 s + w0^2), whose -3 dB points f1
-* and f2 satisfy f2 - f1 = 2 zeta f0 and f1 f2 = f0^2. So zeta = (f2 - f1) / (2 sqrt(f1 f2)),
-* and the phase margin of the equivalent two-pole loop is
-* atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+* The local loop is never broken, so the bench runs on an extracted core as well. A 5 uA current
+* step is injected at Xp and Xn, in common mode at 2 ns and then differentially at 11 ns, and the
+* closed loop at X rings as a damped band-pass. The ratio r of the first undershoot to the first
+* peak, both taken from the level 9 ns after the step, gives zeta from
+* r = exp(-pi zeta/sqrt(1 - zeta^2)), and the phase margin of the equivalent two-pole loop is
+* atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A response with no undershoot has zeta of at
+* least 1, and its margin is printed as the 76.3 deg of zeta = 1, a lower bound.
+* The ratio of the closed-loop ac response's -3 dB points read 6 to 7 deg above the broken loop in
+* common mode, where this reading agrees within 2 deg (make loop-check).
 
 .include cells/kenola_subadc.spice
 
@@ -42,75 +45,83 @@ co2n o2n 0 250f
 rdefp xdut.bp xdut.vcmi 1e9
 rdefn xdut.bn xdut.vcmi 1e9
 
-* test currents at X
-iinjp 0 xdut.xamp.xp dc 0 ac 1
-iinjn 0 xdut.xamp.xn dc 0 ac 1 180
+* current steps at X: common mode at 2 ns, differential at 11 ns
+istepp 0 xdut.xamp.xp pwl(0 0 2n 0 2.01n 5u 11n 5u 11.01n 10u)
+istepn 0 xdut.xamp.xn pwl(0 0 2n 0 2.01n 5u 11n 5u 11.01n 0)
+
+.save v(xdut.xamp.xp) v(xdut.xamp.xn)
 
 .control
 set noaskquit
-let pmlist = vector(2)
-let okay = 0
-let mode = 0
-while mode < 2
-  if mode = 1
-    alter @iinjn[acphase] = 0
-  end
-  ac dec 60 1e5 1e11
-  let z = vm(xdut.xamp.xp)
-  let f = real(frequency)
-  let n = length(z)
-  let zpk = 0
-  let ipk = 0
-  let k = 0
-  while k < n
-    if z[k] > zpk
-      let zpk = z[k]
-      let ipk = k
-    end
-    let k = k + 1
-  end
-  let zth = zpk/sqrt(2)
-  let f1 = 0
-  let k = ipk
-  while k > 0
-    if z[k-1] < zth
-      let f1 = exp(ln(f[k-1]) + (ln(zth) - ln(z[k-1]))*(ln(f[k]) - ln(f[k-1]))/(ln(z[k]) - ln(z[k-1])))
-      break
-    end
-    let k = k - 1
-  end
-  let f2 = 0
-  let k = ipk
-  while k < n - 1
-    if z[k+1] < zth
-      let f2 = exp(ln(f[k]) + (ln(zth) - ln(z[k]))*(ln(f[k+1]) - ln(f[k]))/(ln(z[k+1]) - ln(z[k])))
-      break
-    end
-    let k = k + 1
-  end
-  if f1 > 0
-    if f2 > 0
-      let zeta = (f2 - f1)/(2*sqrt(f1*f2))
-      let pmlist[mode] = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-      let okay = okay + 1
-    end
-  end
-  let mode = mode + 1
+tran 2p 20n
+let xcm = (v(xdut.xamp.xp) + v(xdut.xamp.xn))/2
+let xdm = v(xdut.xamp.xp) - v(xdut.xamp.xn)
+let cf = 1e99
+let chi = 1e99
+let clo = 1e99
+let df = 1e99
+let dhi = 1e99
+let dlo = 1e99
+meas tran cf find xcm at=10.9n
+meas tran chi max xcm from=2n to=10.9n
+meas tran clo min xcm from=2n to=10.9n
+meas tran df find xdm at=19.9n
+meas tran dhi max xdm from=11n to=19.9n
+meas tran dlo min xdm from=11n to=19.9n
+let failed = 0
+if cf > 1e98
+  let failed = 1
+end
+if chi > 1e98
+  let failed = 1
+end
+if clo > 1e98
+  let failed = 1
+end
+if df > 1e98
+  let failed = 1
+end
+if dhi > 1e98
+  let failed = 1
+end
+if dlo > 1e98
+  let failed = 1
 end
 
-* print only when both responses showed a resonance with two -3 dB points
-if okay = 2
-  let pmd = pmlist[0]
-  let pmc = pmlist[1]
+* both steps rise, so the peak lies above the final level and the undershoot below it
+let pms = vector(2)
+let ratios = vector(2)
+let ratios[0] = (cf - clo)/(chi - cf)
+let ratios[1] = (df - dlo)/(dhi - df)
+let k = 0
+while k < 2
+  let r = ratios[k]
+  let pms[k] = 76.3
+  if r gt 0
+    if r lt 1
+      let zeta = -ln(r)/sqrt(pi^2 + ln(r)^2)
+      let pms[k] = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+    end
+  end
+  let k = k + 1
+end
+
+if failed = 0
+  let pmc = pms[0]
+  let pmd = pms[1]
+  let rc = ratios[0]
+  let rd = ratios[1]
   let pmin = pmd
   if pmc < pmd
     let pmin = pmc
   end
+  echo "undershoot_cm = $&rc"
+  echo "undershoot_diff = $&rd"
   echo "pm_diff_deg = $&pmd"
   echo "pm_cm_deg = $&pmc"
   echo "phase_margin_deg = $&pmin"
 else
-  echo "amp_loop: no resonance found at X, no figure"
+  echo "amp_loop: a measure of the step at X failed, no figure"
 end
 .endc
 

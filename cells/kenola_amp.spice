@@ -57,9 +57,9 @@ xrtn2 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xrtn3 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
 * miller compensation, out to y
-xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=1.5
-xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 
 * xc is a common-mode ground above about 150 MHz, so the common-mode local loop sees the

@@ -238,7 +238,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D3
      - The reference span (0.239 V) came from the first cut's hold ratio, 0.955, while the drawn core's plate A took the ratio to 0.899 at tt, so a 1.0 Vpp input filled only 92 to 94 % of the code range.
      - minor
-     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref still holds 0.955, near the schematic core's ratio (0.939 at tt in the model's front-end run, "Model of errors and noise", section Hold transfer), and must be set again from the redrawn core's ratio.
+     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref is 0.937, symbol_step's h_span_v at tt on the reference amplifier's schematic core (signoff sim signoff/kenola.toml symbol_step, schematic), and must be set again from the redrawn core's ratio.
      - adc_fft's code_min and code_max at tt, which must reach 0 and 63.
    * - D4
      - The model took its time constant from a step with plate B driven by a source, and gave about 0.6 % at 4 ns where mdac_settle gave 1.32 % on the same core. At 150 MS/s a transistor run gave 29.5 dB against the model's 35.8 dB on the same record.
