@@ -113,7 +113,8 @@ datasheet: datasheet-table plots budget
 datasheet-table:
 	$(PYTHON) -m kenola.datasheet $(RUN)/values.csv "the sign-off run of signoff/kenola.toml (make signoff)" doc/values.rst
 
-plots: layout-png
+# doc/mdac_layout.png stays the previous amplifier's drawing until the core is redrawn
+plots:
 	$(PYTHON) -m kenola.plots spectrum $(RUN)/adc_fft/tt doc/adc_spectrum_tt.png
 	$(PYTHON) -m kenola.plots settling $(RUN)/mdac_settle/tt doc/mdac_settle_tt.png
 	$(PYTHON) -m kenola.plots linearity $(RUN)/model doc/model_linearity.png

@@ -21,25 +21,26 @@ differential mode only.
 The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
 differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
 undershoot to the first peak, both taken from the level 9 ns after the step, gives zeta and the
-margin of the equivalent two-pole loop. A loop of 76 deg or more (zeta of 1) shows no undershoot. The
-common-mode response also has a slow tail, so its step figure depends on the 9 ns window and is a
-cross-check only.
+margin of the equivalent two-pole loop. A loop of 76 deg or more (zeta of 1) shows no undershoot.
+amp_loop reads its margins by this step on the stage in kenola_mdac with the unbroken amplifier, so
+it runs on an extracted core too. Its earlier reading, from the -3 dB points of the closed loop's ac
+response at X, was 6 to 7 deg above the broken loop in common mode on this amplifier.
 
 ========================================  =======  =======
 figure                                    tt       ss_cold
 ========================================  =======  =======
-broken loop, differential (deg)           65.71    65.46  
-amp_loop fit, differential (deg)          68.24    66.4   
-broken loop, common mode (deg)            63.21    64.07  
-amp_loop fit, common mode (deg)           70.26    70.06  
-closed-loop step, differential (deg)      66.48    66.74  
-closed-loop step, common mode (deg)       63.84    65.99  
-step undershoot over peak, differential   0.0364   0.03458
-step undershoot over peak, common mode    0.05605  0.03987
+broken loop, differential (deg)           67.39    66     
+amp_loop, differential (deg)              68.87    69.81  
+broken loop, common mode (deg)            65.68    65.17  
+amp_loop, common mode (deg)               66.74    68.8   
+closed-loop step, differential (deg)      68.87    69.81  
+closed-loop step, common mode (deg)       66.74    68.8   
+step undershoot over peak, differential   0.02077  0.01544
+step undershoot over peak, common mode    0.03452  0.02118
 loop gain at 10 kHz, differential (dB)    40.76    44.84  
 loop gain at 10 kHz, common mode (dB)     49.91    53.4   
-unity-gain frequency, differential (MHz)  497.1    610.5  
-unity-gain frequency, common mode (MHz)   464.5    563.1  
+unity-gain frequency, differential (MHz)  517.4    636.3  
+unity-gain frequency, common mode (MHz)   483      588.7  
 ========================================  =======  =======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim

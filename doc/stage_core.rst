@@ -62,7 +62,7 @@ The nominal shortfall of about 6 % (the plate-B divider, near 0.957 by hand esti
 Compensation
 ------------
 
-OUT is a high-impedance node whose only DC path is the string, so its pole lies inside the local loop. Each side has a Miller capacitor from OUT to Y, a cap_mim_m3_1 of 6 by 6 um (about 76 fF by the kit's area and perimeter terms), in series with a nulling resistor of res_high_po_0p35 at L 1.5 um (about 2.3 kohm). The Miller capacitor splits the poles at Y and OUT, and the resistor moves the right-half-plane zero of M5.
+OUT is a high-impedance node whose only DC path is the string, so its pole lies inside the local loop. Each side has a Miller capacitor from OUT to Y, a cap_mim_m3_1 of 6.5 by 6.5 um (about 89 fF by the kit's area and perimeter terms), in series with a nulling resistor of res_high_po_0p35 at L 1.5 um (about 2.3 kohm). The Miller capacitor splits the poles at Y and OUT, and the resistor moves the right-half-plane zero of M5.
 
 The string centre XC carries a cap_mim_m3_1 of 26 by 26 um (about 1.37 pF) to VSS. XC is a common-mode ground above about 150 MHz, so near the crossover the common-mode local loop sees the same feedback factor as the differential loop. Without it the common-mode loop has twice the differential feedback factor, because the two Rb then lead to no ground. The sizes were set by mdac_settle and amp_loop at every corner (failure note "Residue settling tail of the reference amplifier").
 

@@ -105,9 +105,9 @@ def main(argv):
     for corner in corners:
         rows[corner] = {
             "broken loop, differential (deg)": broken[corner]["pm_diff_deg"],
-            "amp_loop fit, differential (deg)": closed[corner]["pm_diff_deg"],
+            "amp_loop, differential (deg)": closed[corner]["pm_diff_deg"],
             "broken loop, common mode (deg)": broken[corner]["pm_cm_deg"],
-            "amp_loop fit, common mode (deg)": closed[corner]["pm_cm_deg"],
+            "amp_loop, common mode (deg)": closed[corner]["pm_cm_deg"],
             "closed-loop step, differential (deg)": broken[corner].get("step_pm_diff_deg", "no undershoot"),
             "closed-loop step, common mode (deg)": broken[corner].get("step_pm_cm_deg", "no undershoot"),
             "step undershoot over peak, differential": broken[corner].get("step_undershoot_diff", 0.0),
@@ -144,9 +144,10 @@ differential mode only.
 The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
 differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
 undershoot to the first peak, both taken from the level 9 ns after the step, gives zeta and the
-margin of the equivalent two-pole loop. A loop of 76 deg or more (zeta of 1) shows no undershoot. The
-common-mode response also has a slow tail, so its step figure depends on the 9 ns window and is a
-cross-check only."""
+margin of the equivalent two-pole loop. A loop of 76 deg or more (zeta of 1) shows no undershoot.
+amp_loop reads its margins by this step on the stage in kenola_mdac with the unbroken amplifier, so
+it runs on an extracted core too. Its earlier reading, from the -3 dB points of the closed loop's ac
+response at X, was 6 to 7 deg above the broken loop in common mode on this amplifier."""
 
 RUNS = """\
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim

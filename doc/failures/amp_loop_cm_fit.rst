@@ -8,4 +8,15 @@ Cause
   The broken common-mode loop has a pole in the right half plane near 5 kHz (its phase rises to +90 deg as its magnitude falls), and the closed-loop common-mode response at X has a slow tail beside its resonance. The -3 dB points that amp_loop's fit takes around the peak are widened by that tail, so the fitted damping, and the margin, read high. Extra poles of the cascodes and the level shift, which no two-pole fit sees, add to it.
 
 Fix
-  Not made here. The amplifier and its compensation are being revised, and the revised stage is to be checked with `make loop-check` beside amp_loop at every revision, in both modes. amp_loop's common-mode figure is not to be trusted where the two disagree.
+  amp_loop now reads both margins from the closed-loop step at X, the ratio of the first undershoot to the first peak after a 5 uA current step, in common mode and then differentially, which needs no broken net and so runs on an extracted core as well. On the reference amplifier the ac fit read 70.3 and 70.1 deg in common mode at tt and ss_cold where the broken loop gave 63.2 and 64.1 deg, 6 to 7 deg apart. With the step reading and the present compensation, `make loop-check` (schematic) gives:
+
+  ===========================  =============  =============
+  Margin, deg                  tt             ss_cold
+  ===========================  =============  =============
+  broken loop, differential    67.4           66.0
+  amp_loop, differential       68.9           69.8
+  broken loop, common mode     65.7           65.2
+  amp_loop, common mode        66.7           68.8
+  ===========================  =============  =============
+
+  The two readings agree within 4 deg in both modes at both corners. A response with no undershoot is printed as 76.3 deg, the margin of zeta = 1, which is a lower bound.
