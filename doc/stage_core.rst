@@ -57,7 +57,7 @@ The string runs OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN. Every element is one res
 
   vod / vx = R2 / R1 = 1 + Ra/Rb = 2.167
 
-The nominal shortfall of about 6 % (the plate-B divider, near 0.957 by hand estimate with the 3 fF of plate-B wiring, and the finite loop gain) is taken up by the trim group. A trim group of k identical units adds one unit divided by k to Ra, so the gain can be centred in steps far finer than a whole unit while every element stays the same unit. A full-scale input of 0.125 V a side at X drives 125 uA through R1.
+The nominal shortfall of about 8 % is taken up by the trim group. Most of it is the plate-B divider, 0.942 at tt (the model's divider1, from the operating-point capacitances at plate B with the 3 fF of plate-B wiring, schematic), and the amplifier's own gain from plate B is 2.128 at tt against the ideal 2.167 (amp_dc's gain_dc, schematic). A trim group of k identical units adds one unit divided by k to Ra, so the gain can be centred in steps far finer than a whole unit while every element stays the same unit. A full-scale input of 0.125 V a side at X drives 125 uA through R1.
 
 Compensation
 ------------

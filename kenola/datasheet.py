@@ -14,23 +14,37 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
-# what each bench simulates, for the Source column
+# what each bench simulates, for the Source column; {core} is the stage core as the
+# configuration simulates it
 SOURCES = {
-    "adc_fft": "transistors, extracted MDAC cores",
-    "mdac_gain": "extracted core",
-    "mdac_settle": "extracted core",
-    "amp_loop": "extracted core",
-    "cmfb_loop": "extracted core",
-    "mdac_startup": "extracted core",
-    "noise": "estimate, .noise on the extracted core plus kT/C",
-    "symbol_step": "extracted core",
+    "adc_fft": "transistors, {core}s",
+    "mdac_gain": "{core}",
+    "mdac_settle": "{core}",
+    "amp_loop": "{core}",
+    "cmfb_loop": "{core}",
+    "mdac_startup": "{core}",
+    "noise": "estimate, .noise on the {core} plus kT/C",
+    "symbol_step": "{core}",
     "amp_dc": "schematic",
     "subadc_offset": "schematic",
     "flash_offset": "schematic",
-    "model": "model, parameters from the extracted core and schematic comparators",
+    "model": "model, parameters from the {core} and schematic comparators",
     "logic_sim": "RTL, Icarus",
     "logic_flow": "OpenROAD flow, sky130_fd_sc_hd",
 }
+EXTRACTED = "extracted MDAC core"
+SCHEMATIC = "MDAC schematic with drawn wiring budgets"
+
+
+def core_source(path):
+    """How the configuration simulates kenola_mdac: its layout key set, or empty."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    for cell in config.get("cell", []):
+        if cell.get("name") == "kenola_mdac":
+            return EXTRACTED if cell.get("layout") else SCHEMATIC
+    library = config.get("library", {})
+    return EXTRACTED if library.get("layout") else SCHEMATIC
 
 
 def load_rows(paths):
@@ -113,7 +127,7 @@ def status(row, measured, pending):
     return "met"
 
 
-def table(rows, values, pending, run_name):
+def table(rows, values, pending, run_name, core=EXTRACTED):
     header = ("Row", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Source", "Status")
     lines = []
     for row in rows:
@@ -123,7 +137,7 @@ def table(rows, values, pending, run_name):
             raise ValueError(f"row {row['name']}: bench {bench} has no source entry")
         least, typical, greatest = summarise(row, measured)
         lines.append((row["name"], limit_text(row), least, typical, greatest, row.get("unit", ""),
-                      SOURCES[bench], status(row, measured, pending)))
+                      SOURCES[bench].format(core=core), status(row, measured, pending)))
 
     model = dict(values.get("model_sndr", [])).get("tt")
     transistors = dict(values.get("sndr_typical", [])).get("tt")
@@ -157,7 +171,8 @@ def main(argv):
     root = os.getcwd()
     rows = load_rows([os.path.join(root, "signoff", "kenola.limits.toml"),
                       os.path.join(root, "signoff", "kenola.toml")])
-    text = table(rows, load_values(values_path), load_pending(os.path.join(root, "signoff", "pending")), run_name)
+    core = core_source(os.path.join(root, "signoff", "kenola.toml"))
+    text = table(rows, load_values(values_path), load_pending(os.path.join(root, "signoff", "pending")), run_name, core)
     with open(out, "w") as handle:
         handle.write(text)
     return 0

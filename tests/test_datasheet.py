@@ -70,3 +70,12 @@ def test_pending_keys(tmp_path):
     path = tmp_path / "pending"
     path.write_text("kenola:spec:dnl  reason\nkenola:goals:model_agreement_db  reason\ncrossings  reason\n\n")
     assert datasheet.load_pending(str(path)) == {"dnl"}
+
+
+def test_core_source_follows_the_layout_key(tmp_path):
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[[cell]]\nname = "kenola_mdac"\nlayout = "build/layout/kenola_mdac.gds"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[[cell]]\nname = "kenola_mdac"\nlayout = ""\n')
+    assert datasheet.core_source(str(drawn)) == datasheet.EXTRACTED
+    assert datasheet.core_source(str(plain)) == datasheet.SCHEMATIC

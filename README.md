@@ -17,7 +17,7 @@ The input is sampled on a passive bottom-plate sampler, resolved by four equal 1
 
 Every stage output is crossed into the next stage and its sub-ADC, because an MDAC gives 2 (Vdac - vin). Stage 1 resets its sampling capacitors at the start of each sampling phase, so no charge of the previous symbol reaches H (doc/failures/symbol_memory.rst).
 
-The residue amplifier's follower copies its input across R1, and its return M5 takes the signal current, which M6 copies into R2. Each output has its own current source for M6's standing current, so R2 carries only the signal and the midpoint T of the two R2 is the output common mode, which the CMFB senses against VCM. R1 and R2 are built from one 500 ohm res_high_po unit (R2/R1 = 2), and the copy ratio M6/M5 of 13 to 12 identical fingers takes up the shortfall of the follower and of the plate-B divider (doc/stage_core.rst). One stage's core (amplifier, CMFB, stage bias, switches, R1 and R2 units, Cs array) is drawn by layout/kenola_mdac.py (doc/layout.rst, doc/mdac_layout.png), and every bench that holds a stage simulates the extraction of that drawing.
+The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, Section III.A): a PMOS follower M2 copies plate B onto X, the common-source device M5 drives the output, and the res_high_po string OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN closes the local loop from the output back to X. The follower puts the input across R1 = 2 Rb and M5 returns the same current through the whole string, so the gain is 1 + Ra/Rb with no current copy in it. Every element of the string is one 500 ohm unit, and Ra is Rb with a trim group of three units in parallel (Ra/Rb = 1.167), which takes up the plate-B divider and the loop's shortfall. The local loop is Miller compensated from OUT to Y. A replica of the arm Ra in the stage bias sets the standing current into X as (X - VCM)/Ra at every corner and resistor spread, and the CMFB trims the output common mode by a current into the string centre XC (doc/stage_core.rst). The stage core is simulated as its schematic with wiring capacitors at the drawn budgets (plate A 30 fF, plate B 3 fF, X 60 fF, Y 30 fF, OUT 50 fF). The drawing in layout/kenola_mdac.py is of the previous amplifier and is being redone for this one, so signoff/mdac.toml has no layout to judge and its checks stand in signoff/pending.
 
 ## Results
 
