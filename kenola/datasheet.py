@@ -17,7 +17,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 # what each bench simulates, for the Source column; {core} is the stage core as the
 # configuration simulates it
 SOURCES = {
-    "adc_fft": "transistors, {core}s",
+    "adc_fft": "transistors, {core} in every stage",
     "mdac_gain": "{core}",
     "mdac_settle": "{core}",
     "amp_loop": "{core}",

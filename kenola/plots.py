@@ -13,7 +13,10 @@ import sys
 
 import numpy as np
 
-from kenola import model, spectrum
+from kenola import datasheet, model, spectrum
+
+CONFIG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "kenola.toml")
+CORE = datasheet.core_source(CONFIG)
 
 
 def plot_spectrum(folder, out, signal_bin=25):
@@ -35,7 +38,7 @@ def plot_spectrum(folder, out, signal_bin=25):
     axis.set_xlim(0, 0.5)
     axis.set_xlabel("frequency / fs")
     axis.set_ylabel("dBc")
-    axis.set_title(f"whole converter, extracted MDAC cores, {corner}: SNDR {result['sndr_db']:.1f} dB, "
+    axis.set_title(f"whole converter, {CORE}, {corner}: SNDR {result['sndr_db']:.1f} dB, "
                    f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -76,7 +79,7 @@ def plot_settling(folder, out, pa_rise=7e-9, read=11e-9):
         axis.set_xlabel("time after PA rises (ns)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("stage-1 residue (V, differential)")
-    figure.suptitle(f"stage-1 residue settling, extracted core, {corner}", fontsize=9)
+    figure.suptitle(f"stage-1 residue settling, {CORE}, {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
