@@ -34,8 +34,8 @@ VINP      in         positive analog input, common mode VCM
 VINN      in         negative analog input
 CLK       in         sample clock, 100 MHz, 0 to VDD; the input is sampled at its falling edge
 IREF      in         bias current, 20 uA into the chip
-VREFP     in         upper reference, VCM + 0.119 V
-VREFN     in         lower reference, VCM - 0.119 V
+VREFP     in         upper reference, VCM + 0.117 V
+VREFN     in         lower reference, VCM - 0.117 V
 VCM       in         common-mode reference, 0.90 V
 VDD       supply     1.8 V analog and digital supply
 VSS       supply     ground
@@ -54,7 +54,7 @@ VDD                  1.71 to 1.89 V      source impedance up to 0.5 ohm
 Temperature          -40 to 85 C
 Sample rate          100 MS/s            CLK duty cycle 50 %, edges of 100 ps
 VCM                  0.90 V              from 10 ohm, decoupled on chip (10 pF)
-VREFP - VREFN        0.239 V             from 10 ohm each, decoupled on chip (10 pF each)
+VREFP - VREFN        0.234 V             from 10 ohm each, decoupled on chip (10 pF each)
 IREF                 20 uA               into the chip
 Input                1.0 Vpp diff.       from 50 ohm each side, common mode VCM
 ===================  ==================  ============================================================
@@ -69,19 +69,17 @@ Electrical characteristics
 The table is generated from the values that sign-off prints (``make datasheet-table``). Each row
 is a row of the specification or an own row of the project. Min and Max are taken over the four
 corners, or over the mismatch samples for a row judged by a statistic. The Source column says
-what was simulated. Every bench that holds an MDAC stage simulates the project's own extracted
-netlist of the drawn core, every other block is a schematic with junction areas and estimated
-wire loads, and the noise row is an estimate from .noise plus kT/C, because ngspice has no
-periodic noise analysis. Note that signoff's values.csv labels every row of this configuration
-``schematic`` in its netlist column, including those that run on the extracted core.
+what was simulated. The stage core is simulated as the schematic of the reference amplifier with
+wiring capacitors at the budgets of its drawing (plate A 30 fF, plate B 3 fF, X 60 fF, Y 30 fF,
+OUT 50 fF), because its drawing is being redone for this amplifier. Every other block is a
+schematic with junction areas and estimated wire loads, and the noise row is an estimate from
+.noise plus kT/C, because ngspice has no periodic noise analysis. The Source column is written
+from signoff/kenola.toml's layout key of kenola_mdac.
 
 .. include:: values.rst
 
-Rows marked pending miss their limit and stand in signoff/pending with their reason and best
-figure. In the run of this table the logic flow stopped under the parent make's job server and
-gave no figure (doc/failures/logic_flow_jobserver.rst). On the mended script it gives no route
-violation and 0.313 ns and 0.099 ns of slack at the slow and fast corners (``signoff sim
-signoff/kenola.toml logic_flow``).
+Every row of the specification is met in the run of this table, which gave SIGNOFF PASS for
+signoff/kenola.toml.
 
 Timing and latency
 ------------------
@@ -94,15 +92,15 @@ edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds fo
 The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
 against CLK. -max is the latest time after the edge before the window at which a bit is stable,
 and -min is the earliest time after the capture edge at which it may change. The margins are
-those of the whole-converter run (adc_fft, extracted MDAC cores, make signoff) against the SDC,
+those of the whole-converter run (adc_fft, schematic MDAC cores, make signoff) against the SDC,
 the worst bit over the four corners.
 
 =============  ============  ==============  ==============  =======================  ======================
 Raw bits       Capture edge  SDC -max (ns)   SDC -min (ns)   Worst setup margin (ns)  Worst hold margin (ns)
 =============  ============  ==============  ==============  =======================  ======================
-stages 1, 3    CLK falling   6.20            0.90            0.280 (hi3, ss_cold)     0.205 (lo3, ff_hot)
-stages 2, 4    CLK rising    6.20            0.90            0.206 (hi4, ss_hot)      0.213 (lo2, ff_hot)
-flash          CLK falling   6.20            1.05            0.418 (b1, ss_hot)       0.222 (b2, ff_hot)
+stages 1, 3    CLK falling   6.20            0.90            0.271 (hi1, ss_cold)     0.170 (lo3, ff_hot)
+stages 2, 4    CLK rising    6.20            0.90            0.198 (hi4, ss_hot)      0.157 (lo4, ff_hot)
+flash          CLK falling   6.20            1.05            0.440 (b2, ss_cold)      0.174 (b2, ff_hot)
 =============  ============  ==============  ==============  =======================  ======================
 
 The logic meets these windows with 0.31 ns of slack at the slow corner and 0.10 ns at the fast
@@ -112,11 +110,12 @@ registered on the rising edge of CLK, and the receiving register's budget in the
 Interface levels
 ----------------
 
-The reference span VREFP - VREFN is 0.239 V, 0.25 V scaled by 0.955, the hold ratio H/vin of the
-first cut's schematic. The differential full scale is twice the reference span divided by the
-hold ratio of the sampler. With the extracted core the hold ratio is 0.882 to 0.900 over the
-corners (symbol_step.h_span_v, extracted core, make signoff and CI's sign-off run), so the full scale is 1.061 to 1.083 Vpp differential and a 1.0 Vpp input reaches 92 to
-94 % of the code range. One LSB is 1/64 of the full scale, about 16.7 mV at tt. The raw bits and
+The reference span VREFP - VREFN is 0.234 V, 0.25 V scaled by 0.937, the hold ratio H/vin at
+tt of the present design. The differential full scale is twice the reference span divided by the
+hold ratio of the sampler. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and
+0.914 at ff_hot (symbol_step.h_span_v, schematic core, make signoff), so the full scale is 1.000
+Vpp differential at tt and 1.005 to 1.027 Vpp at the other corners. One LSB is 1/64 of the full
+scale, 15.6 mV at tt. The raw bits and
 D[5:0] swing from VSS to VDD.
 
 Error budget
@@ -124,7 +123,7 @@ Error budget
 
 The table puts each error source of the model alone on an ideal converter that has the run's
 own references and hold ratio, at tt (``make budget``). Its parameters are those that the model
-bench measured at tt on the extracted core and the schematic comparators, and the last row is the
+bench measured at tt on the stage schematic and the schematic comparators, and the last row is the
 whole model. The long record has 8192 samples, so its SNDR moves little with the sampling
 instant, while the 128-sample record is the transistor bench's own and moves by a few tenths of
 a dB with any small change. Errors far below an LSB do not add as powers to the quantization
@@ -146,7 +145,7 @@ Each plot is drawn by ``make plots`` from the same sign-off run as the table.
 
 .. image:: adc_spectrum_tt.png
 
-Spectrum of the whole converter at tt, 128 samples, extracted MDAC cores, codes from
+Spectrum of the whole converter at tt, 128 samples, schematic MDAC cores, codes from
 ``kenola_align`` acting in the transient.
 
 .. image:: model_linearity.png
@@ -159,9 +158,10 @@ Stage-1 residue against the input, model with the parameters measured at tt.
 
 .. image:: mdac_settle_tt.png
 
-Stage-1 residue after PA rises, extracted core driven from the sampler and loaded by stage 2
+Stage-1 residue after PA rises, schematic core driven from the sampler and loaded by stage 2
 (mdac_settle at tt).
 
 .. image:: mdac_layout.png
 
-The drawn MDAC core (``make layout-png``).
+The drawn MDAC core of the previous amplifier (``make layout-png`` on an earlier design), kept
+until the core is redrawn for the reference amplifier.

@@ -19,7 +19,7 @@ Stage k (k = 1 to 4) decides D = +1 at or above its upper threshold, -1 below it
    e      = x_k + n_ktc - D Vd                 Vd = VREFP - VREFN
    x_k+1  = -A_k(-k_k e) (1 - exp(-(ts - td_k)/tau_k)) + n_amp
 
-A_k is the amplifier's transfer against its plate-B input, fitted from a DC sweep as an offset, a linear term and third- and fifth-order terms. k_k = Cs/(Cs + Cp) is the plate-B divider, so the stage gain is G_k = a1 k_k. The signs follow the crossed connection of each stage into the next. The flash compares x_5 with its three thresholds, and kenola.correction turns the eleven raw bits into the 6-bit code. The references are scaled by 0.955 as in the whole-converter bench, so Vd is 0.239 V, and the full scale is the input at which h(x) reaches 2 Vd.
+A_k is the amplifier's transfer against its plate-B input, fitted from a DC sweep as an offset, a linear term and third- and fifth-order terms. k_k = Cs/(Cs + Cp) is the plate-B divider, so the stage gain is G_k = a1 k_k. The signs follow the crossed connection of each stage into the next. The flash compares x_5 with its three thresholds, and kenola.correction turns the eleven raw bits into the 6-bit code. The references are scaled by kref (0.937, benches/reference.inc) as in the whole-converter bench, so Vd is 0.234 V, and the full scale is the input at which h(x) reaches 2 Vd.
 
 The noise terms are Gaussian from a numpy generator seeded with the sample number: n_sh is the sampler's kT/C (2kT/Csh), n_ktc the stage's own kT/C (2kT/Cs) and n_amp stage 1's amplifier output noise, integrated by .noise from 100 kHz to 20 GHz and used for every stage. ngspice has no periodic noise analysis, so the amplifier term is an estimate.
 
@@ -43,7 +43,7 @@ hold_odd_pct           odd terms of h(x) at the full-scale input, in % of the li
 cpu_s                  CPU time of the invocation, ngspice included
 =====================  ==================================================================================
 
-The ramp puts about 3700 samples in a code, and the noise smears each transition over about 150 of them, so the density noise of the DNL is near 0.003 LSB. The parameters are printed as figures too: hold_ratio (h1), track_tau_ps, aperture_ps, carry_lsb, full_scale_vpp and sampler_noise_uv, and for each stage gainK, dividerK, amp_gainK, amp_offsetK_mv (output-referred), odd_errorK_pct (odd terms at full-scale input, in % of the linear term), tauK_ns, delayK_ns, amp_noiseK_uv and ktc_noiseK_uv, then the eleven threshold errors threshold_NAME_mv against 0.955 times the nominal thresholds, and input_noise_lsb.
+The ramp puts about 3700 samples in a code, and the noise smears each transition over about 150 of them, so the density noise of the DNL is near 0.003 LSB. The parameters are printed as figures too: hold_ratio (h1), track_tau_ps, aperture_ps, carry_lsb, full_scale_vpp and sampler_noise_uv, and for each stage gainK, dividerK, amp_gainK, amp_offsetK_mv (output-referred), odd_errorK_pct (odd terms at full-scale input, in % of the linear term), tauK_ns, delayK_ns, amp_noiseK_uv and ktc_noiseK_uv, then the eleven threshold errors threshold_NAME_mv against kref times the nominal thresholds, and input_noise_lsb.
 
 Block runs
 ----------
@@ -84,7 +84,7 @@ Settling
 
 Each stage's settling is taken from a step of the whole stage: its DAC switches move plate A, plate B floats on the follower's gate, and the output charges the next stage's plate A from its reset level together with the next sub-ADC's inputs. This is the step that mdac_settle gives stage 1. The error e(t) = (v_final - v(t))/(v_final - v_start) is read at two instants after PA rises: at 4 ns, where mdac_settle reads it, and at the 150 MS/s sampling instant, 2.63 ns after the DAC step. The dead time td and the time constant tau of e(t) = exp(-(t - td)/tau), counted from the DAC step (100 ps after PA), go through both points, so the model's error at 4 ns equals the stage's exactly, and its error at 150 MS/s is read off the measured step, not extrapolated from 100 MS/s. Where the earlier error is not the larger, as on a ringing step, td is set to zero and tau comes from the 4 ns point alone.
 
-The measured step is not one exponential from the DAC step. On the present core at tt its error falls from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would give 2.0 % at the 150 MS/s instant, where the step has 4.3 %.
+The measured step is not one exponential from the DAC step. On the previous amplifier at tt its error fell from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would have given 2.0 % at the 150 MS/s instant, where the step had 4.3 %. The reference amplifier's step overshoots before 2.6 ns (an undershoot of 1 to 2 % at tt), so its earlier error is not the larger and the model takes td = 0 and tau from the 4 ns point, 0.636 ns at tt (make signoff on 72ee039).
 
 The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. Mismatch moves the step: two draws at tt gave settle_error_4ns_pct of 0.278 and 0.399 % against 0.300 % nominal (`signoff sim signoff/kenola.toml model --corner tt --samples 2 -j 2` on ac1980b, model, schematic core). A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
 
@@ -115,20 +115,18 @@ On 0641f59 the nominal tt invocation took 75.6 s of CPU (model.cpu_s) with one w
 Check against the transistors
 -----------------------------
 
-The present stage core is simulated as a schematic with the drawn budgets of its wiring (signoff/kenola.toml), and the model is fed by the same netlists. The model is not fitted to any whole-converter figure.
+The present stage core is the reference amplifier's schematic with the drawn budgets of its wiring (signoff/kenola.toml), and the model is fed by the same netlists. The model is not fitted to any whole-converter figure.
 
 =====================================  =================  ==============================  ===============================================
-Quantity at tt                         Model              Transistors                     Run of the transistor figure
+Quantity at tt                         Model              Transistors                     Run
 =====================================  =================  ==============================  ===============================================
-stage-1 settling error 4 ns after PA   0.300 %            0.298 %                         `signoff sim signoff/kenola.toml mdac_settle
-                                                                                          --corner tt`, schematic core
-SNDR at 150 MS/s, 64-sample record,    34.89 dB           36.23 dB                        make adc-150, short run of 64 records
-fin = 31/64 fs                                                                            (doc/model_adc_150.rst), schematic core
+stage-1 settling error 4 ns after PA   0.218 %            0.224 %                         make signoff on 72ee039 (model and mdac_settle)
+SNDR at 100 MS/s, fin = 25/128 fs      38.58 dB           37.89 dB                        make signoff on 72ee039 (model and adc_fft)
+SNDR at 150 MS/s, fin = 61/128 fs,     37.76 dB           37.57 dB                        make adc-150 on 72ee039, 128 records
+128-sample record                                                                         (doc/model_adc_150.rst)
 =====================================  =================  ==============================  ===============================================
 
-The model's figures in the first row come from the tt run on 0641f59, and the second row's from the model run inside make adc-150, whose front deck still read one symbol a level. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.5 V) and in the references (scaled by 0.955 in the model), so their steps differ by about 12 % and their errors by under 1 %.
-
-At 150 MS/s the model gives 1.3 dB less than the transistors on the same 64-sample record, so it is now on the pessimistic side. Its stage-1 error at the 150 MS/s instant is 4.3 %, the stage's own step there. The difference was not traced. The model keeps 0.7 ns of phase loss at every clock rate, where the clock generator's edges at 150 MHz were not measured, and a 64-sample record of a 6-bit code moves by a few tenths of a dB with the sampling instant. The full 128-record run is the comparison that counts.
+The model's own 4096-sample record at 150 MS/s gives 36.95 dB in the adc-150 run and 36.94 dB in make signoff (sndr_150_db), against 37.76 dB on the transistors' 128-sample record, which moves by a few tenths of a dB with the sampling instant. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.47 V) and in the references (scaled by kref in the model), so their errors differ by under 0.01 % at tt.
 
 On the previous core (extracted netlist of the first drawing, make signoff of that design), the model's settling, taken from plate B driven by a source, gave 0.64 % at 4 ns against mdac_settle's 1.32 %, and one whole-converter run at 150 MS/s with fin = 61/128 fs gave 29.5 dB against the model's 35.8 dB on the same record (the design review of the drawn core, section Model settling). The whole-stage step replaces that source-driven step.
 
@@ -149,7 +147,7 @@ make ramp-inl       100 MS/s, a slow ramp over 105 % of the full scale in 4096 s
                     shorter ramp.
 ==================  =====================================================================================================
 
-Only short runs were made on this branch, to prove the targets, because the full runs belong to the new amplifier: `make adc-150 ADC150_RECORDS=64 ADC150_BIN=31` (495 s of CPU, 432 s of it the transient) and `make ramp-inl RAMP_SAMPLES=128 RAMP_CHUNKS=2 DESIGN_JOBS=1` beside it (879 s, 425 and 390 s for the two chunks), both with the code of 0641f59 except that the model's front deck still read one symbol a level. The ramp of 128 samples puts two samples in a code, so its DNL and INL show that the chain works (monotonic codes from 0 to 63 across the chunk boundary, no missing code), not the converter's linearity. The full runs were not made. From these rates the 128-record run at 150 MS/s takes about 15 CPU-minutes, and the 4096-sample ramp 8 chunks of about 50 CPU-minutes each.
+make adc-150 was run in full on 72ee039: 128 records at 150 MS/s, 1062 s of CPU for the transient with other runs on the machine. The short runs that proved the targets on the previous amplifier (`make adc-150 ADC150_RECORDS=64 ADC150_BIN=31`, 495 s of CPU, and `make ramp-inl RAMP_SAMPLES=128 RAMP_CHUNKS=2 DESIGN_JOBS=1`, 879 s) showed monotonic codes from 0 to 63 across the chunk boundary and no missing code. The ramp's result on the present design is in the report below, with the run that made it.
 
 .. include:: model_adc_150.rst
 
@@ -158,24 +156,25 @@ Only short runs were made on this branch, to prove the targets, because the full
 Results
 -------
 
-From `signoff sim signoff/kenola.toml model --corner tt --samples 0` on 0641f59 (model, schematic core with the drawn budgets of its wiring). The 40 mismatch samples and the other corners were not run on this branch.
+From make signoff on 72ee039 (model, reference amplifier's schematic core with the drawn budgets of its wiring), the nominal invocation at tt. Over the 40 mismatch draws at tt of the same run, dnl_lsb runs from 0.025 to 0.161 LSB with no missing code, settle_error_4ns_pct from 0.192 to 0.266 %, and a draw took 63.5 to 93.2 s of CPU with every core busy.
 
 ====================  =========
 Figure                tt
 ====================  =========
-dnl_lsb               0.135
-inl_lsb               0.094
+dnl_lsb               0.061
+inl_lsb               0.083
 missing_codes         0
-sndr_db               37.80
-sndr_long_db          37.72
-sndr_150_db           35.08
-settle_error_4ns_pct  0.300
-tau1_ns, delay1_ns    0.476, 1.134
-hold_ratio            0.9392
-hold_odd_pct          -0.51
-carry_lsb             -0.052
-input_noise_lsb       0.041
-cpu_s                 75.6
+sndr_db               38.58
+sndr_long_db          37.75
+sndr_150_db           36.94
+settle_error_4ns_pct  0.218
+tau1_ns, delay1_ns    0.636, 0
+gain1, divider1       2.005, 0.942
+hold_ratio            0.9374
+hold_odd_pct          -0.68
+carry_lsb             -0.049
+input_noise_lsb       0.051
+cpu_s                 71.9
 ====================  =========
 
 The earlier results with 40 samples on the extracted core of the first drawing (dnl from 0.045 to 0.601 LSB, 2 of 40 over 0.5 LSB) belong to the core that is being replaced, and doc/failures/model_dnl.rst records them.
