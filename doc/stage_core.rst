@@ -122,21 +122,40 @@ VBP                                        near 1.2 V (0.93 V at     own operati
 M2 Vsd                                     about 0.22 V              design, drop across RK
 =========================================  ========================  ================================================
 
-amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B. Those figures of the present cells are not recorded here.
+amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B (make signoff on 72ee039, schematic):
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_cold  ss_hot   ff_hot
+=====================================  =======  =======  =======  =======
+M5 standing current, uA                320.9    286.2    259.4    362.6
+M5 lowest at full scale / standing     0.597    0.590    0.573    0.598
+least headroom, V                      0.057    0.065    0.001    0.016
+amplifier gain from plate B            2.128    2.130    2.128    2.121
+Ic idle, uA                            84.5     91.6     56.7     63.4
+Ic at either full-scale input, uA      85.2     92.4     58.2     63.9
+M2 lowest in the step, uA              97.0     75.3     104.2    108.8
+M2 lowest in the step / idle           0.399    0.313    0.425    0.444
+=====================================  =======  =======  =======  =======
+
+The least headroom at ss_hot is M4's stack at the top of the output swing. Ic runs 57 to 92 uA against the 50 uA aimed at, because X sits a few mV above XR (the replica's M2 has a larger Vsd than M2), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions.
 
 Results
 -------
 
-Own runs of the benches named on the present cells, schematic with the wiring estimates.
+From make signoff on 72ee039, schematic with the wiring estimates, SIGNOFF PASS of signoff/kenola.toml.
 
-====================================  ================================  ======================  ===============================
-Figure                                tt / ss_cold / ss_hot / ff_hot    Limit                   Run
-====================================  ================================  ======================  ===============================
-residue error 4 ns after PA, %        0.237 / 0.126 / 0.352 / 0.179     0.4 (residue_settling)  mdac_settle, error_pct
-local loop margin, both modes, deg    at least 66.4 at every corner     60 (amp_stability)      amp_loop, phase_margin_deg
-output common-mode shift, mV          under 1.1 at every corner         25 (own row cm_shift)   mdac_gain, cm_shift_mv
-====================================  ================================  ======================  ===============================
+====================================  ==================================  ======================  ===============================
+Figure                                tt / ss_cold / ss_hot / ff_hot      Limit                   Run
+====================================  ==================================  ======================  ===============================
+stage gain                            2.000 / 2.016 / 2.007 / 1.968       1.95 to 2.05            mdac_gain, gain
+gain spread, 20 samples at tt         0.35 %                              0.7 % (own gain_sigma)  mdac_gain, sigma/mean
+residue error 4 ns after PA, %        0.224 / 0.123 / 0.225 / 0.184       0.4 (residue_settling)  mdac_settle, error_pct
+local loop margin, worse mode, deg    66.7 / 68.8 / 63.8 / 64.1           60 (amp_stability)      amp_loop, phase_margin_deg
+CMFB margin, deg                      67.6 / 58.9 / 66.5 / 75.8           45 (cmfb_stability)     cmfb_loop
+start-up, us                          0.013 / 0.015 / 0.019 / 0.023       5 (startup)             mdac_startup
+output common-mode shift, mV          0.53 / 0.78 / 1.09 / 1.01           25 (own row cm_shift)   mdac_gain, cm_shift_mv
+stage supply current, mA              1.44 / 1.34 / 1.30 / 1.55           none                    mdac_gain, stage_supply_ma
+input-referred noise, LSB (estimate)  0.051 at tt                         0.2 (noise)             noise
+====================================  ==================================  ======================  ===============================
 
-The residue row is met on the schematic at every corner, but the aim of 0.2 %, which leaves room for the drawn wiring, is not. After the loop has settled the residue keeps a tail of about 0.3 % with a time constant near 1.5 ns (at ss_hot 0.35 % 4 ns after PA and 0.15 % 5.5 ns after it), whose source was not found (failure note "Residue settling tail of the reference amplifier").
-
-The broken-loop table of "Local loop of the residue amplifier, broken at M5's gate" was made before the nulling resistor, the string-centre capacitor and the CMFB's capacitor took their present values, and has not been regenerated on the present cells by ``make loop-check``. stage_gain, gain_sigma, cmfb_loop's margin, mdac_startup, noise and the whole converter are not recorded here for the present cells.
+The residue error is 0.225 % at most, near the aim of 0.2 % that leaves room for the drawn wiring (failure note "Residue settling tail of the reference amplifier"). The loop broken at M5's gate gives 67.4 and 66.0 deg differentially and 65.7 and 65.2 deg in common mode at tt and ss_cold, within 4 deg of amp_loop ("Local loop of the residue amplifier, broken at M5's gate", make loop-check on the present cells). The converter takes 11.93 mW at tt, 9.91 mW of it in the four stage cores (adc_fft), against the budget of 15 mW.
