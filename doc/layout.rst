@@ -1,6 +1,12 @@
 MDAC core layout
 ================
 
+This drawing is of the previous amplifier, with the M5 to M6 copy into R2. The reference
+amplifier's schematic has devices that the script has no place for (M1a and M1b, the trim
+group, the Miller and string-centre capacitors, the arm replica and the new CMFB), so ``make
+layout`` stops on it, and signoff/mdac.toml has no layout to judge until the core is redrawn by
+hand for the new amplifier. The rest of this manual describes the previous drawing.
+
 The MDAC stage core (cell ``kenola_mdac``, with the amplifier, CMFB and stage bias inside it) is
 drawn flat by ``layout/kenola_mdac.py``, which gdstk runs through ``make layout`` to write
 ``build/layout/kenola_mdac.gds``. Device sizes and nets are read from cells/kenola_mdac.spice,
