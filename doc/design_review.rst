@@ -285,3 +285,192 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
      - minor
      - The measured figures replace the estimate (failure note "CI's wall time").
      - CI's wall time.
+
+Review of the reference amplifier as built
+------------------------------------------
+
+The reference amplifier as built (kenola_amp, kenola_cmfb, kenola_stagebias and kenola_mdac on the present cells) was worked through by hand, apart from its design, against the specification and the plan (Kenola architecture, section Revision after the drawn core), with the benches amp_loop, amp_dc, cmfb_loop and mdac_startup, the Stage core manual and the failure notes. No circuit was simulated for this review. The recorded figures quoted below are of the schematic with the wiring estimates, from make signoff on 72ee039 (Stage core, sections Operating point and Results) and from make loop-check ("Local loop of the residue amplifier, broken at M5's gate"). Every other number is a hand calculation from the cells and those figures, and where a figure needs a simulation the text says so.
+
+The design departs from the plan in three places. The CMFB senses the output common mode through two 40 kohm resistors and one pair against VCM, the standing arm current comes from an arm replica whose error amplifier drives VBP onto the lvt M1b beside a fixed M1a, and amp_loop reads its margins from a closed-loop current step at X. The findings below concern chiefly the second and third, and the resistive sense holds (see Checked and holds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 70 10
+
+   * - No.
+     - Finding
+     - Severity
+   * - A1
+     - amp_loop prints 76.3 deg, a pass, for a loop that rings without decaying
+     - serious
+   * - A2
+     - the step reading is high at every point compared with the broken loop, and is not compared at ss_hot and ff_hot, where the margin is least
+     - serious
+   * - A3
+     - the local loop's margin is read at zero residue only, not where M5's current is lowest
+     - serious
+   * - A4
+     - cmfb_loop reads the sum of the CMFB and a replica path of unity gain, through a second-order fit never held against a broken loop
+     - serious
+   * - A5
+     - the common-mode loop broken at M5's gate reads near 180 deg far below the crossover, which the signs of the cells do not explain
+     - serious
+   * - A6
+     - the arm replica's error amplifier is a feedback loop with no stability or start-up figure
+     - serious
+   * - A7
+     - Ic sits 7 to 42 uA above its 50 uA, more than the stated cause gives, and no run bounds it under mismatch
+     - minor
+   * - A8
+     - about 2 fF of plate-B wiring over its budget takes the stage gain at ff_hot under 1.95
+     - serious
+   * - A9
+     - the M4 stack has 1 mV at the top of the swing at ss_hot and loses the whole of any supply drop, on the side where M5's current is lowest
+     - serious
+   * - A10
+     - a supply step in the amplify phase moves the output common mode by 0.35 of the step through XR and the arm replica
+     - minor
+   * - A11
+     - no loop or settling bench loads a stage with the flash, the fourth stage's real load
+     - minor
+
+A1. A loop that rings without decaying passes amp_loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  amp_loop sets each margin to 76.3 deg and replaces it only when the ratio r of undershoot to peak lies strictly between 0 and 1. A loop at 0 deg rings at constant amplitude through the window, so the level taken 8.9 ns after the step is an arbitrary point of the swing. Where that point lies in the upper half of the swing, r is at least 1 and the bench prints 76.3 deg, which passes amp_stability. Where it lies in the lower half, r is below 1 and still gives a margin (r = 0.33 reads 36 deg, r = 0.67 reads 15 deg), not a failure. The bench fails only when a measure fails.
+
+Fix
+  Take the final level as the mean over the last nanoseconds of each window and require the response to have settled there, for example a peak-to-peak over the last 2 ns under 1 % of the first peak. A response that has not settled, or an r of 1 or more, prints no figure and fails. The 76.3 deg bound is printed only for a settled response with no undershoot.
+
+Test
+  No test covers it yet. A planted fault on a copy of kenola_amp, which stays schematic, that leaves the local loop without its Miller capacitors would show whether amp_stability fails.
+
+A2. The step reading is high and unchecked where the margin is least
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  Against the loop broken at M5's gate, the step reads 1.5 and 3.8 deg high differentially and 1.1 and 3.6 deg high in common mode at tt and ss_cold, so high at all four points compared. amp_stability's least readings are 63.8 deg at ss_hot and 64.1 deg at ff_hot, where no broken loop has been run. If the difference at ss_hot is that of ss_cold, 3.8 deg, the loop there has 60.0 deg. In r, the row passes for any r under 0.088 (zeta 0.61), and 63.8 deg is r near 0.056, so an undershoot read short by 3 % of the peak is the whole margin. The common-mode final level is taken 8.9 ns after the step, inside the response of the CMFB, whose loop is near 10 MHz (Stage core, section CMFB), so the level that the undershoot is measured from may still be moving. How far it moves needs a run.
+
+Fix
+  Run the broken loop at every corner, not at tt and ss_cold alone. While the core is a schematic, amp_loop also prints the broken loop's margin and the row takes the smaller of the two readings. Once the core is extracted, the differences at each corner are recorded beside its step readings, and the bench's method is changed where they exceed 5 deg, as the plan asks.
+
+Test
+  make loop-check covers tt and ss_cold only. No test covers ss_hot and ff_hot yet.
+
+A3. The margin at the residue extremes is not read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  amp_loop and the broken loop hold the stage at the middle DAC level with its input parked at VCM, so M5 runs at its standing current on both sides. At full-scale residue the low side of M5 falls to 0.573 of its standing current at ss_hot (148.6 of 259.4 uA) and 0.597 at tt (amp_dc). Its gm falls by between the square root of that ratio (0.76) and the ratio itself (0.57), depending on its inversion level, and the output pole near gm5/CL falls with it, while the crossover, set ahead of M5 by the Miller capacitor, does not. The margin on that side is therefore lower than the idle reading. By how many degrees needs a run. mdac_settle sees a full-scale residue and passes at 0.225 %, but the stability row is shown only at zero residue.
+
+Fix
+  amp_loop and the broken loop run a second operating point with plate B held at +/-0.125 V a side, and the row takes the least margin of both sides and both points.
+
+Test
+  No test covers it yet.
+
+A4. cmfb_loop does not measure the CMFB alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  cmfb_loop puts its ac signal on the stage's VCM, which also feeds kenola_stagebias. XR is VCM + 0.35 (VDD - VCM), so XR, VCMI and X move by 0.65 of the signal, and the arm current (XR - VCM)/Ra falls by 0.35 of it over Ra, which raises OUT by another 0.35 of it. The replicas therefore carry VCM to the output common mode with a gain of 1 at low frequency, with the CMFB held or absent. The comment in cmfb_loop calls the replica path far weaker. H0 and the level at -90 deg then describe the sum of the replica path and the CMFB loop, and which of them the fit reads depends on the two bandwidths, which needs a run. The fit itself, ``zeta = H0 / (2 |H(w0)|)``, is the second-order reading that overstated the local loop's common-mode margin by 18 deg (D2), and it has never been held against a broken CMFB loop. cmfb_stability reads 58.9 deg at ss_cold against 45 deg.
+
+Fix
+  Break the CMFB loop on the schematic at the gate of xmic (node A) by the same double injection as the local loop, in a copy written at run time, at every corner. Until then, feed the CMFB pair's VCM input and the stage bias's VCM from separate sources in cmfb_loop, so that only the CMFB carries the signal.
+
+Test
+  No test covers it yet.
+
+A5. The common-mode loop's low-frequency phase is unexplained
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  The loop_check deck records the common-mode loop broken at M5's gate with its phase near 180 deg far below the crossover, and skips the sign check in that mode ("Local loop of the residue amplifier, broken at M5's gate"). Worked through the cells, both paths that close through M5's gate in common mode are negative feedback. A rise at M5's gate lowers OUT, which draws more arm current out of X through Ra. Through CMS the same fall raises A and lowers Ic, so less current reaches X from XC. Both take current from M2, so Y falls. Such a loop reads near 0 deg at 10 Hz unless two of its poles lie below 10 Hz, and the slowest node of the cells, A with 1.7 pF, would need about 9 Gohm for one of them. A phase near 180 deg with 49.9 dB of loop gain at 10 kHz would mean either a path of the other sign, which leaves the common-mode loop conditionally stable and exposed when its gain falls (start-up, slewing, the low side at full scale), or a wrong common-mode injection in the deck. Neither has been shown.
+
+Fix
+  Find the cause before the common-mode margin is trusted. Run the broken loop in common mode with Ic held by a fixed source on A in the run-time copy, where the local loop alone must read near 0 deg at 10 Hz, then restore the CMFB and check the sign in both modes.
+
+Test
+  No test covers it yet. The sign check of the loop_check deck then applies to both modes.
+
+A6. The arm replica's loop has no stability or start-up figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  The error amplifier in kenola_stagebias holds Q at XR by driving VBP, and its only compensation is the gate area on VBP, 373 um2 (both M1b and xma), driven by a 20 uA tail. The specification asks for each feedback amplifier's stability to be shown. amp_loop and cmfb_loop do not reach this loop, and no bench injects into it. mdac_startup ramps VDD and IREF together over 1 us and checks that IBIAS, VBN, VBNC, VBPC, VCMI, X and the output common mode have settled. It does not save VBP, Q or A, and it calls the stage alive when the output common mode is within 0.1 V of 0.9 V and VBN is above 0.3 V. An arm current wrong by some amount a side is absorbed by the CMFB as twice that change in Ic, leaving X and OUT in place, so a replica that had not settled, or had settled wrongly, passes mdac_startup while Ic has room. Worked by hand, the error amplifier has the right sign and no second state. From VBP low, Q rises above XR and the mirror pulls VBP up. From VBP high, Q falls to VCM and the XR side pulls VBP down. Its margin and its recovery from a fast supply or a late IREF need a run.
+
+Fix
+  Add the replica loop to the loop_check deck (double injection at VBP, every corner), and add VBP, Q and the CMFB's A to the nodes that mdac_startup requires settled. A second start-up case with IREF arriving after VDD covers a bench current enabled late.
+
+Test
+  No test covers it yet. mdac_startup's settle_us (13 to 23 ns after the ramp) covers the other bias nodes only.
+
+A7. Ic is off centre and unbounded under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  amp_dc gives Ic at idle as 84.5, 91.6, 56.7 and 63.4 uA at tt, ss_cold, ss_hot and ff_hot against the 50 uA aimed at. Half the excess flows in each arm, so at tt and ss_cold it stands for 20 and 24 mV across Ra (17.3 and 20.8 uA on 1.17 kohm), where the Stage core manual attributes it to X sitting a few mV above XR. A cause that the cells show is the cascode density. M1c carries M1a and M1b, 533 uA on 270 um (2.0 uA/um), while the replica's cascode xmac carries 89 uA on 106.7 um (0.83 uA/um). M1b's drain therefore sits higher than xma's by the difference of the two cascodes' Vsg, and M1b runs with less Vsd than its replica while about 0.1 V above its Vdsat (Stage core, section Stage bias). Its share of the excess needs a run. The CMFB still has room in both directions at nominal, but no run gives Ic, or the absolute output common mode, under mismatch of the CMFB pair, the error amplifier and M1b. The cm_shift row compares full scale with idle only.
+
+Fix
+  Size xmac at M1c's density (about 45 um), so that the replica copies M1b at its own drain voltage, and recentre Ic. Print Ic and the output common mode over the 20 mismatch samples of mdac_gain, and hold Ic inside the CMFB's range with an own row.
+
+Test
+  amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua at every corner cover the nominal. No test covers mismatch yet.
+
+A8. Plate-B wiring over its budget takes the gain out at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  The stage gain is 2.000, 2.016, 2.007 and 1.968 at tt, ss_cold, ss_hot and ff_hot, so the centre of the corners is 1.992 and ff_hot keeps 0.9 % to the 1.95 limit. The plate-B divider is 0.942 at tt, so Cs + Cp is about 212 fF and each fF on plate B takes 0.47 % of gain. About 1.9 fF of wiring beyond the 3 fF budget therefore brings ff_hot to 1.95, and 2 fF gives 1.9496. The previous drawing's strap and switch already came to about 5 fF a side (F4). With capacitors low at ff_hot, the real sensitivity there is slightly higher. The core has not been redrawn, and plate B's wiring is among the first quantities that the drawing will set.
+
+Fix
+  Hold plate B to its 3 fF in the drawing and print the extracted figure against it. Move the centre up by about 0.4 %, so that ff_hot and ss_cold keep equal margins near 1.3 % each (about 2.8 fF of plate-B excess). One combination of whole units that does so is Ra as two units and a group of two in parallel (1.25 kohm) with Rb as two units and a group of eight (1.0625 kohm), Ra/Rb = 1.176 and 0.45 % more gain. The arm replica's string then changes to stay three times Ra, and mdac_settle and amp_loop are rerun because R1 and the loop change.
+
+Test
+  stage_gain on the extracted core, which stands in the pending list. Until then, mdac_gain with the plate-B wiring capacitors raised to 5 fF at ff_hot would show the case, and has not been run.
+
+A9. The M4 stack has no room at the top of the swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  amp_dc's least headroom is 1 mV at ss_hot, in M4's stack at the top of the output swing, and 16 mV at ff_hot on a device that the Stage core manual does not name. VBPC is a diode from VDD, so M4's Vsd is the difference of two Vsg and does not depend on the supply, while M4c's Vsd is VDD - OUT less that difference, and OUT is held at VCM. Any drop of the supply below the bench's, and any output above its full-scale top (about 1.17 V), comes entirely out of M4c. That happens with an upward output common-mode offset (A7), with a residue beyond full scale where the hold ratio or the stage gain (2.007 at ss_hot) exceeds its value at tt, and at the crossing ff_hot_lv, where M4c loses the 0.18 V between 1.89 and 1.71 V against ff_hot. The crossings have not been rerun on this amplifier. The high output is also the side where M5's current is lowest, so M4's current lost there comes straight off M5. At ss_hot M5 keeps 148.6 uA against the 129.7 uA that the return_current row needs, so losing a third of M4's 60 uA fails that row. How much M4 loses needs a run.
+
+Fix
+  At L 0.15 um, M5's own output resistance rather than M4's sets OUT's resistance beside the string, so M4c buys little loop gain. Remove it, which gives M4 alone the whole 0.54 V between 1.71 V and the top of the swing. Extend amp_dc to a residue 10 % beyond full scale and record headroom_worst_device beside headroom_min_v.
+
+Test
+  amp_dc's headroom_min_v at the four corners covers nominal full scale only. make crossings covers the crossing and stands in the pending list, not rerun. No test covers the overrange yet.
+
+A10. A supply step moves the output common mode within the amplify phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  XR follows 0.35 of the supply through its divider, and the arm replica turns that into an arm current change of 0.35 dVDD/Ra. In the amplify phase plate B floats, so X does not follow XR, and the output common mode moves by 0.35 of the step, against the direction of the supply. A 20 mV step gives 7 mV. The CMFB, near 10 MHz, does not correct it within the 5 ns phase, and the failure note "Residue settling tail of the reference amplifier" shows such a common-mode tail reaching the residue through the unequal currents of the two sides at full scale. The size in the converter depends on the supply's steps and the replica loop's speed, and needs a run.
+
+Fix
+  Filter XR with a capacitor, so that the arm current follows the supply over many cycles rather than within one phase.
+
+Test
+  No test covers it yet. A supply step at PA rising in mdac_settle would.
+
+A11. The fourth stage's load is in no loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failing case
+  amp_loop, the broken loop and mdac_settle load the stage with a next stage and its sub-ADC. The fourth stage drives the flash instead, whose inputs are short res_high_po_0p35 resistors into 8 by 8 um MIM capacitors, with three comparators whose input devices are 24 um at L 0.4 um. That load has a series resistance inside the local loop, which the benches never see. Its effect on the margin and the settling needs a run.
+
+Fix
+  Run amp_loop and mdac_settle once with kenola_flash as the load, at ss_hot and ff_hot.
+
+Test
+  Only adc_fft's SNDR covers the fourth stage. No bench covers its loop.
+
+Checked and holds
+~~~~~~~~~~~~~~~~~
+
+The string gives R1 = 2 kohm and R2 = 4.33 kohm from 500 ohm units, a gain of 2.167 and 125 uA through R1 at 0.125 V a side, as the Stage core manual states. The resistive sense loads no node that matters. Its 40 kohm a side sits beside about 2.2 kohm of string on each output, so it lowers the local loop gain by at most about 5 %, and at 40.8 dB the shortfall 1/T of 0.9 % grows by about 0.05 % of gain, which the centring includes because every recorded figure was taken with it. It draws 6.25 uA at 0.5 V differential, already inside amp_dc's M5 figures. A mismatch d between the two resistors moves CMS by d vod/4, 1.25 mV at full scale for 1 %, against the 25 mV of cm_shift. The single pair sees no differential swing, so the linearity fault of the planned pairs is gone (failure note "CMFB sense pairs not linear at full scale").
+
+The CMFB has the right sign (a rise of CMS lowers A, raises Ic and lowers OUT) and no second state. With the outputs low, the pair's CMS side is off, the mirror pulls A to VDD and Ic to zero, and the local loop raises OUT. With the outputs high, A falls and Ic pulls OUT down. Its range covers the recorded Ic in both directions at nominal. The arm replica's error amplifier has the right sign and recovers from either rail of VBP (A6). With VBP at 0.93 V at ss_cold, Q still follows XR within 3 to 4 mV (failure note "Arm replica starved by standard-threshold PMOS"), so its pair keeps its gain there. The local loop has no second state from OUT at 0 V, the initial condition of mdac_startup, because M2 turns off, Y falls, M5 turns off and M4 with M1 raise OUT and X until M2 conducts.
+
+M2 keeps 31 % of its idle current through a full-scale step of plate B at ss_cold (75.3 uA), so it does not cut off. The largest step of X at the start of amplify is the 0.125 V that amp_dc applies. The gain spread under mismatch is 0.35 % against the own row's 0.7 %, the settling error 0.225 % at most against 0.4 %, the noise estimate 0.051 LSB and the converter 11.93 mW, all on the schematic. The string-centre capacitor's corner, 232 MHz from Rb/2 and 1.37 pF alone, is consistent with the stated 150 MHz once X's impedance is added in series.
