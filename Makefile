@@ -83,7 +83,7 @@ crossings:
 # local loop of the residue amplifier broken at M5's gate, beside amp_loop's fit
 loop-check:
 	mkdir -p build
-	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
+	$(PYTHON) -m kenola.loop_check $(CORNERS) > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
 
 # whole converter on transistors beside the model, outside CI; results in doc/

@@ -55,7 +55,7 @@ while k < 3
   let cmv[k] = vc
 
   * |vds| - vdsat of every device in the m1, m2, m3, m4 and m5 stacks, worst of both halves
-  let hd = vector(18)
+  let hd = vector(16)
   let hd[0] = abs(@m.xamp.xm1ap.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1ap.msky130_fd_pr__pfet_01v8[vdsat])
   let hd[1] = abs(@m.xamp.xm1bp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm1bp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let hd[2] = abs(@m.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1cp.msky130_fd_pr__pfet_01v8[vdsat])
@@ -64,21 +64,19 @@ while k < 3
   let hd[5] = abs(@m.xamp.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let hd[6] = abs(@m.xamp.xm3cp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm3cp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let hd[7] = abs(@m.xamp.xm4p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm4p.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[8] = abs(@m.xamp.xm4cp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm4cp.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[9] = abs(@m.xamp.xm5p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm5p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let hd[10] = abs(@m.xamp.xm1an.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1an.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[11] = abs(@m.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[12] = abs(@m.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let hd[13] = abs(@m.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let hd[14] = abs(@m.xamp.xm3cn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm3cn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let hd[15] = abs(@m.xamp.xm4n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm4n.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[16] = abs(@m.xamp.xm4cn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm4cn.msky130_fd_pr__pfet_01v8[vdsat])
-  let hd[17] = abs(@m.xamp.xm5n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm5n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let hd[8] = abs(@m.xamp.xm5p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm5p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let hd[9] = abs(@m.xamp.xm1an.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1an.msky130_fd_pr__pfet_01v8[vdsat])
+  let hd[10] = abs(@m.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm1cn.msky130_fd_pr__pfet_01v8[vdsat])
+  let hd[11] = abs(@m.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hd[12] = abs(@m.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xm2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hd[13] = abs(@m.xamp.xm3cn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm3cn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let hd[14] = abs(@m.xamp.xm4n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xm4n.msky130_fd_pr__pfet_01v8[vdsat])
+  let hd[15] = abs(@m.xamp.xm5n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xm5n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let head[k] = minimum(hd)
   if k = 0
     let worst = 0
     let j = 1
-    while j < 18
+    while j < 16
       if hd[j] < hd[worst]
         let worst = j
       end

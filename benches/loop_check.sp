@@ -36,6 +36,9 @@ rinn vcm inn 50
 xnext outn outp o2p o2n vrefp vrefn vcm ib1 ctlhi ctllo ctlhi ctllo ctlhi ctllo ctlhi ctllo ctlhi vdd 0 kenola_mdac
 vclosep xnext.xamp.loop_gate_p xnext.xamp.loop_drive_p 0
 vclosen xnext.xamp.loop_gate_n xnext.xamp.loop_drive_n 0
+* the cmfb copies, split at the gate of xmic for cmfb_check, are closed again with 0 V here
+vclosec xnext.xcmfb.loop_gate_c xnext.xcmfb.loop_drive_c 0
+vclosecd xdut.xcmfb.loop_gate_c xdut.xcmfb.loop_drive_c 0
 xsubn outn outp vrefp vrefn ctlhi ctllo 0 nsp nspb nsz nszb nsn nsnb nhi nlo vdd 0 kenola_subadc
 co2p o2p 0 250f
 co2n o2n 0 250f
@@ -43,6 +46,10 @@ co2n o2n 0 250f
 * plate B floats in amplify; 1 Gohm to vcmi only defines its operating point
 rdefp xdut.bp xdut.vcmi 1e9
 rdefn xdut.bn xdut.vcmi 1e9
+
+* 1 uF on the cmfb's node A (loop_drive_c in the split copy) holds Ic still, as in amp_loop, so
+* the common-mode loop broken at M5's gate is the local loop alone
+cfreeze xdut.xcmfb.loop_drive_c 0 1u
 
 * probes at M5's gate, both off until the control section sets them
 vzp xdut.xamp.loop_gate_p xdut.xamp.loop_drive_p dc 0 ac 0
@@ -91,8 +98,9 @@ while mode < 2
   let phase = phase - 360*floor((ph0 + 180)/360)
   let fu = -1
   let ph = 0
-  * the common-mode loop broken at M5's gate also holds the cmfb, which sets its phase far below
-  * the crossover, so only the differential loop is checked for its sign at 10 Hz
+  * the common-mode loop's phase lies near 180 deg far below its crossover, for a cause not
+  * found (not the cmfb, which is held still here), so only the differential loop is checked for
+  * its sign at 10 Hz
   let wrong = 0
   if mode = 0
     if abs(phase[0]) gt 30

@@ -20,9 +20,9 @@ xm3cp YP VBNC s3p VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=2 ad=6.38 as=12
 xm3p s3p VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=1 nf=4 ad=18.125 as=27.19 pd=127.9 ps=191.85
 * common source into the output, about 330 uA; short for a small gate at y
 xm5p OUTP YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19.58 pd=122.32 ps=137.61
-* output source, 60 uA from the ibias diode
-xm4p s4p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
-xm4cp OUTP VBPC s4p VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* output source, 60 uA from the ibias diode; no cascode, which left its stack 1 mV at the top of
+* the swing at ss_hot, while the loop makes its output resistance of no account
+xm4p OUTP VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
 
 * n half, as the p half
 xm1an s1n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.285 pd=298.9 ps=336.26
@@ -36,8 +36,7 @@ xm7sn KN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xm3cn YN VBNC s3n VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=2 ad=6.38 as=12.76 pd=45.16 ps=90.32
 xm3n s3n VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=1 nf=4 ad=18.125 as=27.19 pd=127.9 ps=191.85
 xm5n OUTN YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19.58 pd=122.32 ps=137.61
-xm4n s4n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
-xm4cn OUTN VBPC s4n VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm4n OUTN VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
 
 * string OUTP ra XP rb XC rb XN ra OUTN, one 500 ohm unit
 * rb is two units; ra is two units and a trim group of three in parallel, so ra/rb = 1.167
@@ -57,9 +56,9 @@ xrtn2 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xrtn3 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
 * miller compensation, out to y
-xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=1.5
-xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 
 * xc is a common-mode ground above about 150 MHz, so the common-mode local loop sees the

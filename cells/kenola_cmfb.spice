@@ -6,17 +6,19 @@
 xrap OUTP CMS VSS sky130_fd_pr__res_high_po_0p35 l=38
 xran OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=38
 
-* error amplifier, CMS against VCM, 20 uA a side
-xms A CMS t VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr B VCM t VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt t VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* error amplifier, CMS against VCM, 10 uA a side
+* long devices and a low current for a loop gain above 10 at ff_hot, where a 40 uA tail, the
+* pair at L 0.5 and the load at L 1 gave 7.8
+xms A CMS t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr B VCM t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt t VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror load, diode on B, output on A
-xmlb B B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmla A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlb B B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmla A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* ic into the string centre, 50 uA at balance; A falls as the output common mode rises
-xmic XC A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* ic into the string centre, 50 to 90 uA at balance; A falls as the output common mode rises
+xmic XC A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * dominant pole of the loop, an inverted nmos of about 1.7 pF
 * it keeps the loop near 10 MHz, so the cmfb does not answer the amplify phase's own common-mode
 * steps within the phase, whose tail reached the residue at 90 MHz

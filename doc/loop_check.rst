@@ -13,10 +13,12 @@ biased as in amp_loop.
 Middlebrook's double injection is used. A series voltage and then a shunt current are injected at
 M5's gate, and the two return ratios Tv and Ti give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2),
 which holds although M5's gate capacitance loads Y. The margin is the distance of the phase of T from
-the nearest odd multiple of 180 deg where T crosses 0 dB. This reading also holds for the common-mode
-loop, which broken at M5's gate also holds the CMFB through the string centre. Its phase lies near
-180 deg far below the crossover, so the deck checks the sign of the loop at 10 Hz in the
-differential mode only.
+the nearest odd multiple of 180 deg where T crosses 0 dB. A 1 uF capacitor on the CMFB's node A
+holds Ic still in this deck and in amp_loop, so the common-mode figures are those of the local loop
+alone; the CMFB's slow motion had taken the undershoot out of amp_loop's common-mode step at
+ss_cold. The common-mode loop broken at M5's gate reads near 180 deg far below its crossover with
+the CMFB held too, for a cause that was not found, so the deck checks the sign of the loop at
+10 Hz in the differential mode only.
 
 The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
 differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
@@ -26,24 +28,39 @@ amp_loop reads its margins by this step on the stage in kenola_mdac with the unb
 it runs on an extracted core too. Its earlier reading, from the -3 dB points of the closed loop's ac
 response at X, was 6 to 7 deg above the broken loop in common mode on this amplifier.
 
-========================================  =======  =======
-figure                                    tt       ss_cold
-========================================  =======  =======
-broken loop, differential (deg)           67.39    66     
-amp_loop, differential (deg)              68.87    69.81  
-broken loop, common mode (deg)            65.68    65.17  
-amp_loop, common mode (deg)               66.74    68.8   
-closed-loop step, differential (deg)      68.87    69.81  
-closed-loop step, common mode (deg)       66.74    68.8   
-step undershoot over peak, differential   0.02077  0.01544
-step undershoot over peak, common mode    0.03452  0.02118
-loop gain at 10 kHz, differential (dB)    40.76    44.84  
-loop gain at 10 kHz, common mode (dB)     49.91    53.4   
-unity-gain frequency, differential (MHz)  517.4    636.3  
-unity-gain frequency, common mode (MHz)   483      588.7  
-========================================  =======  =======
+========================================  =======  =======  =======  =======
+figure                                    tt       ss_cold  ss_hot   ff_hot 
+========================================  =======  =======  =======  =======
+broken loop, differential (deg)           68.12    65.6     67.66    78.35  
+amp_loop, differential (deg)              69.03    69.94    68.88    67.42  
+broken loop, common mode (deg)            67.04    64.97    64.36    73.99  
+amp_loop, common mode (deg)               67.21    69.3     67.62    63.48  
+closed-loop step, differential (deg)      68.91    69.85    68.65    67.29  
+closed-loop step, common mode (deg)       67.45    68.77    66.93    65.07  
+step undershoot over peak, differential   0.02054  0.01524  0.02207  0.03077
+step undershoot over peak, common mode    0.0297   0.02138  0.03326  0.04664
+loop gain at 10 kHz, differential (dB)    40.79    44.85    40.73    35.46  
+loop gain at 10 kHz, common mode (dB)     52       56.28    53.29    45.4   
+unity-gain frequency, differential (MHz)  541.9    664.8    425.6    436.4  
+unity-gain frequency, common mode (MHz)   508.7    618.9    392.5    384.9  
+========================================  =======  =======  =======  =======
+
+The CMFB loop is broken in the same way at the gate of xmic, the PMOS that drives Ic into the
+string centre, in a copy of kenola_cmfb in which only that gate leaves its net A. Its margin is set
+beside cmfb_loop's second-order fit of the output common mode's response to VCM, and beside
+bias_loop's closed-loop step, a current step into the string centre read at the output common mode.
+
+=================================  =====  =======  ======  ======
+figure                             tt     ss_cold  ss_hot  ff_hot
+=================================  =====  =======  ======  ======
+broken loop (deg)                  85.36  81.56    87.03   89.69 
+bias_loop, closed-loop step (deg)  66.45  67.56    65.18   63.1  
+cmfb_loop, ac fit (deg)            69.35  61.9     67.71   76.6  
+loop gain at 10 Hz (dB)            28.46  30.77    26.36   23.49 
+unity-gain frequency (MHz)         5.201  8.454    3.782   2.916 
+=================================  =====  =======  ======  ======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim
-benches/loop_check.toml loop_check --corner tt,ss_cold`, and the amp_loop figures from `signoff sim
-signoff/kenola.toml amp_loop --corner tt,ss_cold` in the same call. This file is written by `make
-loop-check` and is not edited by hand.
+benches/loop_check.toml loop_check --corner tt,ss_cold,ss_hot,ff_hot` and `... cmfb_check`, and the amp_loop,
+cmfb_loop and bias_loop figures from `signoff sim signoff/kenola.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot` in
+the same call. This file is written by `make loop-check` and is not edited by hand.

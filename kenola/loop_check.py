@@ -19,6 +19,9 @@ from kenola import design_runs
 
 CELL = Path("cells/kenola_amp.spice")
 COPY = Path("build/loop_check/kenola_amp.spice")
+CMFB_CELL = Path("cells/kenola_cmfb.spice")
+CMFB_COPY = Path("build/loop_check/kenola_cmfb.spice")
+CMFB_DEVICES = {"xmic": "c"}
 CONFIG = "benches/loop_check.toml"
 DEVICES = {"xm5p": "p", "xm5n": "n"}
 
@@ -79,8 +82,8 @@ def break_loop(text, devices=DEVICES):
     return "\n".join(lines) + "\n", gates
 
 
-def write_copy(cell=CELL, copy=COPY):
-    text, gates = break_loop(cell.read_text())
+def write_copy(cell=CELL, copy=COPY, devices=DEVICES):
+    text, gates = break_loop(cell.read_text(), devices)
     copy.parent.mkdir(parents=True, exist_ok=True)
     note = ", ".join(f"{device} gate {net} -> loop_gate" for device, net in gates.items())
     copy.write_text(f"* written by kenola.loop_check from {cell}, not edited by hand: {note}\n" + text)
@@ -92,8 +95,12 @@ def main(argv):
         raise SystemExit("usage: python3 -m kenola.loop_check CORNER [CORNER ...]")
     corners = argv[1:]
     gates = write_copy()
+    write_copy(CMFB_CELL, CMFB_COPY, CMFB_DEVICES)
     broken = design_runs.run_corners(CONFIG, "loop_check", corners, out="build/loop_check/sim", suffixes=None)
     closed = design_runs.run_corners("signoff/kenola.toml", "amp_loop", corners, out="build/loop_check/amp_loop")
+    cmfb_broken = design_runs.run_corners(CONFIG, "cmfb_check", corners, out="build/loop_check/cmfb", suffixes=None)
+    cmfb_fit = design_runs.run_corners("signoff/kenola.toml", "cmfb_loop", corners, out="build/loop_check/cmfb_loop")
+    cmfb_step = design_runs.run_corners("signoff/kenola.toml", "bias_loop", corners, out="build/loop_check/bias_loop")
 
     title = "Local loop of the residue amplifier, broken at M5's gate"
     print(title)
@@ -119,6 +126,19 @@ def main(argv):
         }
     print(design_runs.table("loop_check", rows))
     print()
+    print(CMFB_LEAD)
+    print()
+    rows = {}
+    for corner in corners:
+        rows[corner] = {
+            "broken loop (deg)": cmfb_broken[corner]["cmfb_broken_pm_deg"],
+            "bias_loop, closed-loop step (deg)": cmfb_step[corner]["cmfb_step_pm_deg"],
+            "cmfb_loop, ac fit (deg)": cmfb_fit[corner]["phase_margin_deg"],
+            "loop gain at 10 Hz (dB)": cmfb_broken[corner]["cmfb_gain_10_db"],
+            "unity-gain frequency (MHz)": cmfb_broken[corner]["cmfb_unity_mhz"],
+        }
+    print(design_runs.table("cmfb", rows))
+    print()
     print(RUNS.format(corners=",".join(corners)))
     return 0
 
@@ -136,10 +156,12 @@ biased as in amp_loop.
 Middlebrook's double injection is used. A series voltage and then a shunt current are injected at
 M5's gate, and the two return ratios Tv and Ti give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2),
 which holds although M5's gate capacitance loads Y. The margin is the distance of the phase of T from
-the nearest odd multiple of 180 deg where T crosses 0 dB. This reading also holds for the common-mode
-loop, which broken at M5's gate also holds the CMFB through the string centre. Its phase lies near
-180 deg far below the crossover, so the deck checks the sign of the loop at 10 Hz in the
-differential mode only.
+the nearest odd multiple of 180 deg where T crosses 0 dB. A 1 uF capacitor on the CMFB's node A
+holds Ic still in this deck and in amp_loop, so the common-mode figures are those of the local loop
+alone; the CMFB's slow motion had taken the undershoot out of amp_loop's common-mode step at
+ss_cold. The common-mode loop broken at M5's gate reads near 180 deg far below its crossover with
+the CMFB held too, for a cause that was not found, so the deck checks the sign of the loop at
+10 Hz in the differential mode only.
 
 The same deck then closes the loop and steps a 5 uA current into X, in common mode and then
 differentially. The closed loop at X rings as a damped band-pass, so the ratio of the first
@@ -149,11 +171,17 @@ amp_loop reads its margins by this step on the stage in kenola_mdac with the unb
 it runs on an extracted core too. Its earlier reading, from the -3 dB points of the closed loop's ac
 response at X, was 6 to 7 deg above the broken loop in common mode on this amplifier."""
 
+CMFB_LEAD = """\
+The CMFB loop is broken in the same way at the gate of xmic, the PMOS that drives Ic into the
+string centre, in a copy of kenola_cmfb in which only that gate leaves its net A. Its margin is set
+beside cmfb_loop's second-order fit of the output common mode's response to VCM, and beside
+bias_loop's closed-loop step, a current step into the string centre read at the output common mode."""
+
 RUNS = """\
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim
-benches/loop_check.toml loop_check --corner {corners}`, and the amp_loop figures from `signoff sim
-signoff/kenola.toml amp_loop --corner {corners}` in the same call. This file is written by `make
-loop-check` and is not edited by hand."""
+benches/loop_check.toml loop_check --corner {corners}` and `... cmfb_check`, and the amp_loop,
+cmfb_loop and bias_loop figures from `signoff sim signoff/kenola.toml BENCH --corner {corners}` in
+the same call. This file is written by `make loop-check` and is not edited by hand."""
 
 
 if __name__ == "__main__":
