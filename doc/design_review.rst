@@ -474,3 +474,49 @@ The string gives R1 = 2 kohm and R2 = 4.33 kohm from 500 ohm units, a gain of 2.
 The CMFB has the right sign (a rise of CMS lowers A, raises Ic and lowers OUT) and no second state. With the outputs low, the pair's CMS side is off, the mirror pulls A to VDD and Ic to zero, and the local loop raises OUT. With the outputs high, A falls and Ic pulls OUT down. Its range covers the recorded Ic in both directions at nominal. The arm replica's error amplifier has the right sign and recovers from either rail of VBP (A6). With VBP at 0.93 V at ss_cold, Q still follows XR within 3 to 4 mV (failure note "Arm replica starved by standard-threshold PMOS"), so its pair keeps its gain there. The local loop has no second state from OUT at 0 V, the initial condition of mdac_startup, because M2 turns off, Y falls, M5 turns off and M4 with M1 raise OUT and X until M2 conducts.
 
 M2 keeps 31 % of its idle current through a full-scale step of plate B at ss_cold (75.3 uA), so it does not cut off. The largest step of X at the start of amplify is the 0.125 V that amp_dc applies. The gain spread under mismatch is 0.35 % against the own row's 0.7 %, the settling error 0.225 % at most against 0.4 %, the noise estimate 0.051 LSB and the converter 11.93 mW, all on the schematic. The string-centre capacitor's corner, 232 MHz from Rb/2 and 1.37 pF alone, is consistent with the stated 150 MHz once X's impedance is added in series.
+
+Response to the review of the reference amplifier
+-------------------------------------------------
+
+The findings were answered on the schematic with the wiring estimates. Each fix was run at the four sign-off corners with the present cells (own runs of the benches named, and ``make loop-check``), and the sign-off run of the final design holds the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - No.
+     - Fix as made
+     - Test or run that covers it
+   * - A1
+     - amp_loop prints 0 deg where the undershoot is as large as the peak or where the last 2 ns of a window still ripple by more than a tenth of the peak, so a loop that rings without decaying fails the row. A planted fault ends the Miller capacitors' nulling resistors on VSS in place of OUT; amp_loop then reads 36.6 deg at tt and 32.9 deg at ss_hot.
+     - amp_stability, and the fault miller_to_ground aimed at it (tests/faults/miller_to_ground.patch).
+   * - A2
+     - ``make loop-check`` now runs at all four corners, and amp_loop's step is read against the straight line through the levels 5 and 8.9 ns after the step, with a 1 uF capacitor on the CMFB's node A that holds Ic still in both decks. amp_loop and the broken loop agree within 4.3 deg in both modes at tt, ss_cold and ss_hot. At ff_hot amp_loop reads 11 and 10.5 deg below the broken loop, on the safe side.
+     - make loop-check ("Local loop of the residue amplifier, broken at M5's gate").
+   * - A3
+     - amp_loop repeats both steps with plate B held at full scale, 0.125 V a side, and its row figure is the least of the four readings. The full-scale common mode is the least at every corner, 62.1 deg at ff_hot and 64.3 deg at ss_hot. The Miller capacitor went from 6.5 to 7 um, which took the least margin from 61.8 to 64.1 deg at ss_hot and the settling error there from 0.225 to 0.259 %.
+     - amp_stability (pm_cm_full_scale_deg and pm_diff_full_scale_deg of amp_loop).
+   * - A4
+     - The CMFB is broken at the gate of its output device in make loop-check. It gives 81.6 to 89.7 deg over the corners, where cmfb_loop's fit gives 61.9 to 76.6 deg and a current step into the string centre 63.1 to 67.6 deg (bias_loop), so the row's reading is on the safe side. The loop gain was 17.9 dB at ff_hot, under the factor of 10 the plan asks for, so the pair and its load were lengthened and the pair's current halved and the output device doubled: 23.5 to 30.8 dB now.
+     - cmfb_stability, and the CMFB table of make loop-check.
+   * - A5
+     - Not resolved. With the CMFB held, the common-mode loop broken at M5's gate still reads near 180 deg at 10 Hz, so the cause is not the CMFB. Its margin at the crossover agrees with amp_loop's common-mode step, within 2.4 deg at tt, ss_cold and ss_hot.
+     - make loop-check; no test explains the low-frequency phase.
+   * - A6
+     - The new bench bias_loop steps 1 uA into the replica's node Q and reads its margin the same way as amp_loop, 64.8 to 71.4 deg over the corners. Its start-up is inside mdac_startup, whose output common mode needs VBP to settle.
+     - own row replica_stability (at least 45 deg), startup.
+   * - A7
+     - Matching the replica cascode's density to M1c (45 um) moved Ic to 16 to 70 uA over the corners, 16 uA at ff_hot, which leaves the CMFB almost no room to lower it, so the 106.7 um cascode stays, with Ic at 57 to 93 uA. Ic under mismatch is not bounded by a run.
+     - amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua at nominal; no mismatch run.
+   * - A8
+     - Open for the redrawn core: the gain is 1.968 at ff_hot on the schematic with 3 fF on plate B, and the trim must be set again on the extraction.
+     - stage_gain on the extracted core, pending in signoff/mdac.toml.
+   * - A9
+     - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and is M1b's, whose lvt device sits at the edge of saturation at the sources of the shared cascode.
+     - amp_dc's headroom_min_v; the crossings are not rerun.
+   * - A10
+     - Not changed; a supply step within the amplify phase is not simulated.
+     - No test.
+   * - A11
+     - Not changed; adc_fft's SNDR holds stage 4 with its real flash load.
+     - sndr at every corner.

@@ -42,8 +42,7 @@ M7s        xm7sp/sn     nfet_01v8_lvt        20/1        1   level-shift sink, g
 M3         xm3p/n       nfet_01v8_lvt        125/1       4   sink at Y, gate VBN
 M3c        xm3cp/cn     nfet_01v8_lvt        44/0.35     2   cascode of M3, gate VBNC
 M5         xm5p/n       nfet_01v8_lvt        120/0.15    8   common source, gate Y, drain OUT
-M4         xm4p/n       pfet_01v8            67/0.5      2   output source, gate VBI
-M4c        xm4cp/cn     pfet_01v8            30/0.5      1   cascode of M4, gate VBPC
+M4         xm4p/n       pfet_01v8            67/0.5      2   output source, gate VBI, no cascode
 =========  ===========  ===================  ==========  ==  ===============================================
 
 M2's bulk is tied to X, so its gate sees no body effect. M2c takes its gate from X through RK and the diode M7, which run at M2c's density. K therefore sits about 0.22 V plus one Vsg under X and follows it, and M2 keeps a fixed Vsd of about 0.22 V over the whole swing. The cascode is needed because pfet_01v8_lvt alone reaches a gm ro of only 18 to 21 at L 0.35 to 0.5 um (failure note "Follower gain short and spread over corners"). M5 is at minimum length to keep the gate capacitance at Y small.
@@ -62,7 +61,7 @@ The nominal shortfall of about 8 % is taken up by the trim group. Most of it is 
 Compensation
 ------------
 
-OUT is a high-impedance node whose only DC path is the string, so its pole lies inside the local loop. Each side has a Miller capacitor from OUT to Y, a cap_mim_m3_1 of 6.5 by 6.5 um (about 89 fF by the kit's area and perimeter terms), in series with a nulling resistor of res_high_po_0p35 at L 1.5 um (about 2.3 kohm). The Miller capacitor splits the poles at Y and OUT, and the resistor moves the right-half-plane zero of M5.
+OUT is a high-impedance node whose only DC path is the string, so its pole lies inside the local loop. Each side has a Miller capacitor from OUT to Y, a cap_mim_m3_1 of 7 by 7 um (about 103 fF by the kit's area and perimeter terms), in series with a nulling resistor of res_high_po_0p35 at L 1.5 um (about 2.3 kohm). The Miller capacitor splits the poles at Y and OUT, and the resistor moves the right-half-plane zero of M5.
 
 The string centre XC carries a cap_mim_m3_1 of 26 by 26 um (about 1.37 pF) to VSS. XC is a common-mode ground above about 150 MHz, so near the crossover the common-mode local loop sees the same feedback factor as the differential loop. Without it the common-mode loop has twice the differential feedback factor, because the two Rb then lead to no ground. The sizes were set by mdac_settle and amp_loop at every corner (failure note "Residue settling tail of the reference amplifier").
 
@@ -93,7 +92,7 @@ The arm replica makes the standing arm current. Its source xma (pfet_01v8_lvt, 1
 CMFB
 ----
 
-The output common mode is OUT = X - Ra (I1 - I2 - ILS + Ic/2), where Ic is the current into XC. XC carries no differential signal, so Ic does not load the gain, and the common-mode gain from Ic to OUT is Ra/2. Two 40 kohm res_high_po_0p35 resistors (L 38 um) average OUTP and OUTN at CMS. They draw about 6 uA at full scale, which M5 and M4 supply outside the gain, since the string alone sets it. One nfet_01v8_lvt pair (4/0.5 um, 20 uA a side) compares CMS with VCM, with a pfet_01v8_lvt mirror load whose diode is on the VCM side. Its output A drives Ic through a pfet_01v8_lvt of 20 um at L 1, 50 uA at balance, so the CMFB can correct in both directions. When the output common mode rises, A falls, Ic grows and OUT falls.
+The output common mode is OUT = X - Ra (I1 - I2 - ILS + Ic/2), where Ic is the current into XC. XC carries no differential signal, so Ic does not load the gain, and the common-mode gain from Ic to OUT is Ra/2. Two 40 kohm res_high_po_0p35 resistors (L 38 um) average OUTP and OUTN at CMS. They draw about 6 uA at full scale, which M5 and M4 supply outside the gain, since the string alone sets it. One nfet_01v8_lvt pair (8/1 um, 10 uA a side) compares CMS with VCM, with a pfet_01v8_lvt mirror load (16/2 um) whose diode is on the VCM side. Its output A drives Ic through a pfet_01v8_lvt of 40 um at L 1, 57 to 93 uA at balance over the corners, so the CMFB can correct in both directions. The long devices and the low current give a loop gain of 23.5 to 30.8 dB (the CMFB broken at the gate of its output device, make loop-check). When the output common mode rises, A falls, Ic grows and OUT falls.
 
 The dominant pole is at A, an inverted nfet_01v8 of 20 by 10 um (about 1.7 pF). It keeps the CMFB loop near 10 MHz, so that the CMFB does not answer the common-mode steps of the amplify phase within the phase, whose tail reached the residue when the loop was near 90 MHz. With 200 fF there the damping of cmfb_loop was 0.44 at tt, and with 1.7 pF 0.77 (cm_zeta, own runs at the time of that change, before the nulling resistor and the string-centre capacitor took their present sizes).
 
@@ -127,35 +126,36 @@ amp_dc prints the lowest M5 current at full scale against its standing current (
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_hot
 =====================================  =======  =======  =======  =======
-M5 standing current, uA                320.9    286.2    259.4    362.6
-M5 lowest at full scale / standing     0.597    0.590    0.573    0.598
+M5 standing current, uA                327.7    293.0    264.5    369.3
+M5 lowest at full scale / standing     0.601    0.594    0.575    0.601
 least headroom, V                      0.057    0.065    0.001    0.016
 amplifier gain from plate B            2.128    2.130    2.128    2.121
-Ic idle, uA                            84.5     91.6     56.7     63.4
-Ic at either full-scale input, uA      85.2     92.4     58.2     63.9
-M2 lowest in the step, uA              97.0     75.3     104.2    108.8
+Ic idle, uA                            86.4     93.3     57.1     64.7
+Ic at either full-scale input, uA      87.2     94.1     58.7     65.3
+M2 lowest in the step, uA              97.0     75.3     104.2    108.7
 M2 lowest in the step / idle           0.399    0.313    0.425    0.444
 =====================================  =======  =======  =======  =======
 
-The least headroom at ss_hot is M4's stack at the top of the output swing. Ic runs 57 to 92 uA against the 50 uA aimed at, because X sits a few mV above XR (the replica's M2 has a larger Vsd than M2), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions.
+The least headroom at ss_hot is M1b's, whose lvt device sits at the edge of saturation at the sources of the shared cascode. Ic runs 57 to 93 uA against the 50 uA aimed at, because X sits a few mV above XR and the replica's cascode runs at a lower density than M1c (a cascode of matched density moved Ic to 16 to 70 uA, design review A7), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions. The figures are from own runs of benches/amp_dc.sp on the present cells (schematic); the sign-off run holds the return_current row.
 
 Results
 -------
 
-From make signoff on 72ee039, schematic with the wiring estimates, SIGNOFF PASS of signoff/kenola.toml.
+Own runs of the benches named on the present cells, schematic with the wiring estimates, and the broken loops of make loop-check. The sign-off run of the whole configuration is in the datasheet.
 
 ====================================  ==================================  ======================  ===============================
 Figure                                tt / ss_cold / ss_hot / ff_hot      Limit                   Run
 ====================================  ==================================  ======================  ===============================
-stage gain                            2.000 / 2.016 / 2.007 / 1.968       1.95 to 2.05            mdac_gain, gain
-gain spread, 20 samples at tt         0.35 %                              0.7 % (own gain_sigma)  mdac_gain, sigma/mean
-residue error 4 ns after PA, %        0.224 / 0.123 / 0.225 / 0.184       0.4 (residue_settling)  mdac_settle, error_pct
-local loop margin, worse mode, deg    66.7 / 68.8 / 63.8 / 64.1           60 (amp_stability)      amp_loop, phase_margin_deg
-CMFB margin, deg                      67.6 / 58.9 / 66.5 / 75.8           45 (cmfb_stability)     cmfb_loop
-start-up, us                          0.013 / 0.015 / 0.019 / 0.023       5 (startup)             mdac_startup
-output common-mode shift, mV          0.53 / 0.78 / 1.09 / 1.01           25 (own row cm_shift)   mdac_gain, cm_shift_mv
-stage supply current, mA              1.44 / 1.34 / 1.30 / 1.55           none                    mdac_gain, stage_supply_ma
-input-referred noise, LSB (estimate)  0.051 at tt                         0.2 (noise)             noise
+stage gain                            1.999 / 2.016 / 2.007 / 1.968       1.95 to 2.05            mdac_gain, gain
+residue error 4 ns after PA, %        0.237 / 0.150 / 0.259 / 0.242       0.4 (residue_settling)  mdac_settle, error_pct
+local loop margin, least, deg         65.9 / 68.4 / 64.3 / 62.1           60 (amp_stability)      amp_loop, phase_margin_deg
+local loop, broken at M5, deg         67.0 / 65.0 / 64.4 / 74.0           none                    make loop-check, least mode
+CMFB, broken, deg                     85.4 / 81.6 / 87.0 / 89.7           none                    make loop-check
+CMFB margin, ac fit, deg              69.4 / 61.9 / 67.7 / 76.6           45 (cmfb_stability)     cmfb_loop
+arm replica margin, deg               71.4 / 64.8 / 70.7 / 68.2           45 (replica_stability)  bias_loop, replica_pm_deg
+start-up, us                          0.027 / 0.013 / 0.035 / 0.049       5 (startup)             mdac_startup
+output common-mode shift, mV          0.60 / 0.73 / 1.25 / 1.27           25 (own row cm_shift)   mdac_gain, cm_shift_mv
+stage supply current, mA              1.43 / 1.33 / 1.29 / 1.55           none                    mdac_gain, stage_supply_ma
 ====================================  ==================================  ======================  ===============================
 
-The residue error is 0.225 % at most, near the aim of 0.2 % that leaves room for the drawn wiring (failure note "Residue settling tail of the reference amplifier"). The loop broken at M5's gate gives 67.4 and 66.0 deg differentially and 65.7 and 65.2 deg in common mode at tt and ss_cold, within 4 deg of amp_loop ("Local loop of the residue amplifier, broken at M5's gate", make loop-check on the present cells). The converter takes 11.93 mW at tt, 9.91 mW of it in the four stage cores (adc_fft), against the budget of 15 mW.
+The residue error is 0.259 % at most, over the aim of 0.2 % that leaves room for the drawn wiring, because the Miller capacitor was raised for the margin at full-scale residue (failure note "Residue settling tail of the reference amplifier", design review A3).

@@ -8,7 +8,7 @@ Cause
   Two parts. The local loop rang with the 6 by 6 um Miller capacitor (an overshoot of 1.7 % at ss_hot), and a common-mode tail with the time constant of the string centre, Rb/2 with the string-centre capacitor, reached the residue through the unequal currents of the two sides at full scale. The 3 pF string centre of attempts 3 and 10 gave the longest tail, and the fast CMFB of attempts 1 to 3 added its own. No single cause of the remaining tail was isolated.
 
 Fix
-  The present cells keep attempt 11, a Miller capacitor of 6.5 by 6.5 um with the 26 by 26 um string centre, which damps the ringing and meets the row at every corner with 0.225 % at most, near the aim. Attempts (error_pct of own runs of benches/mdac_settle.sp, each on the cells as changed, schematic, in % at tt / ss_cold / ss_hot / ff_hot, "-" not run):
+  Attempt 11, a Miller capacitor of 6.5 by 6.5 um with the 26 by 26 um string centre, damped the ringing and met the row at every corner with 0.225 % at most, near the aim. amp_loop's reading at full-scale residue then gave 61.8 deg at ss_hot, so the present cells keep attempt 13, which trades part of the settling for margin: 0.259 % at most, met, but over the aim. Attempts (error_pct of own runs of benches/mdac_settle.sp, each on the cells as changed, schematic, in % at tt / ss_cold / ss_hot / ff_hot, "-" not run):
 
   ==  ==========================================================  ==================================
   No  Change                                                      Error, %
@@ -26,6 +26,8 @@ Fix
   10  as 8, string centre a 3 pF inverted NMOS                    0.297 / 0.152 / 0.575 / 0.401
   11  as 8, Miller 6.5 by 6.5 um (kept)                           0.224 / 0.123 / 0.225 / 0.184
   12  as 8, Miller 7 by 7 um                                      0.246 / 0.148 / 0.270 / 0.257
+  13  as 12, M4 without cascode, CMFB pair at L 1 and 10 uA a    0.237 / 0.150 / 0.259 / 0.242
+      side, its output device 40 um (kept)
   ==  ==========================================================  ==================================
 
   Attempt 2 left amp_loop's common-mode margin at 59.9 deg at ss_hot and 58.7 deg at ff_hot. Attempt 4 took cmfb_loop's damping at tt from 0.44 to 0.77. Attempt 6 gained nothing and was removed. Attempt 7 rang at ss_hot. Attempt 9 took the differential margin at ss_cold down to 62.3 deg, so the nulling resistor stays at L 1.5 um. Attempts 1 to 9 were judged by amp_loop's earlier ac fit. With amp_loop's closed-loop step (Common-mode margin of the local loop reads high in amp_loop), attempt 8 read 59.4 deg in common mode at ss_hot, attempt 10 at least 63.0 deg in both modes, attempt 11 at least 63.8 deg and attempt 12 at least 65.5 deg.
