@@ -233,7 +233,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D2
      - The local loop broken at M5's gate on the schematic gave 51.8 deg at tt and 52.0 deg at ss_cold in common mode, where amp_loop's second-order fit read 69.9 and 69.7 deg. A row read from the fit would pass a loop under 60 deg.
      - serious
-     - amp_loop reads both margins from the closed-loop step at X (undershoot over peak), which needs no broken net. Beside the loop broken at M5's gate it agrees within 4 deg in both modes at tt and ss_cold (67.4 against 68.9 and 66.0 against 69.8 deg differentially, 65.7 against 66.7 and 65.2 against 68.8 deg in common mode, make loop-check, schematic), where the ac fit had read 6 to 7 deg high in common mode. The loop_check deck checks the sign of the loop at 10 Hz on the differential loop only, because the common-mode loop broken at M5's gate also holds the CMFB, which sets its phase near 180 deg far below the crossover.
+     - amp_loop reads both margins from the closed-loop step at X (undershoot over peak), which needs no broken net, with the CMFB held still by 1 uF on its node A. Beside the loop broken at M5's gate it agrees within 4.3 deg in both modes at tt, ss_cold and ss_hot, and reads about 11 deg low at ff_hot (make loop-check, schematic), where the ac fit had read 6 to 7 deg high in common mode. The loop_check deck checks the sign of the loop at 10 Hz on the differential loop only, because the common-mode loop broken at M5's gate reads near 180 deg far below the crossover (A5).
      - ``make loop-check`` beside amp_loop, both modes, tt and ss_cold ("Local loop of the residue amplifier, broken at M5's gate"), and amp_stability at every corner.
    * - D3
      - The reference span (0.239 V) came from the first cut's hold ratio, 0.955, while the drawn core's plate A took the ratio to 0.899 at tt, so a 1.0 Vpp input filled only 92 to 94 % of the code range.
