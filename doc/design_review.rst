@@ -259,7 +259,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
      - A slow ramp of the whole converter on transistors at tt gave an INL from -0.27 to +0.28 LSB with an S-shape, the model -0.15 to +0.12 LSB, because the model's hold ratio did not depend on the input level.
      - minor
      - The model's front deck measures the hold ratio at eight input levels, and the model applies it as an odd-order transfer.
-     - ``make ramp-inl``, of which only a short run has been made ("Model of errors and noise", section Transistor runs outside CI).
+     - ``make ramp-inl``, a short ramp of 1024 samples on the final cells: no missing code, INL from -0.48 to +0.34 LSB on transistors against -0.08 to +0.07 LSB in the model, a difference of 0.41 LSB that was not traced (Model of errors and noise, section Transistor runs outside CI). The finding stays open.
    * - G1
      - M5 is a common-source device, so OUT's only DC path is the string and its pole lies inside the loop, near 300 MHz at tt and 246 MHz at ss_hot with 350 fF. A 350 MHz crossover with a grounded capacitor at Y leaves 31 and 25 deg.
      - serious

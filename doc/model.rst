@@ -147,7 +147,9 @@ make ramp-inl       100 MS/s, a slow ramp over 105 % of the full scale in 4096 s
                     shorter ramp.
 ==================  =====================================================================================================
 
-make adc-150 was run in full on 72ee039: 128 records at 150 MS/s, 1062 s of CPU for the transient with other runs on the machine. The short runs that proved the targets on the previous amplifier (`make adc-150 ADC150_RECORDS=64 ADC150_BIN=31`, 495 s of CPU, and `make ramp-inl RAMP_SAMPLES=128 RAMP_CHUNKS=2 DESIGN_JOBS=1`, 879 s) showed monotonic codes from 0 to 63 across the chunk boundary and no missing code. The ramp's result on the present design is in the report below, with the run that made it.
+make adc-150 was run in full on 72ee039: 128 records at 150 MS/s, 1062 s of CPU for the transient with other runs on the machine. make ramp-inl was run as a short ramp of 1024 samples in 8 chunks side by side (``make ramp-inl RAMP_SAMPLES=1024 RAMP_CHUNKS=8 DESIGN_JOBS=8`` on the final cells, 8255 s of CPU in all), because the full 4096-sample ramp would take about 8 CPU-hours. It puts 15 samples in a code, so each code's count is quantized to about 0.07 LSB, and the record is noise-free, since ngspice's devices are silent in transient.
+
+The ramp gives no missing code, DNL from -0.42 to +0.36 LSB and INL from -0.48 to +0.34 LSB on transistors, where the model without mismatch gives DNL from -0.04 to +0.06 LSB and INL from -0.08 to +0.07 LSB with the odd-order hold transfer in it. The model's INL is 0.41 LSB short of the transistors'. The 0.07 LSB quantization of each count explains a part of the DNL, but not the INL's bow. The joins of the eight chunks, each started from its own warm-up, and an error that the hold transfer and the stage fits leave out are the candidates, and neither was traced. The model's linearity is therefore not confirmed by this ramp.
 
 .. include:: model_adc_150.rst
 
