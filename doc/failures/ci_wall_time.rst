@@ -28,3 +28,7 @@ Estimate
 
   =================================================  ===================  ==============
   The planted flash fault is now aimed at the own row dnl_nominal, the dnl limit on the model's nominal draw at tt, so the faults check reruns one model invocation of 42 to 76 s of CPU in place of the 40 draws (doc/model.rst).
+
+Measured
+  ``.ci/run`` on a fresh clone of 9202cb1 (stage core as a schematic, the model's fault on one draw, the extraction no longer ahead of signoff/kenola.toml), with an empty HOME and a copy of shared/ beside it, took 1451 s of wall time (24.2 minutes) and 160 CPU-minutes on 8 cores: pytest 12 s, the spec check of signoff/kenola.toml 1236 s and its faults check 196 s, with signoff/mdac.toml beside them. The aim of 30 minutes is met on the schematic core. The extracted core will add about 16 minutes to the whole-converter corners, by the figures above.
+
