@@ -92,15 +92,15 @@ edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds fo
 The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
 against CLK. -max is the latest time after the edge before the window at which a bit is stable,
 and -min is the earliest time after the capture edge at which it may change. The margins are
-those of the whole-converter run (adc_fft, schematic MDAC cores, make signoff) against the SDC,
+those of the whole-converter run (adc_fft, schematic MDAC cores, the sign-off run of CI) against the SDC,
 the worst bit over the four corners.
 
 =============  ============  ==============  ==============  =======================  ======================
 Raw bits       Capture edge  SDC -max (ns)   SDC -min (ns)   Worst setup margin (ns)  Worst hold margin (ns)
 =============  ============  ==============  ==============  =======================  ======================
-stages 1, 3    CLK falling   6.20            0.90            0.271 (hi1, ss_cold)     0.170 (lo3, ff_hot)
-stages 2, 4    CLK rising    6.20            0.90            0.198 (hi4, ss_hot)      0.157 (lo4, ff_hot)
-flash          CLK falling   6.20            1.05            0.440 (b2, ss_cold)      0.174 (b2, ff_hot)
+stages 1, 3    CLK falling   6.20            0.90            0.275 (hi1, ss_cold)     0.171 (lo3, ff_hot)
+stages 2, 4    CLK rising    6.20            0.90            0.196 (hi4, ss_hot)      0.159 (lo4, ff_hot)
+flash          CLK falling   6.20            1.05            0.340 (b1, ss_cold)      0.177 (b2, ff_hot)
 =============  ============  ==============  ==============  =======================  ======================
 
 The logic meets these windows with 0.31 ns of slack at the slow corner and 0.10 ns at the fast
@@ -113,7 +113,7 @@ Interface levels
 The reference span VREFP - VREFN is 0.234 V, 0.25 V scaled by 0.937, the hold ratio H/vin at
 tt of the present design. The differential full scale is twice the reference span divided by the
 hold ratio of the sampler. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and
-0.914 at ff_hot (symbol_step.h_span_v, schematic core, make signoff), so the full scale is 1.000
+0.914 at ff_hot (symbol_step.h_span_v, schematic core, the sign-off run of CI), so the full scale is 1.000
 Vpp differential at tt and 1.005 to 1.027 Vpp at the other corners. One LSB is 1/64 of the full
 scale, 15.6 mV at tt. The raw bits and
 D[5:0] swing from VSS to VDD.

@@ -22,6 +22,7 @@ SOURCES = {
     "mdac_settle": "{core}",
     "amp_loop": "{core}",
     "cmfb_loop": "{core}",
+    "bias_loop": "{core}",
     "mdac_startup": "{core}",
     "noise": "estimate, .noise on the {core} plus kT/C",
     "symbol_step": "{core}",

@@ -21,44 +21,45 @@ The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, 
 
 ## Results
 
-From one `make signoff` on the present design (both configurations, the cells of commit 72ee039). The stage core is the schematic of the reference amplifier with wiring capacitors at the drawn budgets, and every other block is a schematic with junction areas; the Source column says which. signoff/kenola.toml gave SIGNOFF PASS, and signoff/mdac.toml SIGNOFF OPEN, because the drawing is of the previous amplifier and its checks stand in signoff/pending. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
+From the sign-off run inside `.ci/run` on a fresh clone of 5b62920 (both configurations, empty HOME, 1420 s of wall time on 8 cores). The stage core is the schematic of the reference amplifier with wiring capacitors at the drawn budgets, and every other block is a schematic with junction areas; the Source column says which. signoff/kenola.toml gave SIGNOFF PASS, with its four planted faults caught, and signoff/mdac.toml SIGNOFF OPEN, because the drawing is of the previous amplifier and its checks stand in signoff/pending. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr_typical | >= 33 dB | 37.89 | | | | adc_fft | schematic core | met |
-| sndr | >= 31 dB | 37.89 | 37.58 | 36.97 | 36.26 | adc_fft | schematic core | met |
-| power | <= 22 mW | 11.93 | | | | adc_fft | schematic core | met |
-| stage_gain | 1.95 to 2.05 | 2.000 | 2.016 | 2.007 | 1.968 | mdac_gain | schematic core | met |
-| residue_settling | <= 0.4 % | 0.224 | 0.123 | 0.225 | 0.184 | mdac_settle | schematic core | met |
-| amp_stability | >= 60 deg | 66.7 | 68.8 | 63.8 | 64.1 | amp_loop | schematic core | met |
-| cmfb_stability | >= 45 deg | 67.6 | 58.9 | 66.5 | 75.8 | cmfb_loop | schematic core | met |
-| startup | <= 5 us | 0.013 | 0.015 | 0.019 | 0.023 | mdac_startup | schematic core | met |
-| noise (estimate) | <= 0.2 LSB | 0.051 | | | | noise | schematic core | met |
-| dnl | <= 0.5 LSB in each of 40 samples | 0.025 to 0.161 | | | | model, 40 mismatch samples | model | met |
-| dnl_nominal (own row) | <= 0.5 LSB | 0.061 | | | | model | model | met |
+| sndr_typical | >= 33 dB | 37.78 | | | | adc_fft | schematic core | met |
+| sndr | >= 31 dB | 37.78 | 37.31 | 36.97 | 36.26 | adc_fft | schematic core | met |
+| power | <= 22 mW | 11.87 | | | | adc_fft | schematic core | met |
+| stage_gain | 1.95 to 2.05 | 1.999 | 2.016 | 2.007 | 1.968 | mdac_gain | schematic core | met |
+| residue_settling | <= 0.4 % | 0.237 | 0.149 | 0.258 | 0.242 | mdac_settle | schematic core | met |
+| amp_stability | >= 60 deg | 65.9 | 68.4 | 64.3 | 62.0 | amp_loop | schematic core | met |
+| cmfb_stability | >= 45 deg | 69.4 | 61.9 | 67.7 | 76.6 | cmfb_loop | schematic core | met |
+| startup | <= 5 us | 0.027 | 0.013 | 0.035 | 0.049 | mdac_startup | schematic core | met |
+| noise (estimate) | <= 0.2 LSB | 0.050 | | | | noise | schematic core | met |
+| dnl | <= 0.5 LSB in each of 40 samples | 0.027 to 0.225 | | | | model, 40 mismatch samples | model | met |
+| dnl_nominal (own row) | <= 0.5 LSB | 0.060 | | | | model | model | met |
 | model_sndr (stretch) | printed | 38.58 | | | | model | model | printed |
-| model_agreement (goal) | <= 1.5 dB | 0.69 | | | | model, adc_fft | model against schematic core | met |
-| sndr_150 (stretch) | >= 33 dB | 36.94 | | | | model | model | met |
+| model_agreement (goal) | <= 1.5 dB | 0.80 | | | | model, adc_fft | model against schematic core | met |
+| sndr_150 (stretch) | >= 33 dB | 37.00 | | | | model | model | met |
 | logic_bench | 0 failures | 0 | | | | logic_sim | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | | logic_sim | RTL, Icarus | met |
 | logic_route | 0 violations | 0 | | | | logic_flow | OpenROAD, sky130_fd_sc_hd | met |
 | logic_slack_slow | >= 0 ns | 0.313 | | | | logic_flow | OpenROAD, 5 % derate | met |
 | logic_slack_fast | >= 0 ns | 0.099 | | | | logic_flow | OpenROAD, 5 % derate | met |
-| symbol_memory (own row) | <= 0.5 LSB | 0.23 | 0.11 | 0.07 | 0.44 | symbol_step | schematic core | met |
-| return_current (own row) | >= 0.5 | 0.597 | 0.590 | 0.573 | 0.598 | amp_dc | schematic of kenola_amp | met |
-| cm_shift (own row) | <= 25 mV | 0.53 | 0.78 | 1.09 | 1.01 | mdac_gain | schematic core | met |
-| gain_sigma (own row) | sigma/mean <= 0.7 % | 0.35 % | | | | mdac_gain, 20 mismatch samples | schematic core | met |
+| replica_stability (own row) | >= 45 deg | 71.4 | 64.9 | 70.7 | 68.2 | bias_loop | schematic core | met |
+| symbol_memory (own row) | <= 0.5 LSB | 0.22 | 0.11 | 0.06 | 0.44 | symbol_step | schematic core | met |
+| return_current (own row) | >= 0.5 | 0.601 | 0.594 | 0.575 | 0.601 | amp_dc | schematic of kenola_amp | met |
+| cm_shift (own row) | <= 25 mV | 0.60 | 0.73 | 1.25 | 1.29 | mdac_gain | schematic core | met |
+| gain_sigma (own row) | sigma/mean <= 0.7 % | 0.30 % | | | | mdac_gain, 20 mismatch samples | schematic core | met |
 | subadc_offset_hi, subadc_offset_lo (own rows) | 3 sigma within +/-45 mV | -24.4 to 17.2, -17.4 to 20.4 | | | | subadc_offset, 20 mismatch samples | schematic | met |
 | flash_offset_b2, flash_offset_b1, flash_offset_b0 (own rows) | 3 sigma within +/-30 mV | -13.0 to 12.1, -9.3 to 10.1, -20.3 to 20.6 | | | | flash_offset, 20 mismatch samples | schematic | met |
 | code_mismatches (own row) | 0 | 0 | 0 | 0 | 0 | adc_fft | schematic core, logic in Icarus | met |
-| bit_setup_margin (own row) | >= 0 ns | 0.452 | 0.243 | 0.198 | 0.573 | adc_fft | schematic core | met |
-| bit_hold_margin (own row) | >= 0 ns | 0.325 | 0.641 | 0.654 | 0.157 | adc_fft | schematic core | met |
+| bit_setup_margin (own row) | >= 0 ns | 0.450 | 0.226 | 0.196 | 0.574 | adc_fft | schematic core | met |
+| bit_hold_margin (own row) | >= 0 ns | 0.325 | 0.642 | 0.657 | 0.159 | adc_fft | schematic core | met |
 
-The three planted circuit and logic faults of signoff/kenola.toml were caught in the same run: comparator_ref_width by subadc_offset_hi, flash_tap_wrong_node by dnl_nominal and fault_logic by logic_bench. The planted layout fault of signoff/mdac.toml patches the previous drawing and stands in signoff/pending. The whole converter converts through the alignment logic kenola_align, which ngspice runs by d_cosim in Icarus, and its codes are compared with the Python correction reference on the same raw bits (doc/adc_cosim.rst). Each whole-converter corner took 1379 to 1778 s of CPU (ngspice's analysis time in its log, with every core busy), inside the bench's 45-minute time-out. SFDR is 46.7, 44.7, 44.5 and 41.7 dB at tt, ss_cold, ss_hot and ff_hot, no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.48 ns (ff_hot). The codes reach 0 and 63 at tt, ss_cold and ss_hot and 1 and 62 at ff_hot.
+The four planted faults of signoff/kenola.toml were caught in the same run: comparator_ref_width by subadc_offset_hi, flash_tap_wrong_node by dnl_nominal, miller_to_ground (the Miller capacitors' nulling resistors ended on VSS) by amp_stability and fault_logic by logic_bench. The planted layout fault of signoff/mdac.toml patches the previous drawing and stands in signoff/pending. The whole converter converts through the alignment logic kenola_align, which ngspice runs by d_cosim in Icarus, and its codes are compared with the Python correction reference on the same raw bits (doc/adc_cosim.rst). Each whole-converter corner took 884 to 1075 s of CPU (ngspice's analysis time in its log, with every core busy), inside the bench's 45-minute time-out. SFDR is 47.6, 44.9, 44.5 and 41.7 dB at tt, ss_cold, ss_hot and ff_hot, no flash bubble was seen at any corner, and the narrowest raw-bit window is 5.45 ns (ff_hot). The codes reach 0 and 63 at tt, ss_cold and ss_hot and 1 and 62 at ff_hot.
 
-Power at tt is 11.93 mW: 9.91 mW in the four stage cores, 0.89 mW in the comparators with their decoders, 1.12 mW in the clock generator and its drivers, and 0.015 mW in the bias network (adc_fft). A stage core takes 1.44 mA at tt, 1.34 mA at ss_cold, 1.30 mA at ss_hot and 1.55 mA at ff_hot (mdac_gain's stage_supply_ma). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Power at tt is 11.87 mW: 9.85 mW in the four stage cores, 0.89 mW in the comparators with their decoders, 1.12 mW in the clock generator and its drivers, and 0.015 mW in the bias network (adc_fft). A stage core takes 1.43 mA at tt, 1.33 mA at ss_cold, 1.29 mA at ss_hot and 1.55 mA at ff_hot (mdac_gain's stage_supply_ma). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model (doc/model.rst) takes its parameters from block runs that it makes itself on the stage schematic, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws. Its settling error 4 ns after PA is 0.218 % at tt against mdac_settle's 0.224 %, and it agrees with the transistors' SNDR within 0.69 dB at tt. The amplifier's margins are read from the closed-loop step at X, which agrees within 4 deg with the loop broken at M5's gate in both modes at tt and ss_cold (doc/loop_check.rst, make loop-check). The own rows ci_wall_time and crossings stand in signoff/pending: CI's wall time is given with each run, and `make crossings` has not been rerun on the reference amplifier.
+The model (doc/model.rst) takes its parameters from block runs that it makes itself on the stage schematic, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws, and agrees with the transistors' SNDR within 0.80 dB at tt. The amplifier's margins are read from closed-loop steps at X, at zero and at full-scale residue, with the CMFB held still; beside the loop broken at M5's gate they agree within 4.3 deg at tt, ss_cold and ss_hot and read about 11 deg low at ff_hot (doc/loop_check.rst, make loop-check). The CMFB's own loop, broken at the gate of its output device, has 82 to 90 deg and a loop gain of 23 to 31 dB. The own row crossings stands in signoff/pending, because `make crossings` has not been rerun on the reference amplifier.
 
 ## Signal levels
 
@@ -73,7 +74,7 @@ Every level comes from the bench through a real source impedance and is decouple
 | CLK | 100 MHz, 0 to VDD, 100 ps edges | 50 ohm |
 | VINP, VINN | VCM +/- 0.25 V (1.0 Vpp differential) | 50 ohm each |
 
-The reference span VREFP - VREFN is an interface value of 0.234 V, which is 0.25 V scaled by 0.937, the hold ratio H/vin at tt of the present design. The converter's differential full scale is the reference span times two, divided by the hold ratio. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and 0.914 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, schematic core, make signoff), so the full scale is 1.000 Vpp differential at tt and 1.005, 1.027 and 1.026 Vpp at ss_cold, ss_hot and ff_hot. One LSB is 1/64 of the full scale, 15.6 mV at tt. The scale 0.937 is kref in benches/reference.inc, which the whole-converter bench, symbol_step and the model's decks include and kenola.model reads, so the span is set there alone. The block benches (mdac_gain, mdac_settle, mdac_startup, amp_loop, cmfb_loop, noise, subadc, subadc_offset, flash_offset, clkgen_gaps and loop_check) drive their blocks at the unscaled 0.25 V span and do not read kref.
+The reference span VREFP - VREFN is an interface value of 0.234 V, which is 0.25 V scaled by 0.937, the hold ratio H/vin at tt of the present design. The converter's differential full scale is the reference span times two, divided by the hold ratio. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and 0.914 at ff_hot (symbol_step.h_span_v, the span of H for a 1 V differential input, schematic core, the sign-off run of CI), so the full scale is 1.000 Vpp differential at tt and 1.005, 1.027 and 1.026 Vpp at ss_cold, ss_hot and ff_hot. One LSB is 1/64 of the full scale, 15.6 mV at tt. The scale 0.937 is kref in benches/reference.inc, which the whole-converter bench, symbol_step and the model's decks include and kenola.model reads, so the span is set there alone. The block benches (mdac_gain, mdac_settle, mdac_startup, amp_loop, cmfb_loop, noise, subadc, subadc_offset, flash_offset, clkgen_gaps and loop_check) drive their blocks at the unscaled 0.25 V span and do not read kref.
 
 ## Using it
 
