@@ -26,9 +26,20 @@ Fix
 Estimate
   The estimate rests on figures of earlier runs and of the short runs named here. Neither CI nor make signoff was run on this arrangement. With the stage core as a schematic, adc_fft at tt took 856 s of CPU (ngspice's analysis time, ``signoff sim signoff/kenola.toml adc_fft --corner tt``), against 1650 to 1860 s a corner on the extracted core in make signoff. In the ordering run above, with two runs side by side on the schematic core, a model invocation took 68 s at tt and 79 s at ss_cold of wall time and mdac_gain about 40 to 80 s.
 
-  =================================================  ===================  ==============
+  =================================================  ===================  =====================
+  Part of make check, wall minutes on 8 cores        Schematic core, now  Extracted core, as CI
+  =================================================  ===================  =====================
+  setup and pytest (pytest took 12 s)                under 1              under 1
+  whole-converter corners, from the start            about 15             about 31
+  spec check, all its runs                           about 25             about 38
+  faults check                                       about 25             about 28
+  total                                              about 51             about 67
+  total, the model's fault aimed at one draw         about 33             about 46
+  =================================================  ===================  =====================
+
+  Beside the four corners, the spec check holds about 135 CPU-minutes of other runs on the schematic core and about 175 on the extracted one (the model's 41 invocations 50 to 78, the comparator offsets' 40 samples 29, the 20 gain samples 20 to 37, the logic 10 and the block benches 15 to 25). The faults check is mostly the dnl fault's 40 model draws two at a time, which took 1658 s in CI. With the model's planted fault aimed at a figure of one nominal draw, the faults check is left with the comparator fault's 20 subadc_offset samples (756 s of CPU, two at a time) and the logic fault, about 7 minutes. The bound of 45 minutes is then met on the schematic core and missed by about a minute on the extracted one, and the aim of 30 is met on neither.
+
   The planted flash fault is now aimed at the own row dnl_nominal, the dnl limit on the model's nominal draw at tt, so the faults check reruns one model invocation of 42 to 76 s of CPU in place of the 40 draws (doc/model.rst).
 
 Measured
-  ``.ci/run`` on a fresh clone of 9202cb1 (stage core as a schematic, the model's fault on one draw, the extraction no longer ahead of signoff/kenola.toml), with an empty HOME and a copy of shared/ beside it, took 1451 s of wall time (24.2 minutes) and 160 CPU-minutes on 8 cores: pytest 12 s, the spec check of signoff/kenola.toml 1236 s and its faults check 196 s, with signoff/mdac.toml beside them. The aim of 30 minutes is met on the schematic core. The extracted core will add about 16 minutes to the whole-converter corners, by the figures above.
-
+  ``.ci/run`` on a fresh clone of 9202cb1 (stage core as a schematic, the model's fault on one draw, the extraction no longer ahead of signoff/kenola.toml), with an empty HOME and a copy of shared/ beside it, took 1451 s of wall time (24.2 minutes) and 160 CPU-minutes on 8 cores: pytest 12 s, the spec check of signoff/kenola.toml 1236 s and its faults check 196 s, with signoff/mdac.toml beside them. On a fresh clone of 5b62920, with the planted Miller fault and the bias_loop bench added, it took 1420 s (23.7 minutes) and 166 CPU-minutes: the spec check 1211 s and the faults check 191 s. The aim of 30 minutes is met on the schematic core. The extracted core will add about 16 minutes to the whole-converter corners, by the figures above.

@@ -26,7 +26,7 @@ Fix
   10  as 8, string centre a 3 pF inverted NMOS                    0.297 / 0.152 / 0.575 / 0.401
   11  as 8, Miller 6.5 by 6.5 um (kept)                           0.224 / 0.123 / 0.225 / 0.184
   12  as 8, Miller 7 by 7 um                                      0.246 / 0.148 / 0.270 / 0.257
-  13  as 12, M4 without cascode, CMFB pair at L 1 and 10 uA a    0.237 / 0.150 / 0.259 / 0.242
+  13  as 12, M4 without cascode, CMFB pair at L 1 and 10 uA a     0.237 / 0.150 / 0.259 / 0.242
       side, its output device 40 um (kept)
   ==  ==========================================================  ==================================
 
