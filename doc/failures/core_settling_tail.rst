@@ -31,3 +31,6 @@ Fix
   ==  ==========================================================  ==================================
 
   Attempt 2 left amp_loop's common-mode margin at 59.9 deg at ss_hot and 58.7 deg at ff_hot. Attempt 4 took cmfb_loop's damping at tt from 0.44 to 0.77. Attempt 6 gained nothing and was removed. Attempt 7 rang at ss_hot. Attempt 9 took the differential margin at ss_cold down to 62.3 deg, so the nulling resistor stays at L 1.5 um. Attempts 1 to 9 were judged by amp_loop's earlier ac fit. With amp_loop's closed-loop step (Common-mode margin of the local loop reads high in amp_loop), attempt 8 read 59.4 deg in common mode at ss_hot, attempt 10 at least 63.0 deg in both modes, attempt 11 at least 63.8 deg and attempt 12 at least 65.5 deg.
+
+  At the crossings of the specification's ranges (make crossings on ab8058e, schematic) the present cells give 0.172, 0.227, 0.177 and 0.703 % at ss_cold_hv, ff_hot_lv, ss_cold_rclow and ff_hot_rchigh. The last, fast transistors at 1.89 V and 85 C with the passives high, misses 0.4 %. There the string and the string-centre capacitor are slow while the loop is fast, the case in which the string centre's tail showed most in attempts 3 and 10, so the tail is the likely cause. No attempt was made at that crossing yet, and it stands in the pending list.
+
