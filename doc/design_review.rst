@@ -513,7 +513,7 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - stage_gain on the extracted core, pending in signoff/mdac.toml.
    * - A9
      - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and is M1b's, whose lvt device sits at the edge of saturation at the sources of the shared cascode.
-     - amp_dc's headroom_min_v; the crossings are not rerun.
+     - amp_dc's headroom_min_v. At the crossings (make crossings, schematic) the residue misses at ff_hot_rchigh (0.70 %), which stands in the pending list.
    * - A10
      - Not changed; a supply step within the amplify phase is not simulated.
      - No test.

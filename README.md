@@ -59,7 +59,7 @@ The four planted faults of signoff/kenola.toml were caught in the same run: comp
 
 Power at tt is 11.87 mW: 9.85 mW in the four stage cores, 0.89 mW in the comparators with their decoders, 1.12 mW in the clock generator and its drivers, and 0.015 mW in the bias network (adc_fft). A stage core takes 1.43 mA at tt, 1.33 mA at ss_cold, 1.29 mA at ss_hot and 1.55 mA at ff_hot (mdac_gain's stage_supply_ma). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model (doc/model.rst) takes its parameters from block runs that it makes itself on the stage schematic, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws, and agrees with the transistors' SNDR within 0.80 dB at tt. The amplifier's margins are read from closed-loop steps at X, at zero and at full-scale residue, with the CMFB held still; beside the loop broken at M5's gate they agree within 4.3 deg at tt, ss_cold and ss_hot and read about 11 deg low at ff_hot (doc/loop_check.rst, make loop-check). The CMFB's own loop, broken at the gate of its output device, has 82 to 90 deg and a loop gain of 23 to 31 dB. The own row crossings stands in signoff/pending, because `make crossings` has not been rerun on the reference amplifier.
+The model (doc/model.rst) takes its parameters from block runs that it makes itself on the stage schematic, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws, and agrees with the transistors' SNDR within 0.80 dB at tt. The amplifier's margins are read from closed-loop steps at X, at zero and at full-scale residue, with the CMFB held still; beside the loop broken at M5's gate they agree within 4.3 deg at tt, ss_cold and ss_hot and read about 11 deg low at ff_hot (doc/loop_check.rst, make loop-check). The CMFB's own loop, broken at the gate of its output device, has 82 to 90 deg and a loop gain of 23 to 31 dB. The own row crossings stands in signoff/pending: at the crossings of the specification's ranges (make crossings, doc/crossings.rst, schematic) the residue settles to 0.70 % at ff_hot_rchigh (fast transistors at 1.89 V and 85 C with the passives high) against 0.4 %, and the stage gain (1.955) and the margin (60.3 deg) at ff_hot_lv hold with little room.
 
 ## Signal levels
 
