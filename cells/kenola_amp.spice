@@ -8,10 +8,12 @@ xm1ap s1p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.28
 xm1bp s1p VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=8 ad=46.4 as=52.2 pd=324.64 ps=365.22
 * cascode at 2 uA/um
 xm1cp XP VBPC s1p VDD sky130_fd_pr__pfet_01v8 w=270 l=0.5 nf=6 ad=39.15 as=52.2 pd=271.74 ps=362.32
-* follower, 250 uA at 1.6 uA/um; bulk on x so its gate sees no body effect
+* follower, 250 uA at 1.6 uA/um, so it stays on when x steps at the start of amplify; bulk on x
+* so its gate sees no body effect
 xm2p DP INP XP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
 * drain cascode; its gate rides 0.22 V plus a vsg under x, so m2 keeps a fixed vsd over the swing
 xm2cp YP KP DP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
+* rk drops 0.22 V at the 41 uA of m7s; m7 at the m2c density
 xrkp XP KRP VSS sky130_fd_pr__res_high_po_0p35 l=5.31
 xm7p KP KP KRP XP sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
 xm7sp KP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -20,8 +22,8 @@ xm3cp YP VBNC s3p VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=2 ad=6.38 as=12
 xm3p s3p VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=1 nf=4 ad=18.125 as=27.19 pd=127.9 ps=191.85
 * common source into the output, about 330 uA; short for a small gate at y
 xm5p OUTP YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19.58 pd=122.32 ps=137.61
-* output source, 60 uA from the ibias diode; no cascode, which left its stack 1 mV at the top of
-* the swing at ss_hot, while the loop makes its output resistance of no account
+* output source, 60 uA from the ibias diode, so m5 keeps over half its current at full scale; no
+* cascode, because the loop makes its output resistance of no account
 xm4p OUTP VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
 
 * n half, as the p half
@@ -56,13 +58,16 @@ xrtn2 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xrtn3 ran2 XN VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
 * miller compensation, out to y
+* 7 um holds 60 deg in common mode at full-scale residue at ss_hot; the 2 kohm moves the zero of
+* m5 past the crossover
 xccp YP zp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrzp zp OUTP VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 xccn YN zn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 
 * xc is a common-mode ground above about 150 MHz, so the common-mode local loop sees the
-* differential feedback factor near its crossover
+* differential feedback factor near its crossover; 20 um left 59 deg at ss_hot, and 3 pF a slow
+* tail in the residue
 xcxc XC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * wiring, at the drawn core's budgets

@@ -512,7 +512,7 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - Open for the redrawn core: the gain is 1.968 at ff_hot on the schematic with 3 fF on plate B, and the trim must be set again on the extraction.
      - stage_gain on the extracted core, pending in signoff/mdac.toml.
    * - A9
-     - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and is M1b's, whose lvt device sits at the edge of saturation at the sources of the shared cascode.
+     - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and lies in the M1 stack, not M4's (M1b at idle, M1c at full scale, own run of amp_dc at ss_hot printing the worst device at each point). The M4 stack was not the least at full scale, so the finding's premise did not hold.
      - amp_dc's headroom_min_v. At the crossings (make crossings, schematic) the residue misses at ff_hot_rchigh (0.70 %), which stands in the pending list.
    * - A10
      - Not changed; a supply step within the amplify phase is not simulated.

@@ -136,7 +136,7 @@ M2 lowest in the step, uA              97.0     75.3     104.2    108.7
 M2 lowest in the step / idle           0.399    0.313    0.425    0.444
 =====================================  =======  =======  =======  =======
 
-The least headroom at ss_hot is M1b's, whose lvt device sits at the edge of saturation at the sources of the shared cascode. Ic runs 57 to 93 uA against the 50 uA aimed at, because X sits a few mV above XR and the replica's cascode runs at a lower density than M1c (a cascode of matched density moved Ic to 16 to 70 uA, design review A7), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions. The figures are from own runs of benches/amp_dc.sp on the present cells (schematic); the sign-off run holds the return_current row.
+The least headroom at ss_hot lies in the M1 stack (M1b at idle, M1c at full scale, own run of amp_dc at ss_hot printing the worst device at each point), at the edge of saturation. Ic runs 57 to 93 uA against the 50 uA aimed at, because X sits a few mV above XR and the replica's cascode runs at a lower density than M1c (a cascode of matched density moved Ic to 16 to 70 uA, design review A7), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions. The figures are from own runs of benches/amp_dc.sp on the present cells (schematic); the sign-off run holds the return_current row.
 
 Results
 -------
