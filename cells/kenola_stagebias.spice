@@ -38,7 +38,9 @@ xcvcmi VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * arm replica
 * Q is held at XR across seven units, three times ra, so the current of xma is (XR - VCM)/(3 ra)
 * at every corner and resistor spread; m1b copies it three times into each arm
+* a third of m1b, and lvt as m1b
 xma pa VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=106.7 l=0.5 nf=2 ad=15.47 as=30.94 pd=107.28 ps=214.56
+* wider than m1c's density; a matched one moved ic to 16 uA at ff_hot, too little to give back
 xmac Q VBPC pa VDD sky130_fd_pr__pfet_01v8 w=106.7 l=0.5 nf=2 ad=15.47 as=30.94 pd=107.28 ps=214.56
 xra1 Q ra1 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xra2 ra1 ra2 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
@@ -49,6 +51,7 @@ xra6 ra5 ra6 VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 xra7 ra6 VCM VSS sky130_fd_pr__res_high_po_5p73 l=7.6
 
 * error amplifier, Q against XR, driving VBP; the m1b gates are its compensation
+* a 20 uA tail from the vbn diode; the lvt loads leave vbp near 1.2 V, room for the pair
 xmoa VBP XR ot VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmob od Q ot VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmod od od VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
