@@ -488,13 +488,13 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - Fix as made
      - Test or run that covers it
    * - A1
-     - amp_loop prints 0 deg where the undershoot is as large as the peak or where the last 2 ns of a window still ripple by more than a tenth of the peak, so a loop that rings without decaying fails the row. A planted fault ends the Miller capacitors' nulling resistors on VSS in place of OUT; amp_loop then reads 36.6 deg at tt and 32.9 deg at ss_hot.
+     - amp_loop prints 0 deg where the undershoot is as large as the peak or where the last 2 ns of a window still ripple by more than a tenth of the peak, so a loop that rings without decaying fails the row. A planted fault ends the Miller capacitors' nulling resistors on VSS in place of OUT; amp_loop then reads 36.6 deg at tt and 32.9 deg at ss_hot (own runs of benches/amp_loop.sp on the patched cell, schematic), and CI's sign-off run on 5b62920 catches it.
      - amp_stability, and the fault miller_to_ground aimed at it (tests/faults/miller_to_ground.patch).
    * - A2
      - ``make loop-check`` now runs at all four corners, and amp_loop's step is read against the straight line through the levels 5 and 8.9 ns after the step, with a 1 uF capacitor on the CMFB's node A that holds Ic still in both decks. amp_loop and the broken loop agree within 4.3 deg in both modes at tt, ss_cold and ss_hot. At ff_hot amp_loop reads 11 and 10.5 deg below the broken loop, on the safe side.
      - make loop-check ("Local loop of the residue amplifier, broken at M5's gate").
    * - A3
-     - amp_loop repeats both steps with plate B held at full scale, 0.125 V a side, and its row figure is the least of the four readings. The full-scale common mode is the least at every corner, 62.1 deg at ff_hot and 64.3 deg at ss_hot. The Miller capacitor went from 6.5 to 7 um, which took the least margin from 61.8 to 64.1 deg at ss_hot and the settling error there from 0.225 to 0.259 %.
+     - amp_loop repeats both steps with plate B held at full scale, 0.125 V a side, and its row figure is the least of the four readings. The full-scale common mode is the least at every corner, 62.1 deg at ff_hot and 64.3 deg at ss_hot. The Miller capacitor went from 6.5 to 7 um, which took the least margin from 61.8 to 64.1 deg at ss_hot and the settling error there from 0.225 to 0.259 % (own runs of amp_loop and mdac_settle, schematic).
      - amp_stability (pm_cm_full_scale_deg and pm_diff_full_scale_deg of amp_loop).
    * - A4
      - The CMFB is broken at the gate of its output device in make loop-check. It gives 81.6 to 89.7 deg over the corners, where cmfb_loop's fit gives 61.9 to 76.6 deg and a current step into the string centre 63.1 to 67.6 deg (bias_loop), so the row's reading is on the safe side. The loop gain was 17.9 dB at ff_hot, under the factor of 10 the plan asks for, so the pair and its load were lengthened and the pair's current halved and the output device doubled: 23.5 to 30.8 dB now.
@@ -503,10 +503,10 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - Not resolved. With the CMFB held, the common-mode loop broken at M5's gate still reads near 180 deg at 10 Hz, so the cause is not the CMFB. Its margin at the crossover agrees with amp_loop's common-mode step, within 2.4 deg at tt, ss_cold and ss_hot.
      - make loop-check; no test explains the low-frequency phase.
    * - A6
-     - The new bench bias_loop steps 1 uA into the replica's node Q and reads its margin the same way as amp_loop, 64.8 to 71.4 deg over the corners. Its start-up is inside mdac_startup, whose output common mode needs VBP to settle.
+     - The new bench bias_loop steps 1 uA into the replica's node Q and reads its margin the same way as amp_loop, 64.8 to 71.4 deg over the corners (CI's sign-off run on 5b62920, schematic). Its start-up is inside mdac_startup, whose output common mode needs VBP to settle.
      - own row replica_stability (at least 45 deg), startup.
    * - A7
-     - Matching the replica cascode's density to M1c (45 um) moved Ic to 16 to 70 uA over the corners, 16 uA at ff_hot, which leaves the CMFB almost no room to lower it, so the 106.7 um cascode stays, with Ic at 57 to 93 uA. Ic under mismatch is not bounded by a run.
+     - Matching the replica cascode's density to M1c (45 um) moved Ic to 16 to 70 uA over the corners, 16 uA at ff_hot (own runs of amp_dc, schematic), which leaves the CMFB almost no room to lower it, so the 106.7 um cascode stays, with Ic at 57 to 93 uA. Ic under mismatch is not bounded by a run.
      - amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua at nominal; no mismatch run.
    * - A8
      - Open for the redrawn core: the gain is 1.968 at ff_hot on the schematic with 3 fF on plate B, and the trim must be set again on the extraction.
