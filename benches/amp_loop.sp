@@ -3,8 +3,7 @@ Kenola residue amplifier, local loop phase margin from the closed-loop step resp
 * The local loop is never broken, so the bench runs on an extracted core as well. A 5 uA current
 * step is injected at Xp and Xn, in common mode at 2 ns and then differentially at 11 ns, and the
 * closed loop at X rings as a damped band-pass. The ratio r of the first undershoot to the first
-* peak, both taken from the line through the levels 5 and 8.9 ns after the step (the CMFB still
-* moves the common mode there), gives zeta from
+* peak, both taken from the line through the levels 5 and 8.9 ns after the step, gives zeta from
 * r = exp(-pi zeta/sqrt(1 - zeta^2)), and the phase margin of the equivalent two-pole loop is
 * atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A response with no undershoot has zeta of at
 * least 1, and its margin is printed as the 76.3 deg of zeta = 1, a lower bound, but only where
@@ -78,8 +77,8 @@ while case < 2
   let xcm = (v(xdut.xamp.xp) + v(xdut.xamp.xn))/2
   let xdm = v(xdut.xamp.xp) - v(xdut.xamp.xn)
 
-  * the cmfb moves the common mode slowly after the local loop has settled, so each response is
-  * taken against the straight line through its levels 5 and 8.9 ns after the step
+  * each response is taken against the straight line through its levels 5 and 8.9 ns after the
+  * step, which leaves out any slow drift once the local loop has settled
   let ca = 1e99
   let cf = 1e99
   let da = 1e99
