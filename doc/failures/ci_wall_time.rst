@@ -42,4 +42,4 @@ Estimate
   The planted flash fault is now aimed at the own row dnl_nominal, the dnl limit on the model's nominal draw at tt, so the faults check reruns one model invocation of 42 to 76 s of CPU in place of the 40 draws (doc/model.rst).
 
 Measured
-  ``.ci/run`` on a fresh clone of 9202cb1 (stage core as a schematic, the model's fault on one draw, the extraction no longer ahead of signoff/kenola.toml), with an empty HOME and a copy of shared/ beside it, took 1451 s of wall time (24.2 minutes) and 160 CPU-minutes on 8 cores: pytest 12 s, the spec check of signoff/kenola.toml 1236 s and its faults check 196 s, with signoff/mdac.toml beside them. On a fresh clone of 5b62920, with the planted Miller fault and the bias_loop bench added, it took 1420 s (23.7 minutes) and 166 CPU-minutes: the spec check 1211 s and the faults check 191 s. The aim of 30 minutes is met on the schematic core. The extracted core will add about 16 minutes to the whole-converter corners, by the figures above.
+  ``.ci/run`` on a fresh clone of 9202cb1 (stage core as a schematic, the model's fault on one draw, the extraction no longer ahead of signoff/kenola.toml), with an empty HOME and a copy of shared/ beside it, took 1451 s of wall time (24.2 minutes) and 160 CPU-minutes on 8 cores: pytest 12 s, the spec check of signoff/kenola.toml 1236 s and its faults check 196 s, with signoff/mdac.toml beside them. On a fresh clone of 5b62920, with the planted Miller fault and the bias_loop bench added, it took 1420 s (23.7 minutes) and 166 CPU-minutes: the spec check 1211 s and the faults check 191 s. On a fresh clone of 9cbee55, whose cells differ from 5b62920 only in comments, it took 1502 s (25.0 minutes) and 176 CPU-minutes, with the same figures. The aim of 30 minutes is met on the schematic core. The extracted core will add about 16 minutes to the whole-converter corners, by the figures above.

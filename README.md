@@ -21,7 +21,7 @@ The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, 
 
 ## Results
 
-From the sign-off run inside `.ci/run` on a fresh clone of 5b62920 (both configurations, empty HOME, 1420 s of wall time on 8 cores). The stage core is the schematic of the reference amplifier with wiring capacitors at the drawn budgets, and every other block is a schematic with junction areas; the Source column says which. signoff/kenola.toml gave SIGNOFF PASS, with its four planted faults caught, and signoff/mdac.toml SIGNOFF OPEN, because the drawing is of the previous amplifier and its checks stand in signoff/pending. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
+From the sign-off run inside `.ci/run` on a fresh clone of 5b62920 (both configurations, empty HOME, 1420 s of wall time on 8 cores). `.ci/run` on a fresh clone of 9cbee55, whose cells differ only in comments, printed the same figures in 1502 s. The stage core is the schematic of the reference amplifier with wiring capacitors at the drawn budgets, and every other block is a schematic with junction areas; the Source column says which. signoff/kenola.toml gave SIGNOFF PASS, with its four planted faults caught, and signoff/mdac.toml SIGNOFF OPEN, because the drawing is of the previous amplifier and its checks stand in signoff/pending. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. doc/datasheet.rst has the same figures as a generated table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
