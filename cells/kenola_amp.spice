@@ -70,10 +70,5 @@ xrzn zn OUTN VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 * tail in the residue
 xcxc XC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* wiring, at the drawn core's budgets
-cwxp XP VSS 60f
-cwxn XN VSS 60f
-cwyp YP VSS 30f
-cwyn YN VSS 30f
 
 .ends

@@ -38,14 +38,6 @@ xcsn2 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn3 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn4 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* wiring, at the drawn core's budgets until the core is redrawn and extracted
-cwap AP VSS 30f
-cwan AN VSS 30f
-cwbp BP VSS 3f
-cwbn BN VSS 3f
-cwop OUTP VSS 50f
-cwon OUTN VSS 50f
-
 xamp BP BN OUTP OUTN XC VBP IBIAS VBPC VBN VBNC VDD VSS kenola_amp
 xcmfb OUTP OUTN VCM XC VBN VDD VSS kenola_cmfb
 
