@@ -4,194 +4,252 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel import Floorplan  # noqa: E402
-from draw import cs_array, mim, mos, resistor  # noqa: E402
-from netlist import CAP, MOS, RES, flatten, read_subckts  # noqa: E402
+from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, mos  # noqa: E402
+from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = [ROOT / "cells" / f"{name}.spice"
-         for name in ("kenola_mdac", "kenola_amp", "kenola_cmfb", "kenola_stagebias")]
 
-# drawn fingers; each finger keeps the schematic's length and takes w/nf
-# M5 and M6 (and their cascodes) keep the schematic's finger width, so the copy ratio is 13/12 of
-# identical fingers
-FINGERS = {
-    "xamp.xm1p": 14, "xamp.xm1cp": 6, "xamp.xm1n": 14, "xamp.xm1cn": 6,
-    "xamp.xm8ap": 10, "xamp.xm8cp": 3, "xamp.xm8an": 10, "xamp.xm8cn": 3,
-    "xamp.xm2p": 4, "xamp.xm2cp": 4, "xamp.xm2n": 4, "xamp.xm2cn": 4,
-    "xamp.xm4p": 2, "xamp.xm4n": 2,
-    "xamp.xm5p": 12, "xamp.xm6p": 13, "xamp.xm5n": 12, "xamp.xm6n": 13,
-    "xamp.xm5cp": 12, "xamp.xm6cp": 13, "xamp.xm5cn": 12, "xamp.xm6cn": 13,
-    "xamp.xm3p": 2, "xamp.xm3n": 2,
-    "xcmfb.xmt": 2,
-}
+# Cs units: 4.85 um squares (50 fF), 2 um apart, in a 6 by 4 grid whose outer ring is dummies;
+# the p group is the 2 by 2 block left of the axis and the n group mirrors it
+UNIT = 4.85
+GAP = 2.0
+PITCH = UNIT + GAP
+COLUMNS, ROWS = 6, 4
+# metal-3 bottom plate beyond capm, metal-4 inset inside it, via3 margin inside capm
+PLATE_EDGE, TOP_INSET, CUT_MARGIN = 0.3, 0.25, 0.35
 
-# the sampling capacitor array: plate and bottom nets of each column, and its devices
-CS_ARRAY = {"plates": ("BP", "BN"), "bottoms": ("AP", "AN"),
-            "units": ["xcsp1", "xcsp2", "xcsp3", "xcsp4", "xcsn1", "xcsn2", "xcsn3", "xcsn4"]}
+# bus lines under the core, top down: (net, width); INP and INN share a line, one a half
+BUS = [("VSS", 1.2), ("VREFP", 0.4), ("VREFN", 0.4), ("VCM", 0.4), ("VCMI", 0.4), ("INP", 0.4),
+       ("PS", 0.4), ("PSB", 0.4), ("PSE", 0.4), ("SELP", 0.4), ("SELPB", 0.4), ("SELZ", 0.4),
+       ("SELZB", 0.4), ("SELN", 0.4), ("SELNB", 0.4)]
+BUS_PITCH = 0.8
 
-# plate-B switches: their drains are part of the floating follower gate, so they get a bare drain
-PLATE_SWITCHES = {"xsbp", "xsbn"}
-
-# R1 and R2 units in one row and one orientation; on each side the two R2 units stand at the
-# centroid of the four R1 units
-RESISTOR_UNIT = 5.73
-RESISTOR_ROW = (
-    ["dummy"]
-    + ["xamp.xr1pa", "xamp.xr1pb", "xamp.xr2pa", "xamp.xr2pb", "xamp.xr1pc", "xamp.xr1pd"]
-    + ["xamp.xr1nd", "xamp.xr1nc", "xamp.xr2nb", "xamp.xr2na", "xamp.xr1nb", "xamp.xr1na"]
-    + ["dummy"]
-)
-
-# placement, left to right; the p half sits left of the centre and the n half mirrors it
-ROW_P = [
-    "xsipp", "xsdpp1", "xsdpp2", "xsdpp3",
-    "xbias.xmpd", "xbias.xmpdc", "xbias.xmp3", "xbias.xmp3c", "xbias.xmq", "xbias.xm1r",
-    "xbias.xm1rc", "xbias.xm2r", "xbias.xcvcmi",
-    "xamp.xm8cp", "xamp.xm8bp", "xamp.xm8ap",
-    "xamp.xm1p", "xamp.xm1cp", "xamp.xccp", "xamp.xcyp", "xamp.xm4p", "xamp.xm2cp", "xamp.xm2p",
-    ("xsbp", {"dy": 8.0}), "cs",
-    ("xsbn", {"dy": 8.0, "flip_x": True}),
-    ("xamp.xm2n", {"flip_x": True}), ("xamp.xm2cn", {"flip_x": True}), ("xamp.xm4n", {"flip_x": True}),
-    "xamp.xcyn", "xamp.xccn",
-    ("xamp.xm1cn", {"flip_x": True}), ("xamp.xm1n", {"flip_x": True}),
-    ("xamp.xm8an", {"flip_x": True}), ("xamp.xm8bn", {"flip_x": True}), ("xamp.xm8cn", {"flip_x": True}),
-    "xcmfb.xmlc", "xcmfb.xmlcc", "xcmfb.xmlt", "xcmfb.xmltc", "xcmfb.xcff",
-    "xsipn", "xsdnp1", "xsdnp2", "xsdnp3",
-]
-ROW_N = [
-    "xsinp", "xsdpn1", "xsdpn2", "xsdpn3",
-    "xbias.xmncr", "xbias.xmnr", "xbias.xmnqc", "xbias.xmnq", "xbias.xm3cr", "xbias.xm3r",
-    "xbias.xrbn", "xbias.xrq", "xbias.xrxa", "xbias.xrxb",
-    "xamp.xm4sp", "xamp.xm6cp", "xamp.xm6p", "xamp.xm5p", "xamp.xm3p", "xamp.xm3cp",
-    "xamp.xm5cp", "xamp.xrkp",
-    "resistors",
-    ("xamp.xrkn", {"flip_x": True}), ("xamp.xm5cn", {"flip_x": True}),
-    ("xamp.xm3cn", {"flip_x": True}), ("xamp.xm3n", {"flip_x": True}),
-    ("xamp.xm5n", {"flip_x": True}), ("xamp.xm6n", {"flip_x": True}),
-    ("xamp.xm6cn", {"flip_x": True}), ("xamp.xm4sn", {"flip_x": True}),
-    "xcmfb.xmt", "xcmfb.xmsense", "xcmfb.xmref",
-    "xsinn", "xsdnn1", "xsdnn2", "xsdnn3",
-]
-
-POWER = {"VDD", "VSS"}
-CLOCKS = {"PS", "PSB", "PSE", "SELP", "SELPB", "SELZ", "SELZB", "SELN", "SELNB"}
-TRACK_WIDTHS = {"VDD": 2.0, "VSS": 2.0}
-# nodes of the local loop that carry no dc current take one lane a terminal, to keep their
-# wiring capacitance low
-ONE_LANE = {"xamp.YP", "xamp.YN", "xamp.XC"}
+# switches on plate A, outward from the array: (nfet, its source, pfet, its gate) of the p half;
+# the n half swaps VREFP and VREFN
+SWITCHES = [("SELP", "VREFP", "SELPB"), ("SELZ", "VCM", "SELZB"), ("SELN", "VREFN", "SELNB"),
+            ("PS", "INP", "PSB")]
+SWITCH_W = 6.0  # every switch finger is 6 um wide, so the drains line up under plate A's strip
 
 
-def lane_count(net, room):
-    if net in POWER:
-        return max(1, min(4, int(room / 2.0)))
-    if net in ONE_LANE:
-        return 1
-    return 2 if room > 6.0 else 1
+def column_x(c):
+    return -COLUMNS / 2 * PITCH + GAP / 2 + c * PITCH
 
 
-def device_block(device):
-    name = device["name"]
-    nets = device["nets"]
-    if device["kind"] == MOS:
-        fingers = FINGERS.get(name, 1)
-        width = device["w"] / fingers
-        if abs(round(width / 0.005) * 0.005 - width) > 1e-9:
-            raise ValueError(f"{name}: finger width {width} is off the 5 nm grid")
-        kind = "p" if "pfet" in device["model"] else "n"
-        lvt = device["model"].endswith("_lvt")
-        return mos(name, kind, lvt, width, device["l"], fingers,
-                   dict(zip("dgsb", nets)), bare_drain=name in PLATE_SWITCHES)
-    if device["kind"] == RES:
-        return resistor(name, resistor_width(device["model"]), device["l"], nets[0], nets[1])
-    if device["kind"] == CAP:
-        return mim(name, device["w"], device["l"], nets[0], nets[1])
-    raise ValueError(name)
+class Lower:
+    """Cs array, plate-A switch banks and plate-B switches, over the bus of references and
+    clocks; `base` is the array's lowest capm edge."""
 
+    def __init__(self, cell, base):
+        self.cell = cell
+        self.base = base
+        self.bus_y = {}
+        top = base - 12.0
+        for k, (net, width) in enumerate(BUS):
+            self.bus_y[net] = top - k * BUS_PITCH - (0.4 if k else 0.0)
+        self.bus_x = (column_x(0) - 43.0, -column_x(0) + 43.0)
 
-def resistor_width(model):
-    """Width of a fixed-width res_high_po from its model name (..._5p73 is 5.73 um)."""
-    return float(model.rsplit("_", 1)[1].replace("p", "."))
+    def row_y(self, r):
+        return self.base + r * PITCH
 
+    # bus
+    def draw_bus(self):
+        x0, x1 = self.bus_x
+        for net, width in BUS:
+            y = self.bus_y[net]
+            if net == "INP":
+                for side, name in ((-1, "INP"), (1, "INN")):
+                    xa, xb = (x0, -1.0) if side < 0 else (1.0, x1)
+                    self.cell.wire(MET2, [(xa, y), (xb, y)], width)
+                    self.cell.label(name, MET2, (xa + xb) / 2, y)
+                continue
+            self.cell.wire(MET2, [(x0, y), (x1, y)], width)
+            self.cell.label(net, MET2, (x0 + x1) / 2, y)
 
-def resistor_row(devices, entries, ground):
-    units = []
-    length = None
-    for key in entries:
-        if key != "dummy":
-            device = devices[key]
-            if resistor_width(device["model"]) != RESISTOR_UNIT:
-                raise ValueError(f"{key}: {device['model']} is not the row's unit")
-            if length not in (None, device["l"]):
-                raise ValueError(f"{key}: l={device['l']} differs from the row's")
-            length = device["l"]
-    for k, key in enumerate(entries):
-        if key == "dummy":
-            units.append(resistor(f"dummy_r{k}", RESISTOR_UNIT, length, ground, ground))
+    def drop(self, x, y, net, side):
+        """Metal-3 drop from (x, y) to the bus line of `net`, with its via stacks."""
+        line = "INP" if net in ("INP", "INN") else net
+        yb = self.bus_y[line]
+        self.cell.wire(MET3, [(x, y), (x, yb)])
+        self.cell.via(x, yb, MET2, MET3)
+
+    # Cs array
+    def draw_array(self):
+        cell = self.cell
+        active = {(c, r) for c in (1, 2, 3, 4) for r in (1, 2)}
+        for c in range(COLUMNS):
+            for r in range(ROWS):
+                x0, y0 = column_x(c), self.row_y(r)
+                cell.rect(CAPM, x0, y0, x0 + UNIT, y0 + UNIT)
+                self.cuts(VIA3, x0 + CUT_MARGIN, y0 + CUT_MARGIN, x0 + UNIT - CUT_MARGIN,
+                          y0 + UNIT - CUT_MARGIN)
+                if (c, r) in active:
+                    continue
+                # dummy: own plates, tied together by a via3 just outside the capm plate
+                cell.rect(MET3, x0 - PLATE_EDGE, y0 - PLATE_EDGE, x0 + UNIT + PLATE_EDGE,
+                          y0 + UNIT + PLATE_EDGE)
+                cell.rect(MET4, x0 + TOP_INSET, y0 + TOP_INSET, x0 + UNIT - TOP_INSET,
+                          y0 + UNIT - TOP_INSET)
+                self.dummy_tie(c, r, x0, y0)
+
+        # active groups: one bottom plate and one top sheet a side
+        for side in (-1, 1):
+            cs = (1, 2) if side < 0 else (3, 4)
+            xa, xb = column_x(cs[0]), column_x(cs[1]) + UNIT
+            ya, yb = self.row_y(1), self.row_y(2) + UNIT
+            cell.rect(MET3, xa - PLATE_EDGE, ya - PLATE_EDGE, xb + PLATE_EDGE, yb + PLATE_EDGE)
+            cell.rect(MET4, xa + TOP_INSET, ya + TOP_INSET, xb - TOP_INSET, yb - TOP_INSET)
+
+        # dummy ring: metal-3 bridges in every gap but the plate-A exits, metal-4 bridges in
+        # every gap but the plate-B exits
+        ring = [(c, 0) for c in range(COLUMNS)] + [(c, ROWS - 1) for c in range(COLUMNS)]
+        ring += [(0, r) for r in range(1, ROWS - 1)] + [(COLUMNS - 1, r) for r in range(1, ROWS - 1)]
+        ring = set(ring)
+        for c, r in ring:
+            for dc, dr in ((1, 0), (0, 1)):
+                other = (c + dc, r + dr)
+                if other not in ring:
+                    continue
+                x0, y0 = column_x(c), self.row_y(r)
+                if dc:
+                    box = (x0 + UNIT - TOP_INSET, y0 + 1.2, x0 + PITCH + TOP_INSET, y0 + UNIT - 1.2)
+                else:
+                    box = (x0 + 1.2, y0 + UNIT - TOP_INSET, x0 + UNIT - 1.2, y0 + PITCH + TOP_INSET)
+                plate_a_exit = dr and c in (0, COLUMNS - 1) and r == 1
+                plate_b_exit = dc and r in (0, ROWS - 1) and c in (1, 3)
+                if not plate_a_exit:
+                    cell.rect(MET3, *box)
+                if not plate_b_exit:
+                    cell.rect(MET4, *box)
+
+    def cuts(self, layer, x0, y0, x1, y1):
+        holder = Block("cuts")
+        holder.cuts(layer, x0, y0, x1, y1, 0.2, 0.2, 0.0, 0.0)
+        self.cell.shapes += holder.shapes
+
+    def dummy_tie(self, c, r, x0, y0):
+        """Via3 from a dummy's top plate to its bottom plate, outward from the array."""
+        cell = self.cell
+        if r in (0, ROWS - 1):
+            ym = y0 + UNIT + 0.6 if r else y0 - 0.6
+            cell.rect(MET3, x0 + UNIT / 2 - 0.5, min(ym, y0) - 0.4 if not r else y0,
+                      x0 + UNIT / 2 + 0.5, max(ym, y0 + UNIT) + 0.4 if r else y0 + UNIT)
+            cell.rect(MET4, x0 + UNIT / 2 - 0.4, min(ym, y0 + 1) - 0.3,
+                      x0 + UNIT / 2 + 0.4, max(ym, y0 + UNIT - 1) + 0.3)
+            cell.rect(VIA3, x0 + UNIT / 2 - 0.1, ym - 0.1, x0 + UNIT / 2 + 0.1, ym + 0.1)
         else:
-            device = devices[key]
-            units.append(resistor(key, RESISTOR_UNIT, length, device["nets"][0], device["nets"][1]))
-    return units
+            xm = x0 - 0.6 if c == 0 else x0 + UNIT + 0.6
+            cell.rect(MET3, min(xm, x0) - 0.4 if c == 0 else x0, y0 + UNIT / 2 - 0.5,
+                      max(xm, x0 + UNIT) + 0.4 if c else x0 + UNIT, y0 + UNIT / 2 + 0.5)
+            cell.rect(MET4, min(xm, x0 + 1) - 0.3, y0 + UNIT / 2 - 0.4,
+                      max(xm, x0 + UNIT - 1) + 0.3, y0 + UNIT / 2 + 0.4)
+            cell.rect(VIA3, xm - 0.1, y0 + UNIT / 2 - 0.1, xm + 0.1, y0 + UNIT / 2 + 0.1)
 
+    def plate_b_x(self, side):
+        return side * (column_x(3) + UNIT + GAP / 2)
 
-def expand(row, devices, ground):
-    """Blocks of one row in order, with each block's placement options."""
-    out = []
-    for entry in row:
-        key, options = entry if isinstance(entry, tuple) else (entry, {})
-        if key == "cs":
-            block = cs_array("cs", devices[CS_ARRAY["units"][0]]["w"], CS_ARRAY["plates"],
-                             CS_ARRAY["bottoms"], ground)
-            out.append((block, options))
-        elif key == "resistors":
-            for unit in resistor_row(devices, RESISTOR_ROW, ground):
-                out.append((unit, {"gap": 1.0}))
+    def plate_a_y(self):
+        return self.row_y(2) - GAP / 2
+
+    # switches
+    def draw_banks(self):
+        for side in (-1, 1):
+            self.draw_bank(side)
+            self.draw_plate_b_switch(side)
+        # dummy ring to VSS from the ties under the bottom row's corner dummies
+        for c in (0, COLUMNS - 1):
+            xm = column_x(c) + UNIT / 2
+            self.cell.wire(MET3, [(xm, self.row_y(0) - 0.6), (xm, self.bus_y["VSS"])], 0.6)
+            self.cell.via(xm, self.bus_y["VSS"], MET2, MET3)
+
+    def draw_bank(self, side):
+        """Four switch pairs on plate A, outward from the array, each an nfet and a pfet."""
+        cell = self.cell
+        plate = "AP" if side < 0 else "AN"
+        strip_y = self.plate_a_y()
+        y0 = strip_y - SWITCH_W - 0.925
+        x = abs(column_x(0)) + 3.0
+        far = x
+        for k, (gate, source, gate_b) in enumerate(SWITCHES):
+            if side > 0:
+                source = {"VREFP": "VREFN", "VREFN": "VREFP", "INP": "INN"}.get(source, source)
+            # nfet, then the pfet (two fingers, drain between them, well on its source)
+            n = mos(f"n{k}", "n", True, SWITCH_W, 0.15, 1,
+                    {"d": plate, "g": gate, "s": source, "b": "VSS"}, min_bar=1.5)
+            placed = cell.put(n, side * x, y0, flip_x=side < 0)
+            self.hook_switch(placed, side, gate, source, "VSS", strip_y)
+            p = mos(f"p{k}", "p", True, SWITCH_W, 0.35, 2,
+                    {"d": plate, "g": gate_b, "s": source, "b": source}, min_bar=1.5)
+            placed = cell.put(p, side * (x + 4.5), y0, flip_x=side < 0)
+            self.hook_switch(placed, side, gate_b, source, source, strip_y)
+            far = x + 4.5 + 1.6
+            x += 9.5
+        # plate A's strip on metal 2 over the drain bars, in the gap between the array's rows up
+        # to a via2 on the bottom plate, because metal 3 must keep 1.34 um from a dummy's capm
+        inner = abs(column_x(1)) - 0.5
+        cell.wire(MET2, [(side * inner, strip_y), (side * far, strip_y)], 0.4)
+        cell.via(side * inner, strip_y, MET2, MET3)
+
+    def hook_switch(self, placed, side, gate, source, bulk, strip_y):
+        cell = self.cell
+        # drain up to plate A's strip
+        bar = placed.terminals[2][1]
+        cell.via(bar.cx, strip_y, MET1, MET2)
+        # gate pad: down on metal 1 past the drain's strip, then to its bus line
+        pad = placed.terminals[0][1]
+        xg = pad.x1 - 0.3 if side > 0 else pad.x0 + 0.3
+        yg = pad.cy - 1.2
+        cell.wire(MET1, [(xg, pad.cy), (xg, yg)])
+        cell.via(xg, yg, MET1, MET3)
+        self.drop(xg, yg, gate, side)
+        # source bar down to its line, beside the diffusion
+        src = placed.terminals[1][1]
+        xs = src.x0 + 0.4 if side > 0 else src.x1 - 0.4
+        cell.via(xs, src.cy, MET1, MET3)
+        self.drop(xs, src.cy, source, side)
+        # bulk: a pfet's is its source, tied on metal 1; an nfet's goes to VSS
+        tap = placed.terminals[3][1]
+        if bulk == source:
+            xt = src.x0 + 0.15 if side > 0 else src.x1 - 0.15
+            cell.wire(MET1, [(xt, src.cy), (xt, tap.cy)], 0.3)
         else:
-            out.append((device_block(devices[key]), options))
-    return out
+            xt = xs + (1.0 if side > 0 else -1.0)
+            cell.via(xt, tap.cy, MET1, MET3)
+            self.drop(xt, tap.cy, "VSS", side)
+
+    def draw_plate_b_switch(self, side):
+        """The plate-B switch under the array, its bare drain on plate B's strap."""
+        cell = self.cell
+        plate = "BP" if side < 0 else "BN"
+        sw = mos(f"sb{side}", "n", True, 6.0, 0.15, 1,
+                 {"d": plate, "g": "PSE", "s": "VCMI", "b": "VSS"}, bare_drain=True)
+        xb = self.plate_b_x(side)
+        top = self.row_y(0) - 1.6
+        y0 = top - 6.0 - 1.15
+        # drain bar centred under plate B's strap
+        placed = cell.put(sw, xb - (0.365 if side > 0 else -0.365), y0, flip_x=side < 0)
+        drain = placed.terminals[2][1]
+        cell.via(drain.cx, drain.cy, MET1, MET4)
+        cell.wire(MET4, [(drain.cx, drain.cy), (drain.cx, self.row_y(1) + 1.0)])
+        pad = placed.terminals[0][1]
+        xg = pad.x1 - 0.3 if side > 0 else pad.x0 + 0.3
+        cell.via(xg, pad.cy, MET1, MET3)
+        self.drop(xg, pad.cy, "PSE", side)
+        src = placed.terminals[1][1]
+        xs = src.x0 + 0.4 if side > 0 else src.x1 - 0.4
+        cell.via(xs, src.cy, MET1, MET3)
+        self.drop(xs, src.cy, "VCMI", side)
+        tap = placed.terminals[3][1]
+        xt = xs + (1.0 if side > 0 else -1.0)
+        cell.via(xt, tap.cy, MET1, MET3)
+        self.drop(xt, tap.cy, "VSS", side)
 
 
-def check_coverage(devices, rows):
-    drawn = set(CS_ARRAY["units"]) | {k for k in RESISTOR_ROW if k != "dummy"}
-    for row in rows:
-        for entry in row:
-            key = entry[0] if isinstance(entry, tuple) else entry
-            drawn.add(key)
-    missing = sorted(set(devices) - drawn)
-    if missing:
-        raise ValueError(f"devices with no place: {missing}")
-    for unit in CS_ARRAY["units"]:
-        device = devices[unit]
-        if device["nets"][0] not in CS_ARRAY["plates"] or device["nets"][1] not in CS_ARRAY["bottoms"]:
-            raise ValueError(f"{unit}: nets {device['nets']} differ from the array's")
-
-
-def build(top, cells, rows, out, ground="VSS"):
-    subckts = read_subckts(cells)
-    ports = subckts[top]["ports"]
-    devices = {d["name"]: d for d in flatten(subckts, top)}
-    check_coverage(devices, rows)
-    nets = sorted({n for d in devices.values() for n in d["nets"]})
-    order = [ground] + [n for n in nets if n not in POWER] + ["VDD"]
-    plan = Floorplan(top, TRACK_WIDTHS, order, split=(ground, "VDD"), clocks=CLOCKS, shield=ground)
-
-    blocks_p = expand(rows[1], devices, ground)
-    blocks_n = expand(rows[0], devices, ground)
-    # row N hangs below y = 0, the channel is above it, row P stands on the channel
-    plan.assign("N", blocks_n)
-    plan.assign("P", blocks_p)
-    plan.row("N", blocks_n, 0.0)
-    channel_top = plan.track_layout(1.0, [b for b, _ in blocks_n + blocks_p]) + 1.0
-    plan.row("P", blocks_p, channel_top)
-    plan.merge_wells()
-    for net in CS_ARRAY["plates"]:
-        if net in plan.plates:
-            plan.strap(net)
-    plan.route(lane_count)
-    plan.label(ports)
-    plan.write(out)
-    fingers = sum(FINGERS.get(k, 1) for k, d in devices.items() if d["kind"] == MOS)
-    return plan, devices, fingers
+def draw_lower(cell, base=40.0):
+    lower = Lower(cell, base)
+    lower.draw_bus()
+    lower.draw_array()
+    lower.draw_banks()
+    return lower
 
 
 def main():
@@ -199,9 +257,11 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "kenola_mdac.gds"))
     args = parser.parse_args()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    plan, devices, fingers = build("kenola_mdac", CELLS, (ROW_N, ROW_P), args.out)
-    mos_count = sum(1 for d in devices.values() if d["kind"] == MOS)
-    print(f"kenola_mdac: {mos_count} transistors drawn as {fingers} fingers, written to {args.out}")
+    cell = Cell("kenola_mdac")
+    draw_lower(cell)
+    cell.merge_wells()
+    cell.write(args.out)
+    print(f"kenola_mdac: {cell.area():.0f} um2, written to {args.out}")
 
 
 if __name__ == "__main__":
