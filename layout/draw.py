@@ -298,3 +298,28 @@ def mim(name, width, length, top, bottom):
     tab = block.rect(MET3, -0.3, -1.8, width - 1.3, -0.6)
     block.terminal(bottom, tab)
     return block
+
+
+def turned(block):
+    """The block mirrored about the line y = x, so that a vertical unit lies along x."""
+    out = Block(block.name)
+    out.shapes = [Rect(s.layer, s.y0, s.x0, s.y1, s.x1) for s in block.shapes]
+    out.terminals = [{"net": t["net"],
+                      "rect": Rect(t["rect"].layer, t["rect"].y0, t["rect"].x0, t["rect"].y1, t["rect"].x1),
+                      "lanes": None} for t in block.terminals]
+    out.nwells = [(net, Rect(r.layer, r.y0, r.x0, r.y1, r.x1)) for net, r in block.nwells]
+    return out
+
+
+def narrow_resistor(name, width, length, top, bottom):
+    """A res_high_po unit under 2 um wide as resistor() draws it, without the metal-1 ears.
+
+    Its terminals are the metal-1 strips on the axis at each end, for a via placed by hand."""
+    block = resistor(name, width, length, top, bottom)
+    ears = [t["rect"] for t in block.terminals]
+    block.shapes = [s for s in block.shapes if all(s is not ear for ear in ears)]
+    block.terminals = []
+    for sign, net in ((1, top), (-1, bottom)):
+        y0, y1 = sorted((sign * (length / 2 - 0.025), sign * (length / 2 + 2.02)))
+        block.terminal(net, Rect(MET1, -0.125, y0, 0.125, y1))
+    return block
