@@ -17,29 +17,32 @@ TAP_STEP = 1.69
 WIDE_STEP = 2.04
 
 
-def device(cell, name, kind, lvt, width, length, fingers, nets, x, y, flip_y=False, tie=False):
+def device(cell, name, kind, lvt, width, length, fingers, nets, x, y, flip_x=False, flip_y=False,
+           tie=False):
     """One mos() block at (x, y); with tie, its source bar is joined to its bulk bar."""
     block = mos(name, kind, lvt, width, length, fingers, dict(zip("dgsb", nets)), min_bar=0.0)
-    placed = cell.put(block, x, y, flip_y=flip_y)
+    placed = cell.put(block, x, y, flip_x=flip_x, flip_y=flip_y)
     placed.drain_x = fingers * length + (fingers + 1) * 0.29
     placed.origin = (x, y)
+    placed.flip_x = flip_x
+    placed.x_lo, placed.x_hi = (x - placed.drain_x, x) if flip_x else (x, x + placed.drain_x)
     placed.width = width
     placed.flip = -1 if flip_y else 1
     placed.kind = kind
     if tie:
         y0, y1 = (y + placed.flip * v for v in SOURCE_TIE)
-        cell.rect(MET1, x, y0, x + placed.drain_x, y1)
+        cell.rect(MET1, placed.x_lo, y0, placed.x_hi, y1)
     return placed
 
 
 def next_x(placed, step=TAP_STEP):
-    return placed.origin[0] + placed.drain_x + step
+    return placed.x_hi + step
 
 
 def join(cell, left, right):
     """Bridge the tap implant and the bulk bar between two blocks of one row."""
     implant = PSDM if left.kind == "n" else NSDM
-    x0, x1 = left.origin[0] + left.drain_x + 0.8, right.origin[0] - 0.8
+    x0, x1 = left.x_hi + 0.8, right.x_lo - 0.8
     y0, y1 = (left.origin[1] + left.flip * v for v in (-1.875, min(left.width, right.width) + 0.125))
     cell.rect(implant, x0, y0, x1, y1)
     bulk = bar_y(left, "b")
@@ -48,7 +51,7 @@ def join(cell, left, right):
 
 def gate_x(placed):
     # between this block's drain bar and the next one's at the tap pitch
-    return placed.origin[0] + placed.drain_x + 0.505
+    return placed.x_lo - 0.505 if placed.flip_x else placed.x_hi + 0.505
 
 
 def bar_y(placed, which):
