@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted layout-png layout-trial adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted wiring layout-png adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
 
 all: check
 
@@ -50,11 +50,13 @@ extracted: layout
 	$(PYTHON) layout/extracted.py build/layout/kenola_mdac.magic.spice --out build/layout/kenola_mdac.extracted.spice \
 		--smallest-ff 1 --keep bp bn
 
-layout-trial:
-	$(PYTHON) layout/trial.py
+# extracted capacitance of each critical node against its wiring budget
+wiring: extracted
+	$(PYTHON) layout/budget.py build/layout/kenola_mdac.magic.spice
 
 layout-png: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/kenola_mdac.gds -rd png=doc/mdac_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/kenola_mdac.gds -rd png=doc/mdac_layout.png \
+		-rd width=700 -rd height=900
 
 # whole converter at typical, and its spectrum plot
 adc: setup

@@ -4,8 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, mos  # noqa: E402
-from hand import Cell, trial_config  # noqa: E402
+from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, Rect, mos  # noqa: E402
+from hand import Cell  # noqa: E402
+import kenola_amp  # noqa: E402
+import kenola_cmfb  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -252,16 +254,128 @@ def draw_lower(cell, base=40.0):
     return lower
 
 
+# amplifier origin just above the array's top dummy ties
+AMP_Y = 67.8
+# the common-mode loop's XC pin stands over the amplifier's
+CMFB_X = -0.25
+# links over the amplifier, height of each metal-2 line above its top edge, and its width
+LINKS = {"OUTP": (1.0, 0.3), "OUTN": (1.8, 0.3), "IBIAS": (2.6, 0.3), "VBN": (3.4, 0.3),
+         "VBNC": (4.2, 0.3), "VBP": (5.0, 0.3), "VBPC": (5.8, 0.3), "VCM": (6.6, 0.3),
+         "VSS": (7.6, 0.8), "VDD": (8.9, 0.8)}
+CELLS_GAP = 10.3
+# metal-3 risers outside the amplifier from the bus to the links
+TRUNK_X = 66.5
+
+
+class Stage:
+    def __init__(self, cell):
+        self.cell = cell
+        self.lower = draw_lower(cell)
+        amp = kenola_amp.draw()
+        self.amp = cell.put(amp.block(), 0.0, AMP_Y)
+        self.amp_top = AMP_Y + amp.bbox()[3]
+        self.cells_y = self.amp_top + CELLS_GAP
+        cmfb = kenola_cmfb.draw()
+        self.cmfb = cell.put(cmfb.block(), CMFB_X, self.cells_y)
+        self.link_x = {}
+
+    def link_y(self, net):
+        return self.amp_top + LINKS[net][0]
+
+    def link(self, net, pins=(), xs=()):
+        """Pins joined on the net's metal-2 line over the amplifier: each by a metal-3 riser
+        or drop at its centre. `xs` are further points on the line, such as a trunk's."""
+        cell = self.cell
+        y = self.link_y(net)
+        width = LINKS[net][1]
+        points = list(xs)
+        for rect in pins:
+            cell.wire(MET3, [(rect.cx, rect.cy), (rect.cx, y)], min(width, rect.x1 - rect.x0))
+            points.append(rect.cx)
+        for x in points:
+            cell.via(x, y, MET2, MET3)
+            if width > 0.5:
+                cell.via(x - 0.4, y, MET2, MET3)
+                cell.via(x + 0.4, y, MET2, MET3)
+        cell.wire(MET2, [(min(points) - 0.2, y), (max(points) + 0.2, y)], width)
+        self.link_x[net] = points[0]
+        return y
+
+    def wire_plate_b(self):
+        """Plate B in metal 4 from the active sheet's top exit to the amplifier's gate pin."""
+        cell = self.cell
+        sheet_top = self.lower.row_y(2) + UNIT - 1.0
+        y = self.lower.row_y(ROWS - 1) + UNIT + 1.8
+        for side, net in ((-1, "INP"), (1, "INN")):
+            x = self.lower.plate_b_x(side)
+            pin = self.amp.term(net)
+            cell.wire(MET4, [(x, sheet_top), (x, y), (pin.cx, y), (pin.cx, pin.cy)])
+
+    def wire_amp_ground(self):
+        """The amplifier's bottom ground bus onto the top-row corner dummies, which the ring
+        ties to the VSS line."""
+        cell = self.cell
+        for c in (0, COLUMNS - 1):
+            xm = column_x(c) + UNIT / 2
+            top = self.lower.row_y(ROWS - 1) + UNIT + 0.6
+            cell.wire(MET3, [(xm, top), (xm, AMP_Y + 1.0)], 1.0)
+
+    def wire_cells(self):
+        cell = self.cell
+        amp, cmfb = self.amp, self.cmfb
+        self.link("OUTP", [amp.term("OUTP"), cmfb.term("OUTP")])
+        self.link("OUTN", [amp.term("OUTN"), cmfb.term("OUTN")])
+        xc_amp, xc_cmfb = amp.term("XC"), cmfb.term("XC")
+        cell.wire(MET4, [(xc_amp.cx, xc_amp.cy), (xc_amp.cx, xc_cmfb.cy)], 0.4)
+        cell.via(xc_cmfb.cx, xc_cmfb.cy, MET3, MET4)
+        self.link("IBIAS", [amp.term("VBI")])
+        self.link("VBN", [amp.term("VBN"), cmfb.term("VBN")])
+        for net in ("VBNC", "VBP", "VBPC"):
+            self.link(net, [amp.term(net)])
+        self.link("VSS", [amp.term("VSS", 0), cmfb.term("VSS")])
+        self.link("VDD", [amp.term("VDD"), cmfb.term("VDD")])
+
+        # VCM from its bus line up the right-hand trunk
+        bus = self.lower.bus_y["VCM"]
+        cell.wire(MET2, [(self.lower.bus_x[1] - 1.0, bus), (TRUNK_X + 0.2, bus)], 0.4)
+        cell.via(TRUNK_X, bus, MET2, MET3)
+        cell.wire(MET3, [(TRUNK_X, bus), (TRUNK_X, self.link_y("VCM"))])
+        self.link("VCM", [cmfb.term("VCM")], xs=[TRUNK_X])
+
+    def ports(self, nets=("OUTP", "OUTN", "IBIAS", "VDD")):
+        cell = self.cell
+        for net in ("OUTP", "OUTN"):
+            if net in nets:
+                cell.label(net, MET3, self.amp.term(net).cx, self.amp.term(net).cy)
+        for net in nets:
+            if net in LINKS and net not in ("OUTP", "OUTN"):
+                cell.label(net, MET2, self.link_x[net], self.link_y(net))
+
+
+PORTS = ("OUTP", "OUTN", "IBIAS", "VDD")
+
+
+def draw():
+    cell = Cell("kenola_mdac")
+    stage = Stage(cell)
+    stage.wire_plate_b()
+    stage.wire_amp_ground()
+    stage.wire_cells()
+    stage.ports(PORTS)
+    cell.merge_wells()
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "kenola_mdac.gds"))
     args = parser.parse_args()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    cell = Cell("kenola_mdac")
-    draw_lower(cell)
-    cell.merge_wells()
+    cell = draw()
     cell.write(args.out)
-    print(f"kenola_mdac: {cell.area():.0f} um2, written to {args.out}")
+    x0, y0, x1, y1 = cell.bbox()
+    print(f"kenola_mdac: {x1 - x0:.1f} x {y1 - y0:.1f} um, {cell.area():.0f} um2, "
+          f"written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 # klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
 import pya
 
+width = globals().get("width", 1400)
+height = globals().get("height", 700)
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
@@ -22,4 +24,4 @@ while not it.at_end():
     it.next()
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 1400, 700)
+view.save_image(png, int(width), int(height))
