@@ -190,10 +190,248 @@ def draw():
     tab = cap.term("VSS")
     cell.rect(MET3, 9.0, edge, 11.0, tab.y0 + 0.2)
 
+    wire_nets(cell, n, p, small, ra, xrxa, xrbn, xrxb)
     cell.merge_wells()
     cell._pins = pins
     cell.parts = dict(n=n, p=p, small=small, ra=ra, cap=cap, xrxa=xrxa, xrbn=xrbn, xrxb=xrxb)
     return cell
+
+def track(cell, y, x_from, x_to, layer=MET2):
+    cell.wire(layer, [(x_from, y), (x_to, y)])
+
+
+def link(cell, x, y_from, y_to):
+    """A metal-3 vertical between two metal-1 bars."""
+    cell.via(x, y_from, MET1, MET3)
+    cell.wire(MET3, [(x, y_from), (x, y_to)])
+    cell.via(x, y_to, MET1, MET3)
+
+
+def cascode(cell, lower, upper, x):
+    """Cascode source bar to the drain bar of the sink beside it, along a metal-3 link."""
+    source_y, drain_y = bar_y(upper, "s"), bar_y(lower, "d")
+    cell.rect(MET1, upper.x_hi, source_y - 0.225, x + 0.16, source_y + 0.225)
+    cell.rect(MET1, x - 0.16, drain_y - 0.225, lower.x_lo, drain_y + 0.225)
+    link(cell, x, source_y, drain_y)
+
+
+def diode(cell, placed):
+    """Drain bar to the gate pad at its corner."""
+    x = placed.x_hi
+    cell.rect(MET1, x - 0.2, bar_y(placed, "g") - 0.15, x + 0.5, bar_y(placed, "d") + 0.225)
+
+
+def wire_nets(cell, n, p, small, ra, xrxa, xrbn, xrxb):
+    edge_y = 0.3
+    vbn_y, vbnc_y, vbpc_y, ibias_y, low_y, q_y = 11.75, 12.5, 13.25, 14.0, 14.75, 15.3
+    pin_x = dict(VCM=3.9, IBIAS=58.2, VBN=59.6, VBNC=61.0, VBP=62.4, VBPC=63.8)
+
+    # nmos cascodes to their sinks
+    cascode(cell, n["xm3r"], n["xm3cr"], 21.6)
+    cascode(cell, n["xmnr"], n["xmncr"], 29.48)
+    cascode(cell, n["xmnq"], n["xmnqc"], 37.36)
+
+    # ot: both pair sources, then up beside xmot to its drain
+    ot_x = 46.6
+    source_y = bar_y(n["xmoa"], "s")
+    cell.rect(MET1, ot_x - 0.16, source_y - 0.225, n["xmob"].x_lo, source_y + 0.225)
+    cell.rect(MET1, n["xmot"].x_hi, bar_y(n["xmot"], "d") - 0.225, ot_x + 0.16, bar_y(n["xmot"], "d") + 0.225)
+    link(cell, ot_x, source_y, bar_y(n["xmot"], "d"))
+
+    # pmos cascode links, pr low at the drain-bar level so that it clears p3
+    for sink, cascode_device, x_low, x_high in (("xmpd", "xmpdc", 24.0, 20.4),
+                                                 ("xmp3", "xmp3c", 27.5, 34.7)):
+        top = bar_y(p[cascode_device], "s")
+        cell.via(x_low, bar_y(p[sink], "d"), MET1, MET3)
+        cell.wire(MET3, [(x_low, bar_y(p[sink], "d")), (x_low, top), (x_high, top)])
+        cell.via(x_high, top, MET1, MET3)
+    pr_low, pr_x = 31.1, 38.0
+    cell.via(pr_low, bar_y(p["xm1r"], "d"), MET1, MET3)
+    cell.wire(MET3, [(pr_low, bar_y(p["xm1r"], "d")), (pr_x, bar_y(p["xm1r"], "d")),
+                     (pr_x, bar_y(p["xm1rc"], "s"))])
+    cell.via(pr_x, bar_y(p["xm1rc"], "s"), MET1, MET3)
+
+    # pa: the two drains joined, one link up to a metal-2 run over both cascode sources
+    drain_y = bar_y(p["xma_a"], "d")
+    cell.rect(MET1, p["xma_a"].x_hi, drain_y - 0.225, p["xma_b"].x_lo, drain_y + 0.225)
+    pa_x, pa_y = 49.0, bar_y(p["xmac_a"], "s")
+    cell.via(pa_x, drain_y, MET1, MET3)
+    cell.wire(MET3, [(pa_x, drain_y), (pa_x, pa_y)])
+    cell.via(pa_x, pa_y, MET2, MET3)
+    for x in (42.9, 61.0):
+        cell.via(x, pa_y, MET1, MET2)
+    track(cell, pa_y, 42.9, 61.0)
+
+    # diode-connected devices
+    for placed in (small["xm2r"], small["xmq"], small["xmod"]):
+        diode(cell, placed)
+
+    # VBN
+    for x, y in ((26.6, bar_y(n["xm3r"], "g")), (27.85, bar_y(n["xmncr"], "d")),
+                 (34.5, bar_y(n["xmnr"], "g")), (42.1, bar_y(n["xmnq"], "g")),
+                 (47.25, bar_y(n["xmot"], "g"))):
+        stub(cell, x, y, vbn_y)
+    track(cell, vbn_y, 26.6, pin_x["VBN"])
+    vbn_end = xrbn.term("VBN")
+    cell.via(38.9, vbn_end.cy, MET1, MET3)
+    cell.wire(MET3, [(38.9, vbn_end.cy), (38.9, vbn_y)])
+    cell.via(38.9, vbn_y, MET2, MET3)
+
+    # VBNC
+    for name in ("xm3cr", "xmncr", "xmnqc"):
+        stub(cell, gate_x(n[name]), bar_y(n[name], "g"), vbnc_y)
+    stub(cell, 34.0, bar_y(p["xmp3c"], "d"), vbnc_y)
+    track(cell, vbnc_y, gate_x(n["xm3cr"]), pin_x["VBNC"])
+    vbnc_end = xrbn.term("VBNC")
+    cell.via(55.8, vbnc_end.cy, MET1, MET3)
+    cell.wire(MET3, [(55.8, vbnc_end.cy), (55.8, vbnc_y)])
+    cell.via(55.8, vbnc_y, MET2, MET3)
+
+    # VBPC: between the rows, then up to xm1rc's gate and over to xmq
+    stub(cell, 35.7, bar_y(n["xmnqc"], "d"), vbpc_y)
+    stub(cell, 46.3, bar_y(p["xmac_a"], "g"), vbpc_y)
+    stub(cell, 57.6, bar_y(p["xmac_b"], "g"), vbpc_y)
+    track(cell, vbpc_y, 35.7, pin_x["VBPC"])
+    vbpc_x, vbpc_top = 40.0, bar_y(small["xmq"], "g")
+    cell.via(vbpc_x, vbpc_y, MET2, MET3)
+    cell.wire(MET3, [(vbpc_x, vbpc_y), (vbpc_x, vbpc_top)])
+    cell.via(vbpc_x, bar_y(p["xm1rc"], "g"), MET1, MET3)
+    cell.via(vbpc_x, vbpc_top, MET2, MET3)
+    cell.via(11.6, vbpc_top, MET1, MET2)
+    track(cell, vbpc_top, 11.6, vbpc_x)
+
+    # IBIAS
+    stub(cell, 20.9, bar_y(p["xmpdc"], "d"), ibias_y)
+    for name in ("xmpd", "xmp3", "xm1r"):
+        stub(cell, p[name].x_hi + 1.17, bar_y(p[name], "g"), ibias_y)
+    track(cell, ibias_y, 20.9, pin_x["IBIAS"])
+
+    # grounded cascode gates, down to the nmos bulk bar and up to the string dummies
+    stub(cell, 22.5, bar_y(p["xmpdc"], "g"), low_y)
+    stub(cell, 36.7, bar_y(p["xmp3c"], "g"), low_y)
+    track(cell, low_y, 22.5, 36.7)
+    vss_x, dummy_y = 25.9, 36.5
+    cell.via(vss_x, bar_y(n["xm3r"], "b"), MET1, MET3)
+    cell.wire(MET3, [(vss_x, bar_y(n["xm3r"], "b")), (vss_x, dummy_y)])
+    cell.via(vss_x, low_y, MET2, MET3)
+    cell.via(vss_x, dummy_y, MET2, MET3)
+    dummy_x = (3.7, 61.0)
+    track(cell, dummy_y, *dummy_x)
+    for unit, x in zip((ra[0], ra[-1]), dummy_x):
+        lower, upper = unit.term("VSS", 1), unit.term("VSS", 0)
+        low, high = lower.y0 + 1.0, upper.y0 + 0.35
+        cell.via(x, low, MET1, MET2)
+        cell.via(x, high, MET1, MET2)
+        cell.wire(MET2, [(x, low), (x, high)])
+
+    # nmos bulk bar into the capacitor's bottom plate
+    bulk_y = bar_y(n["xm3cr"], "b")
+    cell.rect(MET1, 16.0 - 0.16, bulk_y - 0.175, n["xm3cr"].x_lo - 0.5, bulk_y + 0.175)
+    cell.via(16.0, bulk_y, MET1, MET3)
+
+    # XR: xm1rc's drain and xmoa's gate between the rows, a riser to the run above the pmos row
+    stub(cell, 38.4, bar_y(p["xm1rc"], "d"), low_y)
+    stub(cell, 50.3, bar_y(n["xmoa"], "g"), low_y)
+    track(cell, low_y, 38.4, 50.3)
+    xr_x, xr_y = 44.0, 30.0
+    cell.via(xr_x, low_y, MET2, MET3)
+    cell.wire(MET3, [(xr_x, low_y), (xr_x, xr_y)])
+    cell.via(xr_x, xr_y, MET2, MET3)
+    xr_left = 2.945
+    track(cell, xr_y, xr_left, xr_x)
+    xr_end = xrxa.term("XR")
+    cell.via(33.4, xr_end.cy, MET1, MET3)
+    cell.wire(MET3, [(33.4, xr_end.cy), (33.4, xr_y)])
+    cell.via(33.4, xr_y, MET2, MET3)
+    # left column: xm2r's source and well, xrxb's XR end
+    xm2r_source = bar_y(small["xm2r"], "s") + 0.225
+    top_end = xrxb.term("XR")
+    link(cell, xr_left, xm2r_source, top_end.cy)
+    cell.via(xr_left, xr_y, MET2, MET3)
+
+    # Q: both cascode drains and xmob's gate between the rows, a riser to xra1
+    stub(cell, 42.9, bar_y(p["xmac_a"], "d"), q_y)
+    stub(cell, 60.5, bar_y(p["xmac_b"], "d"), q_y)
+    stub(cell, 51.3, bar_y(n["xmob"], "g"), q_y)
+    track(cell, q_y, 42.9, 60.5)
+    q_x, q_top = 54.7, ra[7].term("Q").y0 + 1.0
+    cell.via(q_x, q_y, MET2, MET3)
+    cell.wire(MET3, [(q_x, q_y), (q_x, q_top)])
+    cell.via(q_x, q_top, MET1, MET3)
+
+    # od: xmob's drain over the pmos row to the xmod and xmoo gates
+    od_x, od_y = 53.6, bar_y(small["xmod"], "g")
+    cell.via(od_x, bar_y(n["xmob"], "d"), MET1, MET3)
+    cell.wire(MET3, [(od_x, bar_y(n["xmob"], "d")), (od_x, od_y)])
+    cell.via(od_x, od_y, MET2, MET3)
+    cell.via(14.9, od_y, MET1, MET2)
+    track(cell, od_y, 14.9, od_x)
+
+    # VBP: xmoo's drain, xmoa's drain and the xma gates on one run, down to the pin
+    vbp_y = bar_y(small["xmoo"], "d")
+    cell.via(16.6, vbp_y, MET1, MET2)
+    for x, y in ((48.2, bar_y(n["xmoa"], "d")), (52.2, bar_y(p["xma_a"], "g"))):
+        cell.via(x, y, MET1, MET3)
+        cell.wire(MET3, [(x, y), (x, vbp_y)])
+        cell.via(x, vbp_y, MET2, MET3)
+    track(cell, vbp_y, 16.6, pin_x["VBP"])
+    cell.via(pin_x["VBP"], vbp_y, MET2, MET3)
+    cell.wire(MET3, [(pin_x["VBP"], vbp_y), (pin_x["VBP"], edge_y)])
+
+    # bias pins straight down from their tracks
+    for net, y in (("IBIAS", ibias_y), ("VBN", vbn_y), ("VBNC", vbnc_y), ("VBPC", vbpc_y)):
+        cell.via(pin_x[net], y, MET2, MET3)
+        cell.wire(MET3, [(pin_x[net], y), (pin_x[net], edge_y)])
+
+    # VCMI: capacitor island along the bottom to xm3cr's drain, then over the capacitor to xm2r
+    island = (2.6, 2.05)
+    vcmi_x, vcmi_top = 19.97, 20.8
+    cell.via(*island, MET2, MET3)
+    track(cell, island[1], island[0], vcmi_x)
+    cell.via(vcmi_x, island[1], MET2, MET3)
+    cell.wire(MET3, [(vcmi_x, island[1]), (vcmi_x, vcmi_top)])
+    cell.via(vcmi_x, bar_y(n["xm3cr"], "d"), MET1, MET3)
+    cell.via(vcmi_x, vcmi_top, MET2, MET3)
+    gate_pad = bar_y(small["xm2r"], "g")
+    cell.wire(MET2, [(vcmi_x, vcmi_top), (7.1, vcmi_top), (7.1, gate_pad)])
+    cell.via(7.1, gate_pad, MET1, MET2)
+
+    # VCM: divider end and string end, down the left edge in metal 2 clear of the capacitor
+    vcm_x, vcm_edge = 1.45, 1.0
+    vcm_end = xrxa.term("VCM")
+    vcm_low, string_y = 28.5, 41.95
+    cell.via(vcm_x, vcm_end.cy, MET1, MET3)
+    cell.wire(MET3, [(vcm_x, vcm_end.cy), (vcm_x, vcm_low)])
+    cell.via(vcm_x, string_y, MET2, MET3)
+    cell.via(8.5, string_y, MET1, MET2)
+    track(cell, string_y, vcm_x, 8.5)
+    cell.via(vcm_x, vcm_low, MET2, MET3)
+    # as wide as the via pad, so that the corner leaves no notch
+    cell.wire(MET2, [(vcm_x, vcm_low), (vcm_edge, vcm_low)], 0.4)
+    cell.wire(MET2, [(vcm_edge, vcm_low), (vcm_edge, 0.4), (pin_x["VCM"], 0.4)])
+    cell.via(pin_x["VCM"], 0.4, MET2, MET3)
+
+    # VDD: pin along the bottom in metal 2, a riser beside the capacitor to both pmos bulk bars
+    vdd_x = 18.7
+    cell.via(6.5, 1.0, MET2, MET3)
+    track(cell, 1.0, 6.5, vdd_x)
+    cell.via(vdd_x, 1.0, MET2, MET3)
+    vdd_top = bar_y(p["xmpdc"], "b")
+    cell.wire(MET3, [(vdd_x, 1.0), (vdd_x, vdd_top)])
+    cell.via(vdd_x, vdd_top, MET1, MET3)
+    cell.rect(MET1, vdd_x - 0.16, vdd_top - 0.175, p["xmpdc"].x_lo, vdd_top + 0.175)
+    small_source = bar_y(small["xmoo"], "s")
+    cell.rect(MET1, small["xmoo"].x_hi, small_source - 0.225, vdd_x + 0.16, small_source + 0.225)
+    cell.via(vdd_x, small_source, MET1, MET3)
+    vdd_end = xrxb.term("VDD")
+    link(cell, 58.2, bar_y(p["xmac_b"], "b"), vdd_end.cy)
+
+    # string links, alternately at the bottom and top ends
+    for left, right in zip(ra[1:7], ra[2:8]):
+        shared = {net for net, _ in left.terminals} & {net for net, _ in right.terminals}
+        net = shared.pop()
+        a, b = left.term(net), right.term(net)
+        cell.rect(MET1, a.x1 - 0.5, a.y0 + 0.3, b.x0 + 0.5, a.y1 - 0.3)
 
 
 def main():
