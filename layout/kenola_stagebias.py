@@ -63,13 +63,6 @@ def stub(cell, x, y_from, y_to, low=MET1, high=MET2):
     cell.via(x, y_to, low, high)
 
 
-def riser(cell, x, y_from, y_to, low=MET2):
-    """A metal-3 vertical from a bar (via stack from metal 1) to a metal-2 track."""
-    cell.via(x, y_from, MET1, MET3)
-    cell.wire(MET3, [(x, y_from), (x, y_to)])
-    cell.via(x, y_to, low, MET3)
-
-
 def draw():
     cell = Cell(NAME)
     pins = {}
