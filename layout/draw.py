@@ -298,3 +298,90 @@ def mim(name, width, length, top, bottom):
     tab = block.rect(MET3, -0.3, -1.8, width - 1.3, -0.6)
     block.terminal(bottom, tab)
     return block
+
+
+def stack(name, lvt, width, length, units, nets, tap_side=True):
+    """Two p devices in series on one diffusion: outer contact (s), gate g, the middle node (m),
+    gate k, inner contact (d), then back again, `units` times. Each unit holds two g gates and two
+    k gates of `width` x `length`.
+
+    The middle node carries no current between fingers, so it has no strap, only one contact at the
+    foot of each column for a light metal-2 tie. The g gates join on a bar below the diffusion and
+    the k gates on a bar above it. The d columns cross the k bar to the d bar; the s columns and the
+    tap column meet on a metal-2 bar near the top of the diffusion, so nothing crosses the g bar."""
+    block = Block(name)
+    sd = 0.29
+    pitch = length + sd
+    gates = 4 * units
+    xd = gates * length + (gates + 1) * sd
+    w = width
+
+    # diffusion, implant and threshold layers
+    block.rect(DIFF, 0, 0, xd, w)
+    block.rect(PSDM, -0.125, -0.125, xd + 0.125, w + 0.125)
+    if lvt:
+        block.rect(LVTN, sd - 0.18, -0.18, xd - sd + 0.18, w + 0.18)
+
+    # gates: g on the bottom bar, k on the top bar, kept 0.21 from the other row's end caps
+    role = {0: "g", 1: "k", 2: "k", 3: "g"}
+    centres = {"g": [], "k": []}
+    for k in range(gates):
+        gx = sd + k * pitch
+        which = role[k % 4]
+        if which == "g":
+            block.rect(POLY, gx, -0.67, gx + length, w + 0.13)
+        else:
+            block.rect(POLY, gx, -0.13, gx + length, w + 0.67)
+        centres[which].append(gx + length / 2)
+    pad_x0 = xd + 0.3
+    pads = {}
+    for which, y0 in (("g", -0.67), ("k", w + 0.34)):
+        first, last = centres[which][0], centres[which][-1]
+        block.rect(POLY, first - 0.165, y0, last + 0.165, y0 + 0.33)
+        for cx in centres[which]:
+            block.rect(LICON, cx - 0.085, y0 + 0.08, cx + 0.085, y0 + 0.25)
+        block.rect(NPC, first - 0.185, y0 - 0.02, last + 0.185, y0 + 0.35)
+        block.rect(LI, first - 0.165, y0 + 0.08, pad_x0 + 0.31, y0 + 0.25)
+        block.rect(MCON, pad_x0 + 0.06, y0 + 0.08, pad_x0 + 0.23, y0 + 0.25)
+        pads[which] = block.rect(MET1, pad_x0, y0 + 0.015, pad_x0 + 1.6, y0 + 0.315)
+        block.terminal(nets[which], pads[which], (pad_x0 + 0.56, pad_x0 + 1.6))
+
+    # contact columns: s and d strapped, m with one contact at its foot
+    bar_y = w - 0.3
+    middle = []
+    for k in range(gates + 1):
+        cx = k * pitch + sd / 2
+        kind = {0: "s", 1: "m", 2: "d", 3: "m"}[k % 4]
+        if kind == "m":
+            block.rect(LICON, cx - 0.085, 0.12, cx + 0.085, 0.29)
+            via_stack(block, cx, 0.205, LI, MET2)
+            middle.append(cx)
+            continue
+        block.rect(LI, cx - 0.085, 0, cx + 0.085, w)
+        block.cuts(LICON, cx - 0.085, 0, cx + 0.085, w, 0.17, 0.17, 0, 0.12)
+        block.cuts(MCON, cx - 0.085, 0, cx + 0.085, w, 0.17, 0.19, 0, 0.06)
+        if kind == "s":
+            block.rect(MET1, cx - 0.13, 0, cx + 0.13, w)
+            via_stack(block, cx, bar_y, MET1, MET2, bottom_pad=False)
+        else:
+            block.rect(MET1, cx - 0.13, 0, cx + 0.13, w + 0.9)
+    drain_bar = block.rect(MET1, 0, w + 0.9, xd, w + 1.35)
+    block.terminal(nets["d"], drain_bar)
+    middle_bar = block.rect(MET2, middle[0] - 0.2, 0.005, middle[-1] + 0.2, 0.405)
+    block.terminal(nets["m"], middle_bar)
+
+    # tap column on the inner side, tied to the s bar
+    tap_x0 = -0.71
+    block.rect(TAP, tap_x0, 0, tap_x0 + 0.41, w)
+    block.rect(NSDM, tap_x0 - 0.125, -0.125, -0.125, w + 0.125)
+    block.cuts(LICON, tap_x0, 0, tap_x0 + 0.41, w, 0.17, 0.17, 0.12, 0.12)
+    block.rect(LI, tap_x0 + 0.04, 0, tap_x0 + 0.37, w)
+    block.cuts(MCON, tap_x0 + 0.04, 0, tap_x0 + 0.37, w, 0.17, 0.19, 0.08, 0.06)
+    tap_cx = tap_x0 + 0.205
+    block.rect(MET1, tap_cx - 0.13, 0, tap_cx + 0.13, w)
+    via_stack(block, tap_cx, bar_y, MET1, MET2, bottom_pad=False)
+    source_bar = block.rect(MET2, tap_cx - 0.2, bar_y - 0.2, xd - sd / 2 + 0.2, bar_y + 0.2)
+    block.terminal(nets["s"], source_bar)
+
+    block.nwells.append((nets["b"], Rect(NWELL, tap_x0 - 0.18, -0.18, xd + 0.18, w + 0.18)))
+    return block

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, MET4, Rect, mim, mos, resistor  # noqa: E402
+from draw import MET1, MET2, MET3, MET4, Rect, mim, mos, resistor, stack  # noqa: E402
 from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,7 @@ UNIT_PITCH = 7.13
 
 # band heights
 Y_ISLAND = 1.0
+Y_YBAR = 26.8
 Y_STRING = 36.0
 Y_TOP = 44.3
 
@@ -106,13 +107,10 @@ def draw_half(cell, sign):
         source, bulk = term(key, net, 0), term(key, net, 1)
         half.rect(MET1, source.u0, min(source.y0, bulk.y0), source.u1, max(source.y1, bulk.y1))
 
-    # follower island on X: M2 with its gates on the bottom edge, M2c stacked above on one tap
-    m2 = pmos(f"xm2{s}", True, 160, 0.35, 16, {"d": n["D"], "g": n["IN"], "s": n["X"], "b": n["X"]},
-              min_bar=0)
-    m2c = pmos(f"xm2c{s}", True, 160, 0.35, 16, {"d": n["Y"], "g": n["K"], "s": n["D"], "b": n["X"]},
-               min_bar=0)
-    dev["m2"] = half.put(m2, 0.65, Y_ISLAND, outward=True, flip_y=True)
-    dev["m2c"] = half.put(m2c, 0.65, dev["m2"].bbox[3] - 0.7, outward=True)
+    # follower island on X: M2 and M2c in series on one diffusion, the d bar level with M5's gate
+    m2 = stack(f"xm2{s}", True, 20, 0.35, 4, {"s": n["X"], "g": n["IN"], "m": n["D"], "k": n["K"],
+                                               "d": n["Y"], "b": n["X"]})
+    dev["m2"] = half.put(m2, 0.65, Y_YBAR - m2.terminals[2]["rect"].y1 + extent(m2)[1], outward=True)
     island_out = outer("m2")
 
     # y side: M5 next to the island, the level shift, then the Y sink
@@ -181,16 +179,6 @@ def wire_half(half, dev, lanes):
 
     pins = {}
 
-    # island: source and both taps on X, drain of M2 up to the source of M2c
-    tie("m2", n["X"])
-    bulk_low, bulk_high = term("m2", n["X"], 1), term("m2c", n["X"])
-    half.rect(MET1, bulk_low.u0, bulk_low.y0, bulk_low.u1, bulk_high.y1)
-    drain, source = term("m2", n["D"]), term("m2c", n["D"])
-    for u in (drain.u0 + 0.4, drain.u1 - 0.4):
-        v(u, drain.cy, MET1, MET2)
-        v(u, source.cy, MET1, MET2)
-        w(MET2, [(u, drain.cy), (u, source.cy)])
-
     # plate B straight down to the bottom edge
     gate = term("m2", n["IN"])
     u_in = gate.u1 - 0.5
@@ -199,7 +187,7 @@ def wire_half(half, dev, lanes):
     pins[n["IN"]] = (MET4, (u_in - 0.25, 0.0, u_in + 0.25, 1.0))
 
     # Y: M2c drain to the M5 gate in metal 1, then up to the metal-3 bus
-    y_drain = term("m2c", n["Y"])
+    y_drain = term("m2", n["Y"])
     m5_gate = term("m5", n["Y"])
     half.rect(MET1, y_drain.u1 - 0.3, y_drain.y1 - 0.5, m5_gate.u1, y_drain.y1)
     u_y = (y_drain.u1 + m5_gate.u0) / 2 + 0.3
@@ -217,7 +205,7 @@ def wire_half(half, dev, lanes):
     w(MET3, [(u_y, y_bus), (cc_top.cu, y_bus)])
 
     # K: M2c gate across to the level-shift diode and its sink
-    k_pad = term("m2c", n["K"])
+    k_pad = term("m2", n["K"])
     m7_drain, m7s_drain = term("m7", n["K"], 1), term("m7s", n["K"])
     m7_gate = term("m7", n["K"], 0)
     half.rect(MET1, m7_drain.u0, m7s_drain.y0, m7_drain.u1, m7_drain.y1)
@@ -322,12 +310,11 @@ def wire_half(half, dev, lanes):
     # X: M1c drain down across the string to the island
     m1c_drain = term("m1c", n["X"])
     u_x = lanes["X"]
-    x_island = term("m2c", n["X"])
+    x_island = term("m2", n["X"])
     y_jog = lanes["X_jog"]
     u_x2 = x_island.cu
     v(u_x, m1c_drain.cy, MET1, MET2)
     v(u_x, y_xbridge, MET1, MET2)
-    v(u_x2, x_island.cy, MET1, MET2)
     w(MET2, [(u_x, m1c_drain.cy), (u_x, y_jog), (u_x2, y_jog), (u_x2, x_island.cy)], 0.4)
 
     # S1: drains of M1a and M1b to the source of M1c
