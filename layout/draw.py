@@ -300,15 +300,16 @@ def mim(name, width, length, top, bottom):
     return block
 
 
-def stack(name, lvt, width, length, units, nets, tap_side=True):
+def stack(name, lvt, width, length, units, nets, stub=0.6):
     """Two p devices in series on one diffusion: outer contact (s), gate g, the middle node (m),
     gate k, inner contact (d), then back again, `units` times. Each unit holds two g gates and two
     k gates of `width` x `length`.
 
     The middle node carries no current between fingers, so it has no strap, only one contact at the
     foot of each column for a light metal-2 tie. The g gates join on a bar below the diffusion and
-    the k gates on a bar above it. The d columns cross the k bar to the d bar; the s columns and the
-    tap column meet on a metal-2 bar near the top of the diffusion, so nothing crosses the g bar."""
+    the k gates on a bar above it. The d columns are local interconnect over the diffusion, with a
+    metal-1 stub of `stub` that crosses the k bar to the d bar; the s columns and the tap column meet
+    on a metal-2 bar near the top of the diffusion, so nothing crosses the g bar."""
     block = Block(name)
     sd = 0.29
     pitch = length + sd
@@ -359,12 +360,13 @@ def stack(name, lvt, width, length, units, nets, tap_side=True):
             continue
         block.rect(LI, cx - 0.085, 0, cx + 0.085, w)
         block.cuts(LICON, cx - 0.085, 0, cx + 0.085, w, 0.17, 0.17, 0, 0.12)
-        block.cuts(MCON, cx - 0.085, 0, cx + 0.085, w, 0.17, 0.19, 0, 0.06)
         if kind == "s":
+            block.cuts(MCON, cx - 0.085, 0, cx + 0.085, w, 0.17, 0.19, 0, 0.06)
             block.rect(MET1, cx - 0.13, 0, cx + 0.13, w)
             via_stack(block, cx, bar_y, MET1, MET2, bottom_pad=False)
         else:
-            block.rect(MET1, cx - 0.13, 0, cx + 0.13, w + 0.9)
+            block.cuts(MCON, cx - 0.085, w - stub, cx + 0.085, w, 0.17, 0.19, 0, 0.06)
+            block.rect(MET1, cx - 0.13, w - stub, cx + 0.13, w + 0.9)
     drain_bar = block.rect(MET1, 0, w + 0.9, xd, w + 1.35)
     block.terminal(nets["d"], drain_bar)
     middle_bar = block.rect(MET2, middle[0] - 0.2, 0.005, middle[-1] + 0.2, 0.405)
@@ -384,4 +386,28 @@ def stack(name, lvt, width, length, units, nets, tap_side=True):
     block.terminal(nets["s"], source_bar)
 
     block.nwells.append((nets["b"], Rect(NWELL, tap_x0 - 0.18, -0.18, xd + 0.18, w + 0.18)))
+    return block
+
+
+def li_straps(block, role, stub=0.6):
+    """Cut the metal-1 straps of the drain ("d") or source ("s") columns of a mos() block back to a
+    stub of `stub` at their bar, leaving local interconnect over the diffusion. For a node whose
+    wiring capacitance counts and whose series resistance does not, such as a cascode drain."""
+    w = next(s for s in block.shapes if s.layer == DIFF).y1
+    ends = {"d": (0.0, w + 0.7), "s": (-0.5, w)}[role]
+    cut, kept = [], []
+    for shape in block.shapes:
+        if (shape.layer == MET1 and abs(shape.x1 - shape.x0 - 0.26) < 1e-6
+                and abs(shape.y0 - ends[0]) < 1e-6 and abs(shape.y1 - ends[1]) < 1e-6):
+            y0, y1 = (w - stub, shape.y1) if role == "d" else (shape.y0, stub)
+            cut.append(Rect(MET1, shape.x0, y0, shape.x1, y1))
+        else:
+            kept.append(shape)
+
+    # cuts in a shortened column stay only under its stub
+    def outside(shape):
+        return shape.layer == MCON and any(
+            c.x0 <= shape.x0 and shape.x1 <= c.x1 and not (c.y0 + 0.06 <= shape.y0 and shape.y1 <= c.y1 - 0.06)
+            for c in cut)
+    block.shapes = [s for s in kept if not outside(s)] + cut
     return block

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, MET4, Rect, mim, mos, resistor, stack  # noqa: E402
+from draw import MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack  # noqa: E402
 from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,6 +143,7 @@ def draw_half(cell, sign):
 
     # supply side, drain bars of M1a and M1b level with the source bar of M1c
     m1c = pmos(f"xm1c{s}", False, 270, 0.5, 16, {"d": n["X"], "g": "VBPC", "s": n["S1"], "b": "VDD"})
+    li_straps(m1c, "d")
     m1b = pmos(f"xm1b{s}", True, 320, 0.5, 20, {"d": n["S1"], "g": "VBP", "s": "VDD", "b": "VDD"})
     m1a = pmos(f"xm1a{s}", False, 346, 0.5, 20, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
     m4 = pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"})
