@@ -114,7 +114,7 @@ def draw_half(cell, sign):
     island_out = outer("m2")
 
     # y side: M5 next to the island, the level shift, then the Y sink
-    m5 = nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"})
+    m5 = li_straps(nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"}), "d")
     dev["m5"] = half.put(m5, island_out + 1.0, 9.0)
     m7s = nmos(f"xm7s{s}", 20, 1.0, 2, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m7s"] = half.put(m7s, outer("m5") + 0.5, Y_ISLAND)
@@ -126,7 +126,7 @@ def draw_half(cell, sign):
 
     m3 = nmos(f"xm3{s}", 125, 1.0, 10, {"d": n["S3"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m3"] = half.put(m3, outer("rk") + 2.6, Y_ISLAND)
-    m3c = nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"})
+    m3c = li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
     # miller capacitor with its nulling resistor below
@@ -146,7 +146,7 @@ def draw_half(cell, sign):
     li_straps(m1c, "d")
     m1b = pmos(f"xm1b{s}", True, 320, 0.5, 20, {"d": n["S1"], "g": "VBP", "s": "VDD", "b": "VDD"})
     m1a = pmos(f"xm1a{s}", False, 346, 0.5, 20, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
-    m4 = pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"})
+    m4 = li_straps(pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"}), "d")
     dev["m1c"] = half.put(m1c, 1.0, Y_TOP + 1.575, outward=True, flip_y=True)
     dev["m1b"] = half.put(m1b, outer("m1c") + 0.5, Y_TOP + 1.3)
     dev["m1a"] = half.put(m1a, outer("m1b") + 0.5, Y_TOP)
