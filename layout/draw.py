@@ -300,7 +300,7 @@ def mim(name, width, length, top, bottom):
     return block
 
 
-def stack(name, lvt, width, length, units, nets, stub=0.6):
+def stack(name, lvt, width, length, units, nets, stub=0.6, tap=6.0):
     """Two p devices in series on one diffusion: outer contact (s), gate g, the middle node (m),
     gate k, inner contact (d), then back again, `units` times. Each unit holds two g gates and two
     k gates of `width` x `length`.
@@ -372,20 +372,22 @@ def stack(name, lvt, width, length, units, nets, stub=0.6):
     middle_bar = block.rect(MET2, middle[0] - 0.2, 0.005, middle[-1] + 0.2, 0.405)
     block.terminal(nets["m"], middle_bar)
 
-    # tap column on the inner side, tied to the s bar
-    tap_x0 = -0.71
-    block.rect(TAP, tap_x0, 0, tap_x0 + 0.41, w)
-    block.rect(NSDM, tap_x0 - 0.125, -0.125, -0.125, w + 0.125)
-    block.cuts(LICON, tap_x0, 0, tap_x0 + 0.41, w, 0.17, 0.17, 0.12, 0.12)
-    block.rect(LI, tap_x0 + 0.04, 0, tap_x0 + 0.37, w)
-    block.cuts(MCON, tap_x0 + 0.04, 0, tap_x0 + 0.37, w, 0.17, 0.19, 0.08, 0.06)
+    # well tap on the inner side at the top, tied to the s bar; the well steps in below it, because
+    # its whole area loads the s node
+    tap_x0, tap_y0 = -0.71, w - tap
+    block.rect(TAP, tap_x0, tap_y0, tap_x0 + 0.41, w)
+    block.rect(NSDM, tap_x0 - 0.125, tap_y0 - 0.125, -0.125, w + 0.125)
+    block.cuts(LICON, tap_x0, tap_y0, tap_x0 + 0.41, w, 0.17, 0.17, 0.12, 0.12)
+    block.rect(LI, tap_x0 + 0.04, tap_y0, tap_x0 + 0.37, w)
+    block.cuts(MCON, tap_x0 + 0.04, tap_y0, tap_x0 + 0.37, w, 0.17, 0.19, 0.08, 0.06)
     tap_cx = tap_x0 + 0.205
-    block.rect(MET1, tap_cx - 0.13, 0, tap_cx + 0.13, w)
+    block.rect(MET1, tap_cx - 0.13, tap_y0, tap_cx + 0.13, w)
     via_stack(block, tap_cx, bar_y, MET1, MET2, bottom_pad=False)
     source_bar = block.rect(MET2, tap_cx - 0.2, bar_y - 0.2, xd - sd / 2 + 0.2, bar_y + 0.2)
     block.terminal(nets["s"], source_bar)
 
-    block.nwells.append((nets["b"], Rect(NWELL, tap_x0 - 0.18, -0.18, xd + 0.18, w + 0.18)))
+    block.nwells.append((nets["b"], Rect(NWELL, -0.18, -0.18, xd + 0.18, w + 0.18)))
+    block.nwells.append((nets["b"], Rect(NWELL, tap_x0 - 0.18, tap_y0 - 0.18, -0.18, w + 0.18)))
     return block
 
 
