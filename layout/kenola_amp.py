@@ -301,11 +301,12 @@ def wire_half(half, dev, lanes):
     u_o3 = m4_drain.cu
     v(rz_out.u1 - 0.5, rz_out.cy, MET1, MET2)
     w(MET2, [(rz_out.u1 - 0.5, rz_out.cy), (u_o3, rz_out.cy), (u_o3, out_bus)])
-    v(u_o3, out_bus, MET2, MET3)
-    v(u_o3, m4_drain.cy, MET1, MET2)
-    w(MET2, [(u_o3, out_bus), (u_o3, lanes["top"])])
     w(MET3, [(u_o1, out_bus), (u_o3, out_bus)])
-    v(u_o3, lanes["top"] - 0.5, MET2, MET3)
+    # the riser to the pin is metal 4, because it passes over the supply straps of M4
+    v(u_o3, out_bus, MET2, MET4)
+    v(u_o3, m4_drain.cy, MET1, MET4)
+    w(MET4, [(u_o3, out_bus), (u_o3, lanes["top"] - 0.4)])
+    v(u_o3, lanes["top"] - 0.4, MET3, MET4)
     pins[n["OUT"]] = (MET3, (u_o3 - 0.3, lanes["top"] - 0.8, u_o3 + 0.3, lanes["top"]))
 
     # X: M1c drain down across the string to the island
