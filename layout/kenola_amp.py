@@ -132,8 +132,9 @@ def draw_half(cell, sign):
     # miller capacitor with its nulling resistor below
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
     dev["cc"] = half.put(cc, outer("m3") + 0.8, 14.0)
-    rz = resistor(f"xrz{s}", 0.35, 1.5, n["Z"], n["OUT"])
-    dev["rz"] = half.put(rz, outer("m3") + 0.8, 4.0, outward=True)
+    # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
+    rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
+    dev["rz"] = half.put(rz, outer("cc") - 1.3, 33.0, outward=True)
 
     # string row
     for slot, (top, bottom) in enumerate(STRING):
@@ -268,10 +269,10 @@ def wire_half(half, dev, lanes):
     # Miller capacitor bottom plate to the nulling resistor, which ends on OUT
     cc_bottom = term("cc", n["Z"])
     rz_z, rz_out = term("rz", n["Z"]), term("rz", n["OUT"])
-    u_z = rz_z.u1 - 0.5
-    v(u_z, cc_bottom.cy, MET2, MET3)
+    u_z, u_tab = rz_z.u1 - 0.5, cc_bottom.u1 - 0.5
+    v(u_tab, cc_bottom.cy, MET2, MET3)
     v(u_z, rz_z.cy, MET1, MET2)
-    w(MET2, [(u_z, rz_z.cy), (u_z, cc_bottom.cy)])
+    w(MET2, [(u_z, rz_z.cy), (u_z, cc_bottom.cy), (u_tab, cc_bottom.cy)])
 
     # string bridges in metal 1
     def bridge(a, b, net, index):
@@ -299,8 +300,8 @@ def wire_half(half, dev, lanes):
     w(MET3, [(string_out.cu, string_out.cy), (string_out.cu, out_bus)])
     m4_drain = term("m4", n["OUT"])
     u_o3 = m4_drain.cu
-    v(rz_out.u1 - 0.5, rz_out.cy, MET1, MET2)
-    w(MET2, [(rz_out.u1 - 0.5, rz_out.cy), (u_o3, rz_out.cy), (u_o3, out_bus)])
+    v(u_o3, rz_out.cy, MET1, MET2)
+    w(MET2, [(u_o3, rz_out.cy), (u_o3, out_bus)])
     w(MET3, [(u_o1, out_bus), (u_o3, out_bus)])
     # the riser to the pin is metal 4, because it passes over the supply straps of M4
     v(u_o3, out_bus, MET2, MET4)
