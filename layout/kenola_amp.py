@@ -129,9 +129,9 @@ def draw_half(cell, sign):
     m3c = li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
-    # miller capacitor with its nulling resistor below
+    # miller capacitor with its terminals on top, towards the Y bus and the nulling resistor
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
-    dev["cc"] = half.put(cc, outer("m3") + 0.8, 14.0)
+    dev["cc"] = half.put(cc, outer("m3") + 0.8, 14.0, flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
     dev["rz"] = half.put(rz, outer("cc") - 1.3, 33.0, outward=True)
