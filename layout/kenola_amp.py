@@ -24,6 +24,7 @@ UNIT_PITCH = 7.13
 # band heights
 Y_ISLAND = 1.0
 Y_YBAR = 26.8
+Y_BUS = 27.6
 Y_STRING = 36.0
 Y_TOP = 44.3
 
@@ -131,7 +132,7 @@ def draw_half(cell, sign):
 
     # miller capacitor with its terminals on top, towards the Y bus and the nulling resistor
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
-    dev["cc"] = half.put(cc, outer("m3") + 0.8, 14.0, flip_y=True)
+    dev["cc"] = half.put(cc, outer("m3") + 0.8, Y_BUS - 0.2 - extent(cc)[3] + extent(cc)[1], flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
     dev["rz"] = half.put(rz, outer("cc") - 1.3, 33.0, outward=True)
@@ -201,9 +202,7 @@ def wire_half(half, dev, lanes):
     v(u_y3, m3c_drain.cy, MET1, MET3)
     w(MET3, [(u_y3, m3c_drain.cy), (u_y3, y_bus)])
     cc_top = term("cc", n["Y"])
-    v(cc_top.cu, cc_top.cy, MET2, MET3)
-    v(cc_top.cu, y_bus, MET2, MET3)
-    w(MET2, [(cc_top.cu, cc_top.cy), (cc_top.cu, y_bus)])
+    w(MET3, [(cc_top.cu, cc_top.y1), (cc_top.cu, y_bus)])
     w(MET3, [(u_y, y_bus), (cc_top.cu, y_bus)])
 
     # K: M2c gate across to the level-shift diode and its sink
@@ -396,7 +395,7 @@ def draw():
     cap_top = mim_bottom + 1.8 + side + 0.3
 
     # buses above the capacitor, lowest first
-    lanes = {"Y": 27.6, "OUT": 43.3, "X": 14.5, "X_jog": 28.7}
+    lanes = {"Y": Y_BUS, "OUT": 43.3, "X": 14.5, "X_jog": 28.7}
     # metal 3 keeps 1.34 um from the capm edge
     y = cap_top + 1.6
     lanes["VSS"] = y
