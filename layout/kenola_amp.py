@@ -130,12 +130,12 @@ def draw_half(cell, sign):
     m3c = li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
-    # miller capacitor with its terminals on top, towards the Y bus and the nulling resistor
+    # miller capacitor above M3 beside M3c, its terminals on top towards the Y bus
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
-    dev["cc"] = half.put(cc, outer("m3") + 0.8, Y_BUS - 0.2 - extent(cc)[3] + extent(cc)[1], flip_y=True)
+    dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - extent(cc)[3] + extent(cc)[1], flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
-    dev["rz"] = half.put(rz, outer("cc") - 1.3, 33.0, outward=True)
+    dev["rz"] = half.put(rz, outer("m3") + 6.9, 33.0, outward=True)
 
     # string row
     for slot, (top, bottom) in enumerate(STRING):
