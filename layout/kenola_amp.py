@@ -127,7 +127,7 @@ def draw_half(cell, sign):
 
     m3 = nmos(f"xm3{s}", 125, 1.0, 10, {"d": n["S3"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m3"] = half.put(m3, outer("rk") + 2.6, Y_ISLAND)
-    m3c = li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d")
+    m3c = li_straps(li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d"), "s")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
     # miller capacitor above M3 beside M3c, its terminals on top towards the Y bus
