@@ -413,3 +413,30 @@ def li_straps(block, role, stub=0.6):
             for c in cut)
     block.shapes = [s for s in kept if not outside(s)] + cut
     return block
+
+
+def tight_well(block):
+    """Drop the outer tap column of a mos() block, end its tap strip at the diffusion and draw the
+    well at the minimum enclosure, for a well on a node whose capacitance counts."""
+    diff = next(s for s in block.shapes if s.layer == DIFF)
+    xd, w = diff.x1, diff.y1
+    column = (TAP, NSDM, PSDM, LICON, LI)
+    kept = []
+    for shape in block.shapes:
+        if shape.layer in column and shape.x0 >= xd + 0.1 and shape.y1 <= w + 0.13:
+            continue
+        if shape.y1 < 0 and shape.x1 > xd - 0.15:
+            # tap strip and its bulk bar, cut back to the diffusion
+            limits = {TAP: xd, NSDM: xd + 0.125, PSDM: xd + 0.125, LI: xd - 0.04, MET1: xd}
+            if shape.layer in limits:
+                shape.x1 = min(shape.x1, limits[shape.layer])
+            elif shape.layer == LICON and shape.x1 > xd - 0.12:
+                continue
+            elif shape.layer == MCON and shape.x1 > xd - 0.1:
+                continue
+        kept.append(shape)
+    block.shapes = kept
+    taps = [s for s in block.shapes if s.layer == TAP]
+    x0, y0 = min(s.x0 for s in taps), min(s.y0 for s in taps)
+    block.nwells = [(net, Rect(NWELL, x0 - 0.18, y0 - 0.18, xd + 0.18, w + 0.18)) for net, _ in block.nwells]
+    return block

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack  # noqa: E402
+from draw import MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack, tight_well  # noqa: E402
 from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,8 +119,8 @@ def draw_half(cell, sign):
     dev["m5"] = half.put(m5, island_out + 1.0, 9.0)
     m7s = nmos(f"xm7s{s}", 20, 1.0, 2, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m7s"] = half.put(m7s, outer("m5") + 0.5, Y_ISLAND)
-    m7 = pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
-              min_bar=0)
+    m7 = tight_well(pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
+                               min_bar=0))
     dev["m7"] = half.put(m7, outer("m5") + 0.5, dev["m7s"].bbox[3] + 0.6, flip_y=True)
     rk = resistor(f"xrk{s}", 0.35, 5.31, n["X"], n["KR"])
     dev["rk"] = half.put(rk, max(outer("m7"), outer("m7s")) + 0.6, 18.4, outward=True)
