@@ -348,7 +348,7 @@ def stack(name, lvt, width, length, units, nets, stub=0.6, tap=6.0):
         block.terminal(nets[which], pads[which], (pad_x0 + 0.56, pad_x0 + 1.6))
 
     # contact columns: s and d strapped, m with one contact at its foot
-    bar_y = w - 0.3
+    bar_y = w - 1.5
     middle = []
     for k in range(gates + 1):
         cx = k * pitch + sd / 2
