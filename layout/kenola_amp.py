@@ -193,7 +193,7 @@ def wire_half(half, dev, lanes):
     y_drain = term("m2", n["Y"])
     m5_gate = term("m5", n["Y"])
     half.rect(MET1, y_drain.u1 - 0.3, y_drain.y1 - 0.5, m5_gate.u1, y_drain.y1)
-    u_y = (y_drain.u1 + m5_gate.u0) / 2 + 0.3
+    u_y = m5_gate.u1 - 0.4
     y_bus = lanes["Y"]
     v(u_y, y_drain.y1 - 0.25, MET1, MET3)
     w(MET3, [(u_y, y_drain.y1 - 0.25), (u_y, y_bus)])
