@@ -309,7 +309,7 @@ def stack(name, lvt, width, length, units, nets, stub=0.6, tap=6.0):
     foot of each column for a light metal-2 tie. The g gates join on a bar below the diffusion and
     the k gates on a bar above it. The d columns are local interconnect over the diffusion, with a
     metal-1 stub of `stub` that crosses the k bar to the d bar; the s columns and the tap column meet
-    on a metal-2 bar near the top of the diffusion, so nothing crosses the g bar."""
+    on a metal-2 bar over the upper part of the diffusion, so nothing crosses the g bar."""
     block = Block(name)
     sd = 0.29
     pitch = length + sd
@@ -347,7 +347,7 @@ def stack(name, lvt, width, length, units, nets, stub=0.6, tap=6.0):
         pads[which] = block.rect(MET1, pad_x0, y0 + 0.015, pad_x0 + 1.6, y0 + 0.315)
         block.terminal(nets[which], pads[which], (pad_x0 + 0.56, pad_x0 + 1.6))
 
-    # contact columns: s and d strapped, m with one contact at its foot
+    # contact columns: s strapped, d on a stub, m with one contact at its foot
     bar_y = w - 1.5
     middle = []
     for k in range(gates + 1):
@@ -409,7 +409,8 @@ def li_straps(block, role, stub=0.6):
     # cuts in a shortened column stay only under its stub
     def outside(shape):
         return shape.layer == MCON and any(
-            c.x0 <= shape.x0 and shape.x1 <= c.x1 and not (c.y0 + 0.06 <= shape.y0 and shape.y1 <= c.y1 - 0.06)
+            c.x0 <= shape.x0 and shape.x1 <= c.x1
+            and not (c.y0 + 0.06 <= shape.y0 and shape.y1 <= c.y1 - 0.06)
             for c in cut)
     block.shapes = [s for s in kept if not outside(s)] + cut
     return block
@@ -438,5 +439,6 @@ def tight_well(block):
     block.shapes = kept
     taps = [s for s in block.shapes if s.layer == TAP]
     x0, y0 = min(s.x0 for s in taps), min(s.y0 for s in taps)
-    block.nwells = [(net, Rect(NWELL, x0 - 0.18, y0 - 0.18, xd + 0.18, w + 0.18)) for net, _ in block.nwells]
+    well = (x0 - 0.18, y0 - 0.18, xd + 0.18, w + 0.18)
+    block.nwells = [(net, Rect(NWELL, *well)) for net, _ in block.nwells]
     return block

@@ -3,7 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack, tight_well  # noqa: E402
+from draw import (MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack,  # noqa: E402
+                  tight_well)
 from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,31 +109,37 @@ def draw_half(cell, sign):
         source, bulk = term(key, net, 0), term(key, net, 1)
         half.rect(MET1, source.u0, min(source.y0, bulk.y0), source.u1, max(source.y1, bulk.y1))
 
-    # follower island on X: M2 and M2c in series on one diffusion, the d bar level with M5's gate
+    # follower island on X: M2 and M2c in series on one diffusion, the Y bar level with M5's gate
     m2 = stack(f"xm2{s}", True, 20, 0.35, 4, {"s": n["X"], "g": n["IN"], "m": n["D"], "k": n["K"],
                                                "d": n["Y"], "b": n["X"]})
-    dev["m2"] = half.put(m2, 0.65, Y_YBAR - m2.terminals[2]["rect"].y1 + extent(m2)[1], outward=True)
+    y_bar = next(t["rect"] for t in m2.terminals if t["net"] == n["Y"])
+    dev["m2"] = half.put(m2, 0.65, Y_YBAR - y_bar.y1 + extent(m2)[1], outward=True)
     island_out = outer("m2")
 
-    # y side: M5 next to the island, the level shift, then the Y sink
-    m5 = li_straps(nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"}), "d")
+    # y side: M5 next to the island, the level shift, then the Y sink; the drains on OUT and Y are
+    # local interconnect to keep their straps off the neighbouring sources
+    m5 = nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"})
+    li_straps(m5, "d")
     dev["m5"] = half.put(m5, island_out + 1.0, 9.0)
     m7s = nmos(f"xm7s{s}", 20, 1.0, 2, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m7s"] = half.put(m7s, outer("m5") + 0.5, Y_ISLAND)
-    m7 = tight_well(pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
-                               min_bar=0))
+    m7 = pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
+              min_bar=0)
+    tight_well(m7)
     dev["m7"] = half.put(m7, outer("m5") + 0.5, dev["m7s"].bbox[3] + 0.6, flip_y=True)
     rk = resistor(f"xrk{s}", 0.35, 5.31, n["X"], n["KR"])
     dev["rk"] = half.put(rk, max(outer("m7"), outer("m7s")) + 0.6, 18.4, outward=True)
 
     m3 = nmos(f"xm3{s}", 125, 1.0, 10, {"d": n["S3"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m3"] = half.put(m3, outer("rk") + 2.6, Y_ISLAND)
-    m3c = li_straps(li_straps(nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"}), "d"), "s")
+    m3c = nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"})
+    li_straps(li_straps(m3c, "d"), "s")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
     # miller capacitor above M3 beside M3c, its terminals on top towards the Y bus
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
-    dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - extent(cc)[3] + extent(cc)[1], flip_y=True)
+    cc_height = extent(cc)[3] - extent(cc)[1]
+    dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - cc_height, flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
     dev["rz"] = half.put(rz, outer("m3") + 6.9, 33.0, outward=True)
@@ -143,12 +150,14 @@ def draw_half(cell, sign):
         unit = resistor(name, UNIT_W, UNIT_L, n[top], n[bottom])
         dev[f"r{slot}"] = cell.put(unit, half.x((slot + 0.5) * UNIT_PITCH), Y_STRING)
 
-    # supply side, drain bars of M1a and M1b level with the source bar of M1c
+    # supply side, drain bars of M1a and M1b level with the source bar of M1c, whose X drains are
+    # local interconnect
     m1c = pmos(f"xm1c{s}", False, 270, 0.5, 16, {"d": n["X"], "g": "VBPC", "s": n["S1"], "b": "VDD"})
     li_straps(m1c, "d")
     m1b = pmos(f"xm1b{s}", True, 320, 0.5, 20, {"d": n["S1"], "g": "VBP", "s": "VDD", "b": "VDD"})
     m1a = pmos(f"xm1a{s}", False, 346, 0.5, 20, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
-    m4 = li_straps(pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"}), "d")
+    m4 = pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"})
+    li_straps(m4, "d")
     dev["m1c"] = half.put(m1c, 1.0, Y_TOP + 1.575, outward=True, flip_y=True)
     dev["m1b"] = half.put(m1b, outer("m1c") + 0.5, Y_TOP + 1.3)
     dev["m1a"] = half.put(m1a, outer("m1b") + 0.5, Y_TOP)
