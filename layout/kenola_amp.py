@@ -193,7 +193,7 @@ def wire_half(half, dev, lanes):
 
     # plate B straight down to the bottom edge
     gate = term("m2", n["IN"])
-    u_in = gate.u1 - 0.5
+    u_in = gate.u1 - 0.33
     v(u_in, gate.cy, MET1, MET4)
     half.rect(MET4, u_in - 0.25, 0.0, u_in + 0.25, gate.cy + 0.25)
     pins[n["IN"]] = (MET4, (u_in - 0.25, 0.0, u_in + 0.25, 1.0))
