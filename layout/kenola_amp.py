@@ -3,7 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, MET4, Rect, mim, mos, resistor  # noqa: E402
+from draw import (MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack,  # noqa: E402
+                  tight_well)
 from hand import Cell, trial_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,8 @@ UNIT_PITCH = 7.13
 
 # band heights
 Y_ISLAND = 1.0
+Y_YBAR = 26.8
+Y_BUS = 27.6
 Y_STRING = 36.0
 Y_TOP = 44.3
 
@@ -106,22 +109,23 @@ def draw_half(cell, sign):
         source, bulk = term(key, net, 0), term(key, net, 1)
         half.rect(MET1, source.u0, min(source.y0, bulk.y0), source.u1, max(source.y1, bulk.y1))
 
-    # follower island on X: M2 with its gates on the bottom edge, M2c stacked above on one tap
-    m2 = pmos(f"xm2{s}", True, 160, 0.35, 16, {"d": n["D"], "g": n["IN"], "s": n["X"], "b": n["X"]},
-              min_bar=0)
-    m2c = pmos(f"xm2c{s}", True, 160, 0.35, 16, {"d": n["Y"], "g": n["K"], "s": n["D"], "b": n["X"]},
-               min_bar=0)
-    dev["m2"] = half.put(m2, 0.65, Y_ISLAND, outward=True, flip_y=True)
-    dev["m2c"] = half.put(m2c, 0.65, dev["m2"].bbox[3] - 0.7, outward=True)
+    # follower island on X: M2 and M2c in series on one diffusion, the Y bar level with M5's gate
+    m2 = stack(f"xm2{s}", True, 20, 0.35, 4, {"s": n["X"], "g": n["IN"], "m": n["D"], "k": n["K"],
+                                               "d": n["Y"], "b": n["X"]})
+    y_bar = next(t["rect"] for t in m2.terminals if t["net"] == n["Y"])
+    dev["m2"] = half.put(m2, 0.65, Y_YBAR - y_bar.y1 + extent(m2)[1], outward=True)
     island_out = outer("m2")
 
-    # y side: M5 next to the island, the level shift, then the Y sink
+    # y side: M5 next to the island, the level shift, then the Y sink; the drains on OUT and Y are
+    # local interconnect to keep their straps off the neighbouring sources
     m5 = nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"})
+    li_straps(m5, "d")
     dev["m5"] = half.put(m5, island_out + 1.0, 9.0)
     m7s = nmos(f"xm7s{s}", 20, 1.0, 2, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m7s"] = half.put(m7s, outer("m5") + 0.5, Y_ISLAND)
     m7 = pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
               min_bar=0)
+    tight_well(m7)
     dev["m7"] = half.put(m7, outer("m5") + 0.5, dev["m7s"].bbox[3] + 0.6, flip_y=True)
     rk = resistor(f"xrk{s}", 0.35, 5.31, n["X"], n["KR"])
     dev["rk"] = half.put(rk, max(outer("m7"), outer("m7s")) + 0.6, 18.4, outward=True)
@@ -129,13 +133,16 @@ def draw_half(cell, sign):
     m3 = nmos(f"xm3{s}", 125, 1.0, 10, {"d": n["S3"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m3"] = half.put(m3, outer("rk") + 2.6, Y_ISLAND)
     m3c = nmos(f"xm3c{s}", 44, 0.35, 8, {"d": n["Y"], "g": "VBNC", "s": n["S3"], "b": "VSS"})
+    li_straps(li_straps(m3c, "d"), "s")
     dev["m3c"] = half.put(m3c, outer("rk") + 2.6, dev["m3"].bbox[3] + 0.3)
 
-    # miller capacitor with its nulling resistor below
+    # miller capacitor above M3 beside M3c, its terminals on top towards the Y bus
     cc = mim(f"xcc{s}", 7, 7, n["Y"], n["Z"])
-    dev["cc"] = half.put(cc, outer("m3") + 0.8, 14.0)
-    rz = resistor(f"xrz{s}", 0.35, 1.5, n["Z"], n["OUT"])
-    dev["rz"] = half.put(rz, outer("m3") + 0.8, 4.0, outward=True)
+    cc_height = extent(cc)[3] - extent(cc)[1]
+    dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - cc_height, flip_y=True)
+    # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
+    rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
+    dev["rz"] = half.put(rz, outer("m3") + 6.9, 33.0, outward=True)
 
     # string row
     for slot, (top, bottom) in enumerate(STRING):
@@ -143,11 +150,14 @@ def draw_half(cell, sign):
         unit = resistor(name, UNIT_W, UNIT_L, n[top], n[bottom])
         dev[f"r{slot}"] = cell.put(unit, half.x((slot + 0.5) * UNIT_PITCH), Y_STRING)
 
-    # supply side, drain bars of M1a and M1b level with the source bar of M1c
+    # supply side, drain bars of M1a and M1b level with the source bar of M1c, whose X drains are
+    # local interconnect
     m1c = pmos(f"xm1c{s}", False, 270, 0.5, 16, {"d": n["X"], "g": "VBPC", "s": n["S1"], "b": "VDD"})
+    li_straps(m1c, "d")
     m1b = pmos(f"xm1b{s}", True, 320, 0.5, 20, {"d": n["S1"], "g": "VBP", "s": "VDD", "b": "VDD"})
     m1a = pmos(f"xm1a{s}", False, 346, 0.5, 20, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
     m4 = pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"})
+    li_straps(m4, "d")
     dev["m1c"] = half.put(m1c, 1.0, Y_TOP + 1.575, outward=True, flip_y=True)
     dev["m1b"] = half.put(m1b, outer("m1c") + 0.5, Y_TOP + 1.3)
     dev["m1a"] = half.put(m1a, outer("m1b") + 0.5, Y_TOP)
@@ -181,28 +191,18 @@ def wire_half(half, dev, lanes):
 
     pins = {}
 
-    # island: source and both taps on X, drain of M2 up to the source of M2c
-    tie("m2", n["X"])
-    bulk_low, bulk_high = term("m2", n["X"], 1), term("m2c", n["X"])
-    half.rect(MET1, bulk_low.u0, bulk_low.y0, bulk_low.u1, bulk_high.y1)
-    drain, source = term("m2", n["D"]), term("m2c", n["D"])
-    for u in (drain.u0 + 0.4, drain.u1 - 0.4):
-        v(u, drain.cy, MET1, MET2)
-        v(u, source.cy, MET1, MET2)
-        w(MET2, [(u, drain.cy), (u, source.cy)])
-
     # plate B straight down to the bottom edge
     gate = term("m2", n["IN"])
-    u_in = gate.u1 - 0.5
+    u_in = gate.u1 - 0.33
     v(u_in, gate.cy, MET1, MET4)
     half.rect(MET4, u_in - 0.25, 0.0, u_in + 0.25, gate.cy + 0.25)
     pins[n["IN"]] = (MET4, (u_in - 0.25, 0.0, u_in + 0.25, 1.0))
 
     # Y: M2c drain to the M5 gate in metal 1, then up to the metal-3 bus
-    y_drain = term("m2c", n["Y"])
+    y_drain = term("m2", n["Y"])
     m5_gate = term("m5", n["Y"])
     half.rect(MET1, y_drain.u1 - 0.3, y_drain.y1 - 0.5, m5_gate.u1, y_drain.y1)
-    u_y = (y_drain.u1 + m5_gate.u0) / 2 + 0.3
+    u_y = m5_gate.u1 - 0.4
     y_bus = lanes["Y"]
     v(u_y, y_drain.y1 - 0.25, MET1, MET3)
     w(MET3, [(u_y, y_drain.y1 - 0.25), (u_y, y_bus)])
@@ -211,13 +211,11 @@ def wire_half(half, dev, lanes):
     v(u_y3, m3c_drain.cy, MET1, MET3)
     w(MET3, [(u_y3, m3c_drain.cy), (u_y3, y_bus)])
     cc_top = term("cc", n["Y"])
-    v(cc_top.cu, cc_top.cy, MET2, MET3)
-    v(cc_top.cu, y_bus, MET2, MET3)
-    w(MET2, [(cc_top.cu, cc_top.cy), (cc_top.cu, y_bus)])
+    w(MET3, [(cc_top.cu, cc_top.y1), (cc_top.cu, y_bus)])
     w(MET3, [(u_y, y_bus), (cc_top.cu, y_bus)])
 
     # K: M2c gate across to the level-shift diode and its sink
-    k_pad = term("m2c", n["K"])
+    k_pad = term("m2", n["K"])
     m7_drain, m7s_drain = term("m7", n["K"], 1), term("m7s", n["K"])
     m7_gate = term("m7", n["K"], 0)
     half.rect(MET1, m7_drain.u0, m7s_drain.y0, m7_drain.u1, m7_drain.y1)
@@ -279,10 +277,10 @@ def wire_half(half, dev, lanes):
     # Miller capacitor bottom plate to the nulling resistor, which ends on OUT
     cc_bottom = term("cc", n["Z"])
     rz_z, rz_out = term("rz", n["Z"]), term("rz", n["OUT"])
-    u_z = rz_z.u1 - 0.5
-    v(u_z, cc_bottom.cy, MET2, MET3)
+    u_z, u_tab = rz_z.u1 - 0.5, cc_bottom.u1 - 0.5
+    v(u_tab, cc_bottom.cy, MET2, MET3)
     v(u_z, rz_z.cy, MET1, MET2)
-    w(MET2, [(u_z, rz_z.cy), (u_z, cc_bottom.cy)])
+    w(MET2, [(u_z, rz_z.cy), (u_z, cc_bottom.cy), (u_tab, cc_bottom.cy)])
 
     # string bridges in metal 1
     def bridge(a, b, net, index):
@@ -310,24 +308,24 @@ def wire_half(half, dev, lanes):
     w(MET3, [(string_out.cu, string_out.cy), (string_out.cu, out_bus)])
     m4_drain = term("m4", n["OUT"])
     u_o3 = m4_drain.cu
-    v(rz_out.u1 - 0.5, rz_out.cy, MET1, MET2)
-    w(MET2, [(rz_out.u1 - 0.5, rz_out.cy), (u_o3, rz_out.cy), (u_o3, out_bus)])
-    v(u_o3, out_bus, MET2, MET3)
-    v(u_o3, m4_drain.cy, MET1, MET2)
-    w(MET2, [(u_o3, out_bus), (u_o3, lanes["top"])])
+    v(u_o3, rz_out.cy, MET1, MET2)
+    w(MET2, [(u_o3, rz_out.cy), (u_o3, out_bus)])
     w(MET3, [(u_o1, out_bus), (u_o3, out_bus)])
-    v(u_o3, lanes["top"] - 0.5, MET2, MET3)
+    # the riser to the pin is metal 4, because it passes over the supply straps of M4
+    v(u_o3, out_bus, MET2, MET4)
+    v(u_o3, m4_drain.cy, MET1, MET4)
+    w(MET4, [(u_o3, out_bus), (u_o3, lanes["top"] - 0.4)])
+    v(u_o3, lanes["top"] - 0.4, MET3, MET4)
     pins[n["OUT"]] = (MET3, (u_o3 - 0.3, lanes["top"] - 0.8, u_o3 + 0.3, lanes["top"]))
 
     # X: M1c drain down across the string to the island
     m1c_drain = term("m1c", n["X"])
     u_x = lanes["X"]
-    x_island = term("m2c", n["X"])
+    x_island = term("m2", n["X"])
     y_jog = lanes["X_jog"]
     u_x2 = x_island.cu
     v(u_x, m1c_drain.cy, MET1, MET2)
     v(u_x, y_xbridge, MET1, MET2)
-    v(u_x2, x_island.cy, MET1, MET2)
     w(MET2, [(u_x, m1c_drain.cy), (u_x, y_jog), (u_x2, y_jog), (u_x2, x_island.cy)], 0.4)
 
     # S1: drains of M1a and M1b to the source of M1c
@@ -406,7 +404,7 @@ def draw():
     cap_top = mim_bottom + 1.8 + side + 0.3
 
     # buses above the capacitor, lowest first
-    lanes = {"Y": 27.6, "OUT": 43.3, "X": 14.5, "X_jog": 28.7}
+    lanes = {"Y": Y_BUS, "OUT": 43.3, "X": 14.5, "X_jog": 28.7}
     # metal 3 keeps 1.34 um from the capm edge
     y = cap_top + 1.6
     lanes["VSS"] = y
