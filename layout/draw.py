@@ -322,6 +322,8 @@ def narrow_resistor(name, width, length, top, bottom):
     for sign, net in ((1, top), (-1, bottom)):
         y0, y1 = sorted((sign * (length / 2 - 0.025), sign * (length / 2 + 2.02)))
         block.terminal(net, Rect(MET1, -0.125, y0, 0.125, y1))
+    return block
+
 
 def stack(name, lvt, width, length, units, nets, stub=0.6, tap=6.0):
     """Two p devices in series on one diffusion: outer contact (s), gate g, the middle node (m),
