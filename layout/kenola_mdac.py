@@ -8,6 +8,7 @@ from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, Rect, mos  # noqa: E
 from hand import Cell  # noqa: E402
 import kenola_amp  # noqa: E402
 import kenola_cmfb  # noqa: E402
+import kenola_stagebias  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -256,13 +257,14 @@ def draw_lower(cell, base=40.0):
 
 # amplifier origin just above the array's top dummy ties
 AMP_Y = 67.8
-# the common-mode loop's XC pin stands over the amplifier's
-CMFB_X = -0.25
+# the bias cell's left edge on the amplifier's; the common-mode loop beside it, clear of its well
+STAGEBIAS_X = -65.1
+CMFB_X = 1.75
 # links over the amplifier, height of each metal-2 line above its top edge, and its width
 LINKS = {"OUTP": (1.0, 0.3), "OUTN": (1.8, 0.3), "IBIAS": (2.6, 0.3), "VBN": (3.4, 0.3),
          "VBNC": (4.2, 0.3), "VBP": (5.0, 0.3), "VBPC": (5.8, 0.3), "VCM": (6.6, 0.3),
-         "VSS": (7.6, 0.8), "VDD": (8.9, 0.8)}
-CELLS_GAP = 10.3
+         "VCMI": (7.4, 0.3), "VSS": (8.4, 0.8), "VDD": (9.7, 0.8)}
+CELLS_GAP = 11.1
 # metal-3 risers outside the amplifier from the bus to the links
 TRUNK_X = 66.5
 
@@ -277,6 +279,8 @@ class Stage:
         self.cells_y = self.amp_top + CELLS_GAP
         cmfb = kenola_cmfb.draw()
         self.cmfb = cell.put(cmfb.block(), CMFB_X, self.cells_y)
+        bias = kenola_stagebias.draw()
+        self.bias = cell.put(bias.block(), STAGEBIAS_X, self.cells_y)
         self.link_x = {}
 
     def link_y(self, net):
@@ -322,25 +326,33 @@ class Stage:
 
     def wire_cells(self):
         cell = self.cell
-        amp, cmfb = self.amp, self.cmfb
+        amp, cmfb, bias = self.amp, self.cmfb, self.bias
         self.link("OUTP", [amp.term("OUTP"), cmfb.term("OUTP")])
         self.link("OUTN", [amp.term("OUTN"), cmfb.term("OUTN")])
-        xc_amp, xc_cmfb = amp.term("XC"), cmfb.term("XC")
-        cell.wire(MET4, [(xc_amp.cx, xc_amp.cy), (xc_amp.cx, xc_cmfb.cy)], 0.4)
-        cell.via(xc_cmfb.cx, xc_cmfb.cy, MET3, MET4)
-        self.link("IBIAS", [amp.term("VBI")])
-        self.link("VBN", [amp.term("VBN"), cmfb.term("VBN")])
-        for net in ("VBNC", "VBP", "VBPC"):
-            self.link(net, [amp.term(net)])
-        self.link("VSS", [amp.term("VSS", 0), cmfb.term("VSS")])
-        self.link("VDD", [amp.term("VDD"), cmfb.term("VDD")])
 
-        # VCM from its bus line up the right-hand trunk
-        bus = self.lower.bus_y["VCM"]
-        cell.wire(MET2, [(self.lower.bus_x[1] - 1.0, bus), (TRUNK_X + 0.2, bus)], 0.4)
-        cell.via(TRUNK_X, bus, MET2, MET3)
-        cell.wire(MET3, [(TRUNK_X, bus), (TRUNK_X, self.link_y("VCM"))])
-        self.link("VCM", [cmfb.term("VCM")], xs=[TRUNK_X])
+        # XC in metal 4, over the links and across to the common-mode loop
+        xc_amp, xc_cmfb = amp.term("XC"), cmfb.term("XC")
+        jog = self.cells_y - 0.8
+        cell.wire(MET4, [(xc_amp.cx, xc_amp.cy), (xc_amp.cx, jog), (xc_cmfb.cx, jog),
+                         (xc_cmfb.cx, xc_cmfb.cy)], 0.4)
+        cell.via(xc_cmfb.cx, xc_cmfb.cy, MET3, MET4)
+
+        self.link("IBIAS", [amp.term("VBI"), bias.term("IBIAS")])
+        self.link("VBN", [amp.term("VBN"), bias.term("VBN"), cmfb.term("VBN")])
+        for net in ("VBNC", "VBP", "VBPC"):
+            self.link(net, [amp.term(net), bias.term(net)])
+        self.link("VSS", [amp.term("VSS", 0), bias.term("VSS"), cmfb.term("VSS")])
+        self.link("VDD", [amp.term("VDD"), bias.term("VDD"), cmfb.term("VDD")])
+
+        # VCM and VCMI from their bus lines up the trunks outside the amplifier
+        for net, x in (("VCM", TRUNK_X), ("VCMI", -TRUNK_X)):
+            bus = self.lower.bus_y[net]
+            end = self.lower.bus_x[1 if x > 0 else 0]
+            cell.wire(MET2, [(end - 1.0 if x > 0 else end + 1.0, bus), (x + (0.2 if x > 0 else -0.2), bus)], 0.4)
+            cell.via(x, bus, MET2, MET3)
+            cell.wire(MET3, [(x, bus), (x, self.link_y(net))])
+        self.link("VCM", [cmfb.term("VCM"), bias.term("VCM")], xs=[TRUNK_X])
+        self.link("VCMI", [bias.term("VCMI")], xs=[-TRUNK_X])
 
     def ports(self, nets=("OUTP", "OUTN", "IBIAS", "VDD")):
         cell = self.cell

@@ -185,9 +185,10 @@ def draw():
 
     wire_nets(cell, n, p, small, ra, xrxa, xrbn, xrxb)
     cell.merge_wells()
-    cell._pins = pins
-    cell.parts = dict(n=n, p=p, small=small, ra=ra, cap=cap, xrxa=xrxa, xrbn=xrbn, xrxb=xrxb)
+    for net, rect in pins.items():
+        cell.pin(net, MET3, rect)
     return cell
+
 
 def track(cell, y, x_from, x_to, layer=MET2):
     cell.wire(layer, [(x_from, y), (x_to, y)])
@@ -429,8 +430,6 @@ def wire_nets(cell, n, p, small, ra, xrxa, xrbn, xrxb):
 
 def main():
     cell = draw()
-    for net, rect in cell._pins.items():
-        cell.pin(net, MET3, rect)
     out = ROOT / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
     cell.write(str(out / f"{NAME}.gds"))
