@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac layout extracted wiring layout-png adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
+.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac run-kenola run-mdac layout extracted wiring layout-png adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
 
 all: check
 
@@ -24,18 +24,21 @@ test: check
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once. signoff/kenola.toml queues the whole-converter corners first and
-# simulates the stage core's schematic. The drawing in layout/ is of the previous amplifier and
-# does not place the present schematic, so signoff/mdac.toml runs without a layout until the core
-# is redrawn, and its drawn checks stand in signoff/pending. Once redrawn, signoff-mdac and
-# signoff-kenola need extracted again.
-signoff:
-	$(MAKE) -j2 -Otarget signoff-kenola signoff-mdac
+# both configurations at once, on the drawn core's own extracted netlist; signoff/kenola.toml
+# queues the whole-converter corners first
+signoff: extracted
+	$(MAKE) -j2 -Otarget run-kenola run-mdac
 
-signoff-kenola:
+signoff-kenola: extracted
+	$(MAKE) run-kenola
+
+signoff-mdac: extracted
+	$(MAKE) run-mdac
+
+run-kenola:
 	$(SIGNOFF) run signoff/kenola.toml -j $(JOBS)
 
-signoff-mdac:
+run-mdac:
 	$(SIGNOFF) run signoff/mdac.toml -j 2
 
 # the drawn MDAC core; the GDS stays in build/
@@ -59,7 +62,7 @@ layout-png: layout
 		-rd width=700 -rd height=900
 
 # whole converter at typical, and its spectrum plot
-adc: setup
+adc: setup extracted
 	$(SIGNOFF) sim signoff/kenola.toml adc_fft --corner tt
 	$(PYTHON) -m kenola.plots spectrum build/signoff/kenola.sim.adc_fft/spec/adc_fft/tt doc/adc_spectrum_tt.png
 
@@ -79,11 +82,11 @@ comparator-cm:
 	mv build/comparator_cm.rst doc/comparator_cm.rst
 
 # shortest bench of each block at the crossings of the supply, temperature and process ranges
-crossings:
+crossings: extracted
 	$(PYTHON) -m kenola.crossings doc/crossings.rst
 
 # local loop of the residue amplifier broken at M5's gate, beside amp_loop's fit
-loop-check:
+loop-check: extracted
 	mkdir -p build
 	$(PYTHON) -m kenola.loop_check $(CORNERS) > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
@@ -95,14 +98,14 @@ RAMP_SAMPLES ?= 4096
 RAMP_CHUNKS ?= 8
 DESIGN_JOBS ?= 2
 
-adc-150:
+adc-150: extracted
 	$(PYTHON) -m kenola.converter_runs settings adc_150 records=$(ADC150_RECORDS) bin=$(ADC150_BIN)
 	$(SIGNOFF) sim benches/converter_runs.toml adc_150 --corner tt --out build/signoff/converter_runs.adc_150
 	$(PYTHON) -m kenola.converter_runs report adc_150 build/signoff/converter_runs.adc_150 > build/converter_runs/adc_150.rst
 	mv build/converter_runs/adc_150.rst doc/model_adc_150.rst
 
 # chunks of the ramp run side by side, DESIGN_JOBS at a time
-ramp-inl:
+ramp-inl: extracted
 	$(PYTHON) -m kenola.converter_runs settings ramp_inl samples=$(RAMP_SAMPLES) chunks=$(RAMP_CHUNKS) jobs=$(DESIGN_JOBS)
 	$(SIGNOFF) sim benches/converter_runs.toml ramp_inl --corner tt --out build/signoff/converter_runs.ramp_inl
 	$(PYTHON) -m kenola.converter_runs report ramp_inl build/signoff/converter_runs.ramp_inl > build/converter_runs/ramp_inl.rst

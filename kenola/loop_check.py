@@ -7,7 +7,10 @@ M5 in a copy of the amplifier written to build/loop_check/. In the copy every
 use of M5's gate net becomes loop_drive_<side> and M5's own gate becomes
 loop_gate_<side>, so benches/loop_check.sp can place its probe between them.
 The copy is simulated inside kenola_mdac with its real load, and the table is
-printed beside amp_loop's figures for the same corners.
+printed beside amp_loop's figures for the same corners. The copy carries the
+drawn core's extracted wiring on X, Y and OUT, each net's whole capacitance
+(to ground and to every other net) lumped to VSS, from Magic's netlist of the
+drawn core (make extracted); amp_loop runs on the extracted core itself.
 """
 
 import re
@@ -17,6 +20,10 @@ from pathlib import Path
 
 from kenola import design_runs
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import budget  # noqa: E402
+import extracted  # noqa: E402
+
 CELL = Path("cells/kenola_amp.spice")
 COPY = Path("build/loop_check/kenola_amp.spice")
 CMFB_CELL = Path("cells/kenola_cmfb.spice")
@@ -24,6 +31,28 @@ CMFB_COPY = Path("build/loop_check/kenola_cmfb.spice")
 CMFB_DEVICES = {"xmic": "c"}
 CONFIG = "benches/loop_check.toml"
 DEVICES = {"xm5p": "p", "xm5n": "n"}
+MAGIC = Path("build/layout/kenola_mdac.magic.spice")
+# amplifier net and its name in the drawn core's extraction
+WIRED = {"XP": "xamp_xp", "XN": "xamp_xn", "YP": "xamp_yp", "YN": "xamp_yn", "OUTP": "outp",
+         "OUTN": "outn"}
+
+
+def wiring(path=MAGIC):
+    """Extracted capacitance of each wired net, in F."""
+    if not Path(path).exists():
+        raise SystemExit(f"{path} is missing: run make extracted")
+    _, _, caps = extracted.read_netlist(path)
+    totals = budget.node_caps(caps)
+    missing = [net for net in WIRED.values() if net not in totals]
+    if missing:
+        raise SystemExit(f"{path}: no capacitance on {', '.join(missing)}")
+    return {net: totals[name] for net, name in WIRED.items()}
+
+
+def add_wiring(text, caps):
+    lines = [f"cwire_{net.lower()} {net} VSS {value:.4g}" for net, value in caps.items()]
+    head, tail = text.rsplit(".ends", 1)
+    return head + "* extracted wiring of the drawn core, lumped to VSS\n" + "\n".join(lines) + "\n.ends" + tail
 
 
 def logical_lines(text):
@@ -82,8 +111,10 @@ def break_loop(text, devices=DEVICES):
     return "\n".join(lines) + "\n", gates
 
 
-def write_copy(cell=CELL, copy=COPY, devices=DEVICES):
+def write_copy(cell=CELL, copy=COPY, devices=DEVICES, caps=None):
     text, gates = break_loop(cell.read_text(), devices)
+    if caps:
+        text = add_wiring(text, caps)
     copy.parent.mkdir(parents=True, exist_ok=True)
     note = ", ".join(f"{device} gate {net} -> loop_gate" for device, net in gates.items())
     copy.write_text(f"* written by kenola.loop_check from {cell}, not edited by hand: {note}\n" + text)
@@ -94,7 +125,8 @@ def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: python3 -m kenola.loop_check CORNER [CORNER ...]")
     corners = argv[1:]
-    gates = write_copy()
+    caps = wiring()
+    gates = write_copy(caps=caps)
     write_copy(CMFB_CELL, CMFB_COPY, CMFB_DEVICES)
     broken = design_runs.run_corners(CONFIG, "loop_check", corners, out="build/loop_check/sim", suffixes=None)
     closed = design_runs.run_corners("signoff/kenola.toml", "amp_loop", corners, out="build/loop_check/amp_loop")
@@ -106,7 +138,8 @@ def main(argv):
     print(title)
     print("=" * len(title))
     print()
-    print(LEAD.format(gates=", ".join(f"{net} ({device})" for device, net in gates.items())))
+    print(LEAD.format(gates=", ".join(f"{net} ({device})" for device, net in gates.items()),
+                      wiring=", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in caps.items())))
     print()
     rows = {}
     for corner in corners:
@@ -145,9 +178,9 @@ def main(argv):
 
 LEAD = """\
 The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
-extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml with the same
-cells, so the two columns differ by the method alone while the stage core is simulated as a
-schematic. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
+extracted netlist. Its amplifier carries the drawn core's extracted wiring of X, Y and OUT, each
+net's whole capacitance lumped to VSS ({wiring}). The amp_loop figures beside it come from
+signoff/kenola.toml, which simulates the extracted core itself. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
 M5's gate, OUT) is broken at the gate of the common-source device M5 on each side, in a copy of the
 amplifier written at run time in which only M5's gate leaves its net {gates}. The Miller capacitor
 stays on Y. The copy is simulated inside kenola_mdac with the next stage and its sub-ADC as load,

@@ -16,8 +16,9 @@ SIDES = {
         "KR": "KRN", "S3": "s3n", "Z": "zn", "RB": "rbn", "RA1": "ran1", "RA2": "ran2"},
 }
 
-# string units, centre outwards: (top, bottom) net keys of each slot
-STRING = [("RB", "XC"), ("RB", "X"), ("RA2", "X"), ("RA2", "X"), ("RA2", "X"), ("RA2", "RA1"),
+# string units, centre outwards: (top, bottom) net keys of each slot; the unit in slot 2 has both
+# ends on X, a shorted dummy that keeps the string's pitch, so the trim group is two units
+STRING = [("RB", "XC"), ("RB", "X"), ("X", "X"), ("RA2", "X"), ("RA2", "X"), ("RA2", "RA1"),
           ("OUT", "RA1"), ("VSS", "VSS")]
 UNIT_W, UNIT_L = 5.73, 7.6
 UNIT_PITCH = 7.13
@@ -121,13 +122,13 @@ def draw_half(cell, sign):
     m5 = nmos(f"xm5{s}", 120, 0.15, 8, {"d": n["OUT"], "g": n["Y"], "s": "VSS", "b": "VSS"})
     li_straps(m5, "d")
     dev["m5"] = half.put(m5, island_out + 1.0, 9.0)
-    m7s = nmos(f"xm7s{s}", 20, 1.0, 2, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
+    m7s = nmos(f"xm7s{s}", 40, 1.0, 4, {"d": n["K"], "g": "VBN", "s": "VSS", "b": "VSS"})
     dev["m7s"] = half.put(m7s, outer("m5") + 0.5, Y_ISLAND)
     m7 = pmos(f"xm7{s}", True, 26, 0.35, 4, {"d": n["K"], "g": n["K"], "s": n["KR"], "b": n["X"]},
               min_bar=0)
     tight_well(m7)
     dev["m7"] = half.put(m7, outer("m5") + 0.5, dev["m7s"].bbox[3] + 0.6, flip_y=True)
-    rk = resistor(f"xrk{s}", 0.35, 5.31, n["X"], n["KR"])
+    rk = resistor(f"xrk{s}", 0.69, 5.24, n["X"], n["KR"])
     dev["rk"] = half.put(rk, max(outer("m7"), outer("m7s")) + 0.6, 18.4, outward=True)
 
     m3 = nmos(f"xm3{s}", 125, 1.0, 10, {"d": n["S3"], "g": "VBN", "s": "VSS", "b": "VSS"})
@@ -142,7 +143,8 @@ def draw_half(cell, sign):
     dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - cc_height, flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
-    dev["rz"] = half.put(rz, outer("m3") + 6.9, 33.0, outward=True)
+    # beside the string's dummy end, next to the output bus
+    dev["rz"] = half.put(rz, 57.73, 33.0, outward=True)
 
     # string row
     for slot, (top, bottom) in enumerate(STRING):
@@ -287,11 +289,22 @@ def wire_half(half, dev, lanes):
         ta, tb = term(f"r{a}", net, index), term(f"r{b}", net, index)
         half.rect(MET1, ta.u1 - 0.1, ta.y0, tb.u0 + 0.1, ta.y1)
     bridge(0, 1, n["RB"], 0)
-    for slot in (1, 2, 3):
-        bridge(slot, slot + 1, n["X"], 0)
-    for slot in (2, 3, 4):
+    bridge(1, 2, n["X"], 0)
+    for slot in (2, 3):
+        a = term(f"r{slot}", n["X"], 1 if slot == 2 else 0)
+        b = term(f"r{slot + 1}", n["X"], 0)
+        half.rect(MET1, a.u1 - 0.1, b.y0, b.u0 + 0.1, b.y1)
+    for slot in (3, 4):
         bridge(slot, slot + 1, n["RA2"], 0)
     bridge(5, 6, n["RA1"], 0)
+
+    # the shorted dummy's top end down to its bottom end in metal 2
+    top, bottom = term("r2", n["X"], 0), term("r2", n["X"], 1)
+    if top.cy < bottom.cy:
+        top, bottom = bottom, top
+    v(top.cu, top.cy, MET1, MET2)
+    v(top.cu, bottom.cy, MET1, MET2)
+    w(MET2, [(top.cu, top.cy), (top.cu, bottom.cy)])
     centre = term("r0", "XC")
     if half.sign < 0:
         half.rect(MET1, -centre.u0 - 0.1, centre.y0, centre.u0 + 0.1, centre.y1)
