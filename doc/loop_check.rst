@@ -2,9 +2,9 @@ Local loop of the residue amplifier, broken at M5's gate
 ========================================================
 
 The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
-extracted netlist. The amp_loop figures beside it come from signoff/kenola.toml with the same
-cells, so the two columns differ by the method alone while the stage core is simulated as a
-schematic. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
+extracted netlist. Its amplifier carries the drawn core's extracted wiring of X, Y and OUT, each
+net's whole capacitance lumped to VSS (XP 85.0 fF, XN 84.1 fF, YP 31.6 fF, YN 31.6 fF, OUTP 41.1 fF, OUTN 40.1 fF). The amp_loop figures beside it come from
+signoff/kenola.toml, which simulates the extracted core itself. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
 M5's gate, OUT) is broken at the gate of the common-source device M5 on each side, in a copy of the
 amplifier written at run time in which only M5's gate leaves its net yp (xm5p), yn (xm5n). The Miller capacitor
 stays on Y. The copy is simulated inside kenola_mdac with the next stage and its sub-ADC as load,
@@ -28,39 +28,39 @@ amp_loop reads its margins by this step on the stage in kenola_mdac with the unb
 it runs on an extracted core too. Its earlier reading, from the -3 dB points of the closed loop's ac
 response at X, was 6 to 7 deg above the broken loop in common mode on this amplifier.
 
-========================================  =======  =======  =======  =======
-figure                                    tt       ss_cold  ss_hot   ff_hot 
-========================================  =======  =======  =======  =======
-broken loop, differential (deg)           68.12    65.6     67.66    78.35  
-amp_loop, differential (deg)              69.03    69.94    68.88    67.42  
-broken loop, common mode (deg)            67.04    64.97    64.36    73.99  
-amp_loop, common mode (deg)               67.21    69.3     67.62    63.48  
-closed-loop step, differential (deg)      68.91    69.85    68.65    67.29  
-closed-loop step, common mode (deg)       67.45    68.77    66.93    65.07  
-step undershoot over peak, differential   0.02054  0.01524  0.02207  0.03077
-step undershoot over peak, common mode    0.0297   0.02138  0.03326  0.04664
-loop gain at 10 kHz, differential (dB)    40.79    44.85    40.73    35.46  
-loop gain at 10 kHz, common mode (dB)     52       56.28    53.29    45.4   
-unity-gain frequency, differential (MHz)  541.9    664.8    425.6    436.4  
-unity-gain frequency, common mode (MHz)   508.7    618.9    392.5    384.9  
-========================================  =======  =======  =======  =======
+========================================  =======  =======
+figure                                    tt       ss_cold
+========================================  =======  =======
+broken loop, differential (deg)           68.13    64.95  
+amp_loop, differential (deg)              68.5     69.32  
+broken loop, common mode (deg)            67.6     64.62  
+amp_loop, common mode (deg)               66.76    69     
+closed-loop step, differential (deg)      68.93    69.75  
+closed-loop step, common mode (deg)       67.42    68.6   
+step undershoot over peak, differential   0.02043  0.01578
+step undershoot over peak, common mode    0.02993  0.02236
+loop gain at 10 kHz, differential (dB)    40.93    44.66  
+loop gain at 10 kHz, common mode (dB)     52.18    55.96  
+unity-gain frequency, differential (MHz)  528.7    638.4  
+unity-gain frequency, common mode (MHz)   498.1    599.2  
+========================================  =======  =======
 
 The CMFB loop is broken in the same way at the gate of xmic, the PMOS that drives Ic into the
 string centre, in a copy of kenola_cmfb in which only that gate leaves its net A. Its margin is set
 beside cmfb_loop's second-order fit of the output common mode's response to VCM, and beside
 bias_loop's closed-loop step, a current step into the string centre read at the output common mode.
 
-=================================  =====  =======  ======  ======
-figure                             tt     ss_cold  ss_hot  ff_hot
-=================================  =====  =======  ======  ======
-broken loop (deg)                  85.36  81.56    87.03   89.69 
-bias_loop, closed-loop step (deg)  66.45  67.56    65.18   63.1  
-cmfb_loop, ac fit (deg)            69.35  61.9     67.71   76.6  
-loop gain at 10 Hz (dB)            28.46  30.77    26.36   23.49 
-unity-gain frequency (MHz)         5.201  8.454    3.782   2.916 
-=================================  =====  =======  ======  ======
+=================================  =====  =======
+figure                             tt     ss_cold
+=================================  =====  =======
+broken loop (deg)                  82.88  78.43  
+bias_loop, closed-loop step (deg)  67.71  68.55  
+cmfb_loop, ac fit (deg)            64.4   55.28  
+loop gain at 10 Hz (dB)            30.75  32.83  
+unity-gain frequency (MHz)         6.755  10.88  
+=================================  =====  =======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim
-benches/loop_check.toml loop_check --corner tt,ss_cold,ss_hot,ff_hot` and `... cmfb_check`, and the amp_loop,
-cmfb_loop and bias_loop figures from `signoff sim signoff/kenola.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot` in
+benches/loop_check.toml loop_check --corner tt,ss_cold` and `... cmfb_check`, and the amp_loop,
+cmfb_loop and bias_loop figures from `signoff sim signoff/kenola.toml BENCH --corner tt,ss_cold` in
 the same call. This file is written by `make loop-check` and is not edited by hand.

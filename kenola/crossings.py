@@ -135,11 +135,11 @@ def page(results, corners):
 LEAD = """\
 Each block's shortest bench runs once at the crossings that the specification's ranges allow,
 outside CI: the slow process at the high supply and cold, the fast process at the low supply and
-hot, and the passives against the transistors. The MDAC core is its schematic with the drawn
-budgets of its wiring, as signoff/kenola.toml simulates it while the core is redrawn, and every
-other block is a schematic with junction areas. The amp_loop figures are its closed-loop step
-reading, which the broken-loop check (doc/loop_check.rst) compares with a loop broken on the
-schematic."""
+hot, and the passives against the transistors. The MDAC core is the drawn core's own extracted
+netlist (make extracted), as signoff/kenola.toml simulates it, and every other block is a
+schematic with junction areas. The amp_loop figures are its closed-loop step
+reading, which the broken-loop check (Local loop of the residue amplifier, broken at M5's gate)
+compares with a loop broken on the schematic."""
 
 RUNS = """\
 Each bench was run by `signoff sim {config} BENCH --corner {corners}`, called by `make crossings`

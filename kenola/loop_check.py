@@ -112,9 +112,11 @@ def break_loop(text, devices=DEVICES):
 
 
 def write_copy(cell=CELL, copy=COPY, devices=DEVICES, caps=None):
-    text, gates = break_loop(cell.read_text(), devices)
+    # the wiring goes in before the break, so that Y's stays on the driving side of it
+    text = cell.read_text()
     if caps:
         text = add_wiring(text, caps)
+    text, gates = break_loop(text, devices)
     copy.parent.mkdir(parents=True, exist_ok=True)
     note = ", ".join(f"{device} gate {net} -> loop_gate" for device, net in gates.items())
     copy.write_text(f"* written by kenola.loop_check from {cell}, not edited by hand: {note}\n" + text)

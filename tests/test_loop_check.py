@@ -119,3 +119,14 @@ def test_double_injection_reads_a_known_loop(tmp_path):
     for (index, frequency, re, im), f in zip(rows, frequencies):
         expected = 100 / (1 + 2j * math.pi * f * 10e3 * 1e-12)
         assert abs(complex(float(re), float(im)) - expected) < 1e-3 * abs(expected), (f, re, im)
+
+
+def test_wiring_of_y_stays_on_the_driving_side(tmp_path):
+    from kenola.loop_check import write_copy
+    cell, copy = tmp_path / "amp.spice", tmp_path / "copy.spice"
+    cell.write_text(AMP)
+    write_copy(cell, copy, caps={"XP": 80e-15, "YP": 30e-15, "YN": 30e-15})
+    text = copy.read_text()
+    assert device(text, "cwire_yp")[1] == "loop_drive_p"
+    assert device(text, "cwire_yn")[1] == "loop_drive_n"
+    assert device(text, "cwire_xp")[1] == "XP"
