@@ -1,8 +1,8 @@
 .subckt kenola_amp INP INN OUTP OUTN XC VBP VBI VBPC VBN VBNC VDD VSS
 
 * p half
-* fixed share of x, i2 + level shift - ic/2 = 266 uA, mirrored from the 20 uA ibias diode
-xm1ap s1p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.285 pd=298.9 ps=336.26
+* fixed share of x, i2 + level shift - ic/2 = 293 uA, mirrored from the 20 uA ibias diode
+xm1ap s1p VBI VDD VDD sky130_fd_pr__pfet_01v8 w=380.6 l=0.5 nf=22 ad=55.2 as=57.7 pd=403.5 ps=421.6
 * arm share, (x - vcm)/ra, 3x the replica of the arm; lvt, so its gate leaves the replica's
 * error amplifier room
 xm1bp s1p VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=8 ad=46.4 as=52.2 pd=324.64 ps=365.22
@@ -28,7 +28,7 @@ xm5p OUTP YP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=19
 xm4p OUTP VBI VDD VDD sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=2 ad=9.715 as=19.43 pd=68.16 ps=136.32
 
 * n half, as the p half
-xm1an s1n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=346 l=0.5 nf=8 ad=42.92 as=48.285 pd=298.9 ps=336.26
+xm1an s1n VBI VDD VDD sky130_fd_pr__pfet_01v8 w=380.6 l=0.5 nf=22 ad=55.2 as=57.7 pd=403.5 ps=421.6
 xm1bn s1n VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=8 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xm1cn XN VBPC s1n VDD sky130_fd_pr__pfet_01v8 w=270 l=0.5 nf=6 ad=39.15 as=52.2 pd=271.74 ps=362.32
 xm2n DN INN XN XN sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61

@@ -37,6 +37,10 @@ xcsn1 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn2 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn3 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn4 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* plate-B trim, the smallest MIM a side: it takes 1.2 % off the gain, which with the string's trim
+* group of two centres the stage gain over the corners
+xctp BP VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xctn BN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 xamp BP BN OUTP OUTN XC VBP IBIAS VBPC VBN VBNC VDD VSS kenola_amp
 xcmfb OUTP OUTN VCM XC VBN VDD VSS kenola_cmfb

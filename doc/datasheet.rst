@@ -69,12 +69,12 @@ Electrical characteristics
 The table is generated from the values that sign-off prints (``make datasheet-table``). Each row
 is a row of the specification or an own row of the project. Min and Max are taken over the four
 corners, or over the mismatch samples for a row judged by a statistic. The Source column says
-what was simulated. The stage core is simulated as the schematic of the reference amplifier with
-wiring capacitors at the budgets of its drawing (plate A 30 fF, plate B 3 fF, X 60 fF, Y 30 fF,
-OUT 50 fF), because its drawing is being redone for this amplifier. Every other block is a
-schematic with junction areas and estimated wire loads, and the noise row is an estimate from
-.noise plus kT/C, because ngspice has no periodic noise analysis. The Source column is written
-from signoff/kenola.toml's layout key of kenola_mdac.
+what was simulated. Every instance of the stage core is the drawn core's own extracted netlist
+(the MDAC core layout, Extracted netlist), with the wiring that Magic extracts from the drawing.
+Every other block is a schematic with junction areas and estimated wire loads, and the noise row
+is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The Source
+column is written from signoff/kenola.toml's layout key of kenola_mdac, because the netlist
+column of signoff's values.csv reads "schematic" for these rows too.
 
 .. include:: values.rst
 
@@ -92,7 +92,7 @@ edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds fo
 The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
 against CLK. -max is the latest time after the edge before the window at which a bit is stable,
 and -min is the earliest time after the capture edge at which it may change. The margins are
-those of the whole-converter run (adc_fft, schematic MDAC cores, the sign-off run of CI) against the SDC,
+those of the whole-converter run (adc_fft, extracted MDAC cores, the sign-off run of CI) against the SDC,
 the worst bit over the four corners.
 
 =============  ============  ==============  ==============  =======================  ======================
@@ -113,7 +113,7 @@ Interface levels
 The reference span VREFP - VREFN is 0.234 V, 0.25 V scaled by 0.937, the hold ratio H/vin at
 tt of the present design. The differential full scale is twice the reference span divided by the
 hold ratio of the sampler. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and
-0.914 at ff_hot (symbol_step.h_span_v, schematic core, the sign-off run of CI), so the full scale is 1.000
+0.914 at ff_hot (symbol_step.h_span_v, extracted core, the sign-off run of CI), so the full scale is 1.000
 Vpp differential at tt and 1.005 to 1.027 Vpp at the other corners. One LSB is 1/64 of the full
 scale, 15.6 mV at tt. The raw bits and
 D[5:0] swing from VSS to VDD.
@@ -123,7 +123,7 @@ Error budget
 
 The table puts each error source of the model alone on an ideal converter that has the run's
 own references and hold ratio, at tt (``make budget``). Its parameters are those that the model
-bench measured at tt on the stage schematic and the schematic comparators, and the last row is the
+bench measured at tt on the extracted stage core and the schematic comparators, and the last row is the
 whole model. The long record has 8192 samples, so its SNDR moves little with the sampling
 instant, while the 128-sample record is the transistor bench's own and moves by a few tenths of
 a dB with any small change. Errors far below an LSB do not add as powers to the quantization
@@ -145,7 +145,7 @@ Each plot is drawn by ``make plots`` from the same sign-off run as the table.
 
 .. image:: adc_spectrum_tt.png
 
-Spectrum of the whole converter at tt, 128 samples, schematic MDAC cores, codes from
+Spectrum of the whole converter at tt, 128 samples, extracted MDAC cores, codes from
 ``kenola_align`` acting in the transient.
 
 .. image:: model_linearity.png
@@ -158,10 +158,11 @@ Stage-1 residue against the input, model with the parameters measured at tt.
 
 .. image:: mdac_settle_tt.png
 
-Stage-1 residue after PA rises, schematic core driven from the sampler and loaded by stage 2
+Stage-1 residue after PA rises, extracted core driven from the sampler and loaded by stage 2
 (mdac_settle at tt).
 
 .. image:: mdac_layout.png
 
-The drawn MDAC core of the previous amplifier (``make layout-png`` on an earlier design), kept
-until the core is redrawn for the reference amplifier.
+The drawn MDAC core, 133.8 by 193.7 um (``make layout-png``, layout only): bus at the bottom, Cs
+array with its dummy ring between the switch banks, residue amplifier above it, stage bias (left)
+and CMFB (right) at the top.

@@ -3,7 +3,7 @@ Stage core
 
 The stage core (``kenola_mdac``) holds the sampling capacitors, the input, DAC and plate-B switches, the residue amplifier (``kenola_amp``), its CMFB (``kenola_cmfb``) and its local bias (``kenola_stagebias``). The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, "Low-Power 6-bit 1-GS/s Two-Channel Pipeline ADC with Open-Loop Amplification using Amplifiers with Local-Feedback", Section III.A and Fig. 5). A PMOS follower M2 copies plate B onto X, and the common-source device M5 drives the output itself. The resistor string from the output back to X closes the local loop, so the follower's current stays constant and the gain is a ratio of resistors with no current copy in it.
 
-Every simulated figure in this manual is of the schematic, simulated with the wiring estimates below. The core has not been redrawn for this amplifier, so no figure of an extracted layout exists for it.
+The core is drawn by hand (the MDAC core layout), and every figure of this manual that names the extracted core comes from its own extracted netlist (``make extracted``), which holds the wiring that Magic finds in the drawing. Figures marked schematic are of the cells alone, with no wiring.
 
 MDAC
 ----
@@ -36,27 +36,27 @@ M1b        xm1bp/bn     pfet_01v8_lvt        320/0.5     8   arm share into X, g
 M1c        xm1cp/cn     pfet_01v8            270/0.5     6   cascode shared by M1a and M1b, gate VBPC
 M2         xm2p/n       pfet_01v8_lvt        160/0.35    8   follower, gate on plate B, source and bulk on X
 M2c        xm2cp/cn     pfet_01v8_lvt        160/0.35    8   drain cascode, gate K, drain Y, bulk on X
-RK         xrkp/kn      res_high_po_0p35     L 5.31          level shift from X to the source of M7
+RK         xrkp/kn      res_high_po_0p69     L 5.24          level shift from X to the source of M7
 M7         xm7p/n       pfet_01v8_lvt        26/0.35     2   diode of the level shift on K, bulk on X
-M7s        xm7sp/sn     nfet_01v8_lvt        20/1        1   level-shift sink, gate VBN
+M7s        xm7sp/sn     nfet_01v8_lvt        40/1        4   level-shift sink, gate VBN
 M3         xm3p/n       nfet_01v8_lvt        125/1       4   sink at Y, gate VBN
 M3c        xm3cp/cn     nfet_01v8_lvt        44/0.35     2   cascode of M3, gate VBNC
 M5         xm5p/n       nfet_01v8_lvt        120/0.15    8   common source, gate Y, drain OUT
 M4         xm4p/n       pfet_01v8            67/0.5      2   output source, gate VBI, no cascode
 =========  ===========  ===================  ==========  ==  ===============================================
 
-M2's bulk is tied to X, so its gate sees no body effect. M2c takes its gate from X through RK and the diode M7, which run at M2c's density. K therefore sits about 0.22 V plus one Vsg under X and follows it, and M2 keeps a fixed Vsd of about 0.22 V over the whole swing. The cascode is needed because pfet_01v8_lvt alone reaches a gm ro of only 18 to 21 at L 0.35 to 0.5 um (failure note "Follower gain short and spread over corners"). M5 is at minimum length to keep the gate capacitance at Y small.
+M2's bulk is tied to X, so its gate sees no body effect. M2c takes its gate from X through RK and the diode M7, which carry 82 uA, twice M2c's density, so that K follows X quickly against the 23 fF of wiring that the drawing puts on it (failure note "Residue settling of the drawn reference amplifier"). K therefore sits about 0.22 V plus one Vsg of M7 under X and follows it, and M2 keeps a fixed Vsd of about 0.22 V plus the difference of the two Vsg over the whole swing. The cascode is needed because pfet_01v8_lvt alone reaches a gm ro of only 18 to 21 at L 0.35 to 0.5 um (failure note "Follower gain short and spread over corners"). M5 is at minimum length to keep the gate capacitance at Y small.
 
 The current into X has two parts on a shared cascode M1c. M1a is a fixed copy of the IBIAS diode, sized for I2 plus the level-shift current less half of Ic. M1b is three times the arm replica in the stage bias, so it gives the standing current of the arm Ra, (X - VCM)/Ra. M1b, its replica and the error amplifier's loads are pfet_01v8_lvt, because a standard device needs about 1 V of gate drive at these densities and left the error amplifier no room (failure note "Arm replica starved by standard-threshold PMOS"). M4 supplies the output's standing current, and M5 takes M4's current plus the arm current.
 
 Resistor string
 ---------------
 
-The string runs OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN. Every element is one res_high_po_5p73 unit of L 7.6 um, about 500 ohm. Rb is two units in series. Ra is two units in series with a trim group of three units in parallel, so Ra/Rb = 1.167. The follower puts the input across R1 = 2 Rb, the loop returns the same current through the whole string R2 = 2 Ra + 2 Rb, and the gain is
+The string runs OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN. Every element is one res_high_po_5p73 unit of L 7.6 um, about 500 ohm. Rb is two units in series. Ra is two units in series with a trim group of two units in parallel, so Ra/Rb = 1.25. The follower puts the input across R1 = 2 Rb, the loop returns the same current through the whole string R2 = 2 Ra + 2 Rb, and the gain is
 
-  vod / vx = R2 / R1 = 1 + Ra/Rb = 2.167
+  vod / vx = R2 / R1 = 1 + Ra/Rb = 2.25
 
-The nominal shortfall of about 8 % is taken up by the trim group. Most of it is the plate-B divider, 0.942 at tt (the model's divider1, from the operating-point capacitances at plate B with the 3 fF of plate-B wiring, schematic), and the amplifier's own gain from plate B is 2.128 at tt against the ideal 2.167 (amp_dc's gain_dc, schematic). A trim group of k identical units adds one unit divided by k to Ra, so the gain can be centred in steps far finer than a whole unit while every element stays the same unit. A full-scale input of 0.125 V a side at X drives 125 uA through R1.
+The nominal shortfall of about 10 % on the extracted core is taken up by the trim group. Most of it is the plate-B divider with the 17 fF of wiring that the drawing puts on plate B, and the rest the amplifier's own loss (amp_dc's gain_dc, schematic). A trim group of k identical units adds one unit divided by k to Ra, so the gain is centred in steps finer than a whole unit while every element stays the same unit. The step from three units (1.949 at tt on the extracted core, below the limit) to two (2.024) is 3.8 %, and two leave only 0.003 of room at ss_cold (failure note "Stage gain of the drawn core below its limit"). A full-scale input of 0.125 V a side at X drives 125 uA through R1.
 
 Compensation
 ------------
@@ -65,38 +65,10 @@ OUT is a high-impedance node whose only DC path is the string, so its pole lies 
 
 The string centre XC carries a cap_mim_m3_1 of 26 by 26 um (about 1.37 pF) to VSS. XC is a common-mode ground above about 150 MHz, so near the crossover the common-mode local loop sees the same feedback factor as the differential loop. Without it the common-mode loop has twice the differential feedback factor, because the two Rb then lead to no ground. The sizes were set by mdac_settle and amp_loop at every corner (failure note "Residue settling tail of the reference amplifier").
 
-Wiring estimates
-----------------
+Wiring
+------
 
-The schematic carries the drawn budgets of the next drawing as capacitors to VSS, and signoff/kenola.toml simulates it with them (``layout = ""`` on kenola_mdac). The capacitors must leave the schematic once the redrawn core is extracted, because LVS refuses ideal elements.
-
-=========================  ==========  ============  =========================================
-Node                       Capacitor   Budget        Cell
-=========================  ==========  ============  =========================================
-plate A (AP, AN)           cwap, cwan  30 fF         kenola_mdac
-plate B (BP, BN)           cwbp, cwbn  3 fF          kenola_mdac
-X (XP, XN)                 cwxp, cwxn  60 fF         kenola_amp, wells on X included
-Y (YP, YN)                 cwyp, cwyn  30 fF         kenola_amp
-OUT (OUTP, OUTN)           cwop, cwon  50 fF         kenola_mdac
-=========================  ==========  ============  =========================================
-
-Stage bias
-----------
-
-kenola_stagebias takes 20 uA on IBIAS from the bias network. The IBIAS diode (pfet_01v8, 22.2 um at 0.9 uA/um) is the gate VBI of every fixed PMOS source in the stage. Its cascode and that of the NMOS bias branch have their gates on VSS, so nothing in the bias needs VBPC to start and no start-up circuit is used. The NMOS branch is a self-biased cascode, with 15 kohm between VBNC and VBN. VBPC comes from a narrow diode at 13 uA/um, which leaves M1 about 0.1 V above its Vdsat.
-
-The VCMI replica holds XR at VCM + 0.35 (VDD - VCM) with a res_high_po_0p35 divider, so X follows the supply and the M1 and M2 stacks keep saturation at both supply ends. A copy of M2 at its density (12.8 um, 20 uA), diode connected with its bulk on XR, and a cascoded sink put VCMI one Vsg under XR. VCMI has a 15 by 15 um cap_mim_m3_1 to VSS. Plate B is reset to VCMI, so X returns to XR at every corner.
-
-The arm replica makes the standing arm current. Its source xma (pfet_01v8_lvt, 106.7 um, a third of M1b) and cascode feed node Q, which is tied to VCM through seven string units, three times Ra. An error amplifier (nfet_01v8_lvt pair at 4/0.5 um with a 20 uA tail and pfet_01v8_lvt mirror loads) compares Q with XR and drives VBP, whose load, the M1b gates, is its compensation. Q is then held at XR, the replica carries (XR - VCM)/(3 Ra), and M1b gives (XR - VCM)/Ra into each arm at every corner, supply and resistor spread. With X at XR and Ic at its 50 uA, the arm current drops exactly X - VCM across Ra, so OUT sits at VCM and the CMFB trims only the mismatch.
-
-CMFB
-----
-
-The output common mode is OUT = X - Ra (I1 - I2 - ILS + Ic/2), where Ic is the current into XC. XC carries no differential signal, so Ic does not load the gain, and the common-mode gain from Ic to OUT is Ra/2. Two 40 kohm res_high_po_0p35 resistors (L 38 um) average OUTP and OUTN at CMS. They draw about 6 uA at full scale, which M5 and M4 supply outside the gain, since the string alone sets it. One nfet_01v8_lvt pair (8/1 um, 10 uA a side) compares CMS with VCM, with a pfet_01v8_lvt mirror load (16/2 um) whose diode is on the VCM side. Its output A drives Ic through a pfet_01v8_lvt of 40 um at L 1, 57 to 93 uA at balance over the corners, so the CMFB can correct in both directions. The long devices and the low current give a loop gain of 23.5 to 30.8 dB (the CMFB broken at the gate of its output device, make loop-check). When the output common mode rises, A falls, Ic grows and OUT falls.
-
-The dominant pole is at A, an inverted nfet_01v8 of 20 by 10 um (about 1.7 pF). It keeps the CMFB loop near 10 MHz, so that the CMFB does not answer the common-mode steps of the amplify phase within the phase, whose tail reached the residue when the loop was near 90 MHz. With 200 fF there the damping of cmfb_loop was 0.44 at tt, and with 1.7 pF 0.77 (cm_zeta, own runs at the time of that change, before the nulling resistor and the string-centre capacitor took their present sizes).
-
-The single pair departs from the two sense pairs of the architecture (Kenola architecture, section Revision after the drawn core). Two pairs on OUTP and OUTN could not stay linear at full scale at ss_cold (failure note "CMFB sense pairs not linear at full scale").
+The cells carry no wiring capacitors. Every bench that holds a stage simulates the drawn core's own extracted netlist, and ``make wiring`` prints each critical node's extracted capacitance against the plan's budget (the MDAC core layout, Wiring against its budget): plate B 17.1 fF (budget 3), plate A 25.6 fF (30), X 85.0 fF (60), Y 31.6 fF (30) and OUT 41.1 fF (50) on the p side.
 
 Operating point
 ---------------
@@ -109,7 +81,7 @@ Quantity                                   Value                     Source
 M1a, I2 + ILS - Ic/2                       266 uA                    design, from the 20 uA IBIAS diode
 M1b, (X - VCM)/Ra                          about 267 uA              design, three times the arm replica
 M2 and M3                                  near 245 uA               amp_dc before the step, schematic
-level shift (RK, M7, M7s)                  40 uA                     design, M7s at the 2 uA/um of the VBN diode
+level shift (RK, M7, M7s)                  82 uA                     design, M7s at the 2 uA/um of the VBN diode
 M4                                         60 uA                     design
 M5, I4 + arm current                       about 330 uA              design
 Ic into XC                                 50 uA                     design, at balance
@@ -118,7 +90,7 @@ XR                                         1.19 V                    own operati
 Q against XR                               within 3 to 4 mV          own operating point of kenola_stagebias, schematic
 VBP                                        near 1.2 V (0.93 V at     own operating points of kenola_stagebias,
                                            ss_cold)                  schematic
-M2 Vsd                                     about 0.22 V              design, drop across RK
+M2 Vsd                                     about 0.27 V              design, drop across RK and the Vsg of M7 over M2c's
 =========================================  ========================  ================================================
 
 amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B (make signoff on 72ee039, schematic):

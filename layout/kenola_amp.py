@@ -143,8 +143,6 @@ def draw_half(cell, sign):
     dev["cc"] = half.put(cc, outer("m3c") + 0.5, Y_BUS - 0.2 - cc_height, flip_y=True)
     # nulling resistor up beside the string's dummy end, so that its OUT end is next to the OUT bus
     rz = resistor(f"xrz{s}", 0.35, 1.5, n["OUT"], n["Z"])
-    # beside the string's dummy end, next to the output bus
-    dev["rz"] = half.put(rz, 57.73, 33.0, outward=True)
 
     # string row
     for slot, (top, bottom) in enumerate(STRING):
@@ -157,13 +155,16 @@ def draw_half(cell, sign):
     m1c = pmos(f"xm1c{s}", False, 270, 0.5, 16, {"d": n["X"], "g": "VBPC", "s": n["S1"], "b": "VDD"})
     li_straps(m1c, "d")
     m1b = pmos(f"xm1b{s}", True, 320, 0.5, 20, {"d": n["S1"], "g": "VBP", "s": "VDD", "b": "VDD"})
-    m1a = pmos(f"xm1a{s}", False, 346, 0.5, 20, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
+    m1a = pmos(f"xm1a{s}", False, 380.6, 0.5, 22, {"d": n["S1"], "g": "VBI", "s": "VDD", "b": "VDD"})
     m4 = pmos(f"xm4{s}", False, 67, 0.5, 4, {"d": n["OUT"], "g": "VBI", "s": "VDD", "b": "VDD"})
     li_straps(m4, "d")
     dev["m1c"] = half.put(m1c, 1.0, Y_TOP + 1.575, outward=True, flip_y=True)
     dev["m1b"] = half.put(m1b, outer("m1c") + 0.5, Y_TOP + 1.3)
     dev["m1a"] = half.put(m1a, outer("m1b") + 0.5, Y_TOP)
     dev["m4"] = half.put(m4, outer("m1a") + 0.5, Y_TOP + 1.55)
+    # under M4's drain, beside the string's dummy end, next to the output bus
+    m4_drain = half.span(dev["m4"].term(n["OUT"]))
+    dev["rz"] = half.put(rz, (m4_drain[0] + m4_drain[1]) / 2 - 2.46, 33.0, outward=True)
     return half, dev
 
 

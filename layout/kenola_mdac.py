@@ -32,6 +32,10 @@ BUS_PITCH = 0.8
 SWITCHES = [("SELP", "VREFP", "SELPB"), ("SELZ", "VCM", "SELZB"), ("SELN", "VREFN", "SELNB"),
             ("PS", "INP", "PSB")]
 SWITCH_W = 6.0  # every switch finger is 6 um wide, so the drains line up under plate A's strip
+# plate-B trim capacitors, |x| span and lower edge of each 1 um capm square
+TRIM_SIDE = 1.0
+TRIM_X = (1.2, 1.2 + TRIM_SIDE)
+TRIM_Y = 33.0
 
 
 def column_x(c):
@@ -245,6 +249,26 @@ class Lower:
         xt = xs + (1.0 if side > 0 else -1.0)
         cell.via(xt, tap.cy, MET1, MET3)
         self.drop(xt, tap.cy, "VSS", side)
+        self.draw_trim(side, drain)
+
+    def draw_trim(self, side, drain):
+        """Plate B's trim capacitor between the two plate-B switches: a 1 um MIM on VSS, its top
+        plate taken in metal 4 to the switch drain's riser."""
+        cell = self.cell
+        x0, x1 = sorted((side * TRIM_X[0], side * TRIM_X[1]))
+        y0, y1 = TRIM_Y, TRIM_Y + TRIM_SIDE
+        cell.rect(CAPM, x0, y0, x1, y1)
+        self.cuts(VIA3, x0 + CUT_MARGIN, y0 + CUT_MARGIN, x1 - CUT_MARGIN, y1 - CUT_MARGIN)
+        cell.rect(MET4, x0 + TOP_INSET - 0.1, y0 + TOP_INSET - 0.1, x1 - TOP_INSET + 0.1,
+                  y1 - TOP_INSET + 0.1)
+        ym = (y0 + y1) / 2
+        cell.wire(MET4, [((x0 + x1) / 2, ym), (drain.cx, ym), (drain.cx, drain.cy)])
+        if side > 0:
+            # one bottom plate under both, down to the VSS line
+            cell.rect(MET3, -TRIM_X[1] - PLATE_EDGE, y0 - PLATE_EDGE, TRIM_X[1] + PLATE_EDGE,
+                      y1 + PLATE_EDGE)
+            cell.wire(MET3, [(0.0, y0), (0.0, self.bus_y["VSS"])], 0.6)
+            cell.via(0.0, self.bus_y["VSS"], MET2, MET3)
 
 
 def draw_lower(cell, base=40.0):
@@ -266,7 +290,7 @@ LINKS = {"OUTP": (1.0, 0.3), "OUTN": (1.8, 0.3), "IBIAS": (2.6, 0.3), "VBN": (3.
          "VCMI": (7.4, 0.3), "VSS": (8.4, 0.8), "VDD": (9.7, 0.8)}
 CELLS_GAP = 11.1
 # metal-3 risers outside the amplifier from the bus to the links
-TRUNK_X = 66.5
+TRUNK_X = 68.1
 
 
 class Stage:
