@@ -85,10 +85,11 @@ comparator-cm:
 crossings: extracted
 	$(PYTHON) -m kenola.crossings doc/crossings.rst
 
-# local loop of the residue amplifier broken at M5's gate, beside amp_loop's fit
+# local loop of the residue amplifier broken at M5's gate, beside amp_loop on the extracted core, at tt
+# and ss_cold
 loop-check: extracted
 	mkdir -p build
-	$(PYTHON) -m kenola.loop_check $(CORNERS) > build/loop_check.rst
+	$(PYTHON) -m kenola.loop_check tt ss_cold > build/loop_check.rst
 	mv build/loop_check.rst doc/loop_check.rst
 
 # whole converter on transistors beside the model, outside CI; results in doc/
@@ -113,12 +114,11 @@ ramp-inl: extracted
 
 # datasheet table and plots, from the last make signoff
 RUN = build/signoff/kenola/spec
-datasheet: datasheet-table plots budget
+datasheet: datasheet-table plots budget layout-png
 
 datasheet-table:
 	$(PYTHON) -m kenola.datasheet $(RUN)/values.csv "the sign-off run of signoff/kenola.toml (make signoff)" doc/values.rst
 
-# doc/mdac_layout.png stays the previous amplifier's drawing until the core is redrawn
 plots:
 	$(PYTHON) -m kenola.plots spectrum $(RUN)/adc_fft/tt doc/adc_spectrum_tt.png
 	$(PYTHON) -m kenola.plots settling $(RUN)/mdac_settle/tt doc/mdac_settle_tt.png

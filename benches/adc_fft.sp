@@ -69,6 +69,10 @@ acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
 * the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
 .options method=gear klu
 .control
+* at ss_hot the extracted cores' operating point is found by neither gmin nor source stepping,
+* and the default transient operating point (10 us in 100 ns steps) ran for over 27 minutes, so
+* it is held to 100 ns in 100 ps steps; the records start after the warm-up cycles of the run
+optran 1 1 1 1e-10 1e-7 0
 * the logic is compiled into this run's folder before every run, and a failed compile stops it
 shell sh $ROOT/tb/kenola_align_cosim.sh $ROOT
 

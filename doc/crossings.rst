@@ -3,11 +3,11 @@ Crossings of the specification's ranges
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow,
 outside CI: the slow process at the high supply and cold, the fast process at the low supply and
-hot, and the passives against the transistors. The MDAC core is its schematic with the drawn
-budgets of its wiring, as signoff/kenola.toml simulates it while the core is redrawn, and every
-other block is a schematic with junction areas. The amp_loop figures are its closed-loop step
-reading, which the broken-loop check (doc/loop_check.rst) compares with a loop broken on the
-schematic.
+hot, and the passives against the transistors. The MDAC core is the drawn core's own extracted
+netlist (make extracted), as signoff/kenola.toml simulates it, and every other block is a
+schematic with junction areas. The amp_loop figures are its closed-loop step
+reading, which the broken-loop check (Local loop of the residue amplifier, broken at M5's gate)
+compares with a loop broken on the schematic.
 
 =============  =======  ==========  ===============  ========================
 corner         process  supply (V)  temperature (C)  resistors and capacitors
@@ -20,7 +20,9 @@ ff_hot_rchigh  ff       1.89        85               high
 
 At these crossings:
 
-- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 0.70314 % at worst, at ff_hot_rchigh, missed on the schematic. The figure table gives every corner.
+- mdac_gain: MDAC stage gain, untrimmed, extracted core (at least 1.95, at most 2.05) is 1.9481 at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
+- amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 59.245 deg at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
+- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 0.85803 % at worst, at ff_hot_rchigh, missed on the schematic. The figure table gives every corner.
 
 mdac_gain
 ---------
@@ -28,20 +30,20 @@ mdac_gain
 ===============  ==========  =========  =============  =============
 figure           ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ===============  ==========  =========  =============  =============
-gain             2.029       1.955      1.964          2.018
-max_dev_pct      0.04072     0.04675    0.05248        0.04247
-cm_out_v         0.9001      0.8936     0.8984         0.8954
-cm_shift_mv      0.691       0.8317     0.5159         1.787
-stage_supply_ma  1.443       1.41       1.539          1.336
+gain             2.029       1.948      1.966          2.01
+max_dev_pct      0.03406     0.04461    0.04219        0.0418
+cm_out_v         0.9013      0.8926     0.9            0.8942
+cm_shift_mv      1.86        1.897      1.404          2.709
+stage_supply_ma  1.545       1.448      1.643          1.376
 ===============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-==========================================  ===========================  ======  ====  =========  ====================
+==========================================  ===========================  ======  ====  =========  =======================
 row                                         limit                        worst   unit  where      status
-==========================================  ===========================  ======  ====  =========  ====================
-MDAC stage gain, untrimmed, extracted core  at least 1.95, at most 2.05  1.9555        ff_hot_lv  met on the schematic
-==========================================  ===========================  ======  ====  =========  ====================
+==========================================  ===========================  ======  ====  =========  =======================
+MDAC stage gain, untrimmed, extracted core  at least 1.95, at most 2.05  1.9481        ff_hot_lv  missed on the schematic
+==========================================  ===========================  ======  ====  =========  =======================
 
 amp_loop
 --------
@@ -49,22 +51,22 @@ amp_loop
 ======================  ==========  =========  =============  =============
 figure                  ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ======================  ==========  =========  =============  =============
-undershoot_cm           0.0148      0.07633    0.06503        0.03526
-undershoot_diff         0.01302     0.03512    0.01952        0.02498
-pm_diff_deg             70.27       66.66      69.08          68.18
-pm_cm_deg               69.93       61.34      62.72          66.64
-pm_diff_full_scale_deg  69.81       64.93      68.08          66.99
-pm_cm_full_scale_deg    69.43       60.29      61.04          63.7
-phase_margin_deg        69.43       60.29      61.04          63.7
+undershoot_cm           0.01416     0.07307    0.04426        0.02875
+undershoot_diff         0.01645     0.03745    0.02035        0.03171
+pm_diff_deg             69.62       66.33      68.94          67.15
+pm_cm_deg               70.05       61.73      65.39          67.6
+pm_diff_full_scale_deg  69.15       64.45      68.11          65.9
+pm_cm_full_scale_deg    69.41       59.25      63.24          64.5
+phase_margin_deg        69.15       59.25      63.24          64.5
 ======================  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-==================================================  ===========  ======  ====  =========  ====================
+==================================================  ===========  ======  ====  =========  =======================
 row                                                 limit        worst   unit  where      status
-==================================================  ===========  ======  ====  =========  ====================
-Phase margin of the residue amplifier's local loop  at least 60  60.286  deg   ff_hot_lv  met on the schematic
-==================================================  ===========  ======  ====  =========  ====================
+==================================================  ===========  ======  ====  =========  =======================
+Phase margin of the residue amplifier's local loop  at least 60  59.245  deg   ff_hot_lv  missed on the schematic
+==================================================  ===========  ======  ====  =========  =======================
 
 cmfb_loop
 ---------
@@ -72,20 +74,20 @@ cmfb_loop
 ================  ==========  =========  =============  =============
 figure            ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ================  ==========  =========  =============  =============
-out_cm_v          0.9028      0.9015     0.9037         0.9007
-cm_f0_mhz         113.3       68.44      111            67.55
-cm_dc_gain        0.9971      0.9927     0.9964         0.994
-cm_zeta           0.6342      1.016      0.7512         0.8638
-phase_margin_deg  61.38       76.74      67.71          72.3
+out_cm_v          0.9039      0.9012     0.9049         0.9003
+cm_f0_mhz         95.38       61.51      94.45          60.17
+cm_dc_gain        0.9981      0.9941     0.998          0.9955
+cm_zeta           0.5603      0.9894     0.6858         0.8078
+phase_margin_deg  56.43       76.08      64.39          70.18
 ================  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-=============================================  ===========  =====  ====  ==========  ====================
-row                                            limit        worst  unit  where       status
-=============================================  ===========  =====  ====  ==========  ====================
-Phase margin of the common-mode feedback loop  at least 45  61.38  deg   ss_cold_hv  met on the schematic
-=============================================  ===========  =====  ====  ==========  ====================
+=============================================  ===========  ======  ====  ==========  ====================
+row                                            limit        worst   unit  where       status
+=============================================  ===========  ======  ====  ==========  ====================
+Phase margin of the common-mode feedback loop  at least 45  56.432  deg   ss_cold_hv  met on the schematic
+=============================================  ===========  ======  ====  ==========  ====================
 
 mdac_settle
 -----------
@@ -93,11 +95,11 @@ mdac_settle
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-final_neg_v    -0.4229     -0.3063    -0.4523        -0.3272
-final_pos_v    0.4229      0.3063     0.4523         0.3272
-error_neg_pct  0.1723      0.2274     0.1772         0.7031
-error_pos_pct  0.1723      0.2274     0.1772         0.7031
-error_pct      0.1723      0.2274     0.1772         0.7031
+final_neg_v    -0.4294     -0.318     -0.4571        -0.3384
+final_pos_v    0.4294      0.318      0.4571         0.3384
+error_neg_pct  0.18        0.09779    0.0744         0.8505
+error_pos_pct  0.1836      0.1041     0.08035        0.858
+error_pct      0.1836      0.1041     0.08035        0.858
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -105,7 +107,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 ========================================================================  ===========  =======  ====  =============  =======================
 row                                                                       limit        worst    unit  where          status
 ========================================================================  ===========  =======  ====  =============  =======================
-Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  0.70314  %     ff_hot_rchigh  missed on the schematic
+Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  0.85803  %     ff_hot_rchigh  missed on the schematic
 ========================================================================  ===========  =======  ====  =============  =======================
 
 mdac_startup
@@ -114,8 +116,8 @@ mdac_startup
 ==============  ==========  =========  =============  =============
 figure          ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ==============  ==========  =========  =============  =============
-final_out_cm_v  0.9028      0.9015     0.9037         0.9007
-settle_us       0.013       0.055      0.013          0.047
+final_out_cm_v  0.9039      0.9012     0.9049         0.9003
+settle_us       0.023       0.057      0.011          0.051
 ==============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -123,7 +125,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =================================================================================================  =========  =====  ====  =========  ====================
 row                                                                                                limit      worst  unit  where      status
 =================================================================================================  =========  =====  ====  =========  ====================
-Time for a stage and its bias to reach the operating point after the supply and bias current ramp  at most 5  0.055  us    ff_hot_lv  met on the schematic
+Time for a stage and its bias to reach the operating point after the supply and bias current ramp  at most 5  0.057  us    ff_hot_lv  met on the schematic
 =================================================================================================  =========  =====  ====  =========  ====================
 
 comparator
@@ -197,10 +199,10 @@ symbol_step
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-memory_lsb     0.1022      0.4117     0.07074        0.3125
-step_down_lsb  0.1022      0.4117     0.06467        0.3066
-step_up_lsb    0.1008      0.4043     0.07074        0.3125
-h_span_v       0.9412      0.8811     0.9586         0.8945
+memory_lsb     0.1427      0.4008     0.08409        0.2667
+step_down_lsb  0.1427      0.4008     0.08409        0.2667
+step_up_lsb    0.09264     0.2829     0.06733        0.2126
+h_span_v       0.9468      0.8975     0.9667         0.9081
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -208,7 +210,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 row                                                                                                                      limit        worst    unit  where      status
 =======================================================================================================================  ===========  =======  ====  =========  ====================
-Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.41167  LSB   ff_hot_lv  met on the schematic
+Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.40082  LSB   ff_hot_lv  met on the schematic
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 
 Each bench was run by `signoff sim benches/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh`, called by `make crossings`

@@ -16,13 +16,13 @@ The picture is made by ``make layout-png`` from the GDS (layout only, no simulat
 ========================  ===============================  ===========  ==========
 Block                     Script                           Size (um)    Area (um2)
 ========================  ===============================  ===========  ==========
-stage core                layout/kenola_mdac.py            133.8 x 193.7  25,914
-residue amplifier         layout/kenola_amp.py             130.2 x 83.8   10,911
+stage core                layout/kenola_mdac.py            137.0 x 193.7  26,533
+residue amplifier         layout/kenola_amp.py             133.4 x 83.8   11,176
 stage bias                layout/kenola_stagebias.py       64.1 x 47.1    3,019
 CMFB                      layout/kenola_cmfb.py            63.2 x 24.9    1,575
 ========================  ===============================  ===========  ==========
 
-The core is 30 % larger than the plan's 20,000 um2. Most of the excess is the switch banks'
+The core is 33 % larger than the plan's 20,000 um2. Most of the excess is the switch banks'
 drops to the bus, which leave the corners beside the Cs array empty, and the gap of links over
 the amplifier.
 
@@ -53,6 +53,9 @@ Matching
   (plate B). Plate A leaves the array in metal 2 through the gap between its rows, because metal
   3 must keep 1.34 um from a dummy's capm; plate B leaves in metal 4 through the gaps of the top
   and bottom dummy rows.
+- Plate-B trim: one 1 um cap_mim_m3_1 square a side (the kit's smallest) from plate B to VSS,
+  between the two plate-B switches, its top plate taken in metal 4 to the switch drain's riser.
+  Both share one metal-3 bottom plate on VSS.
 - String: the Rb, Ra and trim units are res_high_po_5p73 units of 7.6 um in one row a half, in one
   orientation at a 7.13 um pitch, from the axis outwards Rb, Rb, a shorted unit on X, the two trim
   units, Ra, Ra, and a dummy tied to VSS at the outer end. The p row mirrors the n row, so the
@@ -92,23 +95,24 @@ drawing (extracted layout):
 ==================  =======  =======  ======  ======================================================
 Node                p side   n side   Budget  Largest parts (p side)
 ==================  =======  =======  ======  ======================================================
-plate B (BP, BN)    17.1     17.1     3       VSS 7.9, X 5.4, Y 1.1, VCMI 1.1
+plate B (BP, BN)    18.1     18.1     3       VSS 8.7, X 5.4, VCMI 1.1, Y 1.1
 plate A (AP, AN)    25.6     25.6     30      VSS 10.6, VREFP, VREFN, VCM and INP 2.8 each
 X, with its wells   85.0     84.1     60      VSS 40.2 (the follower's well, about 27), S1 12.4, VBPC 7.5
 Y                   31.6     31.6     30      VSS 7.5, X 6.6, Z 5.0, K 4.1
-OUT                 41.1     40.1     50      VSS 24.1, VDD 6.4, IBIAS 3.5
+OUT                 41.3     40.4     50      VSS 24.3, VDD 6.4, IBIAS 3.6
 ==================  =======  =======  ======  ======================================================
 
 Plate A and OUT are within their budgets and Y is 1.6 fF over. Plate B and X cannot meet theirs
 with the present devices, so those two budgets of the plan are wrong for this amplifier. On plate
 B, 5.4 fF is the follower's own sideways coupling from its X source columns to its IN gates (3.8
 fF of it from the local interconnect alone), and the gate poly bar, its pad and the metal-4 run
-add about 2.5 fF, so 3 fF is below what M2 at 160 um brings by itself. On X, the follower's
+add about 2.5 fF, so 3 fF is below what M2 at 160 um brings by itself. The trim capacitor's own
+metal-4 run adds 1 fF; the trim capacitor itself is a device and is not counted here. On X, the follower's
 226 um2 well is about 27 fF at the deck's 120 aF/um2, and M1c, 270 um wide with its drain on X,
 brings 25 fF of coupling to S1, VBPC and VSS; reaching 60 fF needs other device sizes or another
 well assignment, not wiring. The gain is trimmed for the plate-B divider that the drawing has
-(Ra/Rb = 1.25), and the settling and margin rows are judged on the extracted core, which carries
-all of it.
+(Ra/Rb = 1.25 and the plate-B trim capacitors), and the settling and margin rows are judged on
+the extracted core, which carries all of it.
 
 The drawn straps of M1c's drain, the stack's Y columns, M3c's drain and source and the drains of
 M5 and M4 are local interconnect with short metal-1 stubs, which took 25 fF off X and 17 fF off
@@ -125,8 +129,8 @@ group become one device with its nf, couplings under 1 fF between two signal net
 VSS at both ends, and every coupling of plate B is kept. The result,
 ``build/layout/kenola_mdac.extracted.spice``, is the netlist that signoff/kenola.toml,
 signoff/mdac.toml, benches/crossings.toml and benches/converter_runs.toml simulate for every
-instance of kenola_mdac. On the present drawing it has 314 fingers as 68 devices and 551
-capacitors (2162 fF) as 234.
+instance of kenola_mdac. On the present drawing it has 318 fingers as 68 devices and 555
+capacitors (2188 fF) as 238.
 
 The planted layout fault of signoff/mdac.toml (tests/faults/layout_dropped_via.patch) stops the
 via stack on each plate-B switch's drain at metal 3, so the switches lose plate B, and LVS must

@@ -3,7 +3,7 @@ Local loop of the residue amplifier, broken at M5's gate
 
 The broken loop is simulated on the schematic, because no source can be inserted in the loop of an
 extracted netlist. Its amplifier carries the drawn core's extracted wiring of X, Y and OUT, each
-net's whole capacitance lumped to VSS (XP 85.0 fF, XN 84.1 fF, YP 31.6 fF, YN 31.6 fF, OUTP 41.1 fF, OUTN 40.1 fF). The amp_loop figures beside it come from
+net's whole capacitance lumped to VSS (XP 85.0 fF, XN 84.1 fF, YP 31.6 fF, YN 31.6 fF, OUTP 41.3 fF, OUTN 40.4 fF). The amp_loop figures beside it come from
 signoff/kenola.toml, which simulates the extracted core itself. The local loop of the residue amplifier (OUT, the string, X, M2's drain current, Y,
 M5's gate, OUT) is broken at the gate of the common-source device M5 on each side, in a copy of the
 amplifier written at run time in which only M5's gate leaves its net yp (xm5p), yn (xm5n). The Miller capacitor
@@ -31,18 +31,18 @@ response at X, was 6 to 7 deg above the broken loop in common mode on this ampli
 ========================================  =======  =======
 figure                                    tt       ss_cold
 ========================================  =======  =======
-broken loop, differential (deg)           68.13    64.95  
-amp_loop, differential (deg)              68.5     69.32  
-broken loop, common mode (deg)            67.6     64.62  
-amp_loop, common mode (deg)               66.76    69     
-closed-loop step, differential (deg)      68.93    69.75  
-closed-loop step, common mode (deg)       67.42    68.6   
-step undershoot over peak, differential   0.02043  0.01578
-step undershoot over peak, common mode    0.02993  0.02236
-loop gain at 10 kHz, differential (dB)    40.93    44.66  
-loop gain at 10 kHz, common mode (dB)     52.18    55.96  
-unity-gain frequency, differential (MHz)  528.7    638.4  
-unity-gain frequency, common mode (MHz)   498.1    599.2  
+broken loop, differential (deg)           67.98    64.88  
+amp_loop, differential (deg)              68.53    69.34  
+broken loop, common mode (deg)            67.59    64.7   
+amp_loop, common mode (deg)               67.12    69.38  
+closed-loop step, differential (deg)      68.94    69.75  
+closed-loop step, common mode (deg)       67.4     68.69  
+step undershoot over peak, differential   0.02032  0.01574
+step undershoot over peak, common mode    0.03008  0.02184
+loop gain at 10 kHz, differential (dB)    41       44.72  
+loop gain at 10 kHz, common mode (dB)     52.34    56.2   
+unity-gain frequency, differential (MHz)  530.6    641.3  
+unity-gain frequency, common mode (MHz)   499.4    601.3  
 ========================================  =======  =======
 
 The CMFB loop is broken in the same way at the gate of xmic, the PMOS that drives Ic into the
@@ -53,11 +53,11 @@ bias_loop's closed-loop step, a current step into the string centre read at the 
 =================================  =====  =======
 figure                             tt     ss_cold
 =================================  =====  =======
-broken loop (deg)                  82.88  78.43  
-bias_loop, closed-loop step (deg)  67.71  68.55  
-cmfb_loop, ac fit (deg)            64.4   55.28  
-loop gain at 10 Hz (dB)            30.75  32.83  
-unity-gain frequency (MHz)         6.755  10.88  
+broken loop (deg)                  86.79  83.11  
+bias_loop, closed-loop step (deg)  66.87  68.3   
+cmfb_loop, ac fit (deg)            66.16  56.91  
+loop gain at 10 Hz (dB)            26.91  29.59  
+unity-gain frequency (MHz)         4.381  7.304  
 =================================  =====  =======
 
 The broken-loop figures come from `python3 -m kenola.loop_check`, which runs `signoff sim

@@ -13,9 +13,15 @@ Cause
 
 Fix
   The trim group is two units in parallel (Ra/Rb = 1.25), with a unit shorted on X in the third
-  slot so that the string keeps its pitch. The stage gain is then 2.024, 2.047, 2.034 and 1.985 at
-  tt, ss_cold, ss_hot and ff_hot (signoff/mdac.toml, extracted), met, but with only 0.003 of room
-  at ss_cold, because the corner spread of the drawn core is 3.1 % against 2.4 % on the schematic.
-  Whole units leave no step between 1.167 and 1.25. A finer trim, two units in parallel with a
-  chain of four (Ra/Rb = 1.222, about 2.021 at ss_cold and 1.961 at ff_hot by scaling these
-  runs), needs three more units a half in the string row, and was not drawn.
+  slot so that the string keeps its pitch. With that alone the stage gain was 2.024, 2.047, 2.034
+  and 1.985 at tt, ss_cold, ss_hot and ff_hot (signoff/mdac.toml, extracted), but 2.052 at
+  ss_cold in signoff/kenola.toml's mdac_gain, whose stage carries its real load, against the 2.05
+  limit. Whole units leave no step between 1.167 and 1.25, and a finer trim (two units in parallel
+  with a chain of four, Ra/Rb = 1.222) needs three more units a half in the string row. A 1 um
+  cap_mim_m3_1 from each plate B to VSS, the kit's smallest MIM, was added instead, between the
+  two plate-B switches. It takes 1.5 % off the gain (more than the 1.2 % of its area and
+  perimeter terms, because its metal-4 run adds 1 fF of wiring), so the gain is centred low: 1.993,
+  2.014, 2.002 and 1.957 in signoff/mdac.toml, and 2.019 at ss_cold and 1.958 at ff_hot in
+  signoff/kenola.toml (own runs on the final extraction). The sign-off run gives every corner in
+  the datasheet (Kenola datasheet, Electrical characteristics). Half of that capacitor would centre
+  the gain, and the kit has no smaller MIM.
