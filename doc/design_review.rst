@@ -238,7 +238,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D3
      - The reference span (0.239 V) came from the first cut's hold ratio, 0.955, while the drawn core's plate A took the ratio to 0.899 at tt, so a 1.0 Vpp input filled only 92 to 94 % of the code range.
      - minor
-     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref is 0.937, symbol_step's h_span_v at tt on the reference amplifier's schematic core (signoff sim signoff/kenola.toml symbol_step, schematic), and must be set again from the redrawn core's ratio.
+     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref is 0.937, symbol_step's h_span_v at tt on the reference amplifier's schematic core (signoff sim signoff/kenola.toml symbol_step, schematic). It was not set again from the drawn core's ratio; the sign-off run on the extracted core gives the hold ratio that the datasheet states.
      - adc_fft's code_min and code_max at tt, which must reach 0 and 63.
    * - D4
      - The model took its time constant from a step with plate B driven by a source, and gave about 0.6 % at 4 ns where mdac_settle gave 1.32 % on the same core. At 150 MS/s a transistor run gave 29.5 dB against the model's 35.8 dB on the same record.
@@ -248,8 +248,8 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D5
      - The core was placed from the netlist in two rows facing a channel with one track for each net. Its wiring added 190 fF on X, 87 fF on Y and about 100 fF on each plate A, which took the settling at tt from 0.14 to 1.32 % and the margin at ss_cold from 61.5 to 53.7 deg.
      - serious
-     - Not fixed, and the finding stays open. The core is redrawn by hand in the next step, with point-to-point wires and a budget on each critical node. Until then kenola_mdac and kenola_amp carry wiring capacitors at those budgets (plate A 30 fF, plate B 3 fF, X 60 fF, Y 30 fF, OUT 50 fF), and signoff/kenola.toml simulates the schematic.
-     - nothing yet. The extracted capacitance of each node against its budget can be read only once the core is redrawn.
+     - The core is redrawn by hand in four scripts (the MDAC core layout), with point-to-point wires, and the wiring capacitors have left the cells. The extracted wiring is 25.6 fF on each plate A, 85.0 fF on X, 31.6 fF on Y, 41.3 fF on OUT and 18.1 fF on plate B (make wiring); X, Y and plate B stay over their budgets (pending row wiring). The level shift that drives M2c's gate was doubled to 82 uA, because its node K settled late against its 23 fF of wiring (failure note "Residue settling of the drawn reference amplifier"), and the residue settles to 0.15 to 0.25 % over the corners on the extracted core (own runs of mdac_settle).
+     - ``make wiring`` against the budgets; residue_settling, amp_stability and stage_gain on the extracted core at every corner in signoff/kenola.toml, and stage_gain with DRC, LVS and the planted layout fault in signoff/mdac.toml.
    * - D6
      - CI on a clean clone took 4125 s (69 minutes), with four whole-converter corners of 30 to 33 minutes each and a planted fault that reran the model's 40 draws two at a time (28 minutes).
      - minor
@@ -278,7 +278,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - G4
      - The nominal shortfall of about 6 % needs Ra/Rb near 1.13, while one unit of a two-unit Rb moves the gain by 25 %.
      - serious
-     - Ra is two units in series with a trim group of three in parallel, so Ra/Rb = 1.167 and every element stays the same unit.
+     - Ra is two units in series with a trim group in parallel, so every element stays the same unit. On the drawn core the group is two units (Ra/Rb = 1.25), with a 1 um MIM from each plate B to VSS that takes 1.5 % off the gain, because three units left 1.949 at tt and two alone 2.052 at ss_cold (failure note "Stage gain of the drawn core below its limit").
      - stage_gain at every corner.
    * - G5
      - The plan gave the whole-converter run 15 minutes a corner, while the drawn core's run took 1387 to 1450 s alone and up to twice that with every core busy.
@@ -509,8 +509,8 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - Matching the replica cascode's density to M1c (45 um) moved Ic to 16 to 70 uA over the corners, 16 uA at ff_hot (own runs of amp_dc, schematic), which leaves the CMFB almost no room to lower it, so the 106.7 um cascode stays, with Ic at 57 to 93 uA. Ic under mismatch is not bounded by a run.
      - amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua at nominal; no mismatch run.
    * - A8
-     - Open for the redrawn core: the gain is 1.968 at ff_hot on the schematic with 3 fF on plate B, and the trim must be set again on the extraction.
-     - stage_gain on the extracted core, pending in signoff/mdac.toml.
+     - Plate B carries 18.1 fF of wiring on the drawn core, far over its 3 fF. The trim was set again on the extraction (G4), and the gain is 1.958 to 2.019 over the corners in signoff/kenola.toml's mdac_gain (own runs on the final extraction); ff_hot keeps 0.4 % to its limit, and the gain misses at the crossing ff_hot_lv (pending row crossings).
+     - stage_gain on the extracted core in both configurations.
    * - A9
      - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and lies in the M1 stack, not M4's (M1b at idle, M1c at full scale, own run of amp_dc at ss_hot printing the worst device at each point). The M4 stack was not the least at full scale, so the finding's premise did not hold.
      - amp_dc's headroom_min_v. At the crossings (make crossings, schematic) the residue misses at ff_hot_rchigh (0.70 %), which stands in the pending list.
