@@ -68,10 +68,15 @@ acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
 * klu cuts factoring and solving from 1150 to 240 s a corner and leaves the figures as they were
 * the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
 .options method=gear klu
+
+* the raw bits start low, as after the comparators' reset; without a start the operating point
+* stalled between the analog solution and the logic's input bridges on the stage-2 and stage-4
+* bits, which sat near vdd/2
+.nodeset v(hi1)=0 v(lo1)=0 v(hi2)=0 v(lo2)=0 v(hi3)=0 v(lo3)=0 v(hi4)=0 v(lo4)=0 v(b2)=0 v(b1)=0 v(b0)=0
 .control
-* at ss_hot the extracted cores' operating point is found by neither gmin nor source stepping,
-* and the default transient operating point (10 us in 100 ns steps) ran for over 27 minutes, so
-* it is held to 100 ns in 100 ps steps; the records start after the warm-up cycles of the run
+* where neither gmin nor source stepping finds the operating point, the transient one is held
+* to 100 ns in 100 ps steps; its default (10 us in 100 ns steps) ran for over 27 minutes at
+* ss_hot, and the records start after the warm-up cycles of the run
 optran 1 1 1 1e-10 1e-7 0
 * the logic is compiled into this run's folder before every run, and a failed compile stops it
 shell sh $ROOT/tb/kenola_align_cosim.sh $ROOT
