@@ -65,7 +65,7 @@ def array_along(start, stop, size, space, margin):
 
 
 class Block:
-    """Shapes in local coordinates and the terminals that the channel router reaches."""
+    """Shapes in local coordinates and the terminals that the wiring of a cell reaches."""
 
     def __init__(self, name):
         self.name = name
@@ -239,47 +239,6 @@ def resistor(name, width, length, top, bottom):
             lanes = (0.6, 1.85) if sign > 0 else (2.3, 3.25)
             ear = block.rect(MET1, -0.125, ey - 0.2, lanes[1] + 0.165, ey + 0.2)
             block.terminal(net, ear, lanes)
-    return block
-
-
-def cs_array(name, unit, plates, bottoms, ground):
-    """Two columns of four unit MIMs, one column a side, each with a dummy unit at both ends.
-
-    The active units of a column share one metal-3 bottom plate, and their capm plates are joined
-    by one metal-4 plate that the follower gate strap leaves from (block.plates). Dummies have
-    both plates on `ground`, through a metal-3 strip between the columns."""
-    block = Block(name)
-    block.plates = {}
-    gap = 2.0
-    pitch = unit + gap
-    centre = unit + 2.1
-    top_y = 5 * pitch + unit
-    for side, (plate_net, bottom_net) in enumerate(zip(plates, bottoms)):
-        def x(value):
-            return value if side == 0 else 2 * centre - value
-        for row in range(6):
-            y0 = row * pitch
-            block.rect(CAPM, x(0), y0, x(unit), y0 + unit)
-            if row in (0, 5):
-                block.rect(MET3, x(-0.3), y0 - 0.3, x(unit + 1.5), y0 + unit + 0.3)
-                block.cuts(VIA3, x(unit - 1.0), y0 + unit / 2 - 0.5, x(unit - 0.4), y0 + unit / 2 + 0.5,
-                           0.2, 0.2, 0.2, 0.1)
-            else:
-                block.cuts(VIA3, x(0), y0, x(unit), y0 + unit, 0.2, 0.2, 0.35, 0.35)
-        block.rect(MET3, x(-2.8), pitch - 0.3, x(unit + 0.3), 4 * pitch + unit + 0.3)
-        block.rect(MET3, x(-2.8), -2.3, x(-1.8), pitch - 0.3)
-        tab = block.rect(MET3, x(-2.8), -2.3, x(-1.8), -1.3)
-        block.terminal(bottom_net, tab)
-        block.plates[plate_net] = block.rect(MET4, x(0.25), pitch + 0.25, x(unit - 0.25),
-                                             4 * pitch + unit - 0.25)
-
-    # dummy ground strip and the metal-4 patches that tie dummy top plates to it
-    strip = block.rect(MET3, unit + 1.5, -2.3, unit + 2.7, top_y + 0.3)
-    for row in (0, 5):
-        yc = row * pitch + unit / 2
-        block.rect(MET4, unit - 1.1, yc - 0.45, 2 * centre - unit + 1.1, yc + 0.45)
-        block.rect(VIA3, centre - 0.1, yc - 0.1, centre + 0.1, yc + 0.1)
-    block.terminal(ground, Rect(MET3, strip.x0, -2.3, strip.x1, -1.3))
     return block
 
 

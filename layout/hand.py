@@ -140,3 +140,16 @@ def trial_config(cell, schematic, gds):
             f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["{cell}"]\n'
             f'schematic = "{schematic}"\nlayout = "{gds}"\n\n'
             f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+
+
+def write_trial(cell, root):
+    """The cell's GDS and a configuration that judges it alone, both under build/layout/."""
+    name = cell.name
+    out = root / "build" / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    cell.write(str(out / f"{name}.gds"))
+    (out / f"{name}.toml").write_text(
+        trial_config(name, f"cells/{name}.spice", f"build/layout/{name}.gds"))
+    x0, y0, x1, y1 = cell.bbox()
+    print(f"{name}: outline ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}), {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+          f"area {cell.area():.1f} um2")

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from draw import (MET1, MET2, MET3, MET4, Rect, li_straps, mim, mos, resistor, stack,  # noqa: E402
                   tight_well)
-from hand import Cell, trial_config  # noqa: E402
+from hand import Cell, write_trial  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -481,15 +481,7 @@ def draw():
 
 
 def main():
-    out = ROOT / "build" / "layout"
-    out.mkdir(parents=True, exist_ok=True)
-    cell = draw()
-    cell.write(str(out / "kenola_amp.gds"))
-    (out / "kenola_amp.toml").write_text(
-        trial_config("kenola_amp", "cells/kenola_amp.spice", "build/layout/kenola_amp.gds"))
-    x0, y0, x1, y1 = cell.bbox()
-    print(f"kenola_amp: outline ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}), "
-          f"{x1 - x0:.2f} x {y1 - y0:.2f} um, area {cell.area():.0f} um2")
+    write_trial(draw(), ROOT)
 
 
 if __name__ == "__main__":

@@ -3,67 +3,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, NSDM, PSDM, Rect, mos, narrow_resistor, turned  # noqa: E402
-from hand import Cell, trial_config  # noqa: E402
+from draw import MET1, MET2, MET3, Rect, narrow_resistor, turned  # noqa: E402
+from hand import Cell, write_trial  # noqa: E402
+from rows import TAP_STEP, WIDE_STEP, after, bar_y, device, gate_x, join, stub  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "kenola_cmfb"
-
-# a source bar joined to the bulk bar below it, for a device whose source is its bulk
-SOURCE_TIE = (-1.72, -0.5)
-# origin to origin, less the diffusion length, of blocks in a row with their own tap columns
-TAP_STEP = 1.69
-# the same where the next block has another width, so that no gate pad meets its drain bar
-WIDE_STEP = 2.04
-
-
-def device(cell, name, kind, lvt, width, length, fingers, nets, x, y, flip_x=False, flip_y=False,
-           tie=False):
-    """One mos() block at (x, y); with tie, its source bar is joined to its bulk bar."""
-    block = mos(name, kind, lvt, width, length, fingers, dict(zip("dgsb", nets)), min_bar=0.0)
-    placed = cell.put(block, x, y, flip_x=flip_x, flip_y=flip_y)
-    placed.drain_x = fingers * length + (fingers + 1) * 0.29
-    placed.origin = (x, y)
-    placed.flip_x = flip_x
-    placed.x_lo, placed.x_hi = (x - placed.drain_x, x) if flip_x else (x, x + placed.drain_x)
-    placed.width = width
-    placed.flip = -1 if flip_y else 1
-    placed.kind = kind
-    if tie:
-        y0, y1 = (y + placed.flip * v for v in SOURCE_TIE)
-        cell.rect(MET1, placed.x_lo, y0, placed.x_hi, y1)
-    return placed
-
-
-def next_x(placed, step=TAP_STEP):
-    return placed.x_hi + step
-
-
-def join(cell, left, right):
-    """Bridge the tap implant and the bulk bar between two blocks of one row."""
-    implant = PSDM if left.kind == "n" else NSDM
-    x0, x1 = left.x_hi + 0.8, right.x_lo - 0.8
-    y0, y1 = (left.origin[1] + left.flip * v for v in (-1.875, min(left.width, right.width) + 0.125))
-    cell.rect(implant, x0, y0, x1, y1)
-    bulk = bar_y(left, "b")
-    cell.rect(MET1, x0 - 0.2, bulk - 0.175, x1 + 0.2, bulk + 0.175)
-
-
-def gate_x(placed):
-    # between this block's drain bar and the next one's at the tap pitch
-    return placed.x_lo - 0.505 if placed.flip_x else placed.x_hi + 0.505
-
-
-def bar_y(placed, which):
-    """Centre height of a block's drain, gate pad, source or bulk bar."""
-    local = {"d": placed.width + 0.925, "g": placed.width + 0.32, "s": -0.725, "b": -1.545}[which]
-    return placed.origin[1] + placed.flip * local
-
-
-def stub(cell, x, y_from, y_to):
-    """A metal-1 stub from a device bar to a metal-2 track, with its via."""
-    cell.wire(MET1, [(x, y_from), (x, y_to)])
-    cell.via(x, y_to, MET1, MET2)
 
 
 def draw():
@@ -85,9 +30,9 @@ def draw():
     for name, drain, gate in [("xms_a", "A", "CMS"), ("xmr_a", "B", "VCM"),
                               ("xmr_b", "B", "VCM"), ("xms_b", "A", "CMS")]:
         pair.append(device(cell, name, "n", True, 4.0, 1.0, 1, (drain, gate, "t", "VSS"), x, ny))
-        x = next_x(pair[-1])
+        x = after(pair[-1])
     tail = device(cell, "xmt", "n", True, 5.0, 1.0, 2, ("t", "VBN", "VSS", "VSS"),
-                  next_x(pair[3], WIDE_STEP), ny, tie=True)
+                  after(pair[3], WIDE_STEP), ny, tie=True)
     for left, right in zip(pair, pair[1:] + [tail]):
         join(cell, left, right)
 
@@ -101,7 +46,7 @@ def draw():
     for name, drain in [("xmla_a", "A"), ("xmlb_a", "B"), ("xmlb_b", "B"), ("xmla_b", "A")]:
         loads.append(device(cell, name, "p", True, 8.0, 2.0, 1, (drain, "B", "VDD", "VDD"),
                             x, load_y, flip_y=True, tie=True))
-        x = next_x(loads[-1])
+        x = after(loads[-1])
     source_x = loads[0].origin[0] - (5 * 1.0 + 6 * 0.29) - TAP_STEP
     source = device(cell, "xmic", "p", True, 8.0, 1.0, 5, ("XC", "A", "VDD", "VDD"), source_x, load_y,
                     flip_y=True, tie=True)
@@ -227,14 +172,7 @@ def draw():
 
 
 def main():
-    cell = draw()
-    out = ROOT / "build" / "layout"
-    out.mkdir(parents=True, exist_ok=True)
-    cell.write(str(out / f"{NAME}.gds"))
-    (out / f"{NAME}.toml").write_text(trial_config(NAME, f"cells/{NAME}.spice", f"build/layout/{NAME}.gds"))
-    x0, y0, x1, y1 = cell.bbox()
-    print(f"{NAME}: outline ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}), {x1 - x0:.2f} x {y1 - y0:.2f} um, "
-          f"area {cell.area():.1f} um2")
+    write_trial(draw(), ROOT)
 
 
 if __name__ == "__main__":

@@ -3,64 +3,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import MET1, MET2, MET3, NSDM, PSDM, Rect, mim, mos, narrow_resistor, resistor, turned  # noqa: E402
-from hand import Cell, trial_config  # noqa: E402
+from draw import MET1, MET2, MET3, Rect, mim, narrow_resistor, resistor, turned  # noqa: E402
+from hand import Cell, write_trial  # noqa: E402
+from rows import TAP_STEP, WIDE_STEP, after, bar_y, device, gate_x, join, stub  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "kenola_stagebias"
 
-SOURCE_TIE = (-1.72, -0.5)
-TAP_STEP = 1.69
-WIDE_STEP = 2.04
 # mirrored neighbours whose gate pads face each other and carry one net
 PAD_STEP = 2.04
 
 UNIT_W, UNIT_L = 5.73, 7.6
 UNIT_PITCH = 7.13
-
-
-def device(cell, name, kind, lvt, width, length, fingers, nets, x, y, flip_x=False, flip_y=False,
-           tie=False):
-    block = mos(name, kind, lvt, width, length, fingers, dict(zip("dgsb", nets)), min_bar=0.0)
-    placed = cell.put(block, x, y, flip_x=flip_x, flip_y=flip_y)
-    placed.drain_x = round(fingers * length + (fingers + 1) * 0.29, 3)
-    placed.origin = (x, y)
-    placed.flip_x = flip_x
-    placed.x_lo, placed.x_hi = (x - placed.drain_x, x) if flip_x else (x, x + placed.drain_x)
-    placed.width = width
-    placed.flip = -1 if flip_y else 1
-    placed.kind = kind
-    if tie:
-        y0, y1 = (y + placed.flip * v for v in SOURCE_TIE)
-        cell.rect(MET1, placed.x_lo, y0, placed.x_hi, y1)
-    return placed
-
-
-def after(placed, step=TAP_STEP):
-    return round(placed.x_hi + step, 3)
-
-
-def join(cell, left, right):
-    implant = PSDM if left.kind == "n" else NSDM
-    x0, x1 = left.x_hi + 0.8, right.x_lo - 0.8
-    y0, y1 = (left.origin[1] + left.flip * v for v in (-1.875, min(left.width, right.width) + 0.125))
-    cell.rect(implant, x0, y0, x1, y1)
-    bulk = bar_y(left, "b")
-    cell.rect(MET1, x0 - 0.2, bulk - 0.175, x1 + 0.2, bulk + 0.175)
-
-
-def gate_x(placed):
-    return round(placed.x_lo - 0.505 if placed.flip_x else placed.x_hi + 0.505, 3)
-
-
-def bar_y(placed, which):
-    local = {"d": placed.width + 0.925, "g": placed.width + 0.32, "s": -0.725, "b": -1.545}[which]
-    return round(placed.origin[1] + placed.flip * local, 3)
-
-
-def stub(cell, x, y_from, y_to, low=MET1, high=MET2):
-    cell.wire(low, [(x, y_from), (x, y_to)])
-    cell.via(x, y_to, low, high)
 
 
 def draw():
@@ -429,14 +383,7 @@ def wire_nets(cell, n, p, small, ra, xrxa, xrbn, xrxb):
 
 
 def main():
-    cell = draw()
-    out = ROOT / "build" / "layout"
-    out.mkdir(parents=True, exist_ok=True)
-    cell.write(str(out / f"{NAME}.gds"))
-    (out / f"{NAME}.toml").write_text(trial_config(NAME, f"cells/{NAME}.spice", f"build/layout/{NAME}.gds"))
-    x0, y0, x1, y1 = cell.bbox()
-    print(f"{NAME}: outline ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}), {x1 - x0:.2f} x {y1 - y0:.2f} um, "
-          f"area {cell.area():.1f} um2")
+    write_trial(draw(), ROOT)
 
 
 if __name__ == "__main__":
