@@ -53,8 +53,24 @@ cb0 b0 0 5f
 * reset of the alignment logic, asserted over the first three CLK rising edges
 vrst rst_n 0 pwl(0 0 32n 0 32.1n {vdd})
 
+* the logic reads the raw bits from 1 ns on, so that its inputs are fixed in the operating point;
+* where that point needed the transient fallback, each new one it gave changed the bits and the
+* analog and logic solutions alternated without end
+vlogic_en logic_en 0 pwl(0 0 1n 0 1.1n 1)
+bgate_hi1 hi1_g 0 v = v(hi1)*v(logic_en)
+bgate_lo1 lo1_g 0 v = v(lo1)*v(logic_en)
+bgate_hi2 hi2_g 0 v = v(hi2)*v(logic_en)
+bgate_lo2 lo2_g 0 v = v(lo2)*v(logic_en)
+bgate_hi3 hi3_g 0 v = v(hi3)*v(logic_en)
+bgate_lo3 lo3_g 0 v = v(lo3)*v(logic_en)
+bgate_hi4 hi4_g 0 v = v(hi4)*v(logic_en)
+bgate_lo4 lo4_g 0 v = v(lo4)*v(logic_en)
+bgate_b2 b2_g 0 v = v(b2)*v(logic_en)
+bgate_b1 b1_g 0 v = v(b1)*v(logic_en)
+bgate_b0 b0_g 0 v = v(b0)*v(logic_en)
+
 * alignment logic, Icarus under d_cosim; its inputs are read at vdd/2
-abits [clk rst_n hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 b2 b1 b0]
+abits [clk rst_n hi1_g lo1_g hi2_g lo2_g hi3_g lo3_g hi4_g lo4_g b2_g b1_g b0_g]
 + [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d b0_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aalign [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d b0_d]
@@ -63,7 +79,8 @@ aalign [clk_d rst_n_d hi1_d lo1_d hi2_d lo2_d hi3_d lo3_d hi4_d lo4_d b2_d b1_d 
 * steps back, and with trtol at 7 that turns Icarus' time back, an error that voids the run.
 .model kenola_align d_cosim simulation="ivlng" sim_args=["kenola_align.vvp"] delay=200p
 acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+* an unknown code out of the logic, before its reset, reads as 0 V, so that it moves no analog node
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 
 * klu cuts factoring and solving from 1150 to 240 s a corner and leaves the figures as they were
 * the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
