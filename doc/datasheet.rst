@@ -34,8 +34,8 @@ VINP      in         positive analog input, common mode VCM
 VINN      in         negative analog input
 CLK       in         sample clock, 100 MHz, 0 to VDD; the input is sampled at its falling edge
 IREF      in         bias current, 20 uA into the chip
-VREFP     in         upper reference, VCM + 0.117 V
-VREFN     in         lower reference, VCM - 0.117 V
+VREFP     in         upper reference, VCM + 0.118 V
+VREFN     in         lower reference, VCM - 0.118 V
 VCM       in         common-mode reference, 0.90 V
 VDD       supply     1.8 V analog and digital supply
 VSS       supply     ground
@@ -54,7 +54,7 @@ VDD                  1.71 to 1.89 V      source impedance up to 0.5 ohm
 Temperature          -40 to 85 C
 Sample rate          100 MS/s            CLK duty cycle 50 %, edges of 100 ps
 VCM                  0.90 V              from 10 ohm, decoupled on chip (10 pF)
-VREFP - VREFN        0.234 V             from 10 ohm each, decoupled on chip (10 pF each)
+VREFP - VREFN        0.2365 V            from 10 ohm each, decoupled on chip (10 pF each)
 IREF                 20 uA               into the chip
 Input                1.0 Vpp diff.       from 50 ohm each side, common mode VCM
 ===================  ==================  ============================================================
@@ -92,15 +92,15 @@ edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds fo
 The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
 against CLK. -max is the latest time after the edge before the window at which a bit is stable,
 and -min is the earliest time after the capture edge at which it may change. The margins are
-those of the whole-converter run (adc_fft, extracted MDAC cores, the sign-off run of CI) against the SDC,
+those of the whole-converter run (adc_fft, extracted MDAC cores, make signoff on 270c34f) against the SDC,
 the worst bit over the four corners.
 
 =============  ============  ==============  ==============  =======================  ======================
 Raw bits       Capture edge  SDC -max (ns)   SDC -min (ns)   Worst setup margin (ns)  Worst hold margin (ns)
 =============  ============  ==============  ==============  =======================  ======================
-stages 1, 3    CLK falling   6.20            0.90            0.275 (hi1, ss_cold)     0.171 (lo3, ff_hot)
-stages 2, 4    CLK rising    6.20            0.90            0.196 (hi4, ss_hot)      0.159 (lo4, ff_hot)
-flash          CLK falling   6.20            1.05            0.340 (b1, ss_cold)      0.177 (b2, ff_hot)
+stages 1, 3    CLK falling   6.20            0.90            0.295 (hi3, ss_hot)      0.194 (lo3, ff_hot)
+stages 2, 4    CLK rising    6.20            0.90            0.149 (hi4, ss_hot)      0.193 (lo4, ff_hot)
+flash          CLK falling   6.20            1.05            0.369 (b2, ss_hot)       0.199 (b2, ff_hot)
 =============  ============  ==============  ==============  =======================  ======================
 
 The logic meets these windows with 0.31 ns of slack at the slow corner and 0.10 ns at the fast
@@ -110,11 +110,11 @@ registered on the rising edge of CLK, and the receiving register's budget in the
 Interface levels
 ----------------
 
-The reference span VREFP - VREFN is 0.234 V, 0.25 V scaled by 0.937, the hold ratio H/vin at
-tt of the present design. The differential full scale is twice the reference span divided by the
-hold ratio of the sampler. The hold ratio is 0.937 at tt, 0.932 at ss_cold, 0.912 at ss_hot and
-0.914 at ff_hot (symbol_step.h_span_v, extracted core, the sign-off run of CI), so the full scale is 1.000
-Vpp differential at tt and 1.005 to 1.027 Vpp at the other corners. One LSB is 1/64 of the full
+The reference span VREFP - VREFN is 0.2365 V, 0.25 V scaled by 0.946, the hold ratio H/vin at
+tt of the drawn core. The differential full scale is twice the reference span divided by the
+hold ratio of the sampler. The hold ratio is 0.946 at tt, 0.939 at ss_cold, 0.923 at ss_hot and
+0.929 at ff_hot (symbol_step.h_span_v, extracted core, make signoff on 270c34f), so the full scale is
+1.000 Vpp differential at tt and 1.007 to 1.025 Vpp at the other corners. One LSB is 1/64 of the full
 scale, 15.6 mV at tt. The raw bits and
 D[5:0] swing from VSS to VDD.
 
@@ -131,12 +131,13 @@ error of a 6-bit code, so the losses are read one by one.
 
 .. include:: error_budget.rst
 
-Every source alone costs at most about 0.1 dB of the long record's SNDR, against the 4 dB between
-quantization (37.0 dB at this input level) and the 33 dB of the specification. DNL at tt without
+Every source alone costs at most about 0.2 dB of the long record's SNDR (0.19 dB for the front
+end's odd-order hold), against the 4.7 dB between quantization (37.7 dB at this input level) and
+the 33 dB of the specification. DNL at tt without
 mismatch is set by plate A's carry of the previous DAC level into H. Under mismatch it is set by
 the stage-1 gain: a gain error d at stage 1 moves the codes at its transitions by 16 d LSB, and
-the stage gain spreads by 1.3 % (sigma) over the draws, so the worst of the 40 draws reaches the
-DNL limit (the DNL and INL plot below, and the gain_sigma and dnl rows of the table above).
+the stage gain spreads by 0.24 % (sigma) over the mismatch samples, so the worst of the 40 draws
+reaches 0.149 LSB (the DNL and INL plot below, and the gain_sigma and dnl rows of the table above).
 
 Plots
 -----

@@ -135,3 +135,13 @@ capacitors (2188 fF) as 238.
 The planted layout fault of signoff/mdac.toml (tests/faults/layout_dropped_via.patch) stops the
 via stack on each plate-B switch's drain at metal 3, so the switches lose plate B, and LVS must
 fail.
+
+Run time
+--------
+
+On the first trial extraction (the drawn core with its stage bias still a schematic), mdac_gain
+took 24 s of CPU at tt, and the whole-converter corner at tt was stopped after 31 minutes of CPU
+in ngspice's transient operating point (failure note "Whole-converter run stalled in its operating
+point"). On the full drawing the whole-converter corners took 637, 725, 705 and 694 s of CPU at
+tt, ss_cold, ss_hot and ff_hot (ngspice's analysis time in make signoff on 270c34f, with every core
+busy), and mdac_gain at tt 25 s.

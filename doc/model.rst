@@ -84,7 +84,7 @@ Settling
 
 Each stage's settling is taken from a step of the whole stage: its DAC switches move plate A, plate B floats on the follower's gate, and the output charges the next stage's plate A from its reset level together with the next sub-ADC's inputs. This is the step that mdac_settle gives stage 1. The error e(t) = (v_final - v(t))/(v_final - v_start) is read at two instants after PA rises: at 4 ns, where mdac_settle reads it, and at the 150 MS/s sampling instant, 2.63 ns after the DAC step. The dead time td and the time constant tau of e(t) = exp(-(t - td)/tau), counted from the DAC step (100 ps after PA), go through both points, so the model's error at 4 ns equals the stage's exactly, and its error at 150 MS/s is read off the measured step, not extrapolated from 100 MS/s. Where the earlier error is not the larger, as on a ringing step, td is set to zero and tau comes from the 4 ns point alone.
 
-The measured step is not one exponential from the DAC step. On the previous amplifier at tt its error fell from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would have given 2.0 % at the 150 MS/s instant, where the step had 4.3 %. The reference amplifier's step overshoots before 2.6 ns (an undershoot of 1 to 2 % at tt), so its earlier error is not the larger and the model takes td = 0 and tau from the 4 ns point, 0.631 ns at tt (CI's sign-off run on 5b62920).
+The measured step is not one exponential from the DAC step. On the previous amplifier at tt its error fell from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would have given 2.0 % at the 150 MS/s instant, where the step had 4.3 %. The reference amplifier's step overshoots before 2.6 ns (an undershoot of 1 to 2 % at tt), so its earlier error is not the larger and the model takes td = 0 and tau from the 4 ns point, 0.583 ns at tt on the extracted core (make signoff on 270c34f).
 
 The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. Mismatch moves the step: two draws at tt gave settle_error_4ns_pct of 0.278 and 0.399 % against 0.300 % nominal (`signoff sim signoff/kenola.toml model --corner tt --samples 2 -j 2` on ac1980b, model, schematic core). A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
 
@@ -115,18 +115,18 @@ On 0641f59 the nominal tt invocation took 75.6 s of CPU (model.cpu_s) with one w
 Check against the transistors
 -----------------------------
 
-The present stage core is the reference amplifier's schematic with the drawn budgets of its wiring (signoff/kenola.toml), and the model is fed by the same netlists. The model is not fitted to any whole-converter figure.
+The present stage core is the drawn core's own extracted netlist (signoff/kenola.toml, make extracted), and the model is fed by the same netlists. The model is not fitted to any whole-converter figure.
 
 =====================================  =================  ==============================  ===============================================
 Quantity at tt                         Model              Transistors                     Run
 =====================================  =================  ==============================  ===============================================
-stage-1 settling error 4 ns after PA   0.208 %            0.237 %                         CI's sign-off run on 5b62920 (model, mdac_settle)
-SNDR at 100 MS/s, fin = 25/128 fs      38.58 dB           37.78 dB                        CI's sign-off run on 5b62920 (model, adc_fft)
+stage-1 settling error 4 ns after PA   0.125 %            0.171 %                         make signoff on 270c34f (model, mdac_settle)
+SNDR at 100 MS/s, fin = 25/128 fs      38.06 dB           37.64 dB                        make signoff on 270c34f (model, adc_fft)
 SNDR at 150 MS/s, fin = 61/128 fs,     37.76 dB           37.57 dB                        make adc-150 on 72ee039, 128 records
 128-sample record                                                                         (doc/model_adc_150.rst)
 =====================================  =================  ==============================  ===============================================
 
-The model's own 4096-sample record at 150 MS/s gives 36.95 dB in the adc-150 run on 72ee039 and 37.00 dB in CI's sign-off run on 5b62920 (sndr_150_db), against 37.76 dB on the transistors' 128-sample record, which moves by a few tenths of a dB with the sampling instant. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.47 V) and in the references (scaled by kref in the model), so their errors differ by 0.03 % at tt. The 150 MS/s run was made on 72ee039, before the Miller capacitor, M4 and the CMFB took their final sizes.
+The model's own 4096-sample record at 150 MS/s gives 36.95 dB in the adc-150 run on 72ee039 (schematic core) and 37.10 dB in make signoff on 270c34f (sndr_150_db, extracted core), against 37.76 dB on the transistors' 128-sample record of 72ee039, which moves by a few tenths of a dB with the sampling instant. make adc-150 and make ramp-inl were not run again on the drawn core. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.47 V) and in the references (scaled by kref in the model), so their errors differ by 0.03 % at tt. The 150 MS/s run was made on 72ee039, before the Miller capacitor, M4 and the CMFB took their final sizes.
 
 On the previous core (extracted netlist of the first drawing, make signoff of that design), the model's settling, taken from plate B driven by a source, gave 0.64 % at 4 ns against mdac_settle's 1.32 %, and one whole-converter run at 150 MS/s with fin = 61/128 fs gave 29.5 dB against the model's 35.8 dB on the same record (the design review of the drawn core, section Model settling). The whole-stage step replaces that source-driven step.
 
@@ -158,25 +158,25 @@ The ramp gives no missing code, DNL from -0.42 to +0.36 LSB and INL from -0.48 t
 Results
 -------
 
-From the sign-off run of CI on a fresh clone of 5b62920 (model, reference amplifier's schematic core with the drawn budgets of its wiring), the nominal invocation at tt. Over the 40 mismatch draws at tt of the same run, dnl_lsb runs from 0.027 to 0.225 LSB with no missing code, settle_error_4ns_pct from 0.179 to 0.250 %, and a draw took 46 to 79 s of CPU with every core busy.
+From make signoff on 270c34f (model, the drawn core's own extracted netlist), the nominal invocation at tt. Over the 40 mismatch draws at tt of the same run, dnl_lsb runs from 0.023 to 0.149 LSB with no missing code, settle_error_4ns_pct from 0.100 to 0.170 %, and a draw took 41 to 70 s of CPU with every core busy.
 
 ====================  =========
 Figure                tt
 ====================  =========
-dnl_lsb               0.060
-inl_lsb               0.082
+dnl_lsb               0.055
+inl_lsb               0.122
 missing_codes         0
-sndr_db               38.58
-sndr_long_db          37.74
-sndr_150_db           37.00
-settle_error_4ns_pct  0.208
-tau1_ns, delay1_ns    0.631, 0
-gain1, divider1       2.005, 0.942
-hold_ratio            0.9372
-hold_odd_pct          -0.65
-carry_lsb             -0.047
+sndr_db               38.06
+sndr_long_db          37.75
+sndr_150_db           37.10
+settle_error_4ns_pct  0.125
+tau1_ns, delay1_ns    0.583, 0
+gain1, divider1       2.000, 0.898
+hold_ratio            0.9460
+hold_odd_pct          -0.74
+carry_lsb             -0.041
 input_noise_lsb       0.050
-cpu_s                 65.4
+cpu_s                 38.2
 ====================  =========
 
-The earlier results with 40 samples on the extracted core of the first drawing (dnl from 0.045 to 0.601 LSB, 2 of 40 over 0.5 LSB) belong to the core that is being replaced, and doc/failures/model_dnl.rst records them.
+The earlier results with 40 samples on the extracted core of the first drawing (dnl from 0.045 to 0.601 LSB, 2 of 40 over 0.5 LSB) belong to the previous amplifier, and the failure note "DNL of the model over 40 mismatch draws" records them.

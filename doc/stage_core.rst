@@ -93,41 +93,41 @@ VBP                                        near 1.2 V (0.93 V at     own operati
 M2 Vsd                                     about 0.27 V              design, drop across RK and the Vsg of M7 over M2c's
 =========================================  ========================  ================================================
 
-amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B (make signoff on 72ee039, schematic):
+amp_dc prints the lowest M5 current at full scale against its standing current (return_low_ratio, own row return_current at least 0.5), the least headroom of the M1, M2, M3, M4 and M5 stacks, the gain from its DC points, Ic at idle and at both full-scale inputs, and M2's lowest current through a 50 ps full-scale step of plate B (make signoff on 270c34f, amp_dc, schematic of kenola_amp):
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_cold  ss_hot   ff_hot
 =====================================  =======  =======  =======  =======
-M5 standing current, uA                327.7    293.0    264.5    369.3
-M5 lowest at full scale / standing     0.601    0.594    0.575    0.601
-least headroom, V                      0.057    0.065    0.001    0.016
-amplifier gain from plate B            2.128    2.130    2.128    2.121
-Ic idle, uA                            86.4     93.3     57.1     64.7
-Ic at either full-scale input, uA      87.2     94.1     58.7     65.3
-M2 lowest in the step, uA              97.0     75.3     104.2    108.7
-M2 lowest in the step / idle           0.399    0.313    0.425    0.444
+M5 standing current, uA                306.2    275.1    247.5    343.9
+M5 lowest at full scale / standing     0.568    0.560    0.541    0.567
+least headroom, V                      0.053    0.046    -0.019   0.011
+amplifier gain from plate B            2.222    2.233    2.221    2.215
+Ic idle, uA                            58.0     64.6     36.4     35.1
+Ic at either full-scale input, uA      58.6     64.1     37.7     35.5
+M2 lowest in the step, uA              99.3     80.4     106.9    108.8
+M2 lowest in the step / idle           0.408    0.335    0.436    0.444
 =====================================  =======  =======  =======  =======
 
-The least headroom at ss_hot lies in the M1 stack (M1b at idle, M1c at full scale, own run of amp_dc at ss_hot printing the worst device at each point), at the edge of saturation. Ic runs 57 to 93 uA against the 50 uA aimed at, because X sits a few mV above XR and the replica's cascode runs at a lower density than M1c (a cascode of matched density moved Ic to 16 to 70 uA, design review A7), and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions. The figures are from own runs of benches/amp_dc.sp on the present cells (schematic); the sign-off run holds the return_current row.
+The least headroom at ss_hot lies in the M1 stack, 19 mV into the linear region, since M1a carries the doubled level-shift current; at tt the stacks keep 53 mV. Ic runs 35 to 65 uA against the 50 uA aimed at, and it moves by under 2 uA between idle and full scale, so the CMFB keeps room to correct in both directions. The sign-off run holds the return_current row.
 
 Results
 -------
 
-Own runs of the benches named on the present cells, schematic with the wiring estimates, and the broken loops of make loop-check. The sign-off run of the whole configuration is in the datasheet.
+make signoff on 270c34f (signoff/kenola.toml, extracted core) and the broken loops of make loop-check on the same drawing. The datasheet holds every row.
 
 ====================================  ==================================  ======================  ===============================
 Figure                                tt / ss_cold / ss_hot / ff_hot      Limit                   Run
 ====================================  ==================================  ======================  ===============================
-stage gain                            1.999 / 2.016 / 2.007 / 1.968       1.95 to 2.05            mdac_gain, gain
-residue error 4 ns after PA, %        0.237 / 0.150 / 0.259 / 0.242       0.4 (residue_settling)  mdac_settle, error_pct
-local loop margin, least, deg         65.9 / 68.4 / 64.3 / 62.1           60 (amp_stability)      amp_loop, phase_margin_deg
-local loop, broken at M5, deg         67.0 / 65.0 / 64.4 / 74.0           none                    make loop-check, least mode
-CMFB, broken, deg                     85.4 / 81.6 / 87.0 / 89.7           none                    make loop-check
-CMFB margin, ac fit, deg              69.4 / 61.9 / 67.7 / 76.6           45 (cmfb_stability)     cmfb_loop
-arm replica margin, deg               71.4 / 64.8 / 70.7 / 68.2           45 (replica_stability)  bias_loop, replica_pm_deg
-start-up, us                          0.027 / 0.013 / 0.035 / 0.049       5 (startup)             mdac_startup
-output common-mode shift, mV          0.60 / 0.73 / 1.25 / 1.27           25 (own row cm_shift)   mdac_gain, cm_shift_mv
-stage supply current, mA              1.43 / 1.33 / 1.29 / 1.55           none                    mdac_gain, stage_supply_ma
+stage gain                            1.995 / 2.019 / 2.006 / 1.958       1.95 to 2.05            mdac_gain, gain
+residue error 4 ns after PA, %        0.171 / 0.151 / 0.248 / 0.133       0.4 (residue_settling)  mdac_settle, error_pct
+local loop margin, least, deg         66.0 / 68.5 / 66.0 / 61.1           60 (amp_stability)      amp_loop, phase_margin_deg
+local loop, broken at M5, deg         67.6 / 64.7 / - / -                 none                    make loop-check, least mode
+CMFB, broken, deg                     86.8 / 83.1 / - / -                 none                    make loop-check
+CMFB margin, ac fit, deg              66.2 / 56.9 / 64.8 / 75.8           45 (cmfb_stability)     cmfb_loop
+arm replica margin, deg               71.3 / 60.4 / 70.6 / 68.2           45 (replica_stability)  bias_loop, replica_pm_deg
+start-up, us                          0.023 / 0.031 / 0.035 / 0.051       5 (startup)             mdac_startup
+output common-mode shift, mV          1.23 / 2.66 / 1.48 / 2.40           25 (own row cm_shift)   mdac_gain, cm_shift_mv
+stage supply current, mA              1.50 / 1.44 / 1.34 / 1.58           none                    mdac_gain, stage_supply_ma
 ====================================  ==================================  ======================  ===============================
 
-The residue error is 0.259 % at most, over the aim of 0.2 % that leaves room for the drawn wiring, because the Miller capacitor was raised for the margin at full-scale residue (failure note "Residue settling tail of the reference amplifier", design review A3).
+The broken loops were run at tt and ss_cold only, as the plan holds them against amp_loop.
