@@ -144,4 +144,4 @@ took 24 s of CPU at tt, and the whole-converter corner at tt was stopped after 3
 in ngspice's transient operating point (failure note "Whole-converter run stalled in its operating
 point"). On the full drawing the whole-converter corners took 637, 725, 705 and 694 s of CPU at
 tt, ss_cold, ss_hot and ff_hot (ngspice's analysis time in make signoff on 270c34f, with every core
-busy), and mdac_gain at tt 25 s.
+busy).
