@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, Rect, mos  # noqa: E402
+from draw import CAPM, MET1, MET2, MET3, MET4, VIA3, Block, mos  # noqa: E402
 from hand import Cell  # noqa: E402
 import kenola_amp  # noqa: E402
 import kenola_cmfb  # noqa: E402
@@ -372,23 +372,20 @@ class Stage:
         for net, x in (("VCM", TRUNK_X), ("VCMI", -TRUNK_X)):
             bus = self.lower.bus_y[net]
             end = self.lower.bus_x[1 if x > 0 else 0]
-            cell.wire(MET2, [(end - 1.0 if x > 0 else end + 1.0, bus), (x + (0.2 if x > 0 else -0.2), bus)], 0.4)
+            side = 1 if x > 0 else -1
+            cell.wire(MET2, [(end - side * 1.0, bus), (x + side * 0.2, bus)], 0.4)
             cell.via(x, bus, MET2, MET3)
             cell.wire(MET3, [(x, bus), (x, self.link_y(net))])
         self.link("VCM", [cmfb.term("VCM"), bias.term("VCM")], xs=[TRUNK_X])
         self.link("VCMI", [bias.term("VCMI")], xs=[-TRUNK_X])
 
-    def ports(self, nets=("OUTP", "OUTN", "IBIAS", "VDD")):
-        cell = self.cell
+    def ports(self):
+        """Labels of the ports that the lower part's bus lines do not carry."""
         for net in ("OUTP", "OUTN"):
-            if net in nets:
-                cell.label(net, MET3, self.amp.term(net).cx, self.amp.term(net).cy)
-        for net in nets:
-            if net in LINKS and net not in ("OUTP", "OUTN"):
-                cell.label(net, MET2, self.link_x[net], self.link_y(net))
-
-
-PORTS = ("OUTP", "OUTN", "IBIAS", "VDD")
+            pin = self.amp.term(net)
+            self.cell.label(net, MET3, pin.cx, pin.cy)
+        for net in ("IBIAS", "VDD"):
+            self.cell.label(net, MET2, self.link_x[net], self.link_y(net))
 
 
 def draw():
@@ -397,7 +394,7 @@ def draw():
     stage.wire_plate_b()
     stage.wire_amp_ground()
     stage.wire_cells()
-    stage.ports(PORTS)
+    stage.ports()
     cell.merge_wells()
     return cell
 
