@@ -54,7 +54,7 @@ cb0 b0 0 5f
 vrst rst_n 0 pwl(0 0 32n 0 32.1n {vdd})
 
 * the logic reads the raw bits from 1 ns on, so that its inputs are fixed in the operating point;
-* where that point needed the transient fallback, each new one it gave changed the bits and the
+* where that point took the transient fallback, every new analog solution moved the bits, and the
 * analog and logic solutions alternated without end
 vlogic_en logic_en 0 pwl(0 0 1n 0 1.1n 1)
 bgate_hi1 hi1_g 0 v = v(hi1)*v(logic_en)
@@ -86,9 +86,8 @@ acode [d5_d d4_d d3_d d2_d d1_d d0_d] [d5 d4 d3 d2 d1 d0] logic_out
 * the step follows the truncation error under a 100 ps ceiling, which moved sndr at tt by 0.14 dB
 .options method=gear klu
 
-* the raw bits start low, as after the comparators' reset; without a start the operating point
-* stalled between the analog solution and the logic's input bridges on the stage-2 and stage-4
-* bits, which sat near vdd/2
+* the raw bits start low, as after the comparators' reset; without that start gmin stepping
+* failed at tt on the drawn cores
 .nodeset v(hi1)=0 v(lo1)=0 v(hi2)=0 v(lo2)=0 v(hi3)=0 v(lo3)=0 v(hi4)=0 v(lo4)=0 v(b2)=0 v(b1)=0 v(b0)=0
 .control
 * where neither gmin nor source stepping finds the operating point, the transient one is held

@@ -14,7 +14,7 @@ xm2p DP INP XP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 
 * drain cascode; its gate rides 0.22 V plus a vsg under x, so m2 keeps a fixed vsd over the swing
 xm2cp YP KP DP XP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
 * rk drops 0.22 V at the 82 uA of m7s; m7 at twice the m2c density, so that k follows x fast
-* against the wiring on k
+* against the wiring on k. rk is a 0p69 unit, because a 0p35 one of half the length breaks licon.1c
 xrkp XP KRP VSS sky130_fd_pr__res_high_po_0p69 l=5.24
 xm7p KP KP KRP XP sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
 xm7sp KP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74

@@ -37,8 +37,8 @@ xcsn1 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn2 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn3 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn4 BN AN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* plate-B trim, the smallest MIM a side: it takes 1.2 % off the gain, which with the string's trim
-* group of two centres the stage gain over the corners
+* plate-B trim, the smallest MIM a side: it takes 1.5 % off the gain, which brings ss_cold under
+* its limit with the string's trim group of two
 xctp BP VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xctn BN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
