@@ -248,7 +248,7 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D5
      - The core was placed from the netlist in two rows facing a channel with one track for each net. Its wiring added 190 fF on X, 87 fF on Y and about 100 fF on each plate A, which took the settling at tt from 0.14 to 1.32 % and the margin at ss_cold from 61.5 to 53.7 deg.
      - serious
-     - The core is redrawn by hand in four scripts (the MDAC core layout), with point-to-point wires, and the wiring capacitors have left the cells. The extracted wiring is 25.6 fF on each plate A, 85.0 fF on X, 31.6 fF on Y, 41.3 fF on OUT and 18.1 fF on plate B (make wiring); X, Y and plate B stay over their budgets (pending row wiring). The level shift that drives M2c's gate was doubled to 82 uA, because its node K settled late against its 23 fF of wiring (failure note "Residue settling of the drawn reference amplifier"), and the residue settles to 0.15 to 0.25 % over the corners on the extracted core (own runs of mdac_settle).
+     - The core is redrawn by hand in four scripts (the MDAC core layout), with point-to-point wires, and the wiring capacitors have left the cells. The extracted wiring is 25.6 fF on each plate A, 85.0 fF on X, 31.6 fF on Y, 41.3 fF on OUT and 18.1 fF on plate B (make wiring on d77868d, extracted layout); X, Y and plate B stay over their budgets (pending row wiring). The level shift that drives M2c's gate was doubled to 82 uA, because its node K settled late against its 23 fF of wiring (failure note "Residue settling of the drawn reference amplifier"), and the residue settles to 0.13 to 0.25 % over the four corners on the extracted core (mdac_settle in make signoff on 270c34f).
      - ``make wiring`` against the budgets; residue_settling, amp_stability and stage_gain on the extracted core at every corner in signoff/kenola.toml, and stage_gain with DRC, LVS and the planted layout fault in signoff/mdac.toml.
    * - D6
      - CI on a clean clone took 4125 s (69 minutes), with four whole-converter corners of 30 to 33 minutes each and a planted fault that reran the model's 40 draws two at a time (28 minutes).
@@ -509,7 +509,7 @@ The findings were answered on the schematic with the wiring estimates. Each fix 
      - Matching the replica cascode's density to M1c (45 um) moved Ic to 16 to 70 uA over the corners, 16 uA at ff_hot (own runs of amp_dc, schematic), which leaves the CMFB almost no room to lower it, so the 106.7 um cascode stays, with Ic at 57 to 93 uA. Ic under mismatch is not bounded by a run.
      - amp_dc's ic_idle_ua, ic_pos_ua and ic_neg_ua at nominal; no mismatch run.
    * - A8
-     - Plate B carries 18.1 fF of wiring on the drawn core, far over its 3 fF. The trim was set again on the extraction (G4), and the gain is 1.958 to 2.019 over the corners in signoff/kenola.toml's mdac_gain (own runs on the final extraction); ff_hot keeps 0.4 % to its limit, and the gain misses at the crossing ff_hot_lv (pending row crossings).
+     - Plate B carries 18.1 fF of wiring on the drawn core, far over its 3 fF. The trim was set again on the extraction (G4), and the gain is 1.958 to 2.019 over the corners in signoff/kenola.toml's mdac_gain (make signoff on 270c34f, extracted core); ff_hot keeps 0.4 % to its limit, and the gain misses at the crossing ff_hot_lv (pending row crossings).
      - stage_gain on the extracted core in both configurations.
    * - A9
      - M4's cascode was removed, so M4 has 0.5 V at the top of the swing. The least headroom of amp_dc at ss_hot stays at 1 mV, and lies in the M1 stack, not M4's (M1b at idle, M1c at full scale, own run of amp_dc at ss_hot printing the worst device at each point). The M4 stack was not the least at full scale, so the finding's premise did not hold.

@@ -13,14 +13,17 @@ and wiring helpers in layout/hand.py.
 
 The picture is made by ``make layout-png`` from the GDS (layout only, no simulation).
 
-========================  ===============================  ===========  ==========
-Block                     Script                           Size (um)    Area (um2)
-========================  ===============================  ===========  ==========
-stage core                layout/kenola_mdac.py            137.0 x 193.7  26,533
-residue amplifier         layout/kenola_amp.py             133.4 x 83.8   11,176
-stage bias                layout/kenola_stagebias.py       64.1 x 47.1    3,019
-CMFB                      layout/kenola_cmfb.py            63.2 x 24.9    1,575
-========================  ===============================  ===========  ==========
+==================  ==========================  ===============  ==========
+Block               Script                      Size (um)        Area (um2)
+==================  ==========================  ===============  ==========
+stage core          layout/kenola_mdac.py       137.0 x 193.7    26,533
+residue amplifier   layout/kenola_amp.py        133.4 x 83.8     11,176
+stage bias          layout/kenola_stagebias.py  64.1 x 47.1      3,019
+CMFB                layout/kenola_cmfb.py       63.2 x 24.9      1,575
+==================  ==========================  ===============  ==========
+
+The outlines are those that each script prints when it is run (make layout on d77868d, layout
+only).
 
 The core is 33 % larger than the plan's 20,000 um2. Most of the excess is the switch banks'
 drops to the bus, which leave the corners beside the Cs array empty, and the gap of links over
@@ -89,8 +92,8 @@ Wiring against its budget
 
 ``make wiring`` prints each critical node's capacitance in Magic's extraction of the drawn core
 (every capacitor on the net, to ground and to every other net, except a plate's coupling to its
-own other plate, which adds to Cs), against the plan's budget. From ``make wiring`` on the present
-drawing (extracted layout):
+own other plate, which adds to Cs), against the plan's budget. From ``make wiring`` on d77868d
+(extracted layout; the largest parts are read from the same netlist):
 
 ==================  =======  =======  ======  ======================================================
 Node                p side   n side   Budget  Largest parts (p side)
@@ -115,8 +118,9 @@ well assignment, not wiring. The gain is trimmed for the plate-B divider that th
 the extracted core, which carries all of it.
 
 The drawn straps of M1c's drain, the stack's Y columns, M3c's drain and source and the drains of
-M5 and M4 are local interconnect with short metal-1 stubs, which took 25 fF off X and 17 fF off
-OUT. Each of these is in series with a current-source output or a cascode, where tens of ohms do
+M5 and M4 are local interconnect with short metal-1 stubs, which took 26 fF off X and 16 fF off
+OUT (extractions of the amplifier alone, failure note "Wiring of X, Y and plate B over the plan's
+budgets"). Each of these is in series with a current-source output or a cascode, where tens of ohms do
 not matter, but wire resistance is not extracted (parasitics "c"), so that series resistance is
 an estimate, not a simulated figure.
 
@@ -129,7 +133,7 @@ group become one device with its nf, couplings under 1 fF between two signal net
 VSS at both ends, and every coupling of plate B is kept. The result,
 ``build/layout/kenola_mdac.extracted.spice``, is the netlist that signoff/kenola.toml,
 signoff/mdac.toml, benches/crossings.toml and benches/converter_runs.toml simulate for every
-instance of kenola_mdac. On the present drawing it has 318 fingers as 68 devices and 555
+instance of kenola_mdac. On d77868d (make extracted) it has 318 fingers as 68 devices and 555
 capacitors (2188 fF) as 238.
 
 The planted layout fault of signoff/mdac.toml (tests/faults/layout_dropped_via.patch) stops the

@@ -56,7 +56,7 @@ The string runs OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN. Every element is one res
 
   vod / vx = R2 / R1 = 1 + Ra/Rb = 2.25
 
-The nominal shortfall of about 11 % on the extracted core is taken up by the trim group. Most of it is the plate-B divider with the 18 fF of wiring that the drawing puts on plate B and the plate-B trim capacitors, and the rest the amplifier's own loss (amp_dc's gain_dc, schematic). A trim group of k identical units adds one unit divided by k to Ra, so the gain is centred in steps finer than a whole unit while every element stays the same unit. The step from three units (1.949 at tt on the extracted core, below the limit) to two (2.024) is 3.8 %, and two alone reached 2.052 at ss_cold, so a 1 um cap_mim_m3_1 from each plate B to VSS (xctp, xctn in kenola_mdac) takes 1.5 % off the gain. It is a MIM like Cs, so the divider it adds follows Cs over the corners (failure note "Stage gain of the drawn core below its limit"). A full-scale input of 0.125 V a side at X drives 125 uA through R1.
+The nominal shortfall of about 11 % on the extracted core is taken up by the trim group. Most of it is the plate-B divider with the 18 fF of wiring that the drawing puts on plate B and the plate-B trim capacitors, and the rest the amplifier's own loss (amp_dc's gain_dc, schematic). A trim group of k identical units adds one unit divided by k to Ra, so the gain is centred in steps finer than a whole unit while every element stays the same unit. The step from three units (1.949 at tt, below the limit) to two (2.024) is 3.8 %, and two alone reached 2.052 at ss_cold (mdac_gain on the extracted core, own runs of signoff/mdac.toml and signoff/kenola.toml), so a 1 um cap_mim_m3_1 from each plate B to VSS (xctp, xctn in kenola_mdac) takes 1.5 % off the gain (the same benches at tt and ff_hot). It is a MIM like Cs, so the divider it adds follows Cs over the corners (failure note "Stage gain of the drawn core below its limit"). A full-scale input of 0.125 V a side at X drives 125 uA through R1.
 
 Compensation
 ------------
@@ -68,7 +68,7 @@ The string centre XC carries a cap_mim_m3_1 of 26 by 26 um (about 1.37 pF) to VS
 Wiring
 ------
 
-The cells carry no wiring capacitors. Every bench that holds a stage simulates the drawn core's own extracted netlist, and ``make wiring`` prints each critical node's extracted capacitance against the plan's budget (the MDAC core layout, Wiring against its budget): plate B 18.1 fF (budget 3), plate A 25.6 fF (30), X 85.0 fF (60), Y 31.6 fF (30) and OUT 41.3 fF (50) on the p side.
+The cells carry no wiring capacitors. Every bench that holds a stage simulates the drawn core's own extracted netlist, and ``make wiring`` prints each critical node's extracted capacitance against the plan's budget (the MDAC core layout, Wiring against its budget). make wiring on d77868d (extracted layout) gives plate B 18.1 fF (budget 3), plate A 25.6 fF (30), X 85.0 fF (60), Y 31.6 fF (30) and OUT 41.3 fF (50) on the p side.
 
 Operating point
 ---------------

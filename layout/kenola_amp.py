@@ -162,7 +162,8 @@ def draw_half(cell, sign):
     dev["m1b"] = half.put(m1b, outer("m1c") + 0.5, Y_TOP + 1.3)
     dev["m1a"] = half.put(m1a, outer("m1b") + 0.5, Y_TOP)
     dev["m4"] = half.put(m4, outer("m1a") + 0.5, Y_TOP + 1.55)
-    # under M4's drain, beside the string's dummy end, next to the output bus
+    # its OUT end under the drain of M4, where the output riser comes down beside the string's
+    # dummy end
     m4_drain = half.span(dev["m4"].term(n["OUT"]))
     dev["rz"] = half.put(rz, (m4_drain[0] + m4_drain[1]) / 2 - 2.46, 33.0, outward=True)
     return half, dev

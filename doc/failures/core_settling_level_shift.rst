@@ -40,6 +40,12 @@ Attempts
 Fix
   M7s is 40/1 um in four fingers and RK is a res_high_po_0p69 unit of 5.24 um, half the
   resistance of the former 0p35 unit of 5.31 um (a shorter 0p35 unit broke Magic's licon.1c rule).
-  The drawn core then gives 0.180 %, 0.265 % and 0.139 % at tt, ss_hot and ff_hot and a least
-  margin of 65.7, 66.0 and 60.8 deg (own runs of the two benches on the final extraction);
-  the sign-off run gives every corner in the datasheet (Kenola datasheet, Electrical characteristics).
+  The drawn core then gave 0.180 %, 0.265 % and 0.139 % at tt, ss_hot and ff_hot and a least
+  margin of 65.7, 66.0 and 60.8 deg (own runs of the two benches on the extraction of 3ddafc7).
+  The extra 41 uA of each level shift was first taken from the arm, and the CMFB made it up:
+  its current into XC rose from 86 uA (make signoff on 72ee039) to 121 uA at tt (amp_dc, schematic of
+  kenola_amp, own run). M1a was
+  therefore widened from 346 to 380.6 um, which brought it back to 58 uA at tt and 35 to 65 uA
+  over the corners, and kept the settling at 0.171 %, 0.151 %, 0.248 % and 0.133 % at the four
+  corners (mdac_settle in make signoff on 270c34f, extracted core). At ss_hot the M1 stack then
+  sits 19 mV into the linear region (amp_dc's least headroom, the same run).

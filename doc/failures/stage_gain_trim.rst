@@ -22,6 +22,6 @@ Fix
   two plate-B switches. It takes 1.5 % off the gain (more than the 1.2 % of its area and
   perimeter terms, because its metal-4 run adds 1 fF of wiring), so the gain is centred low: 1.993,
   2.014, 2.002 and 1.957 in signoff/mdac.toml, and 2.019 at ss_cold and 1.958 at ff_hot in
-  signoff/kenola.toml (own runs on the final extraction). The sign-off run gives every corner in
+  signoff/kenola.toml (make signoff on 270c34f, extracted core). The sign-off run gives every corner in
   the datasheet (Kenola datasheet, Electrical characteristics). Half of that capacitor would centre
   the gain, and the kit has no smaller MIM.

@@ -19,7 +19,7 @@ Every stage output is crossed into the next stage and its sub-ADC, because an MD
 
 The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, Section III.A): a PMOS follower M2 copies plate B onto X, the common-source device M5 drives the output, and the res_high_po string OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN closes the local loop from the output back to X. The follower puts the input across R1 = 2 Rb and M5 returns the same current through the whole string, so the gain is 1 + Ra/Rb with no current copy in it. Every element of the string is one 500 ohm unit, and Ra is Rb with a trim group of two units in parallel (Ra/Rb = 1.25), which with a 1 um MIM from each plate B to VSS takes up the plate-B divider of the drawn wiring and the loop's shortfall. The local loop is Miller compensated from OUT to Y. A replica of the arm Ra in the stage bias sets the standing current into X as (X - VCM)/Ra at every corner and resistor spread, and the CMFB trims the output common mode by a current into the string centre XC (doc/stage_core.rst).
 
-The stage core is drawn by hand (layout/kenola_mdac.py with one script a block, doc/layout.rst): the bus of references and clocks at the bottom, the Cs array with its dummy ring between the switch banks, the amplifier above it, and the stage bias and CMFB at the top, 137.0 by 193.7 um. Every bench that holds a stage simulates the drawn core's own extracted netlist (make extracted), with the wiring that Magic finds in the drawing; `make wiring` prints each critical node's capacitance against the plan's budget.
+The stage core is drawn by hand (layout/kenola_mdac.py with one script a block, doc/layout.rst): the bus of references and clocks at the bottom, the Cs array with its dummy ring between the switch banks, the amplifier above it, and the stage bias and CMFB at the top, 137.0 by 193.7 um (make layout). Every bench that holds a stage simulates the drawn core's own extracted netlist (make extracted), with the wiring that Magic finds in the drawing; `make wiring` prints each critical node's capacitance against the plan's budget.
 
 ## Results
 
