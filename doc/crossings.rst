@@ -199,10 +199,10 @@ symbol_step
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-memory_lsb     0.1427      0.4008     0.08409        0.2667
-step_down_lsb  0.1427      0.4008     0.08409        0.2667
-step_up_lsb    0.09264     0.2829     0.06733        0.2126
-h_span_v       0.9468      0.8975     0.9667         0.9081
+memory_lsb     0.1437      0.397      0.0832         0.2682
+step_down_lsb  0.1437      0.397      0.0832         0.2682
+step_up_lsb    0.1141      0.2791     0.07031        0.2099
+h_span_v       0.9468      0.8976     0.9667         0.9081
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -210,7 +210,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 row                                                                                                                      limit        worst    unit  where      status
 =======================================================================================================================  ===========  =======  ====  =========  ====================
-Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.40082  LSB   ff_hot_lv  met on the schematic
+Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.39703  LSB   ff_hot_lv  met on the schematic
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 
 Each bench was run by `signoff sim benches/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh`, called by `make crossings`

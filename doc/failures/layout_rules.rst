@@ -24,6 +24,6 @@ Cause
 
 Fix
   The array stands over no device, plate A leaves in metal 2 through the gap between the rows,
-  and the dummies tie outwards. RK is a 0p69 unit of 5.24 um, the same resistance as the short
+  and the dummies tie outwards. RK is a 0p69 unit of 5.24 um, about the resistance of the short
   0p35 unit. The nulling resistor is placed from M4's drain. The jog is drawn 0.4 um wide. Each
   cell then passed both DRC decks and LVS alone and in the whole core (signoff/mdac.toml).

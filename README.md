@@ -61,9 +61,9 @@ The four planted faults of signoff/kenola.toml were caught in the same run: comp
 
 Power at tt is 12.59 mW: 10.32 mW in the four stage cores, 1.01 mW in the comparators with their decoders, 1.25 mW in the clock generator and its drivers, and 0.015 mW in the bias network (adc_fft). A stage core takes 1.50 mA at tt, 1.44 mA at ss_cold, 1.34 mA at ss_hot and 1.58 mA at ff_hot (mdac_gain's stage_supply_ma). The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model (doc/model.rst) takes its parameters from block runs that it makes itself on the extracted stage core, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws, and agrees with the transistors' SNDR within 0.42 dB at tt. The amplifier's margins are read from closed-loop steps at X, at zero and at full-scale residue, with the CMFB held still; beside the loop broken at M5's gate on the schematic with the extracted wiring of X, Y and OUT added they agree within 0.6 deg at tt and read 4.5 to 4.7 deg high at ss_cold (doc/loop_check.rst, make loop-check).
+The model (doc/model.rst) takes its parameters from block runs that it makes itself on the extracted stage core, the sub-ADC, flash and sampler, at tt and in each of 40 mismatch draws, and agrees with the transistors' SNDR within 0.42 dB at tt. The amplifier's margins are read from closed-loop steps at X, at zero and at full-scale residue, with the CMFB held still; beside the loop broken at M5's gate on the schematic with the extracted wiring of X, Y and OUT added they agree within 0.6 deg at tt and read 4.5 to 4.7 deg high at ss_cold (doc/loop_check.rst, make loop-check on 6701b3f, whose drawing and cells are the present ones).
 
-Four rows stand in signoff/pending, none of them a row of the specification. At the crossings of the specification's ranges (make crossings, doc/crossings.rst, extracted core) the residue settles to 0.86 % at ff_hot_rchigh against 0.4 %, and at ff_hot_lv the stage gain is 1.948 and the margin 59.2 deg. The drawn core's wiring misses the plan's budgets on plate B (18.1 fF against 3), X (85.0 fF against 60) and Y (31.6 fF against 30), the core is 26,533 um2 against the plan's 20,000, and signoff's values.csv labels the rows of signoff/kenola.toml "schematic" although they run the extracted core (a tool row; the datasheet's Source column is written from the configuration instead).
+Four rows stand in signoff/pending, none of them a row of the specification. At the crossings of the specification's ranges (make crossings on d77868d, doc/crossings.rst, extracted core) the residue settles to 0.86 % at ff_hot_rchigh against 0.4 %, and at ff_hot_lv the stage gain is 1.948 and the margin 59.2 deg. The drawn core's wiring misses the plan's budgets on plate B (18.1 fF against 3), X (85.0 fF against 60) and Y (31.6 fF against 30), the core is 26,533 um2 against the plan's 20,000, and signoff's values.csv labels the rows of signoff/kenola.toml "schematic" although they run the extracted core (a tool row; the datasheet's Source column is written from the configuration instead).
 
 ## Signal levels
 
