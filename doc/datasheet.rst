@@ -85,7 +85,10 @@ Timing and latency
 ------------------
 
 CLK high is phase p1 and CLK low is p2. The input is sampled at the falling edge of CLK (the
-early phase p1e falls there). ``kenola_align`` captures each stage's raw bits at the edge inside
+early phase p1e falls there). The input must be steady from the falling edge of CLK until CLK
+rises again, because a change in that half period reaches the held sample through the sampler's
+input gates. A PAM-4 stream must therefore change while CLK is high (symbol_step changes it 2 ns
+after CLK rises). ``kenola_align`` captures each stage's raw bits at the edge inside
 their valid window and gives the code of a sample at its register output just after the rising
 edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds for one period.
 
@@ -111,8 +114,8 @@ Interface levels
 ----------------
 
 The reference span VREFP - VREFN is 0.2365 V, 0.25 V scaled by 0.946, the hold ratio H/vin at
-tt of the drawn core. The differential full scale is twice the reference span divided by the
-hold ratio of the sampler. The hold ratio is 0.946 at tt, 0.939 at ss_cold, 0.923 at ss_hot and
+tt of the drawn core. The differential full scale is four times the reference span divided by
+the hold ratio of the sampler. The hold ratio is 0.946 at tt, 0.939 at ss_cold, 0.923 at ss_hot and
 0.929 at ff_hot (symbol_step.h_span_v, extracted core, make signoff on 270c34f), so the full scale is
 1.000 Vpp differential at tt and 1.007 to 1.025 Vpp at the other corners. One LSB is 1/64 of the full
 scale, 15.6 mV at tt. The raw bits and

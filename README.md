@@ -15,7 +15,7 @@ The input is sampled on a passive bottom-plate sampler, resolved by four equal 1
  IREF --> bias --> 20 uA to each stage     correction --> D[5:0]
 ```
 
-Every stage output is crossed into the next stage and its sub-ADC, because an MDAC gives 2 (Vdac - vin). Stage 1 resets its sampling capacitors at the start of each sampling phase, so no charge of the previous symbol reaches H (doc/failures/symbol_memory.rst).
+Every stage output is crossed into the next stage and its sub-ADC, because an MDAC gives 2 (Vdac - vin). Stage 1 resets its sampling capacitors at the start of each sampling phase, so no charge of the previous symbol reaches H. The symbol_memory row bounds what remains, measured by symbol_step, whose symbols change 2 ns after CLK rises (doc/failures/symbol_memory.rst).
 
 The residue amplifier is that of the reference design (Galhardo, Goes, Paulino, Section III.A): a PMOS follower M2 copies plate B onto X, the common-source device M5 drives the output, and the res_high_po string OUTP, Ra, XP, Rb, XC, Rb, XN, Ra, OUTN closes the local loop from the output back to X. The follower puts the input across R1 = 2 Rb and M5 returns the same current through the whole string, so the gain is 1 + Ra/Rb with no current copy in it. Every element of the string is one 500 ohm unit, and Ra is Rb with a trim group of two units in parallel (Ra/Rb = 1.25), which with a 1 um MIM from each plate B to VSS takes up the plate-B divider of the drawn wiring and the loop's shortfall. The local loop is Miller compensated from OUT to Y. A replica of the arm Ra in the stage bias sets the standing current into X as (X - VCM)/Ra at every corner and resistor spread, and the CMFB trims the output common mode by a current into the string centre XC (doc/stage_core.rst).
 
