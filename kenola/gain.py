@@ -34,3 +34,35 @@ def best_fit(x, y, full_scale=None):
         "max_deviation_x": float(x[worst]),
         "max_deviation_pct": None if full_scale is None else 100.0 * largest / full_scale,
     }
+
+
+def grouped_fit(x, y, groups):
+    """Least-squares slope of y on x with one intercept for each group.
+
+    Returns a dict with slope, intercepts (group to intercept), max_deviation
+    (absolute, in y units) and points (group to point count).
+    """
+    x = finite_series(x, "x")
+    y = finite_series(y, "y")
+    groups = np.asarray(groups)
+    if not x.size == y.size == groups.size:
+        raise ValueError(f"x, y and groups have {x.size}, {y.size} and {groups.size} points")
+    labels = sorted(set(groups.tolist()))
+    centred_x = np.empty_like(x)
+    centred_y = np.empty_like(y)
+    for label in labels:
+        member = groups == label
+        centred_x[member] = x[member] - x[member].mean()
+        centred_y[member] = y[member] - y[member].mean()
+    spread = float(np.sum(centred_x**2))
+    if x.size - len(labels) < 2 or spread == 0:
+        raise ValueError("too few points within the groups to fit a common slope")
+    slope = float(np.sum(centred_x * centred_y) / spread)
+    intercepts = {label: float(np.mean(y[groups == label] - slope * x[groups == label])) for label in labels}
+    deviation = centred_y - slope * centred_x
+    return {
+        "slope": slope,
+        "intercepts": intercepts,
+        "max_deviation": float(np.max(np.abs(deviation))),
+        "points": {label: int(np.sum(groups == label)) for label in labels},
+    }

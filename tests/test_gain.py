@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kenola.gain import best_fit
+from kenola.gain import best_fit, grouped_fit
 
 
 @pytest.mark.parametrize("slope", [2.0, -2.0, 1.97])
@@ -59,3 +59,51 @@ def test_bad_input_raises(x, y):
 def test_bad_full_scale_raises():
     with pytest.raises(ValueError):
         best_fit([0.0, 1.0, 2.0], [0.0, 2.0, 4.0], full_scale=0.0)
+
+
+def test_grouped_fit_one_slope_per_code():
+    x = np.linspace(-0.45, 0.45, 18)
+    code = np.where(x > 0.12, 1, np.where(x < -0.12, -1, 0))
+    y = -1.96 * x + 0.23 * code + 0.002
+    fit = grouped_fit(x, y, code)
+    assert fit["slope"] == pytest.approx(-1.96, abs=1e-12)
+    assert fit["intercepts"][1] - fit["intercepts"][0] == pytest.approx(0.23, abs=1e-12)
+    assert fit["max_deviation"] < 1e-12
+    assert sum(fit["points"].values()) == 18
+
+
+def test_grouped_fit_needs_spread_within_groups():
+    with pytest.raises(ValueError):
+        grouped_fit([0.0, 1.0, 2.0], [0.0, 2.0, 4.0], [0, 1, 2])
+
+
+def test_stage1_levels_read_from_a_synthetic_record():
+    from kenola import stage1_gain
+
+    vdd = 1.8
+    time = np.arange(0, 262e-9, 10e-12)
+    phase = np.mod(time, 10e-9)
+    levels = np.linspace(-0.45, 0.44, stage1_gain.LEVELS)
+    level = np.clip(np.floor((time - 67e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
+    held = 0.95 * levels[level]
+    code = np.where(held > 0.12, 1, np.where(held < -0.12, -1, 0))
+    # the residue of a sample appears one phase after the sample is held
+    shifted = np.clip(np.floor((time - 75e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
+    amplified = 0.95 * levels[shifted]
+    amplified_code = np.where(amplified > 0.12, 1, np.where(amplified < -0.12, -1, 0))
+    residue = -1.97 * amplified + 0.236 * amplified_code
+    columns = {
+        "time": time,
+        "hp": 0.95 + held / 2, "hn": 0.95 - held / 2,
+        "o1p": 0.85 + residue / 2, "o1n": 0.85 - residue / 2,
+        "p2e": np.where((phase > 0.3e-9) & (phase < 4.7e-9), vdd, 0.0),
+        "p1e": np.where((phase > 5.3e-9) & (phase < 9.7e-9), vdd, 0.0),
+        "s1p": np.where(amplified_code > 0, vdd, 0.0),
+        "s1n": np.where(amplified_code < 0, vdd, 0.0),
+    }
+    read = stage1_gain.read_levels(columns, vdd)
+    fit = grouped_fit(read["held"], read["residue"], read["code"])
+    assert read["held"] == pytest.approx(0.95 * levels, abs=1e-9)
+    assert fit["slope"] == pytest.approx(-1.97, abs=1e-9)
+    assert read["held_cm"] == pytest.approx(0.95)
+    assert read["residue_cm"] == pytest.approx(0.85)
