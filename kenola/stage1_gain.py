@@ -8,7 +8,7 @@ from kenola.adc_fft import falling_edges
 from kenola.gain import grouped_fit
 
 LEVELS = 18
-FIRST_LEVEL_NS = 67.0
+FIRST_LEVEL_NS = 247.0
 PERIOD_NS = 10.0
 COLUMNS = ("time", "hp", "hn", "o1p", "o1n", "p1e", "p2e", "s1p", "s1n")
 
@@ -31,7 +31,7 @@ def load(path):
 def read_levels(columns, vdd):
     """H at p2e falling and the residue 10 ps before p1e falls, for each input level.
 
-    Level k is applied 2 ns into the track phase at 67 + 10k ns. Stage 1 takes it from H while
+    Level k is applied 2 ns into the track phase at 247 + 10k ns. Stage 1 takes it from H while
     p2e is high and amplifies it until p1e falls, so H is read at the first p2e fall after the
     sample and the residue at the first p1e fall after that.
     """

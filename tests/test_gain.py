@@ -81,14 +81,14 @@ def test_stage1_levels_read_from_a_synthetic_record():
     from kenola import stage1_gain
 
     vdd = 1.8
-    time = np.arange(0, 262e-9, 10e-12)
+    time = np.arange(0, 442e-9, 10e-12)
     phase = np.mod(time, 10e-9)
     levels = np.linspace(-0.45, 0.44, stage1_gain.LEVELS)
-    level = np.clip(np.floor((time - 67e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
+    level = np.clip(np.floor((time - stage1_gain.FIRST_LEVEL_NS * 1e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
     held = 0.95 * levels[level]
     code = np.where(held > 0.12, 1, np.where(held < -0.12, -1, 0))
     # the residue of a sample appears one phase after the sample is held
-    shifted = np.clip(np.floor((time - 75e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
+    shifted = np.clip(np.floor((time - (stage1_gain.FIRST_LEVEL_NS + 8) * 1e-9) / 10e-9), 0, stage1_gain.LEVELS - 1).astype(int)
     amplified = 0.95 * levels[shifted]
     amplified_code = np.where(amplified > 0.12, 1, np.where(amplified < -0.12, -1, 0))
     residue = -1.97 * amplified + 0.236 * amplified_code
