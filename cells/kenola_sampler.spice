@@ -8,6 +8,18 @@ xp1 VINP P1B HP VINP sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd
 xn2 VINN P1 HN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xp2 VINN P1B HN VINN sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
+* charge-cancelling dummies, source and drain on H, on while the input gates are off
+* 0.3 of each input gate takes back the channel charge that the gates leave on H, so that H
+* keeps the input's common mode; the pmos well sits on H, as the input gate's sits on its input
+xdn1 HP P1B HP VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdp1 HP p1bn HP HP sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdn2 HN P1B HN VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdp2 HN p1bn HN HN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* dummy gate, one inverter behind p1b so that the pmos dummies turn on after the input gates are off
+xn8 p1bn P1B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp6 p1bn P1B VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * hold capacitors, 1 pF a side
 xcp1 HP bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcp2 HP bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -35,5 +47,8 @@ xp5 plate platen VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 * wire load estimate
 cwbp bp VSS 10f
 cwbn bn VSS 10f
+* n-well of each pmos dummy, about 50 by 3 um
+cwdp HP VSS 25f
+cwdn HN VSS 25f
 
 .ends
