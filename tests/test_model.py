@@ -350,7 +350,7 @@ def test_garbled_saved_parameters_fail():
 
 def test_reference_ratio_is_the_decks_own(tmp_path):
     assert model.KREF == model.reference_ratio()
-    assert model.KREF == pytest.approx(0.929)
+    assert model.KREF == pytest.approx(0.942)
 
 
 def test_reference_ratio_reads_the_param_line(tmp_path):

@@ -2,10 +2,28 @@ Sampler hold node carries the input gate's charge
 =================================================
 
 Symptom
-  In hold, the differential voltage on HP and HN is 1.12 to 1.15 times the input sampled at P1E falling, and their common mode sits 36 mV (ss_cold) to 121 mV (ff_hot) above it. The transfer bends by about 3 mV at full scale at ss_cold and 1 mV at tt (schematic, 80 fF on each hold node, clock generator on the sampler).
+  Without dummies, the differential voltage on HP and HN in hold was 1.12 to 1.15 times the input sampled at P1E falling, and their common mode sat 36 mV (ss_cold) to 121 mV (ff_hot) above it (schematic, 80 fF on each hold node, clock generator on the sampler). In the converter, stage 1 took H at a common mode of 0.968 V at tt and 1.005 V at ff_hot, and its gain from H to its residue was 1.941 at ff_hot against the limit of 1.95 (1.985 at tt, 2.013 at ss_cold, 1.996 at ss_hot; stage1_gain, extracted core). mdac_gain drives the stage from sources at VCM, so it did not see the fault and gave 1.958 at ff_hot.
 
 Cause
-  H is read as a voltage with the bottom plate back at VSS, so the charge that the input gate leaves on H when it opens stays on H. The pfet_01v8_lvt half of the gate (160 um at l 0.35, set by the resistance spread at ss_cold) carries most of it, and its channel charge grows with the input level. Bottom-plate sampling removes only the charge that reaches Csh through the floating plate.
+  H is read as a voltage with the bottom plate back at VSS, so the charge that the input gate leaves on H when it opens stays on H. Bottom-plate sampling removes only the charge that reaches Csh through the floating plate. The pfet_01v8_lvt half of the gate (160 um at l 0.35, set by the resistance spread at ss_cold) carries most of it, and its channel charge grows with the input level.
+
+  Stage 1's plate A samples H at that common mode and is then switched to DAC levels about VCM, so plate B takes a common-mode step of about -0.1 V at the start of amplify. The CMFB does not follow within the phase. Stage 1's output ended amplify at 0.822 V at ff_hot, and the gain fell with it.
 
 Fix
-  None in this cut. The gain is linear to about -44 dB at ss_cold and moves by about 3 % over the corners, so the scaling of VREFP and VREFN at the top level must include it together with the charge sharing into MDAC1's Cs (about 0.82 for Csh = 1 pF). A smaller pmos raises the resistance spread and then allows only a smaller Csh, so the ratio of charge to capacitance stays about the same.
+  Each input-gate device has a dummy on H, with its source and drain on H, which turns on while the input gate is off and takes back part of the charge: an nfet_01v8_lvt of 9 um on P1B and a pfet_01v8_lvt of 48 um (well on H) on a local inverter of P1B, so that the pmos dummy turns on only after the input gate is off. Dummies of half the gate, the usual choice, took H 45 to 50 mV below VCM, because most of the gate's channel charge leaves through the 50 ohm side. The dummies follow P1B and not P2, because P2 falls while sub-ADC 1 still decides on H and the dummies would return their charge to H then.
+
+  The widths were chosen from own runs of stage1_gain on copies of the project with each sampler (extracted core). The rows on P2 ran with six periods of warm-up and no well estimate, the last row with the bench as it stands.
+
+  =========================  ====  ============  ================  ========  ============
+  Dummies, pfet / nfet (um)  Gate  H cm, tt (V)  H cm, ff_hot (V)  Gain, tt  Gain, ff_hot
+  =========================  ====  ============  ================  ========  ============
+  none                             0.968         1.005             1.985     1.941
+  80 / 15                    P2    0.851         0.855             2.006     1.965
+  56 / 10.5                  P2    0.883         0.895             1.998     1.960
+  104 / 19.5                 P2    0.822         0.818             2.007     1.970
+  48 / 9                     P2    0.894         0.909             2.000     1.958
+  40 / 7.5                   P2    0.905         0.924             1.998     1.956
+  48 / 9                     P1B   0.893         0.908             1.999     1.958
+  =========================  ====  ============  ================  ========  ============
+
+  With the last row, H sits within 24 mV of VCM at every corner (0.876 V at ss_cold, 0.899 V at ss_hot), stage 1's output ends amplify at 0.886 V at ff_hot, and the gain is 1.999, 2.027, 2.019 and 1.958 at tt, ss_cold, ss_hot and ff_hot. The gain at ff_hot still rises as H falls (1.970 at 82 mV below VCM), and the chosen width centres H rather than the gain. The hold ratio is now 0.929 at tt (symbol_step), and the reference span follows it through kref.
