@@ -71,7 +71,7 @@ xmn29 P2 p2a VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.5
 xmp29 P2 p2a VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * complements, one stage behind
-* p1b 60/120 for 1.3 pF of sampler and mdac pmos gates, p2b 12/24 for 150 fF
+* p1b 60/120 for 1.4 pF of sampler and mdac gates, p2b 12/24 for 150 fF
 xmn30 p1ba g1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98
 xmp30 p1ba g1 VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=0.15 ad=3.857 as=3.857 pd=27.18 ps=27.18
 xmn31 p1bb p1ba VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -9,8 +9,9 @@ xn2 VINN P1 HN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.5
 xp2 VINN P1B HN VINN sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * charge-cancelling dummies, source and drain on H, on while the input gates are off
-* 0.3 of each input gate takes back the channel charge that the gates leave on H, so that H
-* keeps the input's common mode; the pmos well sits on H, as the input gate's sits on its input
+* at 0.3 of each input gate they take back the share of channel charge that the gates leave on H,
+* so that H keeps the input's common mode (half-size dummies overcompensate)
+* the pmos well sits on H, as the input gate's sits on its input
 xdn1 HP P1B HP VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xdp1 HP p1bn HP HP sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xdn2 HN P1B HN VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58

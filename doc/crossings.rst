@@ -22,7 +22,7 @@ At these crossings:
 
 - mdac_gain: MDAC stage gain, untrimmed, extracted core (at least 1.95, at most 2.05) is 1.9481 at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
 - amp_loop: Phase margin of the residue amplifier's local loop (at least 60 deg) is 59.245 deg at worst, at ff_hot_lv, missed on the schematic. The figure table gives every corner.
-- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 0.85803 % at worst, at ff_hot_rchigh, missed on the schematic. The figure table gives every corner.
+- mdac_settle: Stage-1 residue error 4 ns into hold, of its final value, extracted core (at most 0.4 %) is 0.5167 % at worst, at ff_hot_rchigh, missed on the schematic. The figure table gives every corner.
 
 mdac_gain
 ---------
@@ -95,20 +95,20 @@ mdac_settle
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-final_neg_v    -0.4294     -0.318     -0.4571        -0.3384
-final_pos_v    0.4294      0.318      0.4571         0.3384
-error_neg_pct  0.18        0.09779    0.0744         0.8505
-error_pos_pct  0.1836      0.1041     0.08035        0.858
-error_pct      0.1836      0.1041     0.08035        0.858
+final_neg_v    -0.4485     -0.3204    -0.4582        -0.3443
+final_pos_v    0.4485      0.3204     0.4582         0.3443
+error_neg_pct  0.02276     0.04544    0.07291        0.5045
+error_pos_pct  0.03046     0.06073    0.0818         0.5167
+error_pct      0.03046     0.06073    0.0818         0.5167
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
 
-========================================================================  ===========  =======  ====  =============  =======================
-row                                                                       limit        worst    unit  where          status
-========================================================================  ===========  =======  ====  =============  =======================
-Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  0.85803  %     ff_hot_rchigh  missed on the schematic
-========================================================================  ===========  =======  ====  =============  =======================
+========================================================================  ===========  ======  ====  =============  =======================
+row                                                                       limit        worst   unit  where          status
+========================================================================  ===========  ======  ====  =============  =======================
+Stage-1 residue error 4 ns into hold, of its final value, extracted core  at most 0.4  0.5167  %     ff_hot_rchigh  missed on the schematic
+========================================================================  ===========  ======  ====  =============  =======================
 
 mdac_startup
 ------------
@@ -171,26 +171,26 @@ clkgen_gaps
 ===============================  ==========  =========  =============  =============
 figure                           ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 ===============================  ==========  =========  =============  =============
-p1_ck_after_pse_ps               60.78       52.89      74.31          47.2
-p1_prev_sel_fall_after_ck_ps     250.6       247.5      310.6          215.1
-p1_lead_ps                       167.1       173.2      202.6          152.2
-p1_nonoverlap_ps                 246.8       242.4      304.4          211.2
-p1_sel_rise_after_pa_ps          97.87       92.19      119.6          80.32
-p1_prev_sel_margin_ps            102.6       115.2      122.1          101.1
-p1e_rise_after_p1_ps             116.7       118.2      142.4          103.8
-p2_ck_after_pse_ps               62.64       54.51      76.74          48.49
-flash_ck_after_pse_ps            81.42       72.26      98.83          64.99
-p2_prev_sel_fall_after_ck_ps     265.7       253.7      331.7          218.9
-flash_prev_sel_fall_after_ck_ps  273.1       255.1      347.3          216.7
-p2_lead_ps                       186.2       183.3      228.8          159.2
-p2_nonoverlap_ps                 323         302.6      397.8          265.9
-p2_sel_rise_after_pa_ps          97.37       93.57      121.5          80.53
+p1_ck_after_pse_ps               60.77       52.89      74.31          47.2
+p1_prev_sel_fall_after_ck_ps     250.5       247.4      310.4          214.9
+p1_lead_ps                       167.2       173.2      202.6          152.2
+p1_nonoverlap_ps                 249.9       246.1      308.5          214.4
+p1_sel_rise_after_pa_ps          97.59       92.2       119.3          80.18
+p1_prev_sel_margin_ps            105.8       119        126.4          104.5
+p1e_rise_after_p1_ps             116.7       118        142.3          103.6
+p2_ck_after_pse_ps               62.55       54.51      76.74          48.49
+flash_ck_after_pse_ps            81.35       72.26      98.84          64.99
+p2_prev_sel_fall_after_ck_ps     265.6       253.7      331.7          218.9
+flash_prev_sel_fall_after_ck_ps  272.9       255.1      347.3          216.7
+p2_lead_ps                       186         183.3      228.8          159.2
+p2_nonoverlap_ps                 323         302.7      397.9          266
+p2_sel_rise_after_pa_ps          97.37       93.54      121.5          80.52
 p2_prev_sel_margin_ps            180.9       177.7      218.2          157.8
-p2e_rise_after_p2_ps             117.2       119.1      142.5          104.9
-p2r_width_ps                     854.6       993.3      1103           837.3
-p2r_start_after_p2_ps            116.5       114.4      143.1          99.48
-p2r_to_p2d_ps                    188.7       173.1      231.9          151.5
-clkgen_power_mw                  1.347       1.183      1.084          1.473
+p2e_rise_after_p2_ps             117.1       119.1      142.5          104.9
+p2r_width_ps                     854.6       993.1      1103           837.2
+p2r_start_after_p2_ps            116.5       114.6      143.1          99.56
+p2r_to_p2d_ps                    188.4       174.2      232.1          151.3
+clkgen_power_mw                  1.364       1.198      1.097          1.491
 ===============================  ==========  =========  =============  =============
 
 symbol_step
@@ -199,10 +199,10 @@ symbol_step
 =============  ==========  =========  =============  =============
 figure         ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh
 =============  ==========  =========  =============  =============
-memory_lsb     0.1437      0.397      0.0832         0.2682
-step_down_lsb  0.1437      0.397      0.0832         0.2682
-step_up_lsb    0.1141      0.2791     0.07031        0.2099
-h_span_v       0.9468      0.8976     0.9667         0.9081
+memory_lsb     0.1192      0.2623     0.08186        0.2084
+step_down_lsb  0.1192      0.2623     0.08186        0.2084
+step_up_lsb    0.09468     0.2156     0.06083        0.1794
+h_span_v       0.9577      0.8859     0.9684         0.8958
 =============  ==========  =========  =============  =============
 
 Sign-off rows of this bench, as signoff judged them at these corners:
@@ -210,7 +210,7 @@ Sign-off rows of this bench, as signoff judged them at these corners:
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 row                                                                                                                      limit        worst    unit  where      status
 =======================================================================================================================  ===========  =======  ====  =========  ====================
-Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.39703  LSB   ff_hot_lv  met on the schematic
+Change of a full-scale sample of H after a full-scale symbol step, against the same sample after a run of equal symbols  at most 0.5  0.26235  LSB   ff_hot_lv  met on the schematic
 =======================================================================================================================  ===========  =======  ====  =========  ====================
 
 Each bench was run by `signoff sim benches/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh`, called by `make crossings`

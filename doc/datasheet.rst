@@ -54,7 +54,7 @@ VDD                  1.71 to 1.89 V      source impedance up to 0.5 ohm
 Temperature          -40 to 85 C
 Sample rate          100 MS/s            CLK duty cycle 50 %, edges of 100 ps
 VCM                  0.90 V              from 10 ohm, decoupled on chip (10 pF)
-VREFP - VREFN        0.2365 V            from 10 ohm each, decoupled on chip (10 pF each)
+VREFP - VREFN        0.2355 V            from 10 ohm each, decoupled on chip (10 pF each)
 IREF                 20 uA               into the chip
 Input                1.0 Vpp diff.       from 50 ohm each side, common mode VCM
 ===================  ==================  ============================================================
@@ -95,15 +95,15 @@ edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds fo
 The valid window of each group of raw bits is stated in flow/kenola_align.sdc as input delays
 against CLK. -max is the latest time after the edge before the window at which a bit is stable,
 and -min is the earliest time after the capture edge at which it may change. The margins are
-those of the whole-converter run (adc_fft, extracted MDAC cores, make signoff on 270c34f) against the SDC,
+those of the whole-converter run (adc_fft, extracted MDAC cores, make signoff on 433e149) against the SDC,
 the worst bit over the four corners.
 
 =============  ============  ==============  ==============  =======================  ======================
 Raw bits       Capture edge  SDC -max (ns)   SDC -min (ns)   Worst setup margin (ns)  Worst hold margin (ns)
 =============  ============  ==============  ==============  =======================  ======================
-stages 1, 3    CLK falling   6.20            0.90            0.295 (hi3, ss_hot)      0.194 (lo3, ff_hot)
-stages 2, 4    CLK rising    6.20            0.90            0.149 (hi4, ss_hot)      0.193 (lo4, ff_hot)
-flash          CLK falling   6.20            1.05            0.369 (b2, ss_hot)       0.199 (b2, ff_hot)
+stages 1, 3    CLK falling   6.20            0.90            0.253 (hi1, ss_hot)      0.192 (lo1, ff_hot)
+stages 2, 4    CLK rising    6.20            0.90            0.137 (hi4, ss_cold)     0.193 (lo4, ff_hot)
+flash          CLK falling   6.20            1.05            0.378 (b0, ss_hot)       0.208 (b2, ff_hot)
 =============  ============  ==============  ==============  =======================  ======================
 
 The logic meets these windows with 0.31 ns of slack at the slow corner and 0.10 ns at the fast
@@ -113,12 +113,13 @@ registered on the rising edge of CLK, and the receiving register's budget in the
 Interface levels
 ----------------
 
-The reference span VREFP - VREFN is 0.2365 V, 0.25 V scaled by 0.946, the hold ratio H/vin at
-tt of the drawn core. The differential full scale is four times the reference span divided by
-the hold ratio of the sampler. The hold ratio is 0.946 at tt, 0.939 at ss_cold, 0.923 at ss_hot and
-0.929 at ff_hot (symbol_step.h_span_v, extracted core, make signoff on 270c34f), so the full scale is
-1.000 Vpp differential at tt and 1.007 to 1.025 Vpp at the other corners. One LSB is 1/64 of the full
-scale, 15.6 mV at tt. The raw bits and
+The reference span VREFP - VREFN is 0.2355 V, 0.25 V scaled by 0.942, the largest hold ratio H/vin
+of the drawn core over the four corners (ss_cold's). The differential full scale is four times the
+reference span divided by the hold ratio of the sampler. The hold ratio is 0.929 at tt, 0.942 at
+ss_cold, 0.905 at ss_hot and 0.911 at ff_hot (symbol_step.h_span_v, extracted core, make signoff
+on 433e149), so the full scale is 1.000 Vpp differential at ss_cold and 1.014 to 1.041 Vpp at the
+other corners, and a 1.0 Vpp input clips at no corner. One LSB is 1/64 of the full scale, 15.8 mV
+at tt. The raw bits and
 D[5:0] swing from VSS to VDD.
 
 Error budget
@@ -134,13 +135,13 @@ error of a 6-bit code, so the losses are read one by one.
 
 .. include:: error_budget.rst
 
-Every source alone costs at most about 0.2 dB of the long record's SNDR (0.19 dB for the front
+Every source alone costs at most about 0.15 dB of the long record's SNDR (0.14 dB for the front
 end's odd-order hold), against the 4.7 dB between quantization (37.7 dB at this input level) and
 the 33 dB of the specification. DNL at tt without
 mismatch is set by plate A's carry of the previous DAC level into H. Under mismatch it is set by
 the stage-1 gain: a gain error d at stage 1 moves the codes at its transitions by 16 d LSB, and
 the stage gain spreads by 0.24 % (sigma) over the mismatch samples, so the worst of the 40 draws
-reaches 0.149 LSB (the DNL and INL plot below, and the gain_sigma and dnl rows of the table above).
+reaches 0.152 LSB (the DNL and INL plot below, and the gain_sigma and dnl rows of the table above).
 
 Plots
 -----
@@ -167,6 +168,6 @@ Stage-1 residue after PA rises, extracted core driven from the sampler and loade
 
 .. image:: mdac_layout.png
 
-The drawn MDAC core, 133.8 by 193.7 um (``make layout-png``, layout only): bus at the bottom, Cs
+The drawn MDAC core, 137.0 by 193.7 um (``make layout-png``, layout only): bus at the bottom, Cs
 array with its dummy ring between the switch banks, residue amplifier above it, stage bias (left)
 and CMFB (right) at the top.

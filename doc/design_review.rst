@@ -243,8 +243,8 @@ The drawn core was read with its cells, benches, failure notes, sign-off configu
    * - D3
      - The reference span (0.239 V) came from the first cut's hold ratio, 0.955, while the drawn core's plate A took the ratio to 0.899 at tt, so a 1.0 Vpp input filled only 92 to 94 % of the code range.
      - minor
-     - The span is set once, by kref in benches/reference.inc, from the hold ratio at tt, and the whole-converter decks, symbol_step and the model read it there. kref is 0.937, symbol_step's h_span_v at tt on the reference amplifier's schematic core (signoff sim signoff/kenola.toml symbol_step, schematic). It was not set again from the drawn core's ratio; the sign-off run on the extracted core gives the hold ratio that the datasheet states.
-     - adc_fft's code_min and code_max at tt, which must reach 0 and 63.
+     - The span is set once, by kref in benches/reference.inc, and the whole-converter decks, symbol_step and the model read it there. kref is 0.942, the largest hold ratio over the corners (symbol_step's h_span_v at ss_cold on the extracted core, make signoff on 433e149), so that a 1.0 Vpp input clips at no corner.
+     - adc_fft's code_min and code_max, 0 and 63 at ss_cold and 0 or 1 and 62 or 63 at the other corners.
    * - D4
      - The model took its time constant from a step with plate B driven by a source, and gave about 0.6 % at 4 ns where mdac_settle gave 1.32 % on the same core. At 150 MS/s a transistor run gave 29.5 dB against the model's 35.8 dB on the same record.
      - serious

@@ -146,6 +146,6 @@ Run time
 On the first trial extraction (the drawn core with its stage bias still a schematic), mdac_gain
 took 24 s of CPU at tt, and the whole-converter corner at tt was stopped after 31 minutes of CPU
 in ngspice's transient operating point (failure note "Whole-converter run stalled in its operating
-point"). On the full drawing the whole-converter corners took 637, 725, 705 and 694 s of CPU at
-tt, ss_cold, ss_hot and ff_hot (ngspice's analysis time in make signoff on 270c34f, with every core
+point"). On the full drawing the whole-converter corners took 561, 591, 524 and 545 s of CPU at
+tt, ss_cold, ss_hot and ff_hot (ngspice's analysis time in make signoff on 433e149, with every core
 busy).

@@ -84,7 +84,7 @@ Settling
 
 Each stage's settling is taken from a step of the whole stage: its DAC switches move plate A, plate B floats on the follower's gate, and the output charges the next stage's plate A from its reset level together with the next sub-ADC's inputs. This is the step that mdac_settle gives stage 1. The error e(t) = (v_final - v(t))/(v_final - v_start) is read at two instants after PA rises: at 4 ns, where mdac_settle reads it, and at the 150 MS/s sampling instant, 2.63 ns after the DAC step. The dead time td and the time constant tau of e(t) = exp(-(t - td)/tau), counted from the DAC step (100 ps after PA), go through both points, so the model's error at 4 ns equals the stage's exactly, and its error at 150 MS/s is read off the measured step, not extrapolated from 100 MS/s. Where the earlier error is not the larger, as on a ringing step, td is set to zero and tau comes from the 4 ns point alone.
 
-The measured step is not one exponential from the DAC step. On the previous amplifier at tt its error fell from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would have given 2.0 % at the 150 MS/s instant, where the step had 4.3 %. The reference amplifier's step overshoots before 2.6 ns (an undershoot of 1 to 2 % at tt), so its earlier error is not the larger and the model takes td = 0 and tau from the 4 ns point, 0.583 ns at tt on the extracted core (make signoff on 270c34f).
+The measured step is not one exponential from the DAC step. On the previous amplifier at tt its error fell from 15 % 2 ns after PA to 0.29 % at 4 ns, a local time constant near 0.5 ns behind a dead time near 1.1 ns, and one time constant through the 4 ns point alone would have given 2.0 % at the 150 MS/s instant, where the step had 4.3 %. The reference amplifier's step overshoots before 2.6 ns (an undershoot of 1 to 2 % at tt), so its earlier error is not the larger and the model takes td = 0 and tau from the 4 ns point, 0.583 ns at tt on the extracted core (make signoff on 433e149).
 
 The settling deck runs in every invocation, mismatch draws included, so no draw borrows a figure of another invocation, which signoff does not allow. Mismatch moves the step: two draws at tt gave settle_error_4ns_pct of 0.278 and 0.399 % against 0.300 % nominal (`signoff sim signoff/kenola.toml model --corner tt --samples 2 -j 2` on ac1980b, model, schematic core). A run of the deck by itself at tt took 16 s of CPU, 6 s of it the transient and most of the rest the reading of the kit's models, and it replaces the step with plate B driven from a source, which the draw deck no longer runs.
 
@@ -96,11 +96,11 @@ H is read at eight input levels after stage 1 has reset and sampled it, as in th
 ==========================  ==========  ==========  ==========  ==========
 Input (V, differential)     0.1         0.25        0.4         0.5
 ==========================  ==========  ==========  ==========  ==========
-H/x, positive level         0.9394      0.9387      0.9377      0.9348
-H/x, negative level         0.9391      0.9387      0.9366      0.9348
+H/x, positive level         0.9221      0.9212      0.9202      0.9188
+H/x, negative level         0.9213      0.9210      0.9201      0.9188
 ==========================  ==========  ==========  ==========  ==========
 
-From `signoff sim signoff/kenola.toml model --corner tt --samples 0` on 0641f59 (model, schematic core). The fit gives h1 = 0.9392 and odd terms of -0.51 % at the full-scale input (hold_odd_pct).
+From make signoff on 433e149 (the model's front deck at tt, extracted core). The fit gives h1 = 0.9216 and odd terms of -0.33 % at the full-scale input (hold_odd_pct). symbol_step gives a hold ratio of 0.9288 at tt in the same run. Its sampler runs on the clock generator's phases, where P1B follows P1 by a gate, and the front deck's on ideal phases that switch together, which is the likely cause of the difference, since the dummies on H take back a share of the input gate's charge that depends on those edges. It was not traced further.
 
 Fault row
 ---------
@@ -120,13 +120,13 @@ The present stage core is the drawn core's own extracted netlist (signoff/kenola
 =====================================  =================  ==============================  ===============================================
 Quantity at tt                         Model              Transistors                     Run
 =====================================  =================  ==============================  ===============================================
-stage-1 settling error 4 ns after PA   0.125 %            0.171 %                         make signoff on 270c34f (model, mdac_settle)
-SNDR at 100 MS/s, fin = 25/128 fs      38.06 dB           37.64 dB                        make signoff on 270c34f (model, adc_fft)
+stage-1 settling error 4 ns after PA   0.125 %            0.123 %                         make signoff on 433e149 (model, mdac_settle)
+SNDR at 100 MS/s, fin = 25/128 fs      37.25 dB           38.02 dB                        make signoff on 433e149 (model, adc_fft)
 SNDR at 150 MS/s, fin = 61/128 fs,     37.76 dB           37.57 dB                        make adc-150 on 72ee039, 128 records
 128-sample record                                                                         (doc/model_adc_150.rst)
 =====================================  =================  ==============================  ===============================================
 
-The model's own 4096-sample record at 150 MS/s gives 36.95 dB in the adc-150 run on 72ee039 (schematic core) and 37.10 dB in make signoff on 270c34f (sndr_150_db, extracted core), against 37.76 dB on the transistors' 128-sample record of 72ee039, which moves by a few tenths of a dB with the sampling instant. make adc-150 and make ramp-inl were not run again on the drawn core. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.47 V) and in the references (scaled by kref in the model), so their errors differ by 0.03 % at tt. The 150 MS/s run was made on 72ee039, before the Miller capacitor, M4 and the CMFB took their final sizes.
+The model's own 4096-sample record at 150 MS/s gives 36.95 dB in the adc-150 run on 72ee039 (schematic core) and 36.85 dB in make signoff on 433e149 (sndr_150_db, extracted core), against 37.76 dB on the transistors' 128-sample record of 72ee039, which moves by a few tenths of a dB with the sampling instant. make adc-150 and make ramp-inl were not run again on the drawn core. The settling deck and mdac_settle differ in the input (0.45 V from 50 ohm against the sampler's H of 0.47 V) and in the references (scaled by kref in the model), and their errors agree within 0.002 % at tt. The 150 MS/s run was made on 72ee039, before the Miller capacitor, M4 and the CMFB took their final sizes.
 
 On the previous core (extracted netlist of the first drawing, make signoff of that design), the model's settling, taken from plate B driven by a source, gave 0.64 % at 4 ns against mdac_settle's 1.32 %, and one whole-converter run at 150 MS/s with fin = 61/128 fs gave 29.5 dB against the model's 35.8 dB on the same record (the design review of the drawn core, section Model settling). The whole-stage step replaces that source-driven step.
 
@@ -158,25 +158,25 @@ The ramp gives no missing code, DNL from -0.42 to +0.36 LSB and INL from -0.48 t
 Results
 -------
 
-From make signoff on 270c34f (model, the drawn core's own extracted netlist), the nominal invocation at tt. Over the 40 mismatch draws at tt of the same run, dnl_lsb runs from 0.023 to 0.149 LSB with no missing code, settle_error_4ns_pct from 0.100 to 0.170 %, and a draw took 41 to 70 s of CPU with every core busy.
+From make signoff on 433e149 (model, the drawn core's own extracted netlist), the nominal invocation at tt. Over the 40 mismatch draws at tt of the same run, dnl_lsb runs from 0.020 to 0.152 LSB with no missing code, settle_error_4ns_pct from 0.100 to 0.170 %, and a draw took 41 to 54 s of CPU with every core busy.
 
 ====================  =========
 Figure                tt
 ====================  =========
-dnl_lsb               0.055
-inl_lsb               0.122
+dnl_lsb               0.045
+inl_lsb               0.073
 missing_codes         0
-sndr_db               38.06
-sndr_long_db          37.75
-sndr_150_db           37.10
+sndr_db               37.25
+sndr_long_db          37.21
+sndr_150_db           36.85
 settle_error_4ns_pct  0.125
 tau1_ns, delay1_ns    0.583, 0
 gain1, divider1       2.000, 0.898
-hold_ratio            0.9460
-hold_odd_pct          -0.74
-carry_lsb             -0.041
-input_noise_lsb       0.050
-cpu_s                 38.2
+hold_ratio            0.9216
+hold_odd_pct          -0.33
+carry_lsb             -0.040
+input_noise_lsb       0.051
+cpu_s                 43.6
 ====================  =========
 
 The earlier results with 40 samples on the extracted core of the first drawing (dnl from 0.045 to 0.601 LSB, 2 of 40 over 0.5 LSB) belong to the previous amplifier, and the failure note "DNL of the model over 40 mismatch draws" records them.

@@ -113,13 +113,13 @@ The least headroom at ss_hot lies in the M1 stack, 19 mV into the linear region,
 Results
 -------
 
-make signoff on 270c34f (signoff/kenola.toml, extracted core) and the broken loops of make loop-check on the same drawing. The datasheet holds every row.
+make signoff on 433e149 (signoff/kenola.toml, extracted core) and the broken loops of make loop-check on the same drawing. The datasheet holds every row.
 
 ====================================  ==================================  ======================  ===============================
 Figure                                tt / ss_cold / ss_hot / ff_hot      Limit                   Run
 ====================================  ==================================  ======================  ===============================
 stage gain                            1.995 / 2.019 / 2.006 / 1.958       1.95 to 2.05            mdac_gain, gain
-residue error 4 ns after PA, %        0.171 / 0.151 / 0.248 / 0.133       0.4 (residue_settling)  mdac_settle, error_pct
+residue error 4 ns after PA, %        0.123 / 0.010 / 0.234 / 0.169       0.4 (residue_settling)  mdac_settle, error_pct
 local loop margin, least, deg         66.0 / 68.5 / 66.0 / 61.1           60 (amp_stability)      amp_loop, phase_margin_deg
 local loop, broken at M5, deg         67.6 / 64.7 / - / -                 none                    make loop-check, least mode
 CMFB, broken, deg                     86.8 / 83.1 / - / -                 none                    make loop-check

@@ -26,6 +26,7 @@ SOURCES = {
     "mdac_startup": "{core}",
     "noise": "estimate, .noise on the {core} plus kT/C",
     "symbol_step": "{core}",
+    "stage1_gain": "transistors, {core} in every stage",
     "amp_dc": "schematic",
     "subadc_offset": "schematic",
     "flash_offset": "schematic",

@@ -26,4 +26,6 @@ Fix
   48 / 9                     P1B   0.893         0.908             1.999     1.958
   =========================  ====  ============  ================  ========  ============
 
-  With the last row, H sits within 24 mV of VCM at every corner (0.876 V at ss_cold, 0.899 V at ss_hot), stage 1's output ends amplify at 0.886 V at ff_hot, and the gain is 1.999, 2.027, 2.019 and 1.958 at tt, ss_cold, ss_hot and ff_hot. The gain at ff_hot still rises as H falls (1.970 at 82 mV below VCM), and the chosen width centres H rather than the gain. The hold ratio is now 0.929 at tt (symbol_step), and the reference span follows it through kref.
+  With the last row, H sits within 24 mV of VCM at every corner as stage 1 takes it (0.893, 0.876, 0.899 and 0.908 V at tt, ss_cold, ss_hot and ff_hot), stage 1's output ends amplify at 0.886 V at ff_hot, and the gain is 1.999, 2.027, 2.019 and 1.958 (make signoff on 433e149, extracted core). The gain at ff_hot still rises as H falls (1.970 with H 82 mV below VCM), and the chosen width centres H rather than the gain. At fs, 1.71 V and 85 C, where no row binds, the gain went from 1.876 to 1.954 (own runs of stage1_gain at that corner, before and after).
+
+  The dummies take back part of the signal-dependent charge too, so the hold ratio fell from 0.946 to 0.929 at tt and its spread over the corners grew to 0.905 to 0.942 (symbol_step). ss_cold now has the largest ratio, and with the references scaled by the ratio at tt a 1.0 Vpp input clipped there (13 codes of 128 at each end, SNDR 35.3 dB against 37.8 dB at tt, make signoff on cbed4ec). The references are therefore scaled by the largest ratio over the corners, 0.942.
