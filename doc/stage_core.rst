@@ -120,7 +120,7 @@ Figure                                tt / ss_cold / ss_hot / ff_hot      Limit 
 ====================================  ==================================  ======================  ===============================
 stage gain                            1.995 / 2.019 / 2.006 / 1.958       1.95 to 2.05            mdac_gain, gain
 residue error 4 ns after PA, %        0.123 / 0.010 / 0.234 / 0.169       0.4 (residue_settling)  mdac_settle, error_pct
-local loop margin, least, deg         66.0 / 68.5 / 66.0 / 61.1           60 (amp_stability)      amp_loop, phase_margin_deg
+local loop margin, least, deg         66.0 / 68.4 / 66.0 / 61.1           60 (amp_stability)      amp_loop, phase_margin_deg
 local loop, broken at M5, deg         67.6 / 64.7 / - / -                 none                    make loop-check, least mode
 CMFB, broken, deg                     86.8 / 83.1 / - / -                 none                    make loop-check
 CMFB margin, ac fit, deg              66.2 / 56.9 / 64.8 / 75.8           45 (cmfb_stability)     cmfb_loop

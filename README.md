@@ -33,7 +33,7 @@ From `make signoff` on 433e149 (both configurations, 1116 s of wall time on 8 co
 | stage_gain | 1.95 to 2.05 | 1.995 | 2.019 | 2.006 | 1.958 | mdac_gain | extracted core | met |
 | stage1_gain (own row) | 1.95 to 2.05 | 1.999 | 2.027 | 2.019 | 1.958 | stage1_gain | extracted core | met |
 | residue_settling | <= 0.4 % | 0.123 | 0.010 | 0.234 | 0.169 | mdac_settle | extracted core | met |
-| amp_stability | >= 60 deg | 66.0 | 68.5 | 66.0 | 61.1 | amp_loop | extracted core | met |
+| amp_stability | >= 60 deg | 66.0 | 68.4 | 66.0 | 61.1 | amp_loop | extracted core | met |
 | cmfb_stability | >= 45 deg | 66.2 | 56.9 | 64.8 | 75.8 | cmfb_loop | extracted core | met |
 | startup | <= 5 us | 0.023 | 0.031 | 0.035 | 0.051 | mdac_startup | extracted core | met |
 | noise (estimate) | <= 0.2 LSB | 0.049 | | | | noise | extracted core | met |
