@@ -6,6 +6,7 @@ import numpy as np
 
 from kenola.adc_fft import falling_edges
 from kenola.gain import grouped_fit
+from kenola.plots import load_columns
 
 LEVELS = 18
 FIRST_LEVEL_NS = 247.0
@@ -15,17 +16,9 @@ COLUMNS = ("time", "hp", "hn", "o1p", "o1n", "p1e", "p2e", "s1p", "s1n")
 
 def load(path):
     """Columns of the bench's wrdata file by node name."""
-    with open(path) as handle:
-        names = [name.lower().replace("v(", "").replace(")", "").replace("xadc.", "")
-                 for name in handle.readline().split()]
-        rows = np.loadtxt(handle, ndmin=2)
-    if len(names) != rows.shape[1]:
-        raise ValueError(f"{path}: header has {len(names)} names for {rows.shape[1]} columns")
-    columns = dict(zip(names, rows.T))
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise ValueError(f"{path}: missing columns {missing}")
-    return columns
+    nodes = COLUMNS[1:]
+    columns = load_columns(path, ("time",) + tuple(f"v(xadc.{node})" for node in nodes))
+    return {"time": columns["time"], **{node: columns[f"v(xadc.{node})"] for node in nodes}}
 
 
 def read_levels(columns, vdd):
@@ -45,7 +38,7 @@ def read_levels(columns, vdd):
         if sampled.size == 0:
             raise ValueError(f"no p2e fall after level {level}")
         read = p1e_falls[p1e_falls > sampled[0]]
-        if read.size == 0 or read[0] > time[-1]:
+        if read.size == 0:
             raise ValueError(f"no p1e fall after the sample of level {level}")
         at = read[0] - 10e-12
         value = {name: float(np.interp(at, time, columns[name])) for name in ("o1p", "o1n", "s1p", "s1n")}
