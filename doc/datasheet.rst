@@ -126,7 +126,7 @@ Error budget
 ------------
 
 The table puts each error source of the model alone on an ideal converter that has the run's
-own references and hold ratio, at tt (``make budget``). Its parameters are those that the model
+own references and hold ratio, at tt (``make budget`` on the model run of make signoff on 433e149). Its parameters are those that the model
 bench measured at tt on the extracted stage core and the schematic comparators, and the last row is the
 whole model. The long record has 8192 samples, so its SNDR moves little with the sampling
 instant, while the 128-sample record is the transistor bench's own and moves by a few tenths of

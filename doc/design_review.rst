@@ -68,10 +68,10 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
      - mdac_settle takes the final value from the same input and decision with the amplify phase stretched to 15 ns or more, and compares the residue 4 ns after PA rises with it.
      - mdac_settle.error_pct, which runs copies of the stage with the amplify phase stretched to 22.5 ns to take the final value.
    * - C5
-     - The input gates' channel charge holds H 68 to 105 mV above VCM, so stage 1's gain in the converter is 1.941 at ff_hot.
+     - The input gates' channel charge holds H 68 to 105 mV above VCM, so stage 1's gain is 1.941 at ff_hot (stage1_gain on 760ee33, extracted core).
      - serious
-     - Dummy gate devices on H take the charge back.
-     - Own row stage1_gain at every corner.
+     - Dummy devices on H take the charge back.
+     - Own row stage1_gain, every corner.
 
 Review of the first cut
 -----------------------
