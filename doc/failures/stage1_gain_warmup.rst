@@ -20,4 +20,4 @@ Fix
   The first level is held through 24 periods before the levels are read (760ee33). The unchanged
   sampler then gives 1.985, 2.013, 1.996 and 1.941 at tt, ss_cold, ss_hot and ff_hot, with the
   largest deviation from the fit under 0.8 mV at every corner (stage1_gain on 760ee33, extracted
-  core), and the bench takes 183 to 268 s of CPU a corner.
+  core). The bench takes 183 to 268 s of CPU a corner (make signoff on 433e149 and CI on 48aa343).
