@@ -18,6 +18,7 @@ xdn2 HN P1B HN VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.
 xdp2 HN p1bn HN HN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * dummy gate, one inverter behind p1b so that the pmos dummies turn on after the input gates are off
+* 8/16 for 300 fF of dummy gate, whose edge need only end before stage 1 samples H on p2d
 xn8 p1bn P1B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp6 p1bn P1B VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
