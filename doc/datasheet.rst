@@ -85,10 +85,11 @@ Timing and latency
 ------------------
 
 CLK high is phase p1 and CLK low is p2. The input is sampled at the falling edge of CLK (the
-early phase p1e falls there). The input must be steady from the falling edge of CLK until CLK
-rises again, because a change in that half period reaches the held sample through the sampler's
-input gates. A PAM-4 stream must therefore change while CLK is high (symbol_step changes it 2 ns
-after CLK rises). ``kenola_align`` captures each stage's raw bits at the edge inside
+early phase p1e falls there). The input must be steady from the falling edge of CLK until 2 ns
+after CLK rises, because stage 1 takes the held sample off H only when p2e falls, after CLK has
+risen, and a change before then reaches it through the sampler's input gates. A PAM-4 stream must
+therefore change from 2 ns after CLK rises, early enough to settle before CLK falls, as
+symbol_step's symbols do. ``kenola_align`` captures each stage's raw bits at the edge inside
 their valid window and gives the code of a sample at its register output just after the rising
 edge of CLK 35 ns later, that is 3.5 clock periods of latency. The code holds for one period.
 

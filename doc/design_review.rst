@@ -72,6 +72,11 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
      - serious
      - Dummy devices on H take the charge back.
      - Own row stage1_gain, every corner.
+   * - C6
+     - An input changing as CLK rises reaches H until p2e falls, after CLK; the datasheet allowed it.
+     - serious
+     - The datasheet requires the input steady until 2 ns after CLK rises.
+     - symbol_step changes its symbols 2 ns after CLK rises.
 
 Review of the first cut
 -----------------------
