@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNERS = tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup check test pytest signoff signoff-kenola signoff-mdac run-kenola run-mdac layout extracted wiring layout-png adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
+.PHONY: all setup check test pytest pending signoff signoff-kenola signoff-mdac run-kenola run-mdac layout extracted wiring layout-png adc gmid clkgen-gaps sampler-ron comparator-cm crossings loop-check adc-150 ramp-inl logic datasheet datasheet-table plots budget clean
 
 all: check
 
@@ -17,12 +17,18 @@ setup:
 # the README's test command: unit tests, then sign-off of every configuration
 check: setup
 	$(MAKE) pytest
+	$(MAKE) pending
 	$(MAKE) signoff
 
 test: check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# what is not met or not built yet; signoff prints only the rows keyed to its own checks
+pending:
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
 
 # both configurations at once, on the drawn core's own extracted netlist; signoff/kenola.toml
 # queues the whole-converter corners first

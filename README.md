@@ -91,7 +91,7 @@ make extracted  # its own extracted netlist, which every bench that holds a stag
 make wiring     # each critical node's extracted capacitance against its budget
 make adc        # the whole converter at typical, and doc/adc_spectrum_tt.png
 make logic      # the alignment logic's Icarus bench and its OpenROAD flow, outside sign-off
-make check      # the tests: pytest, then signoff run on every configuration in signoff/
+make check      # the tests: pytest, the open items of signoff/pending, then signoff run on every configuration in signoff/
 make datasheet  # doc/values.rst, doc/error_budget.rst and the plots, from the last make signoff
 ```
 
