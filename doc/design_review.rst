@@ -76,7 +76,7 @@ The plan was broken by working concrete cases through it: headroom, range, stabi
      - An input changing as CLK rises reaches H until p2e falls, after CLK; the datasheet allowed it.
      - serious
      - The datasheet requires the input steady until 2 ns after CLK rises.
-     - symbol_step changes its symbols 2 ns after CLK rises.
+     - No row; symbol_step's symbols keep to the rule.
 
 Review of the first cut
 -----------------------
